@@ -1,0 +1,1 @@
+"""furdrv: sizing, measurements and trim for the SAR ADC driver."""

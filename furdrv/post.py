@@ -1,0 +1,114 @@
+"""Post scripts of the benches: python3 -m furdrv.post KIND, with the run's folder in SIGNOFF_DIR."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from furdrv import measure
+
+THD_SAMPLES = 64
+THD_PERIODS = 7
+FUNCTION_SAMPLES = 16
+
+
+def read_wrdata(path, columns, rows=None):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    columns names the expected header, scale first; a complex vector is given as (name, complex)
+    and takes two columns. A scale of None accepts any name.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise ValueError(f"{path} is empty")
+
+    expected = []
+    for column in columns:
+        name, is_complex = column if isinstance(column, tuple) else (column, False)
+        expected += [name] * (2 if is_complex else 1)
+    header, body = lines[0], lines[1:]
+    if len(header) != len(expected) or any(want not in (None, got.lower()) for want, got in zip(expected, header)):
+        shown = ["*" if name is None else name for name in expected]
+        raise ValueError(f"{path} has the columns {' '.join(header)}, not {' '.join(shown)}")
+    if not body:
+        raise ValueError(f"{path} has a header and no rows")
+    if rows is not None and len(body) != rows:
+        raise ValueError(f"{path} has {len(body)} rows, not {rows}")
+
+    table = np.empty((len(body), len(expected)))
+    for number, words in enumerate(body, start=2):
+        if len(words) != len(expected):
+            raise ValueError(f"{path} line {number} has {len(words)} values, not {len(expected)}")
+        try:
+            table[number - 2] = [float(word) for word in words]
+        except ValueError:
+            raise ValueError(f"{path} line {number} holds something that is not a number: {' '.join(words)}") from None
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path} holds a value that is not finite")
+
+    result, place = {}, 0
+    for column in columns:
+        name, is_complex = column if isinstance(column, tuple) else (column, False)
+        key = name or "scale"
+        if is_complex:
+            result[key] = table[:, place] + 1j * table[:, place + 1]
+            place += 2
+        else:
+            result[key] = table[:, place]
+            place += 1
+    return result
+
+
+def settle(folder):
+    data = read_wrdata(folder / "settle.txt", ["time", "v_diff", "track"])
+    error = measure.settling_error(data["time"], data["v_diff"], data["track"])
+    return {"error_uv": error * 1e6}
+
+
+def thd(folder):
+    data = read_wrdata(folder / "thd.txt", ["time", "v_diff"], rows=THD_SAMPLES)
+    return {"thd_dbc": measure.thd_dbc(data["v_diff"], THD_PERIODS)}
+
+
+def function(folder):
+    data = read_wrdata(folder / "function.txt", ["time", "v_in", "v_out"], rows=FUNCTION_SAMPLES)
+    resistors = read_wrdata(folder / "resistors.txt", [None, "r_in", "r_f", "r_source"], rows=1)
+    gain = measure.record_gain(data["v_in"], data["v_out"])
+    ideal = measure.ideal_gain(resistors["r_in"][0], resistors["r_f"][0], resistors["r_source"][0])
+    return {"gain_error_pct": measure.gain_error_pct(gain, ideal), "gain": gain}
+
+
+def stb(folder):
+    data = read_wrdata(folder / "stb.txt", ["frequency", ("t_v", True), ("t_i", True)])
+    loop = measure.middlebrook_loop_gain(data["t_v"], data["t_i"])
+    f_unity, margin = min(measure.unity_crossings(data["frequency"], loop), key=lambda crossing: crossing[1])
+    return {"pm_deg": margin, "f_unity_mhz": f_unity / 1e6}
+
+
+KINDS = {"settle": settle, "thd": thd, "function": function, "stb": stb}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in KINDS:
+        print(f"usage: python3 -m furdrv.post {'|'.join(KINDS)}", file=sys.stderr)
+        return 2
+    kind = arguments[0]
+    if not os.environ.get("SIGNOFF_DIR"):
+        print(f"post {kind}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = KINDS[kind](Path(os.environ["SIGNOFF_DIR"]))
+    except (ValueError, OSError) as error:
+        print(f"post {kind}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,302 @@
+"""Production trim search, run by signoff as a command bench: python3 -m furdrv.trim."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from furdrv import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+
+BITS = 6
+CODES = 2**BITS
+R_IN = R_F = 5e3
+R_SOURCE = 50.0
+CM_TOLERANCE = 10e-3  # V, output common mode against the VOCM pin
+COLD, HOT = -40.0, 85.0
+PROBE_LEAST_CHANGE = 0.005  # res_high_po rises about 3 % from 27 C to 85 C and falls as much at -40 C
+READ_LIMIT = 20000  # lines read for one request before ngspice counts as hung
+
+FAULT = re.compile(r"^\s*(error|fatal)\b|\berror:|no such command|not available|simulation\(s\) aborted|"
+                   r"iteration limit|timestep too small|unable to open|could not find|can't find|"
+                   r"undefined (parameter|subcircuit)|unknown (subckt|device|model)", re.I)
+PROMPT = re.compile(r"^ngspice \d+ ->")
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+def deck_text(header, netlist, root=ROOT):
+    trims = "\n".join(f"vtrim{bit} TRIM{bit} 0 0" for bit in reversed(range(BITS)))
+    return f"""* furdrv trim search
+.include "{header}"
+.include "{netlist}"
+.include "{root}/ip/furdrv_core.spice"
+.include "{root}/ip/furdrv.spice"
+
+xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 furdrv
+
+* supply, shorted input, VOCM and bias
+vdd VDD 0 {{vdd}}
+vin src 0 0.5
+rsp src INP 50
+rsn src INN 50
+vocm ocm 0 0.9
+rocm ocm VOCM 1k
+ibias VDD IBIAS 10u
+rbias VDD IBIAS 10meg
+
+* sampling capacitors in track, 2 pF per side
+xcsp1 OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsp2 OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsn1 OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsn2 OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* trim code, set by alter
+{trims}
+
+* temperature probe: a res_high_po with 1 V across it, apart from the circuit
+vprobe probe 0 1
+xrprobe probe 0 0 sky130_fd_pr__res_high_po w=2.85 l=20.66
+.end
+"""
+
+
+class Ngspice:
+    """One interactive ngspice process on a pipe. Every request ends with an echoed marker."""
+
+    def __init__(self, log_path, command=None, read_limit=READ_LIMIT):
+        if command is None:
+            command = ["ngspice", "-p"]
+            if shutil.which("stdbuf"):
+                command = ["stdbuf", "-oL", "-eL", *command]
+        self.read_limit = read_limit
+        self.requests = 0
+        self.log = open(log_path, "w")
+        try:
+            self.process = subprocess.Popen(command, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except OSError as error:
+            self.log.close()
+            raise TrimError(f"can't start ngspice: {error}") from None
+
+    def ask(self, *commands):
+        """Send commands and return what ngspice printed for them, prompts left out."""
+        self.requests += 1
+        marker = f"@@furdrv {self.requests}"
+        try:
+            for command in (*commands, f"echo {marker}"):
+                self.log.write(f">>> {command}\n")
+                self.process.stdin.write(command + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise TrimError(f"ngspice stopped before '{commands[0]}'") from None
+
+        lines = []
+        for _ in range(self.read_limit):
+            line = self.process.stdout.readline()
+            if not line:
+                raise TrimError(f"ngspice ended while answering '{commands[0]}'")
+            self.log.write(line)
+            line = line.rstrip("\n")
+            if line.strip() == marker:
+                break
+            if not PROMPT.match(line):
+                lines.append(line)
+        else:
+            raise TrimError(f"no answer to '{commands[0]}' within {self.read_limit} lines")
+
+        faults = [line.strip() for line in lines if FAULT.search(line)]
+        if faults:
+            raise TrimError(f"ngspice: {faults[0]}")
+        return lines
+
+    def values(self, *names):
+        """Print the named vectors and return them as floats, each printed exactly once."""
+        lines = self.ask("print " + " ".join(names))
+        found = {}
+        for line in lines:
+            name, equals, value = line.partition("=")
+            if equals:
+                found.setdefault(name.strip().lower(), []).append(value.strip())
+        result = {}
+        for name in names:
+            printed = found.get(name.lower(), [])
+            if len(printed) != 1:
+                raise TrimError(f"ngspice printed {name} {len(printed)} times, not once")
+            try:
+                result[name] = float(printed[0])
+            except ValueError:
+                raise TrimError(f"ngspice printed {name} = {printed[0]!r}, which is not a number") from None
+            if not math.isfinite(result[name]):
+                raise TrimError(f"ngspice printed {name} = {printed[0]}, which is not finite")
+        return result
+
+    def close(self):
+        """quit, and keep what ngspice still prints."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            for line in self.process.stdout:
+                self.log.write(line)
+        except OSError:
+            pass
+        self.process.wait()
+        self.log.close()
+
+    def kill(self):
+        self.process.kill()
+        self.process.wait()
+        self.log.close()
+
+
+class Bench:
+    """The trim bench in one ngspice process: codes by alter, temperature by option temp."""
+
+    def __init__(self, simulator, vdd):
+        self.simulator = simulator
+        self.vdd = vdd
+        self.bits = None
+
+    def set_code(self, code):
+        if not (isinstance(code, int) and 0 <= code < CODES):
+            raise TrimError(f"code {code!r} is outside 0 to {CODES - 1}")
+        bits = [(code >> bit) & 1 for bit in range(BITS)]
+        changed = [bit for bit in range(BITS) if self.bits is None or bits[bit] != self.bits[bit]]
+        if changed:
+            self.simulator.ask(*(f"alter vtrim{bit} dc = {self.vdd * bits[bit]:g}" for bit in changed))
+        self.bits = bits
+
+    def set_temperature(self, temp):
+        self.simulator.ask(f"option temp = {temp:g}")
+
+    def offset(self, code):
+        """Input-referred offset at INP, INN in volts, after checking the output common mode."""
+        self.set_code(code)
+        self.simulator.ask("op")
+        read = self.simulator.values("v(outp)", "v(outn)", "v(vocm)")
+        common_mode = (read["v(outp)"] + read["v(outn)"]) / 2
+        if abs(common_mode - read["v(vocm)"]) > CM_TOLERANCE:
+            raise TrimError(f"at code {code} the output common mode is {common_mode:.4f} V against VOCM at "
+                            f"{read['v(vocm)']:.4f} V, so the operating point is not the amplifier's")
+        return measure.input_offset(read["v(outp)"] - read["v(outn)"], R_IN, R_F, R_SOURCE)
+
+    def probe_resistance(self):
+        current = self.simulator.values("i(vprobe)")["i(vprobe)"]
+        if current == 0:
+            raise TrimError("the temperature probe carries no current")
+        return abs(1 / current)
+
+
+def search(offset_at):
+    """Best code for a monotonic offset(code): successive approximation, then both neighbours."""
+    measured = {}
+
+    def offset(code):
+        if code not in measured:
+            value = offset_at(code)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise TrimError(f"the offset at code {code} is {value!r}, not a finite number")
+            measured[code] = value
+        return measured[code]
+
+    # which way the code moves the offset, from both ends
+    slope = offset(CODES - 1) - offset(0)
+    if slope == 0:
+        raise TrimError("the offset is the same at codes 0 and 63, so the trim does not act")
+    rising = slope > 0
+
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | 1 << bit
+        if (offset(trial) < 0) == rising:
+            code = trial
+
+    candidates = [c for c in (code - 1, code, code + 1) if 0 <= c < CODES]
+    best = min(candidates, key=lambda c: abs(offset(c)))
+    return best, measured
+
+
+def sweep_figures(offsets):
+    """Range in volts from the DAC's zero to the nearer end, and the largest step between codes."""
+    if len(offsets) != CODES or not all(math.isfinite(value) for value in offsets):
+        raise TrimError(f"the sweep needs {CODES} finite offsets")
+    zero = (offsets[CODES // 2 - 1] + offsets[CODES // 2]) / 2
+    reach = min(abs(offsets[0] - zero), abs(offsets[-1] - zero))
+    step = max(abs(after - before) for before, after in zip(offsets, offsets[1:]))
+    return reach, step
+
+
+def _environment():
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+               if not os.environ.get(name)]
+    if missing:
+        raise TrimError(f"{', '.join(missing)} not set")
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    for path in (folder, header, netlist):
+        if not path.exists():
+            raise TrimError(f"{path} does not exist")
+    try:
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except ValueError:
+        raise TrimError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
+    if not (math.isfinite(vdd) and vdd > 0 and math.isfinite(temp)):
+        raise TrimError("SIGNOFF_VDD must be positive and SIGNOFF_TEMP finite")
+    nominal = os.environ.get("SIGNOFF_SEED", "") == ""
+    return folder, header, netlist, vdd, temp, nominal
+
+
+def run(folder, header, netlist, vdd, temp, nominal, command=None, read_limit=READ_LIMIT):
+    deck = folder / "trim.sp"
+    deck.write_text(deck_text(header, netlist))
+    simulator = Ngspice(folder / "trim.log", command, read_limit)
+    try:
+        # num_threads is read when the circuit is loaded, so it is set before source.
+        simulator.ask("set num_threads=1", "set numdgt=10", f"source {deck}")
+        bench = Bench(simulator, vdd)
+
+        code, measured = search(bench.offset)
+        figures = {"offset_uv": abs(measured[code]) * 1e6}
+        resistance = bench.probe_resistance()
+
+        if nominal:
+            reach, step = sweep_figures([bench.offset(c) for c in range(CODES)])
+            figures |= {"range_mv": reach * 1e3, "step_uv": step * 1e6}
+
+        for name, held_temp in (("offset_cold_uv", COLD), ("offset_hot_uv", HOT)):
+            bench.set_temperature(held_temp)
+            figures[name] = abs(bench.offset(code)) * 1e6
+            change = bench.probe_resistance() / resistance - 1
+            direction = math.copysign(1, held_temp - temp)
+            if abs(held_temp - temp) > 1 and change * direction < PROBE_LEAST_CHANGE:
+                raise TrimError(f"at {held_temp:g} C the probe resistor moved {change * 100:.2f} % from its value at "
+                                f"{temp:g} C, so the temperature did not change")
+        figures["code"] = code
+    except BaseException:
+        simulator.kill()
+        raise
+    simulator.close()
+    return figures
+
+
+def main():
+    try:
+        figures = run(*_environment())
+    except (TrimError, ValueError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    for name in ("offset_uv", "offset_cold_uv", "offset_hot_uv", "code", "range_mv", "step_uv"):
+        if name in figures:
+            value = figures[name]
+            print(f"{name} = {value}" if name == "code" else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,25 @@
+* furdrv_bias: cascoded NMOS and PMOS references from the 10 uA IBIAS input
+.subckt furdrv_bias VDD VSS IBIAS VCN VBP VCP
+
+* NMOS reference, low-voltage cascode; the IBIAS pin is VBN
+xmn_ref nref IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ NMOS unit, 10 uA at 2 uA/sq
+xmn_rcas IBIAS VCN nref VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same density as every NMOS cascode
+
+* PMOS reference pulled by an uncascoded NMOS unit, so the loop through VCN can't latch off
+xmn_pull VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ NMOS unit
+xmp_ref pref VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PMOS unit, 10 uA at 1 uA/sq
+xmp_rcas VBP VCP pref VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same density as every PMOS cascode
+
+* VCN from a high-density diode, fed by a PMOS unit
+xmp_feed VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PMOS unit
+xmn_cgen VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.2 as=0.2 pd=2 ps=2 $ W/L 1/7 of the unit: leaves about 0.25 V on each NMOS source
+
+* VCP from a high-density PMOS diode, fed by a cascoded NMOS unit
+xmn_feed nfeed IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ NMOS unit
+xmn_fcas VCP VCN nfeed VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ NMOS cascode
+xmp_cgen VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 1/10 of the unit: leaves about 0.3 V on each PMOS source
+
+* wiring
+c_vbn IBIAS VSS 5f
+c_vbp VBP VSS 5f
+.ends furdrv_bias

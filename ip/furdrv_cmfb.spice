@@ -1,0 +1,31 @@
+* furdrv_cmfb: resistive CM sense, mirror-loaded error amplifier with a PI lag, CMC diode
+.subckt furdrv_cmfb VDD VSS VOP VON VOCM CMC VBN
+
+* output common-mode sense
+xr_sp VOP cms VSS sky130_fd_pr__res_high_po w=0.35 l=59.4 $ 60 kOhm: 120 kOhm across the outputs is a light load
+xr_sn VON cms VSS sky130_fd_pr__res_high_po w=0.35 l=59.4 $ as xr_sp
+xc_sp cms VOP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF, 5x the pair's gate, so the sense is a flat divider past the CM crossover
+xc_sn cms VON sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ as xc_sp
+
+* error amplifier
+xm_tail srcs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ NMOS unit, 10 uA; plain, no room for a cascode at 0.9 V input
+xm_eas drns cms srcs VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32 $ 80 um2 for 0.9 mV of pair offset; lvt keeps the tail saturated at slow_cold
+xm_ear drnr VOCM srcs VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32 $ as xm_eas
+xm_lds drns drns VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=3 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 22 um2 at 2 uA/sq: offset near 1 mV, mirror pole near 30 MHz
+xm_ldr drnr drns VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=3 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as xm_lds
+
+* PI lag on the high-impedance output: the CM error no longer depends on how well the
+* CMFB current matches what the folding nodes need, only on the error amplifier's offset
+xr_z drnr lag VSS sky130_fd_pr__res_high_po w=0.69 l=15.2 $ 8 kOhm sets the gain at the CM crossover (about 9 MHz)
+xm_lag VSS lag VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=4 nf=60 ad=174 as=174 pd=634.8 ps=634.8 $ 18 pF of gate: PI zero near 1.1 MHz; drawn under the MIM capacitors
+
+* CMC drive: degenerated PMOS into the CMC diode
+xm_mir CMC drnr mirs VDD sky130_fd_pr__pfet_01v8_lvt w=33.1 l=1 nf=4 ad=9.599 as=9.599 pd=35.42 ps=35.42 $ about 35 uA, set by the loop
+xr_mirs VDD mirs VSS sky130_fd_pr__res_high_po w=0.69 l=9.49 $ 5 kOhm cuts xm_mir's gm by three, so R_z can be large
+xm_cmc CMC CMC VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ at the CMFB sinks' density; low impedance keeps CMC's pole near 380 MHz
+
+* estimated wire loads
+c_wcms cms VSS 10f
+c_wcmc CMC VSS 20f $ run to both folding sinks
+c_wdrnr drnr VSS 5f
+.ends furdrv_cmfb

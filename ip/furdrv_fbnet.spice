@@ -1,0 +1,26 @@
+* furdrv_fbnet: R_IN and R_F of equal res_high_po units, C_F across each R_F
+.subckt furdrv_fbnet INP INN VIP VIN VOP VON VSS
+
+* one 2.5 kOhm unit everywhere, 2.85 um wide so that ratio mismatch stays near 0.3 %
+* INP side: R_IN into VIN, R_F from VIN to VOP
+xr_inp1 INP inp_mid VSS sky130_fd_pr__res_high_po w=2.85 l=20.66 $ unit: 115 Ohm heads plus 20.66 um of 325 Ohm/sq
+xr_inp2 inp_mid VIN VSS sky130_fd_pr__res_high_po w=2.85 l=20.66
+xr_fp1 VIN fbp_mid VSS sky130_fd_pr__res_high_po w=2.85 l=20.66
+xr_fp2 fbp_mid VOP VSS sky130_fd_pr__res_high_po w=2.85 l=20.66
+
+* INN side
+xr_inn1 INN inn_mid VSS sky130_fd_pr__res_high_po w=2.85 l=20.66
+xr_inn2 inn_mid VIP VSS sky130_fd_pr__res_high_po w=2.85 l=20.66
+xr_fn1 VIP fbn_mid VSS sky130_fd_pr__res_high_po w=2.85 l=20.66
+xr_fn2 fbn_mid VON VSS sky130_fd_pr__res_high_po w=2.85 l=20.66
+
+* C_F equals the summing-node capacitance (0.70 pF of pair gate plus wiring), so beta stays 1/2 at the crossover
+xc_fp VIN VOP sky130_fd_pr__cap_mim_m3_1 w=19.21 l=19.21 $ 0.75 pF, bottom plate on the output
+xc_fn VIP VON sky130_fd_pr__cap_mim_m3_1 w=19.21 l=19.21 $ as xc_fp
+
+* estimated wire loads
+c_wvin VIN VSS 30f $ long run from the array to the pair's gates
+c_wvip VIP VSS 30f
+c_wbot_p VOP VSS 40f $ C_F bottom plates
+c_wbot_n VON VSS 40f
+.ends furdrv_fbnet

@@ -1,0 +1,55 @@
+* furdrv_ota: folded-cascode first stage, Miller-compensated class-A outputs
+.subckt furdrv_ota VDD VSS VIP VIN VOP VON FOLDP FOLDN CMC VBN VCN VBP VCP
+
+* tail
+xm_tail tail VBP VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=1 nf=18 ad=52.2 as=52.2 pd=190.4 ps=190.4 $ 18 PMOS units, 200 uA; long L keeps it in saturation at 0.3 V
+
+* input pair, own well at the tail
+xm_inp FOLDP VIP tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 nf=60 ad=174 as=174 pd=634.8 ps=634.8 $ 300 um2 for 0.63 mV sigma; gm/ID near 17 at 100 uA
+xm_inn FOLDN VIN tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 nf=60 ad=174 as=174 pd=634.8 ps=634.8 $ matched to xm_inp
+
+* folding sinks: fixed share kept below the PMOS load for start-up
+xm_fixp FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=7.25 as=7.25 pd=27.9 ps=27.9 $ 5 NMOS units, 50 uA: 2/3 of the 75 uA load
+xm_fixn FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=7.25 as=7.25 pd=27.9 ps=27.9 $ as xm_fixp
+xm_cmp FOLDP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=28.8 l=0.5 nf=4 ad=8.352 as=8.352 pd=31.12 ps=31.12 $ CMFB share, 3.84x the CMC diode (about 125 uA); short L keeps CMC's pole high
+xm_cmn FOLDN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=28.8 l=0.5 nf=4 ad=8.352 as=8.352 pd=31.12 ps=31.12 $ as xm_cmp
+
+* NMOS cascodes
+xm_ncp outp1 VCN FOLDP VSS sky130_fd_pr__nfet_01v8 w=37.5 l=1 nf=4 ad=10.88 as=10.88 pd=39.82 ps=39.82 $ 75 uA at the bias cascode density
+xm_ncn outn1 VCN FOLDN VSS sky130_fd_pr__nfet_01v8 w=37.5 l=1 nf=4 ad=10.88 as=10.88 pd=39.82 ps=39.82 $ as xm_ncp
+
+* PMOS cascoded loads
+xm_pldp ploadp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=74.06 ps=74.06 $ 7 PMOS units, 75 uA
+xm_pldn ploadn VBP VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=74.06 ps=74.06 $ as xm_pldp
+xm_pcp outp1 VCP ploadp VDD sky130_fd_pr__pfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=74.06 ps=74.06 $ unit density, as the bias cascode
+xm_pcn outn1 VCP ploadn VDD sky130_fd_pr__pfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=74.06 ps=74.06 $ as xm_pcp
+
+* output stages; outp1 falls when VIP rises, so it drives VOP's NMOS
+xm_drvp VOP outp1 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=26.32 ps=26.32 $ 80 uA least current at 0.15 V overdrive
+xm_drvn VON outn1 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=26.32 ps=26.32 $ as xm_drvp
+xm_outp VOP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=1 nf=30 ad=87 as=87 pd=317.4 ps=317.4 $ 30 PMOS units, 320 uA for feedback path plus kick-back
+xm_outn VON VBP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=1 nf=30 ad=87 as=87 pd=317.4 ps=317.4 $ as xm_outp
+
+* Miller compensation with nulling resistor
+xr_zp VOP zp VSS sky130_fd_pr__res_high_po w=2.85 l=2.69 $ 450 Ohm: 1/gm2 moves the zero to infinity, the rest puts it near p2
+xr_zn VON zn VSS sky130_fd_pr__res_high_po w=2.85 l=2.69 $ as xr_zp
+xc_cp1 outp1 zp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF units, 4 pF per side (gm1/C_C near 65 MHz), bottom plate on the driven side
+xc_cp2 outp1 zp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc_cp3 outp1 zp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc_cp4 outp1 zp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc_cn1 outn1 zn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc_cn2 outn1 zn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc_cn3 outn1 zn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xc_cn4 outn1 zn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* estimated wire loads
+c_wtail tail VSS 20f
+c_wfoldp FOLDP VSS 30f
+c_wfoldn FOLDN VSS 30f
+c_woutp1 outp1 VSS 15f
+c_woutn1 outn1 VSS 15f
+c_wzp zp VSS 60f $ C_C bottom plates
+c_wzn zn VSS 60f
+c_wvop VOP VSS 40f
+c_wvon VON VSS 40f
+.ends furdrv_ota

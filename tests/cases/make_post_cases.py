@@ -1,0 +1,109 @@
+"""Writes the post-script cases under tests/cases/post/ in ngspice's wrdata layout."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+TOP = "# written by tests/cases/make_post_cases.py\n"
+
+
+def write(case, name, header, rows):
+    folder = HERE / "post" / case
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [" " + "".join(f"{word:<16}" for word in header)]
+    for row in rows:
+        lines.append(" " + " ".join(f"{value: .8e}" for value in row))
+    (folder / name).write_text(TOP + "\n".join(lines) + "\n")
+
+
+def write_text(case, name, text):
+    folder = HERE / "post" / case
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(TOP + text)
+
+
+# settle: 0.32 V kick-back with a 40 ns time constant and a 20 V/s tail, edge at 1 us
+def settle_rows():
+    time = np.unique(np.round(np.concatenate([
+        np.arange(0, 0.99e-6, 50e-9),
+        np.arange(0.99e-6, 1.01e-6, 0.25e-9),
+        np.arange(1.01e-6, 1.6e-6, 2e-9),
+        np.arange(1.6e-6, 3.6e-6 + 1e-12, 20e-9),
+    ]), 13))
+    track = np.clip((time - 1e-6 + 0.5e-9) / 1e-9, 0, 1) * 1.8
+    since = np.maximum(time - 1e-6, 0)
+    v_diff = 0.75 + 0.32 * np.exp(-since / 40e-9) + 20 * since
+    return np.column_stack([time, v_diff, track])
+
+
+# thd: 7 periods in 64 samples, HD2 at -80 dBc and HD3 at -90 dBc
+def thd_rows():
+    index = np.arange(64)
+    phase = 2 * np.pi * 7 * index / 64
+    v_diff = 0.8 * (np.sin(phase) + 1e-4 * np.sin(2 * phase + 0.2) + 10 ** -4.5 * np.sin(3 * phase + 0.3))
+    return np.column_stack([index * 1e-6, v_diff])
+
+
+# function: gain -0.985 with 1 mV offset against R_IN = R_F = 5 kOhm and R_S = 50 Ohm
+def function_rows():
+    index = np.arange(16)
+    v_in = 0.8 * np.sin(2 * np.pi * 3 * index / 16 + 0.3)
+    return np.column_stack([index * 1e-6 + 8.25e-6, v_in, -0.985 * v_in + 1e-3])
+
+
+# stb: two-pole loop, 60.0 deg at 30 MHz, seen through injection ratios
+def stb_rows():
+    freq = np.logspace(2, 9, 141)
+    first, crossing = 1e3, 30e6
+    second = crossing * math.sqrt(3)
+    gain = math.sqrt(1 + (crossing / first) ** 2) * math.sqrt(4 / 3)
+    loop = gain / ((1 + 1j * freq / first) * (1 + 1j * freq / second))
+    ratio = 0.5 / (1 + 1j * freq / 1e7)
+    t_v = loop * (1 + ratio) + ratio
+    t_i = loop * (1 + 1 / ratio) + 1 / ratio
+    return np.column_stack([freq, t_v.real, t_v.imag, t_i.real, t_i.imag])
+
+
+def main():
+    write("good", "settle.txt", ["time", "v_diff", "track"], settle_rows())
+    write("good", "thd.txt", ["time", "v_diff"], thd_rows())
+    write("good", "function.txt", ["time", "v_in", "v_out"], function_rows())
+    write("good", "resistors.txt", ["index", "r_in", "r_f", "r_source"], [[0, 5000, 5000, 50]])
+    write("good", "stb.txt", ["frequency", "t_v", "t_v", "t_i", "t_i"], stb_rows())
+
+    # a missing column
+    write("missing_column", "settle.txt", ["time", "v_diff"], settle_rows()[:, :2])
+    write("missing_column", "thd.txt", ["time"], thd_rows()[:, :1])
+    write("missing_column", "function.txt", ["time", "v_in"], function_rows()[:, :2])
+    write("missing_column", "resistors.txt", ["index", "r_in", "r_f", "r_source"], [[0, 5000, 5000, 50]])
+    write("missing_column", "stb.txt", ["frequency", "t_v", "t_v", "t_i"], stb_rows()[:, :4])
+
+    # a text in a number
+    for name, header, rows in (("settle.txt", ["time", "v_diff", "track"], settle_rows()),
+                               ("thd.txt", ["time", "v_diff"], thd_rows()),
+                               ("function.txt", ["time", "v_in", "v_out"], function_rows()),
+                               ("stb.txt", ["frequency", "t_v", "t_v", "t_i", "t_i"], stb_rows())):
+        write("text_in_number", name, header, rows)
+        path = HERE / "post" / "text_in_number" / name
+        lines = path.read_text().split("\n")
+        words = lines[5].split()
+        words[1] = "n/a"
+        lines[5] = " " + " ".join(words)
+        path.write_text("\n".join(lines))
+    write("text_in_number", "resistors.txt", ["index", "r_in", "r_f", "r_source"], [[0, 5000, 5000, 50]])
+
+    # an empty file
+    for name in ("settle.txt", "thd.txt", "function.txt", "stb.txt"):
+        write_text("empty", name, "")
+    write("empty", "resistors.txt", ["index", "r_in", "r_f", "r_source"], [[0, 5000, 5000, 50]])
+
+    # a record of the wrong length, and a lost resistor file
+    write("short", "thd.txt", ["time", "v_diff"], thd_rows()[:63])
+    write("short", "function.txt", ["time", "v_in", "v_out"], function_rows()[:15])
+    write("no_resistors", "function.txt", ["time", "v_in", "v_out"], function_rows())
+
+
+if __name__ == "__main__":
+    main()

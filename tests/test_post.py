@@ -1,0 +1,76 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "post"
+FILES = {
+    "settle": ["settle.txt"],
+    "thd": ["thd.txt"],
+    "function": ["function.txt", "resistors.txt"],
+    "stb": ["stb.txt"],
+}
+
+
+def stage(case, kind, folder):
+    """Copy a case's files for one kind without their provenance line, as the deck would leave them."""
+    for name in FILES[kind]:
+        source = CASES / case / name
+        if source.exists():
+            text = source.read_text()
+            assert text.startswith("# written by"), f"{source} lacks its provenance line"
+            (folder / name).write_text(text.split("\n", 1)[1])
+    return folder
+
+
+def post(kind, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    done = subprocess.run([sys.executable, "-m", "furdrv.post", kind], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return done.returncode, figures, done.stderr
+
+
+@pytest.mark.parametrize("kind, expected", [
+    # 0.32 exp(-6.25) + 20 x (0.25 - 2) us = 582.75 uV
+    ("settle", {"error_uv": (582.75, 0.3)}),
+    # 10 log10(1e-8 + 1e-9) = -79.586 dBc
+    ("thd", {"thd_dbc": (-79.586, 0.01)}),
+    # ideal -5000 / 5050 = -0.990099; 100 x |0.985 / 0.990099 - 1| = 0.5150 %
+    ("function", {"gain_error_pct": (0.5150, 0.001), "gain": (-0.985, 1e-6)}),
+    # 180 - atan(30000) - 30 = 60.002 deg at 30 MHz, read from 20 points a decade
+    ("stb", {"pm_deg": (60.0, 0.02), "f_unity_mhz": (30.0, 0.03)}),
+])
+def test_good_file(tmp_path, kind, expected):
+    code, figures, error = post(kind, stage("good", kind, tmp_path))
+    assert code == 0, error
+    assert list(figures) == list(expected)
+    for name, (value, tolerance) in expected.items():
+        assert figures[name] == pytest.approx(value, abs=tolerance)
+
+
+GARBLED = [(case, kind) for case in ("missing_column", "text_in_number", "empty") for kind in FILES]
+GARBLED += [("short", "thd"), ("short", "function"), ("no_resistors", "function"), ("nothing", "settle")]
+
+
+@pytest.mark.parametrize("case, kind", GARBLED)
+def test_garbled_file_fails(tmp_path, case, kind):
+    code, figures, error = post(kind, stage(case, kind, tmp_path))
+    assert code != 0
+    assert figures == {}
+    assert error.startswith(f"post {kind}: ") and len(error.strip().splitlines()) == 1
+
+
+def test_without_folder_or_kind():
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    done = subprocess.run([sys.executable, "-m", "furdrv.post", "settle"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "SIGNOFF_DIR" in done.stderr
+    done = subprocess.run([sys.executable, "-m", "furdrv.post", "noise"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0 and "usage" in done.stderr
