@@ -195,6 +195,9 @@ def unity_crossings(freq, loop_gain):
         share = log_t[i] / (log_t[i] - log_t[i + 1])
         crossing = log_f[i] + share * (log_f[i + 1] - log_f[i])
         margin = 180 + phase[i] + share * (phase[i + 1] - phase[i])
+        # A loop with two integrators (the PI common-mode loop) starts at -180 deg, where
+        # the unwrapped phase may sit a turn away, so the margin is taken to -180 .. 180.
+        margin = (margin + 180) % 360 - 180
         found.append((float(10**crossing), float(margin)))
     if not found:
         raise ValueError("|T| never crosses one in the sweep")

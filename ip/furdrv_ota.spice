@@ -25,8 +25,8 @@ xm_pcp outp1 VCP ploadp VDD sky130_fd_pr__pfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.
 xm_pcn outn1 VCP ploadn VDD sky130_fd_pr__pfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=74.06 ps=74.06 $ as xm_pcp
 
 * output stages; outp1 falls when VIP rises, so it drives VOP's NMOS
-xm_drvp VOP outp1 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=26.32 ps=26.32 $ 80 uA least current at 0.15 V overdrive
-xm_drvn VON outn1 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=26.32 ps=26.32 $ as xm_drvp
+xm_drvp VOP outp1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16 $ W/L of 20 keeps 0.15 V overdrive at its least current (near 140 uA, fast_cold)
+xm_drvn VON outn1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16 $ as xm_drvp
 xm_outp VOP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=1 nf=30 ad=87 as=87 pd=317.4 ps=317.4 $ 30 PMOS units, 320 uA for feedback path plus kick-back
 xm_outn VON VBP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=1 nf=30 ad=87 as=87 pd=317.4 ps=317.4 $ as xm_outp
 

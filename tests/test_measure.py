@@ -244,6 +244,20 @@ def test_middlebrook_recovers_the_loop():
     assert measure.phase_margin_deg(freq, t_v) == pytest.approx(56.62, abs=0.05)
 
 
+def test_two_integrators_and_a_zero():
+    # T = K (1 + s/z) / (s^2 (1 + s/p)) with f in Hz: phase -180 + atan(f/z) - atan(f/p);
+    # at fc = 8 MHz, z = 1 MHz, p = 50 MHz the margin is atan(8) - atan(0.16)
+    # = 82.87506 - 9.09028 = 73.78478 deg, and K = fc^2 sqrt(1 + 0.16^2) / sqrt(1 + 8^2)
+    zero, pole, crossover = 1e6, 50e6, 8e6
+    gain = crossover**2 * math.sqrt(1 + 0.16**2) / math.sqrt(1 + 8**2)
+    freq = np.logspace(3, 9, 601)
+    s = 1j * freq
+    loop = gain * (1 + s / zero) / (s**2 * (1 + s / pole))
+    [(f_unity, margin)] = measure.unity_crossings(freq, loop)
+    assert f_unity == pytest.approx(crossover, rel=2e-3)
+    assert margin == pytest.approx(73.78478, abs=0.05)
+
+
 def zigzag_loop(phase_slope):
     # log10|T| runs 1 -> -1 -> 0.5 -> -1 at x = log10 f = 4, 6, 6.5, 8, crossing one at
     # x = 5, 6.3333 and 7; the phase is linear in x, so interpolation is exact

@@ -1,0 +1,73 @@
+furdrv differential noise on the sampling capacitors in track
+
+.param vdd=1.8
+.include ../ip/furdrv_core.spice
+.include ../ip/furdrv.spice
+.include cdac.spice
+
+vdd VDD 0 {vdd}
+
+* source at 0.5 V common mode, 50 Ohm per leg
+vcm src_cm 0 0.5
+vsp srcp src_cm 0 ac 0.5
+vsn src_cm srcn 0 ac 0.5
+rsp srcp INP 50
+rsn srcn INN 50
+
+vocm vocm_ref 0 0.9
+rocm vocm_ref VOCM 1k
+ibias VDD IBIAS 10u
+rbias VDD IBIAS 10meg
+
+* mid code 32
+xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD 0 0 0 0 0 furdrv
+
+* switches held closed, so the capacitors see the driver in track
+vclk clk 0 {vdd}
+xcdac VDD 0 OUTP OUTN clk CP CN bench_cdac
+
+.save v(OUTP) v(OUTN) v(VOCM)
+
+.control
+set num_threads=1
+op
+
+let cm_check_mv = 1000*((v(outp) + v(outn))/2 - v(vocm))
+if abs(cm_check_mv) > 10
+  echo "output common mode is $&cm_check_mv mV off VOCM: operating point rejected"
+  quit 1
+end
+echo "cm_check_mv = $&cm_check_mv"
+.endc
+
+.include headroom.spice
+
+.control
+* The op-point saves would leave .noise with nothing to record.
+delete all
+noise v(CP,CN) vsp dec 40 1k 100meg 1
+
+* Every res_high_po unit must show up in the summary, or the resistors are silent in this model set.
+let feedback = 0
+foreach unit inp1 inp2 fp1 fp2 inn1 inn2 fn1 fn2
+  let feedback = feedback + onoise_total_r.xdut.xfbnet.xr_{$unit}.rbody^2 + onoise_total_r.xdut.xfbnet.xr_{$unit}.rhead^2
+end
+let filter = 0
+foreach unit fltp fltn
+  let filter = filter + onoise_total_r.xdut.xfilter.xr_{$unit}.rbody^2 + onoise_total_r.xdut.xfilter.xr_{$unit}.rhead^2
+end
+let vn_fbnet_uv = 1e6*sqrt(feedback)
+let vn_filter_uv = 1e6*sqrt(filter)
+echo "vn_fbnet_uv = $&vn_fbnet_uv"
+echo "vn_filter_uv = $&vn_filter_uv"
+if vn_fbnet_uv < 10
+  echo "the feedback resistors give $&vn_fbnet_uv uV rms: res_high_po noise is missing"
+  quit 1
+end
+
+let vn_uv = 1e6*onoise_total
+echo "vn_uv = $&vn_uv"
+quit 0
+.endc
+
+.end

@@ -1,0 +1,75 @@
+furdrv start-up: 10 us supply ramp, from zero and from both OTA outputs held at VDD
+
+.param vdd=1.8
+.param hold=0
+.include ../ip/furdrv_core.spice
+.include cdac.spice
+
+* the top cell's blocks, wired here so that the bench can reach the OTA outputs
+xcore VDD 0 VIP VIN VOP VON VOCM IBIAS VCN VBP VCP VDD 0 0 0 0 0 furdrv_core
+xbias VDD 0 IBIAS VCN VBP VCP furdrv_bias
+xfbnet INP INN VIP VIN VOP VON 0 furdrv_fbnet
+xfilter VOP VON OUTP OUTN 0 furdrv_filter
+
+* supply ramp; VOCM and IBIAS are there from the start
+vdd VDD 0 pwl(0 0 10u {vdd})
+vadc vdd_adc 0 {vdd}
+vocm vocm_ref 0 0.9
+rocm vocm_ref VOCM 1k
+ibias VDD IBIAS 10u
+rbias VDD IBIAS 10meg
+
+* input shorted at 0.5 V, 50 Ohm per leg
+vcm src_cm 0 0.5
+rsp src_cm INP 50
+rsn src_cm INN 50
+
+* CDAC in track
+vclk clk 0 {vdd}
+xcdac vdd_adc 0 OUTP OUTN clk CP CN bench_cdac
+
+* hold switches: strong lvt PMOS from VDD onto the OTA outputs, released at the end of the ramp
+vhold hold_gate 0 pwl(0 {vdd*(1-hold)} 10u {vdd*(1-hold)} 10.001u {vdd})
+xholdp VOP hold_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 nf=60 ad=174 as=174 pd=634.8 ps=634.8
+xholdn VON hold_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 nf=60 ad=174 as=174 pd=634.8 ps=634.8
+
+.control
+set num_threads=1
+save OUTP OUTN VOP VON VOCM VDD
+
+* from zero: uic starts every node at 0 V
+tran 10n 30u uic
+let cm = (v(outp) + v(outn))/2 - v(vocm)
+meas tran cm_zero find cm at=30u
+let cm_error_zero_mv = 1000*abs(cm_zero)
+echo "cm_error_zero_mv = $&cm_error_zero_mv"
+set zero_mv = $&cm_error_zero_mv
+
+* from the outputs held at VDD through the ramp
+alterparam hold=1
+reset
+tran 10n 30u uic
+let cm = (v(outp) + v(outn))/2 - v(vocm)
+meas tran cm_high find cm at=30u
+meas tran held_high find v(vop) at=9.9u
+meas tran supply_high find v(vdd) at=9.9u
+let cm_error_high_mv = 1000*abs(cm_high)
+echo "cm_error_high_mv = $&cm_error_high_mv"
+echo "held_vop_v = $&held_high"
+
+* the held start must really have started high
+if held_high < supply_high - 0.05
+  echo "the outputs were not held at VDD before release: $&held_high V against $&supply_high V"
+  quit 1
+end
+
+* the reset above left the first run's vectors in another plot
+let cm_error_mv = cm_error_high_mv
+if $zero_mv > cm_error_high_mv
+  let cm_error_mv = $zero_mv
+end
+echo "cm_error_mv = $&cm_error_mv"
+quit 0
+.endc
+
+.end
