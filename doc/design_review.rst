@@ -45,7 +45,7 @@ The plan was reviewed before any design work, against the specification and the 
    * - D7
      - HD3 is suppressed by the loop gain at 328 kHz, not 109 kHz, and an output driver near weak inversion gives -76.3 dBc at fast_cold.
      - moderate
-     - The drivers are 10/0.5 um, which keeps the least overdrive at 183 mV or more in the thd and function benches at every corner (least current 160 uA). During the full-scale kick-back at fast_cold the current falls to 100 uA and the overdrive to 138 mV for a few nanoseconds, which stays on the pending list. Every operating-point bench prints the driver's least current and overdrive.
+     - The drivers are 10/0.5 um and the output loads 33 PMOS units. The least overdrive is 164 mV (133 uA, during the full-scale kick-back at fast_cold) and 205 mV or more in the thd and function benches at every corner. Every operating-point bench prints the driver's least current and overdrive.
      - row thd at every corner
    * - D8
      - With unit mismatch the 31 to 32 transition of the trim DAC has a sigma of about 44 uV.
@@ -55,7 +55,7 @@ The plan was reviewed before any design work, against the specification and the 
    * - D9
      - At ss with res and cap low an output at 1.3 V feeds 140 uA into the feedback path and 75 uA into the kick-back, almost cutting off a 250 uA class-A stage.
      - moderate
-     - Each output load is 30 PMOS units (about 340 uA). The sense resistors are 60 kOhm.
+     - Each output load is 33 PMOS units (about 370 uA at tt). The sense resistors are 60 kOhm.
      - settle and thd at the crossings (``make crossings``, not built yet and on the pending list)
    * - D10
      - The plan's CMFB has a loop transconductance near 0.9 mS, so any mismatch between its balanced current and what the folding nodes need stays as CM error. Over 30 mismatch samples the first cut spread from -21 to +12 mV, and 15 samples failed the 10 mV check.

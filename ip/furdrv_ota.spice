@@ -25,10 +25,10 @@ xm_pcp outp1 VCP ploadp VDD sky130_fd_pr__pfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.
 xm_pcn outn1 VCP ploadn VDD sky130_fd_pr__pfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=74.06 ps=74.06 $ as xm_pcp
 
 * output stages; outp1 falls when VIP rises, so it drives VOP's NMOS
-xm_drvp VOP outp1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16 $ W/L of 20 keeps 0.15 V overdrive at its least current (near 140 uA, fast_cold)
+xm_drvp VOP outp1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16 $ W/L of 20 keeps 0.15 V overdrive at its least current (near 130 uA, kick-back at fast_cold)
 xm_drvn VON outn1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16 $ as xm_drvp
-xm_outp VOP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=1 nf=30 ad=87 as=87 pd=317.4 ps=317.4 $ 30 PMOS units, 320 uA for feedback path plus kick-back
-xm_outn VON VBP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=1 nf=30 ad=87 as=87 pd=317.4 ps=317.4 $ as xm_outp
+xm_outp VOP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=330 l=1 nf=33 ad=95.7 as=95.7 pd=349.14 ps=349.14 $ 33 PMOS units, about 370 uA: feedback path and kick-back with 130 uA left in the driver
+xm_outn VON VBP VDD VDD sky130_fd_pr__pfet_01v8 w=330 l=1 nf=33 ad=95.7 as=95.7 pd=349.14 ps=349.14 $ as xm_outp
 
 * Miller compensation with nulling resistor
 xr_zp VOP zp VSS sky130_fd_pr__res_high_po w=2.85 l=2.69 $ 450 Ohm: 1/gm2 moves the zero to infinity, the rest puts it near p2

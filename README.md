@@ -24,29 +24,29 @@ Every figure below is from the schematic with estimated wire loads, made by `sig
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| settling | at most 390 uV | 16.7 uV | 185.7 uV (slow_hot) | met |
-| settling_stretch | at most 195 uV | 16.7 uV | 185.7 uV (slow_hot) | met (stretch) |
-| offset_trimmed | at most 200 uV | 120.4 uV | | met |
-| offset_trimmed_cold | at most 1500 uV | 268.9 uV | | met |
-| offset_trimmed_hot | at most 1500 uV | 183.9 uV | | met |
+| settling | at most 390 uV | 17.1 uV | 189.3 uV (slow_hot) | met |
+| settling_stretch | at most 195 uV | 17.1 uV | 189.3 uV (slow_hot) | met (stretch) |
+| offset_trimmed | at most 200 uV | 120.3 uV | | met |
+| offset_trimmed_cold | at most 1500 uV | 269.1 uV | | met |
+| offset_trimmed_hot | at most 1500 uV | 183.6 uV | | met |
 | trim_range | at least 7 mV | 7.56 mV | | met |
 | trim_step | at most 250 uV | 240.1 uV | | met |
-| thd | at most -76 dBc | -81.2 dBc | -80.7 dBc (slow_hot) | met |
+| thd | at most -76 dBc | -81.2 dBc | -81.0 dBc (slow_hot) | met |
 | thd_stretch | at most -84 dBc | -81.2 dBc | | missed (stretch) |
-| noise | at most 150 uV rms | 118.6 uV | 118.6 uV (tt) | met |
-| pm_differential | at least 60 deg | 70.6 deg | 70.6 deg (tt) | met |
-| pm_common_mode | at least 45 deg | 48.2 deg | 46.5 deg (fast_cold) | met |
+| noise | at most 150 uV rms | 118.5 uV | 118.5 uV (tt) | met |
+| pm_differential | at least 60 deg | 71.6 deg | 71.6 deg (tt) | met |
+| pm_common_mode | at least 45 deg | 48.6 deg | 46.9 deg (fast_cold) | met |
 | startup | at most 10 mV | 1.29 mV | 1.88 mV (slow_cold) | met |
 | startup_mismatch_slow_cold | at most 10 mV | | 5.41 mV (slow_cold, 30 samples) | met |
 | function_typical | at most 0.5 % | 0.157 % | | met |
-| function | at most 1 % | 0.157 % | 0.261 % (slow_hot) | met |
-| supply_current | at most 1.5 mA | 1.112 mA | | met |
+| function | at most 1 % | 0.157 % | 0.262 % (slow_hot) | met |
+| supply_current | at most 1.5 mA | 1.179 mA | | met |
 | sndr_model | at least 68 dB | | | no model yet |
 | model_agreement | at most 100 uV | | | no model yet |
 
-startup_mismatch_slow_cold is the project's own row. It starts the circuit from both outputs held at VDD on 30 mismatch samples at slow_cold, where a starved input pair leaves only the fixed folding sinks against the PMOS loads.
+The noise figure is an estimate from .noise with the sampling switches held closed, because ngspice has no periodic noise analysis and its devices are silent in transient. startup_mismatch_slow_cold is the project's own row. It starts the circuit from both outputs held at VDD on 30 mismatch samples at slow_cold, where a starved input pair leaves only the fixed folding sinks against the PMOS loads.
 
-The sizer (`make sizer`) gives N_TC = 7.40 and a largest R_FLT of 3378 Ohm for C_FLT = 8 pF and the 2 pF CDAC. The chosen R_FLT of 2500 Ohm leaves 35.1 % margin against that limit. The mismatch-free trim search at tt settles on code 32 with 240.1 uV steps.
+The sizer (`make sizer`) gives N_TC = 7.40 and a largest R_FLT of 3378 Ohm for C_FLT = 8 pF and the 2 pF CDAC. The chosen R_FLT of 2500 Ohm leaves 35.1 % margin against that limit. The mismatch-free trim search at tt settles on code 31, where 119.9 uV of offset is left, with 240.1 uV steps.
 
 ## Pins
 
@@ -57,7 +57,7 @@ The sizer (`make sizer`) gives N_TC = 7.40 and a largest R_FLT of 3378 Ohm for C
 | OUTP, OUTN | output | to the CDAC, through the kick-back filter |
 | VOCM | input | output common mode (0.9 V), a gate input |
 | IBIAS | input | 10 uA sunk into an NMOS diode |
-| TRIM5..TRIM0 | input | static CMOS trim code, 0 to 63 (the mismatch-free search finds 32) |
+| TRIM5..TRIM0 | input | static CMOS trim code, 0 to 63 |
 
 ## Files
 
