@@ -41,6 +41,8 @@ save OUTP OUTN VOCM CP CN xcdac.ctl
 tran 0.5n 3.1u 0 0.5n
 
 let cm = 1000*((v(outp) + v(outn))/2 - v(vocm))
+* a failed meas keeps the 1 V marker, which the check below rejects
+let cm_check_mv = 1e3
 meas tran cm_check_mv find cm at=0.98u > /dev/null
 if abs(cm_check_mv) > 10
   echo "output common mode is $&cm_check_mv mV off VOCM: operating point rejected"

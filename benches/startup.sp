@@ -40,7 +40,13 @@ save OUTP OUTN VOP VON VOCM VDD
 * from zero: uic starts every node at 0 V
 tran 10n 30u uic
 let cm = (v(outp) + v(outn))/2 - v(vocm)
+* a failed meas keeps its marker, which is checked below
+let cm_zero = 1e3
 meas tran cm_zero find cm at=30u
+if abs(cm_zero) > 10
+  echo "the common mode of the start from zero could not be read"
+  quit 1
+end
 let cm_error_zero_mv = 1000*abs(cm_zero)
 echo "cm_error_zero_mv = $&cm_error_zero_mv"
 set zero_mv = $&cm_error_zero_mv
@@ -50,9 +56,16 @@ alterparam hold=1
 reset
 tran 10n 30u uic
 let cm = (v(outp) + v(outn))/2 - v(vocm)
+let cm_high = 1e3
+let held_high = -1
+let supply_high = 1e3
 meas tran cm_high find cm at=30u
 meas tran held_high find v(vop) at=9.9u
 meas tran supply_high find v(vdd) at=9.9u
+if abs(cm_high) > 10 or supply_high > 10
+  echo "the held start could not be read"
+  quit 1
+end
 let cm_error_high_mv = 1000*abs(cm_high)
 echo "cm_error_high_mv = $&cm_error_high_mv"
 echo "held_vop_v = $&held_high"

@@ -35,6 +35,8 @@ save OUTP OUTN VOCM CP CN
 tran 2n 72.3u 8u 2n
 
 let cm = 1000*((v(outp) + v(outn))/2 - v(vocm))
+* a failed meas keeps the 1 V marker, which the check below rejects
+let cm_check_mv = 1e3
 meas tran cm_check_mv avg cm from=8u to=72u > /dev/null
 if abs(cm_check_mv) > 10
   echo "output common mode is $&cm_check_mv mV off VOCM: operating point rejected"
@@ -46,7 +48,7 @@ echo "cm_check_mv = $&cm_check_mv"
 .include headroom.spice
 
 .control
-* sample 1 ns before the clock falls, so the switch's own pedestal is not counted
+* sample 0.5 ns before the clock starts to fall, so the switch's own pedestal is not counted
 let v_diff = v(cp) - v(cn)
 let sample_time = vector(64)
 let sample_value = vector(64)

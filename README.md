@@ -40,7 +40,7 @@ Every figure below is from the schematic with estimated wire loads, made by `sig
 | startup_mismatch_slow_cold | at most 10 mV | | 5.41 mV (slow_cold, 30 samples) | met |
 | function_typical | at most 0.5 % | 0.157 % | | met |
 | function | at most 1 % | 0.157 % | 0.262 % (slow_hot) | met |
-| supply_current | at most 1.5 mA | 1.179 mA | | met |
+| supply_current | at most 1.5 mA | 1.168 mA | | met |
 | sndr_model | at least 68 dB | | | no model yet |
 | model_agreement | at most 100 uV | | | no model yet |
 
