@@ -5,8 +5,10 @@ export PATH := $(CURDIR)/$(PYTHON_VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= settle
 CORNER ?= tt
+CELL ?= furdrv_core
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup sizer signoff test pytest sim pending
+.PHONY: setup sizer layout signoff test pytest sim pending
 
 setup: $(PYTHON_VENV)/.done
 
@@ -20,7 +22,14 @@ sizer: setup
 	mkdir -p build
 	python3 -m furdrv.sizer | tee build/sizer.txt
 
-signoff: setup sizer
+# the drawn core, or one of its subcells alone with CELL=furdrv_ota, furdrv_cmfb or furdrv_trim
+layout:
+	mkdir -p build/gds
+	rm -f build/gds/$(CELL).gds
+	CELL=$(CELL) magic -dnull -noconsole -rcfile $(MAGICRC) layout/furdrv_core.tcl </dev/null >build/gds/$(CELL).log 2>&1
+	@test -s build/gds/$(CELL).gds || { tail -20 build/gds/$(CELL).log; echo "Magic wrote no build/gds/$(CELL).gds" >&2; exit 1; }
+
+signoff: setup sizer layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pytest: setup

@@ -7,6 +7,8 @@
 .save @m.xdut.xcore.xota.xm_inp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xota.xm_inp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xota.xm_inn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xota.xm_inn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xdut.xcore.xota.xm_fixp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xota.xm_fixp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xota.xm_fixn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xota.xm_fixn.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xcore.xota.xm_cmp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xota.xm_cmp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xota.xm_cmn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xota.xm_cmn.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xcore.xota.xm_ncp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xota.xm_ncp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xota.xm_ncn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xota.xm_ncn.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xcore.xota.xm_pldp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota.xm_pldp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xota.xm_pldn.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota.xm_pldn.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xcore.xota.xm_pcp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota.xm_pcp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xota.xm_pcn.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota.xm_pcn.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xcore.xota.xm_outp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota.xm_outp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xota.xm_outn.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota.xm_outn.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xcore.xcmfb.xm_tail.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xcmfb.xm_tail.msky130_fd_pr__nfet_01v8[vdsat]
@@ -36,6 +38,18 @@ if other < headroom
   let headroom = other
 end
 echo "margin_sink_cmfb_mv = $&headroom"
+let headroom = 1000*vecmin(abs(@m.xdut.xcore.xota.xm_ncp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xota.xm_ncp.msky130_fd_pr__nfet_01v8[vdsat]))
+let other = 1000*vecmin(abs(@m.xdut.xcore.xota.xm_ncn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xota.xm_ncn.msky130_fd_pr__nfet_01v8[vdsat]))
+if other < headroom
+  let headroom = other
+end
+echo "margin_nmos_cascode_mv = $&headroom"
+let headroom = 1000*vecmin(abs(@m.xdut.xcore.xota.xm_pldp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xota.xm_pldp.msky130_fd_pr__pfet_01v8[vdsat]))
+let other = 1000*vecmin(abs(@m.xdut.xcore.xota.xm_pldn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xota.xm_pldn.msky130_fd_pr__pfet_01v8[vdsat]))
+if other < headroom
+  let headroom = other
+end
+echo "margin_pmos_load_mv = $&headroom"
 let headroom = 1000*vecmin(abs(@m.xdut.xcore.xota.xm_pcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xota.xm_pcp.msky130_fd_pr__pfet_01v8[vdsat]))
 let other = 1000*vecmin(abs(@m.xdut.xcore.xota.xm_pcn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xota.xm_pcn.msky130_fd_pr__pfet_01v8[vdsat]))
 if other < headroom

@@ -6,7 +6,7 @@ furdrv start-up: 10 us supply ramp, from zero and from both OTA outputs held at 
 .include cdac.spice
 
 * the top cell's blocks, wired here so that the bench can reach the OTA outputs
-xcore VDD 0 VIP VIN VOP VON VOCM IBIAS VCN VBP VCP VDD 0 0 0 0 0 furdrv_core
+xcore VDD 0 VIP VIN VOP VON VOCM IBIAS VCN VBP VCP VDD 0 0 0 0 0 cmc cmc furdrv_core
 xbias VDD 0 IBIAS VCN VBP VCP furdrv_bias
 xfbnet INP INN VIP VIN VOP VON 0 furdrv_fbnet
 xfilter VOP VON OUTP OUTN 0 furdrv_filter

@@ -1,18 +1,12 @@
 furdrv common-mode loop gain by Middlebrook injection at CMC
 
 .param vdd=1.8
+.include ../ip/furdrv_core.spice
 .include cdac.spice
 
-* furdrv_core with CMC split between the CMFB output (CMCY) and the sinks' gates (CMCX)
-.subckt furdrv_core_broken VDD VSS VIP VIN VOP VON VOCM VBN VCN VBP VCP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMCY CMCX
-xota VDD VSS VIP VIN VOP VON FOLDP FOLDN CMCX VBN VCN VBP VCP furdrv_ota
-xcmfb VDD VSS VOP VON VOCM CMCY VBN furdrv_cmfb
-xtrim VDD VSS FOLDP FOLDN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBP VCP furdrv_trim
-.ends furdrv_core_broken
-
-* furdrv with both breaks brought out: CMC, and the OTA outputs ahead of their loads
+* furdrv with both breaks brought out: CMCY and CMCX, and the OTA outputs ahead of their loads
 .subckt furdrv_broken VDD VSS INP INN OUTP OUTN VOCM IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMCY CMCX COREP COREN LOADP LOADN
-xcore VDD VSS VIP VIN COREP COREN VOCM IBIAS VCN VBP VCP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMCY CMCX furdrv_core_broken
+xcore VDD VSS VIP VIN COREP COREN VOCM IBIAS VCN VBP VCP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMCY CMCX furdrv_core
 xbias VDD VSS IBIAS VCN VBP VCP furdrv_bias
 xfbnet INP INN VIP VIN LOADP LOADN VSS furdrv_fbnet
 xfilter LOADP LOADN OUTP OUTN VSS furdrv_filter
@@ -35,7 +29,7 @@ xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD 0 0 0 0 0 cmcy cmcx corep coren load
 vclk clk 0 {vdd}
 xcdac VDD 0 OUTP OUTN clk CP CN bench_cdac
 
-* CM injection at CMC: y on the CMFB side, x on the sinks' side
+* CM injection between the core's CMCY (y, the CMFB side) and CMCX (x, the sinks' side)
 vmeas_y cmcy cmc_mid 0
 vinj_cm cmc_inj cmc_mid 0 ac 1
 iinj_cm 0 cmc_inj 0 ac 0

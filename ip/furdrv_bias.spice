@@ -12,12 +12,12 @@ xmp_rcas VBP VCP pref VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.5
 
 * VCN from a high-density diode, fed by a PMOS unit
 xmp_feed VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PMOS unit
-xmn_cgen VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.2 as=0.2 pd=2 ps=2 $ W/L 1/7 of the unit: leaves about 0.25 V on each NMOS source
+xmn_cgen VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W/L 1/10 of the unit: the folding sinks keep 100 mV above vdsat through the kick-back
 
 * VCP from a high-density PMOS diode, fed by a cascoded NMOS unit
 xmn_feed nfeed IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ NMOS unit
 xmn_fcas VCP VCN nfeed VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ NMOS cascode
-xmp_cgen VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 1/10 of the unit: leaves about 0.3 V on each PMOS source
+xmp_cgen VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1.15 l=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ W/L 0.115 of the unit: splits the room between the first-stage PMOS loads (fast_cold) and cascodes (slow_hot kick-back)
 
 * wiring
 c_vbn IBIAS VSS 5f

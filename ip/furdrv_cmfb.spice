@@ -8,24 +8,20 @@ xc_sp cms VOP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF, 5x the pair's g
 xc_sn cms VON sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ as xc_sp
 
 * error amplifier
-xm_tail srcs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ NMOS unit, 10 uA; plain, no room for a cascode at 0.9 V input
+xm_tail srcs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16 $ 2 NMOS units, 20 uA for the mirror's gm; plain, no room for a cascode at 0.9 V input
 xm_eas drns cms srcs VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32 $ 80 um2 for 0.9 mV of pair offset; lvt keeps the tail saturated at slow_cold
 xm_ear drnr VOCM srcs VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32 $ as xm_eas
-xm_lds drns drns VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=3 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 22 um2 at 2 uA/sq: offset near 1 mV, mirror pole near 30 MHz
-xm_ldr drnr drns VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=3 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as xm_lds
+xm_lds drns drns VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 um2 at 10 uA: mirror pole near 80 MHz, and drns sits near the level that xm_mir needs
+xm_ldr drnr drns VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xm_lds
 
 * PI lag on the high-impedance output: the CM error no longer depends on how well the
 * CMFB current matches what the folding nodes need, only on the error amplifier's offset
-xr_z drnr lag VSS sky130_fd_pr__res_high_po w=0.69 l=15.2 $ 8 kOhm sets the gain at the CM crossover (about 9 MHz)
-xm_lag VSS lag VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=4 nf=60 ad=174 as=174 pd=634.8 ps=634.8 $ 18 pF of gate: PI zero near 1.1 MHz; drawn under the MIM capacitors
+xr_z drnr lag VSS sky130_fd_pr__res_high_po w=0.69 l=7.6 $ 4 kOhm sets the gain at the CM crossover (about 8 MHz)
+xm_lag VDD lag VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1200 l=4 nf=120 ad=348 as=348 pd=1269.6 ps=1269.6 $ 36 pF of gate to VDD, about 1 V into inversion at every corner: PI zero near 1.1 MHz; drawn under the MIM capacitors
 
 * CMC drive: degenerated PMOS into the CMC diode
 xm_mir CMC drnr mirs VDD sky130_fd_pr__pfet_01v8_lvt w=33.1 l=1 nf=4 ad=9.599 as=9.599 pd=35.42 ps=35.42 $ about 35 uA, set by the loop
 xr_mirs VDD mirs VSS sky130_fd_pr__res_high_po w=0.69 l=9.49 $ 5 kOhm cuts xm_mir's gm by three, so R_z can be large
 xm_cmc CMC CMC VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ at the CMFB sinks' density; low impedance keeps CMC's pole near 380 MHz
 
-* estimated wire loads
-c_wcms cms VSS 10f
-c_wcmc CMC VSS 20f $ run to both folding sinks
-c_wdrnr drnr VSS 5f
 .ends furdrv_cmfb

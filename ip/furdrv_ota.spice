@@ -21,8 +21,8 @@ xm_ncn outn1 VCN FOLDN VSS sky130_fd_pr__nfet_01v8 w=37.5 l=1 nf=4 ad=10.88 as=1
 * PMOS cascoded loads
 xm_pldp ploadp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=74.06 ps=74.06 $ 7 PMOS units, 75 uA
 xm_pldn ploadn VBP VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=74.06 ps=74.06 $ as xm_pldp
-xm_pcp outp1 VCP ploadp VDD sky130_fd_pr__pfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=74.06 ps=74.06 $ unit density, as the bias cascode
-xm_pcn outn1 VCP ploadn VDD sky130_fd_pr__pfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=74.06 ps=74.06 $ as xm_pcp
+xm_pcp outp1 VCP ploadp VDD sky130_fd_pr__pfet_01v8 w=210 l=1 nf=21 ad=60.9 as=60.9 pd=222.18 ps=222.18 $ a third of the load's density: its low vdsat gives the load its 100 mV
+xm_pcn outn1 VCP ploadn VDD sky130_fd_pr__pfet_01v8 w=210 l=1 nf=21 ad=60.9 as=60.9 pd=222.18 ps=222.18 $ as xm_pcp
 
 * output stages; outp1 falls when VIP rises, so it drives VOP's NMOS
 xm_drvp VOP outp1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16 $ W/L of 20 keeps 0.15 V overdrive at its least current (near 130 uA, kick-back at fast_cold)
@@ -42,14 +42,4 @@ xc_cn2 outn1 zn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xc_cn3 outn1 zn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xc_cn4 outn1 zn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
-* estimated wire loads
-c_wtail tail VSS 20f
-c_wfoldp FOLDP VSS 30f
-c_wfoldn FOLDN VSS 30f
-c_woutp1 outp1 VSS 15f
-c_woutn1 outn1 VSS 15f
-c_wzp zp VSS 60f $ C_C bottom plates
-c_wzn zn VSS 60f
-c_wvop VOP VSS 40f
-c_wvon VON VSS 40f
 .ends furdrv_ota

@@ -176,7 +176,4 @@ xmin0_1 bitb0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 xmip0_2 bit0 bitb0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmin0_2 bit0 bitb0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* estimated wire loads
-c_wfoldp FOLDP VSS 20f $ steering drains, run to the OTA
-c_wfoldn FOLDN VSS 20f
 .ends furdrv_trim
