@@ -8,7 +8,7 @@ CORNER ?= tt
 CELL ?= furdrv_core
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup sizer layout signoff test pytest sim pending
+.PHONY: setup sizer layout signoff crossings margins test pytest sim pending
 
 setup: $(PYTHON_VENV)/.done
 
@@ -31,6 +31,19 @@ layout:
 
 signoff: setup sizer layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# the crossings' run is also part of make signoff; this writes its table
+crossings: setup layout
+	signoff run signoff/crossings.toml
+	python3 -m furdrv.docs crossings
+
+# device margins on the schematic at every corner and crossing
+margins: setup
+	for corner in tt slow_cold slow_hot fast_cold; do \
+	  signoff sim signoff/furdrv.toml margins --schematic --corner $$corner --out build/margins/$$corner || exit 1; done
+	for corner in ff_hot ss_hot_rc_low ff_cold_rc_high sf fs; do \
+	  signoff sim signoff/crossings.toml margins --schematic --corner $$corner --out build/margins/$$corner || exit 1; done
+	python3 -m furdrv.docs margins
 
 pytest: setup
 	python3 -m pytest -q tests

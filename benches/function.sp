@@ -59,11 +59,7 @@ wrdata resistors.txt r_in r_f r_source
 save OUTP OUTN VOCM CP CN srcp srcn
 * 8 warm-up samples are simulated and not kept
 tran 2n 24.3u 8u 2n
-.endc
 
-.include headroom.spice
-
-.control
 * sample 1 ns before the clock falls, as the ADC does
 let v_out_all = v(cp) - v(cn)
 let v_in_all = v(srcp) - v(srcn)

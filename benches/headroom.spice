@@ -13,6 +13,9 @@
 .save @m.xdut.xcore.xota.xm_outp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota.xm_outp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xota.xm_outn.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota.xm_outn.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xcore.xcmfb.xm_tail.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xcmfb.xm_tail.msky130_fd_pr__nfet_01v8[vdsat]
 
+* lag capacitor, which must stay in inversion
+.save @m.xdut.xcore.xcmfb.xm_lag.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xdut.xcore.xcmfb.xm_lag.msky130_fd_pr__pfet_01v8_lvt[vth]
+
 * drivers
 .save @m.xdut.xcore.xota.xm_drvp.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xcore.xota.xm_drvp.msky130_fd_pr__nfet_01v8[vth] @m.xdut.xcore.xota.xm_drvp.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xcore.xota.xm_drvn.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.xcore.xota.xm_drvn.msky130_fd_pr__nfet_01v8[vth] @m.xdut.xcore.xota.xm_drvn.msky130_fd_pr__nfet_01v8[id]
@@ -64,6 +67,8 @@ end
 echo "margin_load_mv = $&headroom"
 let headroom = 1000*vecmin(abs(@m.xdut.xcore.xcmfb.xm_tail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xcmfb.xm_tail.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "margin_cmfb_tail_mv = $&headroom"
+let headroom = 1000*vecmin(abs(@m.xdut.xcore.xcmfb.xm_lag.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xcore.xcmfb.xm_lag.msky130_fd_pr__pfet_01v8_lvt[vth]))
+echo "overdrive_lag_mv = $&headroom"
 let headroom = 1000*vecmin(@m.xdut.xcore.xota.xm_drvp.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xota.xm_drvp.msky130_fd_pr__nfet_01v8[vth])
 echo "overdrive_drvp_mv = $&headroom"
 let headroom = 1000*vecmin(@m.xdut.xcore.xota.xm_drvp.msky130_fd_pr__nfet_01v8[id])

@@ -38,11 +38,7 @@ if abs(cm_check_mv) > 10
   quit 1
 end
 echo "cm_check_mv = $&cm_check_mv"
-.endc
 
-.include headroom.spice
-
-.control
 * The op-point saves would leave .noise with nothing to record.
 delete all
 noise v(CP,CN) vsp dec 40 1k 100meg 1

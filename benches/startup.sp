@@ -39,15 +39,18 @@ save OUTP OUTN VOP VON VOCM VDD
 
 * from zero: uic starts every node at 0 V
 tran 10n 30u uic
+* largest deviation over the last 5 us, so that slow ringing is not read at a zero crossing
 let cm = (v(outp) + v(outn))/2 - v(vocm)
 * a failed meas keeps its marker, which is checked below
-let cm_zero = 1e3
-meas tran cm_zero find cm at=30u
-if abs(cm_zero) > 10
+let cm_zero_high = 1e3
+let cm_zero_low = 1e3
+meas tran cm_zero_high max cm from=25u to=30u
+meas tran cm_zero_low min cm from=25u to=30u
+if abs(cm_zero_high) > 10 or abs(cm_zero_low) > 10
   echo "the common mode of the start from zero could not be read"
   quit 1
 end
-let cm_error_zero_mv = 1000*abs(cm_zero)
+let cm_error_zero_mv = 1000*max(abs(cm_zero_high), abs(cm_zero_low))
 echo "cm_error_zero_mv = $&cm_error_zero_mv"
 set zero_mv = $&cm_error_zero_mv
 
@@ -56,17 +59,19 @@ alterparam hold=1
 reset
 tran 10n 30u uic
 let cm = (v(outp) + v(outn))/2 - v(vocm)
-let cm_high = 1e3
+let cm_held_high = 1e3
+let cm_held_low = 1e3
 let held_high = -1
 let supply_high = 1e3
-meas tran cm_high find cm at=30u
+meas tran cm_held_high max cm from=25u to=30u
+meas tran cm_held_low min cm from=25u to=30u
 meas tran held_high find v(vop) at=9.9u
 meas tran supply_high find v(vdd) at=9.9u
-if abs(cm_high) > 10 or supply_high > 10
+if abs(cm_held_high) > 10 or abs(cm_held_low) > 10 or supply_high > 10
   echo "the held start could not be read"
   quit 1
 end
-let cm_error_high_mv = 1000*abs(cm_high)
+let cm_error_high_mv = 1000*max(abs(cm_held_high), abs(cm_held_low))
 echo "cm_error_high_mv = $&cm_error_high_mv"
 echo "held_vop_v = $&held_high"
 

@@ -57,11 +57,7 @@ if abs(cm_check_mv) > 10
   quit 1
 end
 echo "cm_check_mv = $&cm_check_mv"
-.endc
 
-.include headroom.spice
-
-.control
 delete all
 save cmcy cmc_inj corep coren injp injn vmeas_y#branch vmeas_x#branch vmeas_yp#branch vmeas_yn#branch vmeas_xp#branch vmeas_xn#branch
 

@@ -51,11 +51,7 @@ if abs(cm_check_mv) > 10
   quit 1
 end
 echo "cm_check_mv = $&cm_check_mv"
-.endc
 
-.include headroom.spice
-
-.control
 delete all
 save corep coren injp injn vmeas_yp#branch vmeas_yn#branch vmeas_xp#branch vmeas_xn#branch
 

@@ -41,11 +41,7 @@ if abs(cm_check_mv) > 10
   quit 1
 end
 echo "cm_check_mv = $&cm_check_mv"
-.endc
 
-.include headroom.spice
-
-.control
 let idd = -1000*vdd#branch
 let idd_ma = -1
 meas tran idd_ma avg idd from=2u to=3u > /dev/null

@@ -43,11 +43,7 @@ if abs(cm_check_mv) > 10
   quit 1
 end
 echo "cm_check_mv = $&cm_check_mv"
-.endc
 
-.include headroom.spice
-
-.control
 * sample 0.5 ns before the clock starts to fall, so the switch's own pedestal is not counted
 let v_diff = v(cp) - v(cn)
 let sample_time = vector(64)

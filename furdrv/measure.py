@@ -204,6 +204,21 @@ def unity_crossings(freq, loop_gain):
     return found
 
 
+def lead_below_crossover(freq, loop_gain):
+    """Least phase above -180 deg where |T| is still above one, below its first unity crossing.
+
+    A loop with two integrators below a zero (the PI common-mode loop) starts near -180 deg; a
+    negative figure means its phase dips under -180 deg while it still has gain, so it is only
+    conditionally stable.
+    """
+    f_unity = unity_crossings(freq, loop_gain)[0][0]
+    freq = np.asarray(freq, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    below = freq < f_unity
+    lead = (np.degrees(np.unwrap(np.angle(loop_gain))) + 360) % 360 - 180
+    return float(lead[below].min())
+
+
 def phase_margin_deg(freq, loop_gain):
     """Lowest phase margin over every unity crossing of |T|."""
     return min(margin for _, margin in unity_crossings(freq, loop_gain))

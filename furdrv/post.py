@@ -86,7 +86,8 @@ def stb(folder):
     data = read_wrdata(folder / "stb.txt", ["frequency", ("t_v", True), ("t_i", True)])
     loop = measure.middlebrook_loop_gain(data["t_v"], data["t_i"])
     f_unity, margin = min(measure.unity_crossings(data["frequency"], loop), key=lambda crossing: crossing[1])
-    return {"pm_deg": margin, "f_unity_mhz": f_unity / 1e6}
+    lead = measure.lead_below_crossover(data["frequency"], loop)
+    return {"pm_deg": margin, "f_unity_mhz": f_unity / 1e6, "lead_below_deg": lead}
 
 
 KINDS = {"settle": settle, "thd": thd, "function": function, "stb": stb}

@@ -9,8 +9,8 @@ xm_inp FOLDP VIP tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 nf=60 ad=174 
 xm_inn FOLDN VIN tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 nf=60 ad=174 as=174 pd=634.8 ps=634.8 $ matched to xm_inp
 
 * folding sinks: fixed share kept below the PMOS load for start-up
-xm_fixp FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=7.25 as=7.25 pd=27.9 ps=27.9 $ 5 NMOS units, 50 uA: 2/3 of the 75 uA load
-xm_fixn FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=7.25 as=7.25 pd=27.9 ps=27.9 $ as xm_fixp
+xm_fixp FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=2 nf=5 ad=14.5 as=14.5 pd=55.8 ps=55.8 $ 5 NMOS units, 50 uA: 2/3 of the 75 uA load; 100 um2 keeps its share of the offset near 0.8 mV
+xm_fixn FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=2 nf=5 ad=14.5 as=14.5 pd=55.8 ps=55.8 $ as xm_fixp
 xm_cmp FOLDP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=28.8 l=0.5 nf=4 ad=8.352 as=8.352 pd=31.12 ps=31.12 $ CMFB share, 3.84x the CMC diode (about 125 uA); short L keeps CMC's pole high
 xm_cmn FOLDN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=28.8 l=0.5 nf=4 ad=8.352 as=8.352 pd=31.12 ps=31.12 $ as xm_cmp
 
@@ -19,8 +19,8 @@ xm_ncp outp1 VCN FOLDP VSS sky130_fd_pr__nfet_01v8 w=37.5 l=1 nf=4 ad=10.88 as=1
 xm_ncn outn1 VCN FOLDN VSS sky130_fd_pr__nfet_01v8 w=37.5 l=1 nf=4 ad=10.88 as=10.88 pd=39.82 ps=39.82 $ as xm_ncp
 
 * PMOS cascoded loads
-xm_pldp ploadp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=74.06 ps=74.06 $ 7 PMOS units, 75 uA
-xm_pldn ploadn VBP VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=74.06 ps=74.06 $ as xm_pldp
+xm_pldp ploadp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=140 l=2 nf=7 ad=40.6 as=40.6 pd=148.12 ps=148.12 $ 7 PMOS units, 75 uA; 280 um2 keeps its share of the offset near 0.8 mV
+xm_pldn ploadn VBP VDD VDD sky130_fd_pr__pfet_01v8 w=140 l=2 nf=7 ad=40.6 as=40.6 pd=148.12 ps=148.12 $ as xm_pldp
 xm_pcp outp1 VCP ploadp VDD sky130_fd_pr__pfet_01v8 w=210 l=1 nf=21 ad=60.9 as=60.9 pd=222.18 ps=222.18 $ a third of the load's density: its low vdsat gives the load its 100 mV
 xm_pcn outn1 VCP ploadn VDD sky130_fd_pr__pfet_01v8 w=210 l=1 nf=21 ad=60.9 as=60.9 pd=222.18 ps=222.18 $ as xm_pcp
 

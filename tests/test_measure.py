@@ -258,6 +258,43 @@ def test_two_integrators_and_a_zero():
     assert margin == pytest.approx(73.78478, abs=0.05)
 
 
+def dipping_loop(dips):
+    # |T| falls from 1e4 at 1 kHz to one at x = log10 f = 7; the phase sits at -170 deg with a
+    # Gaussian dip of the given depth at each given x, so the least lead is 10 - the deepest dip
+    x = np.linspace(3, 9, 601)
+    phase = np.full_like(x, -170.0)
+    for place, depth in dips:
+        phase -= depth * np.exp(-(((x - place) / 0.2) ** 2))
+    return 10**x, 10 ** (7 - x) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("dips, least", [
+    ([(4.0, 25.0), (6.0, 5.0)], -15.0),
+    ([(4.0, 5.0), (6.0, 25.0)], -15.0),
+    ([(4.0, 5.0), (6.0, 8.0)], 2.0),
+    ([(4.0, 8.0), (6.0, 5.0)], 2.0),
+])
+def test_lead_below_crossover_finds_the_deepest_dip(dips, least):
+    freq, loop = dipping_loop(dips)
+    assert measure.lead_below_crossover(freq, loop) == pytest.approx(least, abs=0.05)
+
+
+def test_lead_below_crossover_ignores_what_lies_past_the_crossover():
+    # a dip of 60 deg at 100 MHz, where |T| is 0.1, is no part of the figure
+    freq, loop = dipping_loop([(8.0, 60.0)])
+    assert measure.lead_below_crossover(freq, loop) == pytest.approx(10.0, abs=0.05)
+
+
+def test_lead_below_crossover_of_two_integrators_and_a_zero():
+    # -180 + atan(f/z) - atan(f/p) is least at the sweep's first point, 1 kHz:
+    # atan(1e-3) - atan(2e-5) = 0.057296 - 0.001146 = 0.05615 deg
+    zero, pole = 1e6, 50e6
+    freq = np.logspace(3, 9, 601)
+    s = 1j * freq
+    loop = 1e12 * (1 + s / zero) / (s**2 * (1 + s / pole))
+    assert measure.lead_below_crossover(freq, loop) == pytest.approx(0.05615, abs=1e-4)
+
+
 def zigzag_loop(phase_slope):
     # log10|T| runs 1 -> -1 -> 0.5 -> -1 at x = log10 f = 4, 6, 6.5, 8, crossing one at
     # x = 5, 6.3333 and 7; the phase is linear in x, so interpolation is exact
