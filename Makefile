@@ -6,9 +6,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= settle
 CORNER ?= tt
 CELL ?= furdrv_core
+PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup sizer layout signoff crossings margins test pytest sim pending
+.PHONY: setup sizer layout picture signoff crossings margins test pytest sim pending
 
 setup: $(PYTHON_VENV)/.done
 
@@ -28,6 +29,10 @@ layout:
 	rm -f build/gds/$(CELL).gds
 	CELL=$(CELL) magic -dnull -noconsole -rcfile $(MAGICRC) layout/furdrv_core.tcl </dev/null >build/gds/$(CELL).log 2>&1
 	@test -s build/gds/$(CELL).gds || { tail -20 build/gds/$(CELL).log; echo "Magic wrote no build/gds/$(CELL).gds" >&2; exit 1; }
+
+# the committed picture of the drawn core
+picture: layout
+	python3 layout/picture.py build/gds/furdrv_core.gds doc/furdrv_core.png 1400
 
 signoff: setup sizer layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -2,6 +2,9 @@ furdrv common-mode loop gain by Middlebrook injection at CMC
 
 .param vdd=1.8
 .include ../ip/furdrv_core.spice
+.include ../ip/furdrv_bias.spice
+.include ../ip/furdrv_fbnet.spice
+.include ../ip/furdrv_filter.spice
 .include cdac.spice
 
 * furdrv with both breaks brought out: CMCY and CMCX, and the OTA outputs ahead of their loads

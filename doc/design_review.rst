@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, against the specification and the locked limits, by reading and hand calculation. The findings D1 to D9 come from that review and D11 from a second reading of the plan. D10 was found in simulation of the first cut and changes the plan's common-mode feedback. Each finding is covered by the test or run named in its row. Rows are the specification's limits in ``signoff/furdrv.limits.toml`` and the project's own rows in ``signoff/furdrv.toml``; tests are in ``tests/``.
+The plan was reviewed before any design work, against the specification and the locked limits, by reading and hand calculation. The findings D1 to D9 come from that review and D11 from a second reading of the plan. D10 was found in simulation of the first cut and changes the plan's common-mode feedback. D12 to D17 come from an independent review of that proportional-integral CMFB and of the first cut's benches, read against the drawn core that followed; the last two rows are that review's smaller points. Figures named "extracted" come from ``signoff run signoff/furdrv.toml``, which simulates the drawn core from its extraction. Each finding is covered by the test or run named in its row. Rows are the specification's limits in ``signoff/furdrv.limits.toml`` and the project's own rows in ``signoff/furdrv.toml``; tests are in ``tests/``.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was reviewed before any design work, against the specification and the 
    * - D1
      - The trim was sized at the OTA input, but the offset with the input shorted reaches the output through the noise gain of 1.99 and is read at INP and INN through the signal gain of 0.99. Each code would be 474 uV against the 250 uV step limit.
      - serious
-     - Offsets are referred to INP and INN. The unit current is 59 uV times gm1 (95.7 nA for gm1 = 1.61 mS at tt), which gives a 240.1 uV step in ``signoff run signoff/furdrv.toml``.
+     - Offsets are referred to INP and INN. The unit current is 59 uV times gm1 (95.7 nA for gm1 = 1.61 mS at tt), which gives a 240.2 uV step in ``signoff run signoff/furdrv.toml``.
      - ``test_offset_of_a_source_at_inp``, ``test_offset_at_the_ota_input_counts_twice``; rows trim_step, trim_range, offset_trimmed
    * - D2
      - CMC drove the folding sinks ahead of the Miller stage, which already integrates, and a mirror-loaded error amplifier added a second pole near 4 MHz, so the common-mode loop had two integrators and no phase margin.
@@ -45,8 +45,8 @@ The plan was reviewed before any design work, against the specification and the 
    * - D7
      - HD3 is suppressed by the loop gain at 328 kHz, not 109 kHz, and an output driver near weak inversion gives -76.3 dBc at fast_cold.
      - moderate
-     - The drivers are 10/0.5 um and the output loads 33 PMOS units. The least overdrive is 164 mV (133 uA, during the full-scale kick-back at fast_cold) and 205 mV or more in the thd and function benches at every corner (``signoff run signoff/furdrv.toml``). Every operating-point bench prints the driver's least current and overdrive.
-     - row thd at every corner
+     - The drivers are 10/0.5 um and the output loads 33 PMOS units. The least overdrive is 155 mV (122 uA, during the full-scale kick-back at fast_cold, ``make margins``). The kick-back current is bounded by the sizer (see D17).
+     - row thd at every corner; the driver's least current and overdrive in the margins bench at every corner and crossing (``make margins``, recorded in ``doc/margins.md``)
    * - D8
      - With unit mismatch the 31 to 32 transition of the trim DAC has a sigma of about 44 uV.
      - moderate
@@ -56,14 +56,54 @@ The plan was reviewed before any design work, against the specification and the 
      - At ss with res and cap low an output at 1.3 V feeds 140 uA into the feedback path and 75 uA into the kick-back, almost cutting off a 250 uA class-A stage.
      - moderate
      - Each output load is 33 PMOS units (about 370 uA at tt). The sense resistors are 60 kOhm.
-     - settle and thd at the crossings (``make crossings``, not built yet and on the pending list)
+     - settle and thd at the crossing ss_hot_rc_low in ``signoff/crossings.toml`` (met on the extracted core); the driver's least current there in ``doc/margins.md``
    * - D10
      - The plan's CMFB has a loop transconductance near 0.9 mS, so any mismatch between its balanced current and what the folding nodes need stays as CM error. Over 30 mismatch samples the first cut spread from -21 to +12 mV, and 15 samples failed the 10 mV check.
      - serious
-     - Mirror-loaded error amplifier with 8 kOhm and 18 pF on its output (PI zero near 1.1 MHz, about 85 dB of DC gain), and a degenerated mirror into the CMC diode. The operating-point check of ``signoff run signoff/furdrv.toml`` reads -1.2 to -1.9 mV at the four corners, and all 30 trim samples pass it. Its independent review is still open.
+     - Mirror-loaded error amplifier with 8 kOhm and 18 pF on its output (PI zero near 1.1 MHz, about 85 dB of DC gain), and a degenerated mirror into the CMC diode. The operating-point check of ``signoff run signoff/furdrv.toml`` read -1.2 to -1.9 mV at the four corners, and all 30 trim samples passed it. Its independent review gave D12 to D16.
      - rows pm_common_mode, startup; the check in every operating-point bench; bench trim on 30 samples
    * - D11
      - Half the sink under CMFB control does not ensure start-up: at slow_cold with both outputs near 1.7 V the CMFB share is off, and escape needs the fixed sink below the PMOS cascode current plus leftovers. A die whose NMOS-to-PMOS bias ratio is 3 % high can stay latched.
      - serious
      - The fixed sink is at most 80 % of the PMOS cascode load in its branch (5 against 7 units, 0.70 to 0.75 over the corners in scratch operating points of the first stage).
      - row startup at every corner; project row startup_mismatch_slow_cold (start from outputs held at VDD on 30 fixed-seed samples at slow_cold)
+   * - D12
+     - The common-mode margin was 48.6 deg at tt and 46.9 at fast_cold against 45, and about 9 deg of its excess phase came from the error amplifier's mirror pole near 30 MHz (loads 7.5/3 um at 5 uA). A smaller mirror gained the phase but raised the worst start-from-VDD CM error on 30 samples at slow_cold from 5.41 to 7.68 mV.
+     - serious
+     - The amplifier runs at 20 uA with 5/2 um loads, which moves the mirror pole near 80 MHz and brings drns to the level xm_mir needs, so the systematic CM error fell to -0.1 to -0.8 mV. R_Z is 4 kOhm and the lag 48 pF (PI zero near 0.8 MHz). Schematic: 55.1 to 61.6 deg; extracted: 52.1 to 58.9 deg, under the 55 deg target at fast_cold, tt and slow_hot (design note on the mirror pole). startup_mismatch_slow_cold fell to 4.11 mV extracted. At the crossing ss_hot_rc_low the extracted margin is 46.2 deg, the loop's thinnest case.
+     - pm_common_mode at every corner and ``signoff/crossings.toml`` pm_common_mode at every crossing, on the extracted core; pm_common_mode_core in ``signoff/furdrv_core.toml``; startup_mismatch_slow_cold
+   * - D13
+     - The lag capacitor was an nfet_01v8 of 600/4 um with its gate on lag, 7 mV above threshold at slow_cold, where its capacitance fell to 15.3 pF against 17.8 at tt.
+     - serious
+     - The lag capacitor is a pfet_01v8_lvt with source, drain and well on VDD, now 1600/4 um. Its least overdrive over the kick-back is 0.27 V or more at every corner and crossing (``make margins``).
+     - the lag's overdrive in ``doc/margins.md``; stb_cm and startup at every corner and crossing
+   * - D14
+     - The folding sinks kept 84 mV at fast_cold and the PMOS cascodes 87 mV in the kick-back at slow_hot. Printing every first-stage device added the PMOS loads, at 58 mV at fast_cold.
+     - moderate
+     - VCN from a 1/10 diode, PMOS cascodes of 210/1 um and the VCP diode at 0.12 of the unit. Every first-stage device keeps 107 mV or more at the four corners. At the crossing ss_hot_rc_low the PMOS cascodes keep 89 mV, missed after three recorded attempts (design note on the first-stage margins).
+     - the margins bench on the schematic at every corner and crossing (``make margins``, recorded in ``doc/margins.md``)
+   * - D15
+     - The benches printed margins from device probes of the schematic, which the extracted core renumbers, so every deck would have voided its run once the core was drawn.
+     - moderate
+     - The signed-off decks read only nets. The probes live in ``benches/headroom.spice``, included only by ``benches/margins.sp``, a bench that no row uses and that runs with ``signoff sim ... --schematic``. The kick-back stimulus is shared with the settle deck.
+     - every row met on the extracted core in ``signoff run signoff/furdrv.toml``; ``make margins``
+   * - D16
+     - stb_cm rebuilt the core from its blocks to break CMC, so on a drawn core its margin would still have been the schematic's.
+     - moderate
+     - The core has the ports CMCY and CMCX, joined by a wire in ``furdrv``. stb_cm breaks the loop between them around the core as drawn.
+     - pm_common_mode in ``signoff/furdrv.toml`` and pm_common_mode_core in ``signoff/furdrv_core.toml``, both on the extracted core
+   * - D17
+     - THD at tt was -81.2 dBc against the -84 dBc stretch. The HD3 comes from the tracking current of the sampling switches' channel charge across R_FLT, not from the OTA. A lower R_FLT passes a larger kick-back current, which took the VON driver to 144 mV of overdrive at fast_cold.
+     - moderate
+     - The sizer weighs three bounds on R_FLT: settling, THD (25.6 dB a decade of R_FLT, from the runs) and a kick-back current of 150 uA. At 8 pF no R_FLT meets all three, so it takes C_FLT = 10 pF and R_FLT = 1.8 kOhm. Attempts 1 to 3 are in the design note on the THD stretch. Extracted: -84.85 dBc at tt, -84.38 at fast_cold, noise 109.1 uV at tt.
+     - thd at every corner, thd_stretch at tt, noise, settling; the driver's overdrive in ``doc/margins.md``; ``tests/test_sizer.py``
+   * - D18
+     - The start-up deck read the common mode at one instant, so slow ringing could pass unseen.
+     - minor
+     - The deck reads the largest deviation over the last 5 us of each start.
+     - row startup; startup_mismatch_slow_cold
+   * - D19
+     - The loop-gain post-processing printed no phase below the crossover, though the common-mode loop starts near -180 deg. The reviewer took this to be two integrators below the PI zero and the loop to be free of conditional stability.
+     - minor
+     - The post prints ``lead_below_deg``, the least phase above -180 deg below the first crossover. On the extracted core it reads -55.8 deg at tt and -55.9 to -59.2 deg at the other corners; in a scratch run on the schematic the dip lay near 25 kHz, where the loop gain was 77 dB. That case proves the reviewer's picture wrong: the loop gain is -19400 at 0.1 Hz (phase 180 deg with a flat magnitude, in a scratch stb_cm sweep from 0.1 Hz at tt on the schematic), because the OTA broken at CMC has its own positive common-mode loop (the start-up latch of D3 and D11), which gives the open loop one right-half-plane pole. The Nyquist count on the same record is one counterclockwise encirclement of -1, so the closed loop is stable, and the phase is back above -180 deg at 317 kHz with 44 dB of gain, which is how far the CMFB gain could fall before the loop turned unstable. Start-up from zero and from the outputs at VDD, where the error amplifier saturates, settles at every corner, crossing and sample.
+     - stb_cm's ``lead_below_deg``; ``tests/test_measure.py`` lead cases; startup and startup_mismatch_slow_cold

@@ -2,7 +2,10 @@
 SAR ADC in Low-Power Ultrasound Imaging Systems", Section II, equations 3 to 6.
 
 We size for the worst step the CDAC can return, a full-scale one, in place of the paper's
-sine-slope step.
+sine-slope step. Settling sets only the largest R_FLT. Two more bounds come from our transistor
+runs: the sampled THD grows with R_FLT, because the tracking current of the sampling switches'
+channel charge drops across it, and the kick-back current V_step / R_FLT takes the output driver
+towards weak inversion. C_FLT is the smallest whole picofarad that leaves a window between them.
 """
 
 import math
@@ -11,8 +14,20 @@ FULL_SCALE = 1.6  # V, differential
 BITS = 12
 C_DAC = 2e-12  # F per side
 T_WINDOW = 250e-9  # s, sampling window
-STEP_SHARE = 1 / 5  # largest returned step, as a share of full scale
 R_GRID = 100.0  # Ohm
+
+# THD at the sampled output against R_FLT, thd bench at tt with C_FLT = 8 pF: -81.20 dBc at 2.5 kOhm,
+# -83.64 at 2.0 and -84.85 at 1.77 kOhm (scratch signoff sim runs, in the design note on the THD stretch),
+# so THD moves as 25.6 log10(R_FLT)
+THD_REFERENCE = -81.2  # dBc
+R_REFERENCE = 2500.0  # Ohm
+THD_SLOPE = 25.6  # dB per decade of R_FLT
+THD_TARGET = -84.0  # dBc, the stretch row
+THD_MARGIN = 0.5  # dB
+
+# largest kick-back current through R_FLT for which the driver keeps 0.15 V of overdrive at fast_cold:
+# 161 mV at 128 uA and 149.9 mV at 160 uA in the same runs
+KICK_CURRENT = 150e-6  # A
 
 # kit corners of R_FLT x (C_FLT + C_DAC)
 SHEET_NOMINAL = 325.0  # Ohm/sq, res_high_po
@@ -65,25 +80,38 @@ def corner_growth(sheet_nominal=SHEET_NOMINAL, sheet_high=SHEET_HIGH, mim_nomina
     return (1 + res_high) * (1 + cap_high) * (1 + hot)
 
 
-def choose_c_flt(c_dac=C_DAC, share=STEP_SHARE, full_scale=FULL_SCALE, largest_pf=1000):
-    """Smallest whole picofarad C_FLT whose returned step is at most share x full scale."""
-    _positive(share=share)
-    if share >= 1:
-        raise ValueError(f"share must be below 1, got {share}")
+def r_flt_thd(target=THD_TARGET - THD_MARGIN, reference=THD_REFERENCE, r_reference=R_REFERENCE,
+              slope=THD_SLOPE):
+    """Largest R_FLT whose THD stays at the target."""
+    _positive(r_reference=r_reference, slope=slope)
+    for name, value in (("target", target), ("reference", reference)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise ValueError(f"{name} must be a finite number, got {value!r}")
+    return r_reference * 10 ** ((target - reference) / slope)
+
+
+def r_flt_kick(c_flt, c_dac=C_DAC, full_scale=FULL_SCALE, current=KICK_CURRENT):
+    """Smallest R_FLT that keeps the kick-back current at the driver's limit."""
+    _positive(current=current)
+    return returned_step(c_flt, c_dac, full_scale) / current
+
+
+def r_flt_window(c_flt, growth, grid=R_GRID, c_dac=C_DAC):
+    """Grid values (lowest, highest) that R_FLT may take with this C_FLT; lowest > highest when none."""
+    _positive(growth=growth, grid=grid)
+    # The tolerance keeps a bound that falls on the grid from moving a step on rounding.
+    highest = math.floor(min(r_flt_limit(c_flt, c_dac) / growth, r_flt_thd()) / grid * (1 + 1e-12)) * grid
+    lowest = math.ceil(r_flt_kick(c_flt, c_dac) / grid * (1 - 1e-12)) * grid
+    return lowest, highest
+
+
+def choose_filter(growth, grid=R_GRID, c_dac=C_DAC, largest_pf=100):
+    """Smallest whole picofarad C_FLT with a window, and the highest R_FLT in it (least noise and current)."""
     for picofarads in range(1, largest_pf + 1):
-        # The tolerance keeps an exact ratio such as 2/(2+8) from failing on rounding.
-        if returned_step(picofarads * 1e-12, c_dac, full_scale) <= share * full_scale * (1 + 1e-12):
-            return picofarads * 1e-12
-    raise ValueError(f"no C_FLT up to {largest_pf} pF brings the step to {share} of full scale")
-
-
-def choose_r_flt(limit, growth, grid=R_GRID):
-    """Largest multiple of the grid that keeps R_FLT within the limit at the slow corner."""
-    _positive(limit=limit, growth=growth, grid=grid)
-    steps = math.floor(limit / growth / grid * (1 + 1e-12))
-    if steps < 1:
-        raise ValueError(f"limit {limit} Ohm over growth {growth} is below one grid step of {grid} Ohm")
-    return steps * grid
+        lowest, highest = r_flt_window(picofarads * 1e-12, growth, grid, c_dac)
+        if lowest <= highest:
+            return picofarads * 1e-12, highest
+    raise ValueError(f"no C_FLT up to {largest_pf} pF leaves a window for R_FLT")
 
 
 def margin(limit, chosen):
@@ -92,19 +120,19 @@ def margin(limit, chosen):
 
 
 def design():
-    c_flt = choose_c_flt()
-    step = returned_step(c_flt)
-    n_tc = time_constants(step, lsb() / 2)
-    limit = r_flt_limit(c_flt)
     growth = corner_growth()
-    r_flt = choose_r_flt(limit, growth)
+    c_flt, r_flt = choose_filter(growth)
+    step = returned_step(c_flt)
+    limit = r_flt_limit(c_flt)
     return {
         "lsb_uv": lsb() * 1e6,
+        "c_flt_pf": c_flt * 1e12,
         "step_v": step,
-        "n_tc": n_tc,
+        "n_tc": time_constants(step, lsb() / 2),
         "r_flt_limit_ohm": limit,
         "growth": growth,
-        "c_flt_pf": c_flt * 1e12,
+        "r_flt_thd_ohm": r_flt_thd(),
+        "r_flt_kick_ohm": r_flt_kick(c_flt),
         "r_flt_ohm": r_flt,
         "margin_pct": margin(limit, r_flt) * 100,
     }

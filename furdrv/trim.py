@@ -36,7 +36,6 @@ def deck_text(header, netlist, root=ROOT):
     return f"""* furdrv trim search
 .include "{header}"
 .include "{netlist}"
-.include "{root}/ip/furdrv_core.spice"
 .include "{root}/ip/furdrv.spice"
 
 xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 furdrv

@@ -17,7 +17,7 @@ xm_ldr drnr drns VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=
 * PI lag on the high-impedance output: the CM error no longer depends on how well the
 * CMFB current matches what the folding nodes need, only on the error amplifier's offset
 xr_z drnr lag VSS sky130_fd_pr__res_high_po w=0.69 l=7.6 $ 4 kOhm sets the gain at the CM crossover (about 8 MHz)
-xm_lag VDD lag VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1600 l=4 nf=160 ad=464 as=464 pd=1692.8 ps=1692.8 $ 48 pF of gate to VDD, about 1 V into inversion at every corner: PI zero near 0.8 MHz; drawn under the MIM capacitors
+xm_lag VDD lag VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1600 l=4 nf=160 ad=464 as=464 pd=1692.8 ps=1692.8 $ 48 pF of gate to VDD, at least 0.27 V past threshold at every corner and crossing: PI zero near 0.8 MHz; drawn under the MIM capacitors
 
 * CMC drive: degenerated PMOS into the CMC diode
 xm_mir CMC drnr mirs VDD sky130_fd_pr__pfet_01v8_lvt w=33.1 l=1 nf=4 ad=9.599 as=9.599 pd=35.42 ps=35.42 $ about 35 uA, set by the loop

@@ -179,7 +179,8 @@ def test_deck_includes_both_files_and_the_levels(fake, tmp_path):
     deck = (tmp_path / "good" / "trim.sp").read_text()
     assert f'.include "{tmp_path / "header.spice"}"' in deck
     assert f'.include "{tmp_path / "cells.spice"}"' in deck
-    assert f'.include "{ROOT}/ip/furdrv_core.spice"' in deck
+    # the core comes from signoff's netlist, extracted or schematic, never from ip/
+    assert "furdrv_core.spice" not in deck
     assert f'.include "{ROOT}/ip/furdrv.spice"' in deck
     assert "xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 furdrv" in deck
     log = (tmp_path / "good" / "trim.log").read_text()

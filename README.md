@@ -2,7 +2,7 @@
 
 furdrv is a hard macro for SKY130 (sky130A): a fully differential, offset-trimmed driver for the 2 pF-per-side sampling CDAC of a 12-bit, 1 MS/s SAR ADC. It takes a differential input at 0.5 V common mode, inverts it with a gain of one, moves the common mode to VOCM (0.9 V) and settles the CDAC's full-scale kick-back to one LSB (390 uV differential) within the 250 ns sampling window, from 1.7 to 1.9 V and -40 to 85 C.
 
-A folded-cascode OTA with an lvt PMOS input pair and Miller-compensated class-A outputs closes the loop through equal res_high_po resistors. A differential RC filter between the OTA and the CDAC absorbs the charge that the CDAC returns when it reconnects, so the OTA only refills the filter capacitor through R_FLT. The filter is sized by `furdrv/sizer.py`. A 6-bit current trim steers unit currents between the folding nodes, and its search runs as a command bench.
+A folded-cascode OTA with an lvt PMOS input pair and Miller-compensated class-A outputs closes the loop through equal res_high_po resistors. A differential RC filter between the OTA and the CDAC absorbs the charge that the CDAC returns when it reconnects, so the OTA only refills the filter capacitor through R_FLT. The filter is sized by `furdrv/sizer.py`. The OTA, its CMFB and the trim DAC are drawn as one core by a Magic script that calls the kit's device generators. A 6-bit current trim steers unit currents between the folding nodes, and its search runs as a command bench.
 
 ```
                   +------------- R_F -------------+
@@ -20,33 +20,48 @@ A folded-cascode OTA with an lvt PMOS input pair and Miller-compensated class-A 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, made by `signoff run signoff/furdrv.toml` (run of 2026-12-22, verdict SIGNOFF OPEN). The worst figure is over tt, slow_cold, slow_hot and fast_cold. Offset rows are the worst of 30 fixed-seed mismatch samples at tt. No layout is drawn yet, so no figure is from an extracted netlist, and the model rows have no bench yet.
+Every row below is from `signoff run signoff/furdrv.toml` (run of 2026-12-22, verdict SIGNOFF OPEN, the two model rows open), which simulates the drawn core from its extraction (`build/gds/furdrv_core.gds`, Magic, capacitance only), with the bias, feedback network and filter as schematic. signoff's row texts and `spec/values.csv` label such a mixed netlist "schematic"; the run's `cells.spice` holds Magic's netlist of `furdrv_core`. The worst figure is over tt, slow_cold, slow_hot and fast_cold. Offset rows are the worst of 30 fixed-seed mismatch samples at tt.
 
-| row | limit | tt | worst (corner) | status |
+| row | limit | tt | worst (corner) | netlist | status |
+|---|---|---|---|---|---|
+| settling | at most 390 uV | 2.09 uV | 28.9 uV (slow_hot) | extracted core | met |
+| settling_stretch | at most 195 uV | 2.09 uV | 28.9 uV (slow_hot) | extracted core | met (stretch) |
+| offset_trimmed | at most 200 uV | | 121.3 uV (sample 18) | extracted core | met |
+| offset_trimmed_cold | at most 1500 uV | | 151.3 uV (sample 18) | extracted core | met |
+| offset_trimmed_hot | at most 1500 uV | | 136.6 uV (sample 22) | extracted core | met |
+| trim_range | at least 7 mV | 7.56 mV | | extracted core | met |
+| trim_step | at most 250 uV | 240.2 uV | | extracted core | met |
+| thd | at most -76 dBc | -84.85 dBc | -84.38 dBc (fast_cold) | extracted core | met |
+| thd_stretch | at most -84 dBc | -84.85 dBc | | extracted core | met (stretch) |
+| noise | at most 150 uV rms | 109.1 uV | 109.3 uV (slow_hot) | extracted core | met |
+| pm_differential | at least 60 deg | 70.2 deg | 69.8 deg (fast_cold) | extracted core | met |
+| pm_common_mode | at least 45 deg | 53.2 deg | 52.1 deg (fast_cold) | extracted core | met |
+| startup | at most 10 mV | 1.17 mV | 1.17 mV (tt) | extracted core | met |
+| startup_mismatch_slow_cold | at most 10 mV | | 4.11 mV (slow_cold, sample 15) | extracted core | met |
+| function_typical | at most 0.5 % | 0.128 % | | extracted core | met |
+| function | at most 1 % | 0.128 % | 0.212 % (slow_hot) | extracted core | met |
+| supply_current | at most 1.5 mA | 1.131 mA | | extracted core | met |
+| sndr_model | at least 68 dB | | | | no model yet |
+| model_agreement | at most 100 uV | | | | no model yet |
+
+The drawn core has its own configuration, `signoff/furdrv_core.toml`, which ends SIGNOFF PASS (run of 2026-12-22): zero DRC errors in KLayout's and Magic's decks, an LVS match, the planted layout fault caught by LVS, an area of 72,581 um2 for its bounding box, and a common-mode margin on the extracted core of 53.2, 58.9, 54.2 and 52.1 deg at tt, slow_cold, slow_hot and fast_cold. The picture below is `doc/furdrv_core.png` (`make picture`): the trim DAC on the left, the OTA in the middle with its Miller capacitors on top, the CMFB with its lag capacitor on the right, and the wiring channel with the ports along the bottom.
+
+![furdrv_core](doc/furdrv_core.png)
+
+The extraction costs the loops most. From the schematic (`signoff sim signoff/furdrv.toml BENCH --corner C --schematic`, the same circuit) to the extracted core (the run above):
+
+| figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| settling | at most 390 uV | 17.1 uV | 189.3 uV (slow_hot) | met |
-| settling_stretch | at most 195 uV | 17.1 uV | 189.3 uV (slow_hot) | met (stretch) |
-| offset_trimmed | at most 200 uV | 120.3 uV | | met |
-| offset_trimmed_cold | at most 1500 uV | 269.1 uV | | met |
-| offset_trimmed_hot | at most 1500 uV | 183.6 uV | | met |
-| trim_range | at least 7 mV | 7.56 mV | | met |
-| trim_step | at most 250 uV | 240.1 uV | | met |
-| thd | at most -76 dBc | -81.2 dBc | -81.0 dBc (slow_hot) | met |
-| thd_stretch | at most -84 dBc | -81.2 dBc | | missed (stretch) |
-| noise | at most 150 uV rms | 118.5 uV | 118.5 uV (tt) | met |
-| pm_differential | at least 60 deg | 71.6 deg | 71.6 deg (tt) | met |
-| pm_common_mode | at least 45 deg | 48.6 deg | 46.9 deg (fast_cold) | met |
-| startup | at most 10 mV | 1.29 mV | 1.88 mV (slow_cold) | met |
-| startup_mismatch_slow_cold | at most 10 mV | | 5.41 mV (slow_cold, 30 samples) | met |
-| function_typical | at most 0.5 % | 0.157 % | | met |
-| function | at most 1 % | 0.157 % | 0.262 % (slow_hot) | met |
-| supply_current | at most 1.5 mA | 1.168 mA | | met |
-| sndr_model | at least 68 dB | | | no model yet |
-| model_agreement | at most 100 uV | | | no model yet |
+| settling (uV) | 2.01 to 2.09 | 25.64 to 24.68 | 30.95 to 28.90 | 0.270 to 0.328 |
+| noise (uV rms) | 108.5 to 109.1 | 92.6 to 93.1 | 108.6 to 109.3 | 105.1 to 105.6 |
+| pm_differential (deg) | 73.5 to 70.2 | 81.2 to 77.8 | 73.9 to 70.8 | 73.5 to 69.8 |
+| pm_common_mode (deg) | 56.2 to 53.2 | 61.6 to 58.9 | 57.1 to 54.2 | 55.1 to 52.1 |
 
 The noise figure is an estimate from .noise with the sampling switches held closed, because ngspice has no periodic noise analysis and its devices are silent in transient. startup_mismatch_slow_cold is the project's own row. It starts the circuit from both outputs held at VDD on 30 mismatch samples at slow_cold, where a starved input pair leaves only the fixed folding sinks against the PMOS loads.
 
-The sizer (`make sizer`) gives N_TC = 7.40 and a largest R_FLT of 3378 Ohm for C_FLT = 8 pF and the 2 pF CDAC. The chosen R_FLT of 2500 Ohm leaves 35.1 % margin against that limit. The mismatch-free trim search at tt settles on code 31, where 119.9 uV of offset is left, with 240.1 uV steps.
+The crossings of the specification's ranges (`signoff/crossings.toml`, table in `doc/crossings.md`) and the device margins at every corner and crossing (`make margins`, table in `doc/margins.md`) are recorded apart. The design review asks for 55 deg of common-mode margin and 100 mV of saturation margin for every first-stage device. The first is met on the schematic and missed by up to 2.9 deg on the extracted core, the second is met at the four corners and missed by the PMOS cascodes at the crossing ss_hot_rc_low (89 mV); the design notes give both.
+
+The sizer (`make sizer`) bounds R_FLT three ways: settling, THD and the kick-back current that the output driver can give up. The smallest C_FLT that leaves a window is 10 pF, with N_TC = 7.22, a settling limit of 2886 Ohm (2207 Ohm after the slow corner's growth of 1.307), a THD limit of 1858 Ohm and a kick-back limit of 1778 Ohm, so R_FLT is 1.8 kOhm with 60.3 % margin against the settling limit.
 
 ## Pins
 
@@ -65,20 +80,31 @@ The sizer (`make sizer`) gives N_TC = 7.40 and a largest R_FLT of 3378 Ohm for C
 |---|---|
 | `ip/` | one SPICE subcircuit a block: `furdrv`, `furdrv_core`, `furdrv_ota`, `furdrv_cmfb`, `furdrv_trim`, `furdrv_bias`, `furdrv_fbnet`, `furdrv_filter` |
 | `benches/` | ngspice decks, one per row group, and the bench CDAC |
-| `furdrv/` | sizer, trim search, measurements |
-| `signoff/` | configuration, the copy of the locked limits, the pending list |
-| `doc/` | design review, design notes |
+| `layout/` | `furdrv_core.tcl`, the Magic script of the drawn core and its three subcells, and the picture script |
+| `furdrv/` | sizer, trim search, measurements, the generators of `doc/crossings.md` and `doc/margins.md` |
+| `signoff/` | configurations (`furdrv`, `furdrv_core`, `crossings`), the copies of the locked limits, the pending list |
+| `doc/` | design review, design notes, crossings and margins tables, the core's picture |
 | `tests/` | pytest, synthetic cases, planted faults |
 
 ## Sign-off and tests
 
-The project needs `signoff`, its sign-off tool, on the PATH, together with ngspice and the sky130A kit under `$PDK_ROOT`. A run ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also lists each part that is not built yet.
+The project needs `signoff`, its sign-off tool, on the PATH, together with ngspice, Magic and the sky130A kit under `$PDK_ROOT`. A run ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also lists each part that is not built yet.
 
-Two commands do all the set-up. Each builds a Python environment in `build/venv` (numpy from the machine, scipy, pytest and matplotlib from PyPI) and runs the sizer first.
+Two commands do all the set-up. Each builds a Python environment in `build/venv` (numpy and klayout from the machine, scipy, pytest and matplotlib from PyPI), runs the sizer and draws the core first.
 
 ```
 make signoff    # sign-off of the design: signoff run on each configuration in signoff/
 make test       # the tests: sign-off, then pytest, then the pending list
 ```
 
-`.ci/run` installs what it needs and calls `make test`. While working, one bench at one corner is run with `make sim BENCH=thd CORNER=tt`.
+`.ci/run` installs what it needs and calls `make test`. The other targets:
+
+| target | does |
+|---|---|
+| `make layout` | draws the core into `build/gds/furdrv_core.gds`; `CELL=furdrv_ota` (or `furdrv_cmfb`, `furdrv_trim`) draws one subcell alone, with its own port labels |
+| `make picture` | writes `doc/furdrv_core.png` from the GDS |
+| `make crossings` | runs `signoff/crossings.toml` and writes `doc/crossings.md` |
+| `make margins` | runs the margins bench on the schematic at every corner and crossing and writes `doc/margins.md` |
+| `make sim BENCH=thd CORNER=tt` | one bench at one corner, while working |
+
+The device margins come from probes of the schematic's instances, which the extracted core renumbers, so the margins bench is listed in the configurations without a row and runs only through `signoff sim ... --schematic`.

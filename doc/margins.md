@@ -12,36 +12,36 @@ not rows of the specification.
 
 | device | target | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| tail | at least 100 | 546 | 251 | 445 | 625 |
-| input pair | at least 100 | 705 | 973 | 627 | 814 |
-| fixed folding sinks | at least 100 | 143 | 147 | 172 | 117 |
-| CMFB folding sinks | at least 100 | 142 | 149 | 169 | 117 |
-| NMOS cascodes | at least 100 | 456 | 546 | 415 | 508 |
-| PMOS cascodes | at least 100 | 296 | 260 | 108 | 496 |
-| PMOS loads | at least 100 | 126 | 111 | 145 | 101 |
-| output loads |  | 328 | 254 | 209 | 451 |
-| CMFB tail |  | 232 | 200 | 221 | 238 |
-| lag capacitor overdrive |  | 421 | 394 | 458 | 381 |
-| driver overdrive, VOP side | at least 150 | 419 | 341 | 491 | 340 |
-| driver overdrive, VON side | at least 150 | 233 | 196 | 300 | 161 |
-| driver least current, VOP side (mA) |  | 0.415 | 0.406 | 0.401 | 0.434 |
-| driver least current, VON side (mA) |  | 0.156 | 0.167 | 0.175 | 0.13 |
+| tail | at least 100 | 544 | 250 | 444 | 624 |
+| input pair | at least 100 | 681 | 953 | 605 | 787 |
+| fixed folding sinks | at least 100 | 128 | 135 | 149 | 108 |
+| CMFB folding sinks | at least 100 | 169 | 172 | 197 | 142 |
+| NMOS cascodes | at least 100 | 447 | 537 | 406 | 497 |
+| PMOS cascodes | at least 100 | 294 | 258 | 107 | 493 |
+| PMOS loads | at least 100 | 151 | 133 | 168 | 127 |
+| output loads |  | 326 | 252 | 208 | 449 |
+| CMFB tail |  | 232 | 200 | 222 | 238 |
+| lag capacitor overdrive |  | 311 | 278 | 343 | 277 |
+| driver overdrive, VOP side | at least 150 | 419 | 342 | 492 | 341 |
+| driver overdrive, VON side | at least 150 | 227 | 191 | 294 | 155 |
+| driver least current, VOP side (mA) |  | 0.415 | 0.407 | 0.402 | 0.435 |
+| driver least current, VON side (mA) |  | 0.15 | 0.16 | 0.169 | 0.122 |
 
 ## Crossings
 
 | device | target | ff_hot | ss_hot_rc_low | ff_cold_rc_high | sf | fs |
 |---|---|---|---|---|---|---|
-| tail | at least 100 | 624 | 444 | 627 | 407 | 689 |
-| input pair | at least 100 | 482 | 617 | 823 | 866 | 538 |
-| fixed folding sinks | at least 100 | 132 | 168 | 120 | 128 | 159 |
-| CMFB folding sinks | at least 100 | 127 | 165 | 120 | 125 | 160 |
-| NMOS cascodes | at least 100 | 401 | 367 | 545 | 445 | 467 |
-| PMOS cascodes | at least 100 | 172 | 89 | 511 | 318 | 274 |
-| PMOS loads | at least 100 | 128 | 144 | 101 | 132 | 120 |
-| output loads |  | 209 | 205 | 454 | 328 | 328 |
-| CMFB tail |  | 259 | 220 | 239 | 256 | 208 |
-| lag capacitor overdrive |  | 470 | 398 | 446 | 415 | 431 |
-| driver overdrive, VOP side | at least 150 | 479 | 500 | 334 | 419 | 419 |
-| driver overdrive, VON side | at least 150 | 275 | 252 | 198 | 236 | 230 |
-| driver least current, VOP side (mA) |  | 0.41 | 0.414 | 0.42 | 0.417 | 0.412 |
-| driver least current, VON side (mA) |  | 0.159 | 0.127 | 0.183 | 0.16 | 0.153 |
+| tail | at least 100 | 622 | 442 | 625 | 406 | 687 |
+| input pair | at least 100 | 456 | 593 | 801 | 845 | 511 |
+| fixed folding sinks | at least 100 | 113 | 146 | 111 | 112 | 145 |
+| CMFB folding sinks | at least 100 | 157 | 193 | 145 | 149 | 190 |
+| NMOS cascodes | at least 100 | 392 | 358 | 536 | 436 | 457 |
+| PMOS cascodes | at least 100 | 170 | 89 | 509 | 317 | 272 |
+| PMOS loads | at least 100 | 156 | 167 | 127 | 153 | 149 |
+| output loads |  | 207 | 203 | 452 | 326 | 326 |
+| CMFB tail |  | 259 | 221 | 239 | 256 | 208 |
+| lag capacitor overdrive |  | 357 | 301 | 321 | 315 | 311 |
+| driver overdrive, VOP side | at least 150 | 479 | 501 | 334 | 420 | 419 |
+| driver overdrive, VON side | at least 150 | 269 | 247 | 193 | 230 | 224 |
+| driver least current, VOP side (mA) |  | 0.411 | 0.415 | 0.421 | 0.418 | 0.413 |
+| driver least current, VON side (mA) |  | 0.153 | 0.122 | 0.176 | 0.153 | 0.146 |
