@@ -60,7 +60,7 @@ The plan was reviewed before any design work, against the specification and the 
    * - D10
      - The plan's CMFB has a loop transconductance near 0.9 mS, so any mismatch between its balanced current and what the folding nodes need stays as CM error. Over 30 mismatch samples the first cut spread from -21 to +12 mV, and 15 samples failed the 10 mV check.
      - serious
-     - Mirror-loaded error amplifier with 8 kOhm and 18 pF on its output (PI zero near 1.1 MHz, about 85 dB of DC gain), and a degenerated mirror into the CMC diode. The operating-point check of ``signoff run signoff/furdrv.toml`` read -1.2 to -1.9 mV at the four corners, and all 30 trim samples passed it. Its independent review gave D12 to D16.
+     - Mirror-loaded error amplifier with 8 kOhm and 18 pF on its output (PI zero near 1.1 MHz, about 85 dB of DC gain; 4 kOhm and 48 pF since D12), and a degenerated mirror into the CMC diode. The operating-point check of ``signoff run signoff/furdrv.toml`` read -1.2 to -1.9 mV at the four corners, and all 30 trim samples passed it. Its independent review gave D12 to D16.
      - rows pm_common_mode, startup; the check in every operating-point bench; bench trim on 30 samples
    * - D11
      - Half the sink under CMFB control does not ensure start-up: at slow_cold with both outputs near 1.7 V the CMFB share is off, and escape needs the fixed sink below the PMOS cascode current plus leftovers. A die whose NMOS-to-PMOS bias ratio is 3 % high can stay latched.
