@@ -45,7 +45,7 @@ def post(kind, folder):
     # ideal -5000 / 5050 = -0.990099; 100 x |0.985 / 0.990099 - 1| = 0.5150 %
     ("function", {"gain_error_pct": (0.5150, 0.001), "gain": (-0.985, 1e-6)}),
     # 180 - atan(30000) - 30 = 60.002 deg at 30 MHz, read from 20 points a decade; below the
-    # crossover the lead is least at the last point, 28.18 MHz: 180 - atan(28184) - atan(0.5425) = 61.52 deg
+    # crossover the phase above -180 deg is least at the last point, 28.18 MHz: 180 - atan(28184) - atan(0.5425) = 61.52 deg
     ("stb", {"pm_deg": (60.0, 0.02), "f_unity_mhz": (30.0, 0.03), "lead_below_deg": (61.52, 0.01)}),
 ])
 def test_good_file(tmp_path, kind, expected):
