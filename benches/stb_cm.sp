@@ -1,6 +1,7 @@
 furdrv common-mode loop gain by Middlebrook injection at CMC
 
 .param vdd=1.8
+* signoff/furdrv_core.toml lists only the core, so the deck brings the blocks around it itself
 .include ../ip/furdrv_core.spice
 .include ../ip/furdrv_bias.spice
 .include ../ip/furdrv_fbnet.spice

@@ -207,9 +207,9 @@ def unity_crossings(freq, loop_gain):
 def lead_below_crossover(freq, loop_gain):
     """Least phase above -180 deg where |T| is still above one, below its first unity crossing.
 
-    A loop with two integrators below a zero (the PI common-mode loop) starts near -180 deg; a
-    negative figure means its phase dips under -180 deg while it still has gain, so it is only
-    conditionally stable.
+    The common-mode loop starts near -180 deg, because the OTA broken at CMC has a positive
+    common-mode loop of its own. A negative figure means the phase dips under -180 deg while the
+    loop still has gain there, so the loop stays stable only while that gain is kept.
     """
     f_unity = unity_crossings(freq, loop_gain)[0][0]
     freq = np.asarray(freq, dtype=float)

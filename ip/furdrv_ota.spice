@@ -25,7 +25,7 @@ xm_pcp outp1 VCP ploadp VDD sky130_fd_pr__pfet_01v8 w=210 l=1 nf=21 ad=60.9 as=6
 xm_pcn outn1 VCP ploadn VDD sky130_fd_pr__pfet_01v8 w=210 l=1 nf=21 ad=60.9 as=60.9 pd=222.18 ps=222.18 $ as xm_pcp
 
 * output stages; outp1 falls when VIP rises, so it drives VOP's NMOS
-xm_drvp VOP outp1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16 $ W/L of 20 keeps 0.15 V overdrive at its least current (near 130 uA, kick-back at fast_cold)
+xm_drvp VOP outp1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16 $ W/L of 20 keeps 0.15 V overdrive at its least current (near 120 uA, kick-back at fast_cold)
 xm_drvn VON outn1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16 $ as xm_drvp
 xm_outp VOP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=330 l=1 nf=33 ad=95.7 as=95.7 pd=349.14 ps=349.14 $ 33 PMOS units, about 370 uA: feedback path and kick-back with 130 uA left in the driver
 xm_outn VON VBP VDD VDD sky130_fd_pr__pfet_01v8 w=330 l=1 nf=33 ad=95.7 as=95.7 pd=349.14 ps=349.14 $ as xm_outp
