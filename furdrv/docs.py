@@ -1,7 +1,9 @@
-"""Tables for doc/ from recorded runs: python3 -m furdrv.docs crossings|margins."""
+"""Tables for doc/ from recorded runs: python3 -m furdrv.docs crossings|margins|datasheet."""
 
+import argparse
 import csv
 import json
+import math
 import re
 import sys
 import time
@@ -34,6 +36,11 @@ FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 class ReportError(ValueError):
     pass
+
+
+def _limit(spec):
+    bounds = [f"at least {spec['min']:g}" if "min" in spec else "", f"at most {spec['max']:g}" if "max" in spec else ""]
+    return " and ".join(bound for bound in bounds if bound) + f" {spec.get('unit', '')}".rstrip()
 
 
 def _number(text, where):
@@ -115,8 +122,7 @@ def crossings_table(config, values, report):
         if name not in items:
             raise ReportError(f"report.json judges no row {name!r}")
         spec = specs[name]
-        bounds = [f"at least {spec['min']:g}" if "min" in spec else "", f"at most {spec['max']:g}" if "max" in spec else ""]
-        limit = " and ".join(bound for bound in bounds if bound) + f" {spec.get('unit', '')}".rstrip()
+        limit = _limit(spec)
         value = _number(entry["value"], f"values.csv row {name} at {entry['where']}")
         result = {"pass": "met", "fail": "missed"}.get(items[name]["status"], items[name]["status"])
         rows.append((spec["figure"].split(".")[0], entry["where"], f"{value:.4g} {entry['unit']}", limit,
@@ -163,14 +169,257 @@ What signoff printed for each row:
     Path(output).write_text(text)
 
 
+# datasheet and README tables
+
+MARKER = re.compile(r"^<!--\s*table:\s*(.*?)\s*-->$")
+README_END = "<!-- end of table: written by make datasheet -->"
+WHERE = re.compile(r"^(\S+)(?: sample (\d+))?$")
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+CORE = "furdrv_core"
+
+
+def read_run(folder):
+    """values.csv, report.json and the date of one recorded signoff run."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise ReportError(f"the run folder {folder} is missing; make signoff records it")
+    values_path = folder / "spec" / "values.csv"
+    report_path = folder / "report.json"
+    for path in (values_path, report_path):
+        if not path.is_file():
+            raise ReportError(f"{path} is missing")
+    with open(values_path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or any(column not in reader.fieldnames for column in COLUMNS):
+            raise ReportError(f"{values_path} needs the columns {', '.join(COLUMNS)}")
+        values = list(reader)
+    try:
+        report = json.loads(report_path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{report_path} is not JSON: {error}") from None
+    stamp = time.strftime("%Y-%m-%d", time.gmtime(values_path.stat().st_mtime))
+    return {"folder": folder, "values": values, "report": report, "date": stamp}
+
+
+def read_specs(root, config_path):
+    """A configuration with the corners and rows of its included limits, then its own."""
+    root = Path(root)
+    config = tomllib.loads((root / config_path).read_text())
+    includes = config.get("include", [])
+    corners, specs = [], []
+    for source in [tomllib.loads((root / path).read_text()) for path in
+                   ([includes] if isinstance(includes, str) else includes)] + [config]:
+        corners += [corner["name"] for corner in source.get("corner", []) if corner["name"] not in corners]
+        for spec in source.get("spec", []):
+            if any(spec["name"] == other["name"] for other in specs):
+                raise ReportError(f"{config_path}: the row {spec['name']} is given twice")
+            specs.append(spec)
+    if not corners:
+        raise ReportError(f"{config_path} and its limits name no [[corner]]")
+    if not specs:
+        raise ReportError(f"{config_path} and its limits hold no [[spec]] rows")
+    return config, corners, specs
+
+
+def core_is_drawn(config):
+    """True where the configuration simulates the core from its layout."""
+    cells = {cell["name"]: cell for cell in config.get("cell", [])}
+    library = config.get("library", {})
+    return "layout" in cells.get(CORE, {}) or (CORE in library.get("cells", []) and "layout" in library)
+
+
+def _figure(value):
+    if value == 0:
+        return "0"
+    decimals = max(0, 3 - math.floor(math.log10(abs(value))))
+    return f"{value:.{decimals}f}"
+
+
+def _margin(value, spec):
+    margins = [spec["max"] - value] if "max" in spec else []
+    margins += [value - spec["min"]] if "min" in spec else []
+    return min(margins, default=0.0)
+
+
+def _cell(text):
+    return str(text).replace("|", "\\|")
+
+
+def _parameter(spec):
+    about = spec.get("about", "")
+    for prefix in ("stretch: ", "model: "):
+        about = about.removeprefix(prefix)
+    about = about.removesuffix(" (extracted core)")
+    name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
+    return f"{name}: {about}" if about else name
+
+
+def characteristics_rows(specs, corners, values, drawn, label="values.csv", limits="the limits"):
+    """One row a spec: parameter, limit, the worst value at each corner and the source."""
+    entries = {spec["name"]: {} for spec in specs}
+    units = {spec["name"]: spec.get("unit", "") for spec in specs}
+    for number, entry in enumerate(values, start=2):
+        name = entry["row"]
+        place = f"{label} line {number}"
+        if name not in entries:
+            raise ReportError(f"{place}: the row {name!r} is not in {limits}")
+        match = WHERE.match(entry["where"] or "")
+        if not match or match.group(1) not in corners:
+            raise ReportError(f"{place}: {entry['where']!r} is no corner of the limits")
+        if entry["unit"] != units[name]:
+            raise ReportError(f"{place}: unit {entry['unit']!r}, the limits give {units[name]!r}")
+        value = _number(entry["value"], f"{place} (row {name} at {entry['where']})")
+        entries[name].setdefault(match.group(1), []).append((value, match.group(2)))
+
+    rows = []
+    for spec in specs:
+        name = spec["name"]
+        judged = spec.get("corners", corners)
+        cells = []
+        for corner in corners:
+            found = entries[name].get(corner)
+            if corner not in judged:
+                if found:
+                    raise ReportError(f"{label}: the row {name} is judged at {', '.join(judged)}, not at {corner}")
+                cells.append("")
+                continue
+            if not found:
+                cells.append("not run")
+                continue
+            value, sample = min(found, key=lambda item: _margin(item[0], spec))
+            text = f"{_figure(value)} {units[name]}".rstrip()
+            if sample is not None:
+                text += f" (sample {sample})"
+            if _margin(value, spec) < 0:
+                text += " (missed)"
+            cells.append(text)
+        if spec["figure"].startswith("model."):
+            source = "model"
+        else:
+            source = "extracted core" if drawn else "schematic"
+        rows.append([_parameter(spec), _limit(spec)] + cells + [source])
+    return rows
+
+
+def _table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(_cell(text) for text in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def characteristics_table(specs, corners, run, config_path, drawn, mixed=True):
+    rows = characteristics_rows(specs, corners, run["values"], drawn, label=run["folder"] / "spec" / "values.csv",
+                                limits=f"{config_path} or its limits")
+    table = _table(["parameter", "limit"] + corners + ["source"], rows)
+    if not (drawn and mixed):
+        return table
+    return table + f"""
+
+Note that "extracted core" means {CORE} from its extraction, with the bias, feedback network and
+filter as schematic. signoff's `spec/values.csv` labels such a mixed netlist "schematic"."""
+
+
+def _verdict(report):
+    verdict = str(report.get("verdict", "unknown"))
+    return verdict if verdict.startswith("SIGNOFF") else f"SIGNOFF {verdict}"
+
+
+def core_table(specs, corners, run, config_path, drawn):
+    """The core's own rows, then its verdict and the area that its LVS recorded."""
+    rows = characteristics_table(specs, corners, run, config_path, drawn, mixed=False)
+    figures = [["verdict", _verdict(run["report"])]]
+    for key, value in sorted(run["report"].get("figures", {}).items()):
+        if key.endswith(".area_um2"):
+            figures.append([f"area of {key.removesuffix('.area_um2')}", f"{_number(value, f'report.json {key}'):,.0f} um2"])
+    return rows + "\n\n" + _table(["figure", "value"], figures)
+
+
+def run_table(runs):
+    rows = [[run["report"].get("name", run["folder"].name), f"signoff run {config}", run["date"],
+             _verdict(run["report"]), str(run["report"].get("version", "unknown"))] for config, run in runs]
+    return _table(["run", "command", "date", "verdict", "signoff version"], rows)
+
+
+def fill_template(text, tables, where):
+    """Replace each marker line with its table; every table must have exactly one marker."""
+    lines = text.splitlines()
+    seen = set()
+    for number, line in enumerate(lines):
+        match = MARKER.match(line.strip())
+        if not match:
+            continue
+        name = match.group(1)
+        if name not in tables:
+            raise ReportError(f"{where} line {number + 1}: there is no table {name!r} (known: {', '.join(tables)})")
+        if name in seen:
+            raise ReportError(f"{where} line {number + 1}: the table {name!r} is marked twice")
+        seen.add(name)
+        lines[number] = tables[name]
+    missing = [name for name in tables if name not in seen]
+    if missing:
+        raise ReportError(f"{where} has no marker for the table {', '.join(missing)} (<!-- table: NAME -->)")
+    return "\n".join(lines) + "\n"
+
+
+def fill_readme(text, table, where):
+    """Rewrite what lies between the results marker and its end line, and nothing else."""
+    lines = text.splitlines(keepends=True)
+    markers = []
+    for number, line in enumerate(lines):
+        match = MARKER.match(line.strip())
+        if match:
+            if match.group(1) != "results":
+                raise ReportError(f"{where} line {number + 1}: there is no table {match.group(1)!r} (known: results)")
+            markers.append(number)
+    if len(markers) != 1:
+        raise ReportError(f"{where} needs exactly one <!-- table: results --> line, it has {len(markers)}")
+    start = markers[0]
+    ends = [number for number in range(start + 1, len(lines)) if lines[number].strip() == README_END]
+    if not ends:
+        raise ReportError(f"{where} line {start + 1}: the results table has no end line {README_END}")
+    return "".join(lines[:start + 1]) + "\n" + table + "\n\n" + "".join(lines[ends[0]:])
+
+
+def write_datasheet(run_folder, core_folder, template, output, readme, root="."):
+    root = Path(root)
+    config, corners, specs = read_specs(root, "signoff/furdrv.toml")
+    core_config, core_corners, core_specs = read_specs(root, "signoff/furdrv_core.toml")
+    run = read_run(root / run_folder)
+    core_run = read_run(root / core_folder)
+
+    results = characteristics_table(specs, corners, run, "signoff/furdrv.toml", core_is_drawn(config))
+    tables = {
+        "characteristics": results,
+        "core": core_table(core_specs, core_corners, core_run, "signoff/furdrv_core.toml", core_is_drawn(core_config)),
+        "run": run_table([("signoff/furdrv.toml", run), ("signoff/furdrv_core.toml", core_run)]),
+    }
+    # fill both before writing either, so a failure leaves neither half-done
+    header = (f"<!-- Generated by make datasheet (python3 -m furdrv.docs datasheet) from {template} and the runs "
+              f"in {run_folder} and {core_folder}. Do not edit by hand; edit {template} instead. -->\n")
+    sheet = header + fill_template((root / template).read_text(), tables, template)
+    readme_text = fill_readme((root / readme).read_text(), results, readme)
+    (root / output).write_text(sheet)
+    (root / readme).write_text(readme_text)
+
+
 def main(arguments):
     try:
         if arguments == ["crossings"]:
             write_crossings("signoff/crossings.toml", "build/signoff/crossings", "doc/crossings.md")
         elif arguments == ["margins"]:
             write_margins("build/margins", "doc/margins.md")
+        elif arguments[:1] == ["datasheet"]:
+            parser = argparse.ArgumentParser(prog="python3 -m furdrv.docs datasheet")
+            parser.add_argument("--run", default="build/signoff/furdrv", help="run folder of signoff/furdrv.toml")
+            parser.add_argument("--core-run", default="build/signoff/furdrv_core",
+                                help="run folder of signoff/furdrv_core.toml")
+            parser.add_argument("--template", default="doc/datasheet.in.md")
+            parser.add_argument("--output", default="doc/datasheet.md")
+            parser.add_argument("--readme", default="README.md")
+            options = parser.parse_args(arguments[1:])
+            write_datasheet(options.run, options.core_run, options.template, options.output, options.readme)
         else:
-            print("usage: python3 -m furdrv.docs crossings|margins", file=sys.stderr)
+            print("usage: python3 -m furdrv.docs crossings|margins|datasheet", file=sys.stderr)
             return 2
     except (ReportError, OSError, KeyError, json.JSONDecodeError, tomllib.TOMLDecodeError) as error:
         print(f"docs: {error}", file=sys.stderr)

@@ -22,6 +22,7 @@ A folded-cascode OTA with an lvt PMOS input pair and Miller-compensated class-A 
 
 Every row below is from `signoff run signoff/furdrv.toml` (run of 2026-12-22, verdict SIGNOFF OPEN, the two model rows open), which simulates the drawn core from its extraction (`build/gds/furdrv_core.gds`, Magic, capacitance only), with the bias, feedback network and filter as schematic. signoff's row texts and `spec/values.csv` label such a mixed netlist "schematic"; the run's `cells.spice` holds Magic's netlist of `furdrv_core`. The worst figure is over tt, slow_cold, slow_hot and fast_cold. Offset rows are the worst of 30 fixed-seed mismatch samples at tt.
 
+<!-- table: results -->
 | row | limit | tt | worst (corner) | netlist | status |
 |---|---|---|---|---|---|
 | settling | at most 390 uV | 2.09 uV | 28.9 uV (slow_hot) | extracted core | met |
@@ -43,6 +44,7 @@ Every row below is from `signoff run signoff/furdrv.toml` (run of 2026-12-22, ve
 | supply_current | at most 1.5 mA | 1.131 mA | | extracted core | met |
 | sndr_model | at least 68 dB | | | | no model yet |
 | model_agreement | at most 100 uV | | | | no model yet |
+<!-- end of table: written by make datasheet -->
 
 The drawn core has its own configuration, `signoff/furdrv_core.toml`, which ends SIGNOFF PASS (run of 2026-12-22): zero DRC errors in KLayout's and Magic's decks, an LVS match, the planted layout fault caught by LVS, an area of 72,581 um2 for its bounding box, and a common-mode margin on the extracted core of 53.2, 58.9, 54.2 and 52.1 deg at tt, slow_cold, slow_hot and fast_cold. The picture below is `doc/furdrv_core.png` (`make picture`): the trim DAC on the left, the OTA in the middle with its Miller capacitors on top, the CMFB with its lag capacitor on the right, and the wiring channel with the ports along the bottom.
 
@@ -81,9 +83,9 @@ The sizer (`make sizer`) bounds R_FLT three ways: settling, THD and the kick-bac
 | `ip/` | one SPICE subcircuit a block: `furdrv`, `furdrv_core`, `furdrv_ota`, `furdrv_cmfb`, `furdrv_trim`, `furdrv_bias`, `furdrv_fbnet`, `furdrv_filter` |
 | `benches/` | ngspice decks, one per row group, and the bench CDAC |
 | `layout/` | `furdrv_core.tcl`, the Magic script of the drawn core and its three subcells, and the picture script |
-| `furdrv/` | sizer, trim search, measurements, the generators of `doc/crossings.md` and `doc/margins.md` |
+| `furdrv/` | sizer, trim search, measurements, the generators of `doc/crossings.md`, `doc/margins.md` and the datasheet's tables |
 | `signoff/` | configurations (`furdrv`, `furdrv_core`, `crossings`), the copies of the locked limits, the pending list |
-| `doc/` | design review, design notes, crossings and margins tables, the core's picture |
+| `doc/` | design review, design notes, the datasheet's template, crossings and margins tables, the core's picture |
 | `tests/` | pytest, synthetic cases, planted faults |
 
 ## Sign-off and tests
@@ -105,6 +107,7 @@ make test       # the tests: sign-off, then pytest, then the pending list
 | `make picture` | writes `doc/furdrv_core.png` from the GDS |
 | `make crossings` | runs `signoff/crossings.toml` and writes `doc/crossings.md` |
 | `make margins` | runs the margins bench on the schematic at every corner and crossing and writes `doc/margins.md` |
+| `make datasheet` | fills `doc/datasheet.in.md` into `doc/datasheet.md` and rewrites the results table above, both from the runs of `make signoff` |
 | `make sim BENCH=thd CORNER=tt` | one bench at one corner, while working |
 
 The device margins come from probes of the schematic's instances, which the extracted core renumbers, so the margins bench is listed in the configurations without a row and runs only through `signoff sim ... --schematic`.

@@ -1,0 +1,13 @@
+# Datasheet
+
+Hand-written text.
+
+<!-- table: characteristics -->
+
+## Layout
+
+<!-- table: core -->
+
+## Runs
+
+<!-- table: run -->
