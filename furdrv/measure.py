@@ -51,6 +51,11 @@ def _number(name, value, positive=False):
 
 def settling_error(time, v_diff, track, read_after=250e-9, final_after=2e-6):
     """|v(t0 + read_after) - v(t0 + final_after)|, t0 at the first rising edge of track."""
+    return abs(settling_deviation(time, v_diff, track, read_after, final_after))
+
+
+def settling_deviation(time, v_diff, track, read_after=250e-9, final_after=2e-6):
+    """v(t0 + read_after) - v(t0 + final_after), signed, t0 at the first rising edge of track."""
     time = _real_array("time", time, least=3)
     v_diff = _real_array("v_diff", v_diff, least=3)
     track = _real_array("track", track, least=3)
@@ -82,7 +87,7 @@ def settling_error(time, v_diff, track, read_after=250e-9, final_after=2e-6):
     if np.any(track[window] < half):
         raise ValueError("track falls again before the final instant")
 
-    return float(abs(np.interp(t_read, time, v_diff) - np.interp(t_final, time, v_diff)))
+    return float(np.interp(t_read, time, v_diff) - np.interp(t_final, time, v_diff))
 
 
 # distortion

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 BITS = 6
 CODES = 2**BITS
+MID_SCALE = CODES // 2  # the code of every other bench, untrimmed
 R_IN = R_F = 5e3
 R_SOURCE = 50.0
 CM_TOLERANCE = 10e-3  # V, output common mode against the VOCM pin
@@ -261,7 +262,7 @@ def run(folder, header, netlist, vdd, temp, nominal, command=None, read_limit=RE
         bench = Bench(simulator, vdd)
 
         code, measured = search(bench.offset)
-        figures = {"offset_uv": abs(measured[code]) * 1e6}
+        figures = {"offset_uv": abs(measured[code]) * 1e6, "offset_untrimmed_uv": bench.offset(MID_SCALE) * 1e6}
         resistance = bench.probe_resistance()
 
         if nominal:
@@ -290,7 +291,7 @@ def main():
     except (TrimError, ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    for name in ("offset_uv", "offset_cold_uv", "offset_hot_uv", "code", "range_mv", "step_uv"):
+    for name in ("offset_uv", "offset_untrimmed_uv", "offset_cold_uv", "offset_hot_uv", "code", "range_mv", "step_uv"):
         if name in figures:
             value = figures[name]
             print(f"{name} = {value}" if name == "code" else f"{name} = {value:.6g}")

@@ -160,9 +160,11 @@ def test_run_on_a_fake_simulator(fake):
     # held at -40 C the slope shrinks by 1 - 0.004 x 67: 71.61 x 0.732 = 52.42 uV
     # held at 85 C it grows by 1 + 0.004 x 58: 71.61 x 1.232 = 88.22 uV
     # zero midway at 31.5: reach 31.5 x 238.7 uV = 7.519 mV to both ends, step 238.7 uV
+    # untrimmed at mid-scale: (32 - 40.3) x 238.7 = -1981.2 uV, signed
     figures = fake("good")
     assert figures["code"] == 40
     assert figures["offset_uv"] == pytest.approx(71.61, abs=0.01)
+    assert figures["offset_untrimmed_uv"] == pytest.approx(-1981.2, abs=0.1)
     assert figures["offset_cold_uv"] == pytest.approx(52.42, abs=0.01)
     assert figures["offset_hot_uv"] == pytest.approx(88.22, abs=0.01)
     assert figures["range_mv"] == pytest.approx(7.519, abs=0.001)
@@ -171,7 +173,7 @@ def test_run_on_a_fake_simulator(fake):
 
 def test_mismatch_sample_skips_the_sweep(fake):
     figures = fake("good", nominal=False)
-    assert set(figures) == {"offset_uv", "offset_cold_uv", "offset_hot_uv", "code"}
+    assert set(figures) == {"offset_uv", "offset_untrimmed_uv", "offset_cold_uv", "offset_hot_uv", "code"}
 
 
 def test_deck_includes_both_files_and_the_levels(fake, tmp_path):
