@@ -9,7 +9,7 @@ CELL ?= furdrv_core
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup sizer layout picture signoff crossings margins test pytest sim pending
+.PHONY: setup sizer layout picture signoff crossings margins plots test pytest sim pending
 
 setup: $(PYTHON_VENV)/.done
 
@@ -49,6 +49,10 @@ margins: setup
 	for corner in ff_hot ss_hot_rc_low ff_cold_rc_high sf fs; do \
 	  signoff sim signoff/crossings.toml margins --schematic --corner $$corner --out build/margins/$$corner || exit 1; done
 	python3 -m furdrv.docs margins
+
+# the datasheet plots from the recorded run of signoff/furdrv.toml
+plots: setup
+	python3 -m furdrv.plots build/signoff/furdrv doc
 
 pytest: setup
 	python3 -m pytest -q tests

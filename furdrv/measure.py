@@ -49,6 +49,23 @@ def _number(name, value, positive=False):
 
 # settling
 
+def rising_edge(time, track):
+    """First time that track rises through the middle of its swing, interpolated."""
+    time = _real_array("time", time, least=2)
+    track = _real_array("track", track, least=2)
+    _same_length(time=time, track=track)
+    low, high = track.min(), track.max()
+    if high <= low:
+        raise ValueError("track never changes, so there is no rising edge")
+    half = (low + high) / 2
+    above = track >= half
+    rising = np.flatnonzero(~above[:-1] & above[1:])
+    if rising.size == 0:
+        raise ValueError("track has no rising edge")
+    i = rising[0]
+    return float(time[i] + (half - track[i]) / (track[i + 1] - track[i]) * (time[i + 1] - time[i]))
+
+
 def settling_error(time, v_diff, track, read_after=250e-9, final_after=2e-6):
     """|v(t0 + read_after) - v(t0 + final_after)|, t0 at the first rising edge of track."""
     time = _real_array("time", time, least=3)
@@ -62,16 +79,8 @@ def settling_error(time, v_diff, track, read_after=250e-9, final_after=2e-6):
     if np.any(np.diff(time) <= 0):
         raise ValueError("time does not increase from sample to sample")
 
-    low, high = track.min(), track.max()
-    if high <= low:
-        raise ValueError("track never changes, so there is no rising edge")
-    half = (low + high) / 2
-    above = track >= half
-    rising = np.flatnonzero(~above[:-1] & above[1:])
-    if rising.size == 0:
-        raise ValueError("track has no rising edge")
-    i = rising[0]
-    t0 = time[i] + (half - track[i]) / (track[i + 1] - track[i]) * (time[i + 1] - time[i])
+    t0 = rising_edge(time, track)
+    half = (track.min() + track.max()) / 2
 
     t_read, t_final = t0 + read_after, t0 + final_after
     if t_final > time[-1]:

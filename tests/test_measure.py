@@ -32,6 +32,13 @@ def settle_record(step=0.1e-9):
     return time, v_diff, track
 
 
+def test_rising_edge_skips_the_falling_one():
+    time, _, track = settle_record()
+    assert measure.rising_edge(time, track) == pytest.approx(T0, abs=0.01e-9)
+    with pytest.raises(ValueError, match="rising edge"):
+        measure.rising_edge(time, np.where(time < 0.3e-6, 1.8, 0.0))
+
+
 def test_settling_error_known_residue_after_the_rising_edge():
     # v(T0 + 250 ns) - v(T0 + 2 us) = 0.32 exp(-6.25) - 0.32 exp(-50) + 20 x (0.25 - 2) us
     #                               = 617.75 uV - 0 - 35.00 uV = 582.75 uV

@@ -81,7 +81,7 @@ The sizer (`make sizer`) bounds R_FLT three ways: settling, THD and the kick-bac
 | `ip/` | one SPICE subcircuit a block: `furdrv`, `furdrv_core`, `furdrv_ota`, `furdrv_cmfb`, `furdrv_trim`, `furdrv_bias`, `furdrv_fbnet`, `furdrv_filter` |
 | `benches/` | ngspice decks, one per row group, and the bench CDAC |
 | `layout/` | `furdrv_core.tcl`, the Magic script of the drawn core and its three subcells, and the picture script |
-| `furdrv/` | sizer, trim search, measurements, the generators of `doc/crossings.md` and `doc/margins.md` |
+| `furdrv/` | sizer, trim search, measurements, the generators of `doc/crossings.md`, `doc/margins.md` and the datasheet plots |
 | `signoff/` | configurations (`furdrv`, `furdrv_core`, `crossings`), the copies of the locked limits, the pending list |
 | `doc/` | design review, design notes, crossings and margins tables, the core's picture |
 | `tests/` | pytest, synthetic cases, planted faults |
@@ -105,6 +105,7 @@ make test       # the tests: sign-off, then pytest, then the pending list
 | `make picture` | writes `doc/furdrv_core.png` from the GDS |
 | `make crossings` | runs `signoff/crossings.toml` and writes `doc/crossings.md` |
 | `make margins` | runs the margins bench on the schematic at every corner and crossing and writes `doc/margins.md` |
+| `make plots` | writes the datasheet plots (`doc/settling.png`, `doc/thd_spectrum.png`, `doc/bode.png`, `doc/offset_histogram.png`) from the recorded run in `build/signoff/furdrv` |
 | `make sim BENCH=thd CORNER=tt` | one bench at one corner, while working |
 
 The device margins come from probes of the schematic's instances, which the extracted core renumbers, so the margins bench is listed in the configurations without a row and runs only through `signoff sim ... --schematic`.
