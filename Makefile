@@ -9,7 +9,7 @@ CELL ?= furdrv_core
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup sizer layout picture signoff crossings margins datasheet test pytest sim pending
+.PHONY: setup sizer layout picture signoff crossings margins datasheet plots test pytest sim pending
 
 setup: $(PYTHON_VENV)/.done
 
@@ -53,6 +53,9 @@ margins: setup
 # the datasheet and README's results from the recorded runs of make signoff; it runs nothing
 datasheet:
 	python3 -m furdrv.docs datasheet
+# the datasheet plots from the recorded run of signoff/furdrv.toml
+plots: setup
+	python3 -m furdrv.plots build/signoff/furdrv doc
 
 pytest: setup
 	python3 -m pytest -q tests
