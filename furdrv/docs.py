@@ -340,6 +340,66 @@ def run_table(runs):
     return _table(["run", "command", "date", "verdict", "signoff version"], rows)
 
 
+# what the model bench prints, in the order of the model's equations
+MODEL_FIGURES = [
+    ("gain", "closed-loop DC gain", "V/V"),
+    ("bandwidth_mhz", "closed-loop bandwidth", "MHz"),
+    ("slew_current_ua", "slew current, sourcing side", "uA"),
+    ("offset_uv", "output offset, trim at mid-scale", "uV"),
+    ("noise_total_uv", "noise on the CDAC, .noise to 100 MHz", "uV rms"),
+    ("noise_passive_uv", "of which R_FLT and the switches", "uV rms"),
+    ("noise_amplifier_uv", "amplifier noise", "uV rms"),
+    ("ktc_uv", "kT/C of C_DAC", "uV rms"),
+    ("noise_sample_uv", "noise on each held sample", "uV rms"),
+    ("r_filter_ohm", "R_FLT", "Ohm"),
+    ("c_filter_pf", "C_FLT with the switch's near side", "pF"),
+    ("c_dac_pf", "C_DAC with the switch's far side", "pF"),
+    ("sndr_db", "SNDR, 4096 points", "dB"),
+    ("model_error_uv", "settling error at 250 ns, model", "uV"),
+    ("transistor_error_uv", "settling error at 250 ns, transistors", "uV"),
+    ("agreement_uv", "difference of the two", "uV"),
+]
+
+
+def model_table(corners, run):
+    """The model bench's parameters and figures at each corner, from its own log."""
+    columns = []
+    for corner in corners:
+        log = run["folder"] / "spec" / "model" / corner / "command.log"
+        figures = read_figures(log)
+        missing = [name for name, _, _ in MODEL_FIGURES if name not in figures]
+        if missing:
+            raise ReportError(f"{log} prints no {', '.join(missing)}")
+        columns.append(figures)
+    rows = [[label, unit] + [_figure(figures[name]) for figures in columns] for name, label, unit in MODEL_FIGURES]
+    return _table(["figure", "unit"] + corners, rows)
+
+
+def offset_table(run):
+    """Offset of every trim sample at the mid-scale code and after the search, input-referred."""
+    samples = sorted({int(match.group(2)) for entry in run["values"] if entry["row"] == "offset_trimmed"
+                      for match in [WHERE.match(entry["where"] or "")] if match and match.group(2)})
+    if len(samples) < 2:
+        raise ReportError(f"{run['folder']}: values.csv holds fewer than two samples of offset_trimmed")
+    before, after = [], []
+    for sample in samples:
+        log = run["folder"] / "spec" / "trim" / f"tt_sample_{sample}" / "command.log"
+        figures = read_figures(log)
+        for name, values in (("offset_untrimmed_uv", before), ("offset_uv", after)):
+            if name not in figures:
+                raise ReportError(f"{log} prints no {name}")
+            values.append(figures[name])
+
+    rows = []
+    for label, values in (("before trim, mid-scale code", before), ("after trim", after)):
+        mean = sum(values) / len(values)
+        sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+        worst = max(range(len(values)), key=lambda k: abs(values[k]))
+        rows.append([label, str(len(values)), _figure(mean), _figure(sigma),
+                     f"{_figure(abs(values[worst]))} (sample {samples[worst]})"])
+    return _table(["offset at INP, INN (uV)", "samples", "mean", "sigma", "largest magnitude"], rows)
+
+
 def fill_template(text, tables, where):
     """Replace each marker line with its table; every table must have exactly one marker."""
     lines = text.splitlines()
@@ -391,6 +451,8 @@ def write_datasheet(run_folder, core_folder, template, output, readme, root=".")
     tables = {
         "characteristics": results,
         "core": core_table(core_specs, core_corners, core_run, "signoff/furdrv_core.toml", core_is_drawn(core_config)),
+        "offset": offset_table(run),
+        "model": model_table(corners, run),
         "run": run_table([("signoff/furdrv.toml", run), ("signoff/furdrv_core.toml", core_run)]),
     }
     # fill both before writing either, so a failure leaves neither half-done

@@ -21,6 +21,7 @@ POINTS = 4096
 CYCLES = 2039  # prime and near Nyquist, so every track opens with nearly a full-scale kick-back
 LEVEL_DBFS = -0.5  # leaves the amplifier's gain error clear of the quantizer's ends
 SEED = 1
+WARM_UP = 64  # conversions run before the record starts
 
 # integration steps, small against the amplifier's and the filter's time constants (a few ns and up)
 STEP_TRACK = 0.25e-9  # s
@@ -55,12 +56,12 @@ class Parameters:
     def read(cls, figures):
         """Parameters from a mapping of names to numbers or numeric text, refusing any gap."""
         names = [field.name for field in fields(cls)]
-        missing = [name for name in names if name not in figures]
-        if missing:
-            raise ModelError(f"the model lacks the parameter{'s' if len(missing) > 1 else ''} {', '.join(missing)}")
         unknown = sorted(set(figures) - set(names))
         if unknown:
             raise ModelError(f"the model has no parameter {', '.join(unknown)}")
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise ModelError(f"the model lacks the parameter{'s' if len(missing) > 1 else ''} {', '.join(missing)}")
 
         values = {}
         for name in names:
@@ -101,8 +102,9 @@ class Driver:
     """One side of the driver, per-side volts, the CDAC side of R_FLT being the filter node.
 
     The closed loop is one pole at the measured bandwidth towards -gain times the input. Its
-    output can source no more than slew_current into R_FLT; past that, the output stage runs out
-    of current and the node only ramps. The filter node charges C_FLT, with C_DAC in track.
+    output drives at most slew_current through R_FLT, either way, and past that the filter node
+    only ramps. The class-A outputs sink more than they source, so in a differential step the
+    sourcing side sets that limit. The filter node charges C_FLT, with C_DAC in track.
     """
 
     def __init__(self, parameters):
@@ -192,21 +194,24 @@ def record(parameters, points=POINTS, cycles=CYCLES, seed=SEED):
     generator = np.random.default_rng(seed)
     noise = generator.normal(0.0, p.noise, points)
 
-    # start in the steady state of a long hold, the CDAC at mid-scale
+    # Conversions before the record are thrown away, so that a slow filter's start-up
+    # does not spread over the spectrum.
     driver = Driver(p)
-    hold_start = -HOLD
-    driver.run(source, hold_start - 20 * HOLD, 20 * HOLD, STEP_HOLD, tracking=False)
+    first = -WARM_UP
+    driver.run(source, first / SAMPLE_RATE - HOLD, HOLD, STEP_HOLD, tracking=False)
     previous = 0.0
 
     codes = np.empty(points, dtype=int)
-    for n in range(points):
+    for n in range(first, points):
         start = n / SAMPLE_RATE
         driver.connect(previous / 2)
         driver.run(source, start, TRACK, STEP_TRACK, tracking=True)
 
-        held = 2 * driver.filter + p.offset + noise[n]
-        codes[n] = quantize(held)
-        previous = float(code_voltage(codes[n]))
+        held = 2 * driver.filter + p.offset + (noise[n] if n >= 0 else 0.0)
+        code = int(quantize(held))
+        if n >= 0:
+            codes[n] = code
+        previous = float(code_voltage(code))
 
         driver.run(source, start + TRACK, HOLD, STEP_HOLD, tracking=False)
     return codes

@@ -13,7 +13,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.ticker import MultipleLocator
 
-from furdrv import measure, post
+from furdrv import measure, model, post
 from furdrv.docs import read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -239,7 +239,37 @@ def offset_histogram(run, caption):
     return figure
 
 
-PLOTS = {"settling": settling, "thd_spectrum": thd_spectrum, "bode": bode, "offset_histogram": offset_histogram}
+def model_spectrum(run, caption):
+    path = run / "spec" / "model" / "tt" / "record.txt"
+    codes = post.read_wrdata(path, ["code"], rows=model.POINTS)["code"]
+    if np.any(codes != np.round(codes)) or codes.min() < 0 or codes.max() >= 2**model.BITS:
+        raise PlotError(f"{path} holds a value that is not a {model.BITS}-bit code")
+    try:
+        sndr = model.sndr_db(codes, model.CYCLES)
+    except ValueError as problem:
+        raise PlotError(f"{path}: {problem}") from None
+
+    # single-sided amplitudes against a full-scale sine, empty bins held at -200 dBFS
+    volts = model.code_voltage(codes)
+    amplitude = np.abs(np.fft.rfft(volts - volts.mean())) * 2 / codes.size
+    level = 20 * np.log10(np.maximum(amplitude / (model.SPAN / 2), 1e-10))
+    frequency = np.arange(level.size) * model.SAMPLE_RATE / codes.size / 1e3
+
+    figure, axes = new_figure(f"Model output spectrum at tt, {codes.size} points, ideal {model.BITS}-bit quantizer",
+                              caption)
+    axes.plot(frequency[1:], level[1:], color="0.4", linewidth=0.6)
+    axes.plot(frequency[model.CYCLES], level[model.CYCLES], "o", color="C0",
+              label=f"{frequency[model.CYCLES]:.4g} kHz at {level[model.CYCLES]:.2f} dBFS, SNDR {sndr:.2f} dB")
+    axes.set_ylim(-140, 10)
+    axes.set_xlabel("frequency (kHz)")
+    axes.set_ylabel("dBFS")
+    axes.grid(True, color="0.9")
+    axes.legend(fontsize=8, loc="upper left")
+    return figure
+
+
+PLOTS = {"settling": settling, "thd_spectrum": thd_spectrum, "bode": bode, "offset_histogram": offset_histogram,
+         "model_spectrum": model_spectrum}
 
 
 def main(arguments):

@@ -125,6 +125,35 @@ def test_datasheet_rows_carry_worst_values_and_source(tmp_path, monkeypatch):
                      sheet, re.M)
 
 
+def test_datasheet_offset_and_model_tables(tmp_path, monkeypatch):
+    # before trim: mean (-3869.15 - 2669.76 + 1208.5) / 3 = -1776.8, sigma 2654, largest 3869 at sample 1
+    # after trim: mean 74.53, sigma 60.81, largest 121.3 at sample 2
+    root = sheet_case(tmp_path, monkeypatch)
+    assert docs.main(["datasheet"] + RUNS) == 0
+    sheet = (root / "doc" / "datasheet.md").read_text()
+    assert row_of(sheet, "before trim") == "| before trim, mid-scale code | 3 | -1777 | 2654 | 3869 (sample 1) |"
+    assert row_of(sheet, "after trim") == "| after trim | 3 | 74.53 | 60.81 | 121.3 (sample 2) |"
+    assert row_of(sheet, "SNDR") == "| SNDR, 4096 points | dB | 70.12 | 69.90 |"
+    assert row_of(sheet, "difference") == "| difference of the two | uV | 1.617 | 25.08 |"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda root: _replace(root / "runs" / "furdrv" / "spec" / "model" / "slow_hot" / "command.log",
+                           "sndr_db", "sndr"), "prints no sndr_db"),
+    (lambda root: (root / "runs" / "furdrv" / "spec" / "model" / "tt" / "command.log").unlink(), "is missing"),
+    (lambda root: _replace(root / "runs" / "furdrv" / "spec" / "trim" / "tt_sample_3" / "command.log",
+                           "offset_untrimmed_uv", "offset_raw_uv"), "prints no offset_untrimmed_uv"),
+    (lambda root: _replace(root / "runs" / "furdrv" / "spec" / "trim" / "tt_sample_2" / "command.log",
+                           "= 121.294", "= 121.2q4"), "not a number"),
+], ids=["model_figure", "model_log", "untrimmed", "garbled_trim"])
+def test_datasheet_refuses_bad_bench_logs(tmp_path, monkeypatch, capsys, change, message):
+    root = sheet_case(tmp_path, monkeypatch)
+    change(root)
+    assert docs.main(["datasheet"] + RUNS) == 1
+    assert message in capsys.readouterr().err
+    assert not (root / "doc" / "datasheet.md").exists()
+
+
 def test_readme_results_equal_the_datasheet_and_keep_their_text(tmp_path, monkeypatch):
     root = sheet_case(tmp_path, monkeypatch)
     assert docs.main(["datasheet"] + RUNS) == 0

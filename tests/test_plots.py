@@ -9,7 +9,7 @@ from furdrv import plots
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "plots" / "run"
-NAMES = ["settling", "thd_spectrum", "bode", "offset_histogram"]
+NAMES = ["settling", "thd_spectrum", "bode", "offset_histogram", "model_spectrum"]
 PNG = b"\x89PNG\r\n\x1a\n"
 
 
@@ -66,6 +66,7 @@ def check_fails(run, output, capsys, message):
     "spec/thd/tt/thd.txt",
     "spec/stb_cm/tt/stb.txt",
     "spec/trim/tt_sample_3/command.log",
+    "spec/model/tt/record.txt",
 ])
 def test_missing_file_fails(tmp_path, capsys, name):
     run = stage(tmp_path)
@@ -80,6 +81,8 @@ def test_missing_file_fails(tmp_path, capsys, name):
     ("spec/thd/tt/thd.txt", replace(" 8.250000e-06", " 8.25e-06x"), "not a number"),
     ("spec/stb_dm/tt/stb.txt", replace("t_i ", ""), "has the columns"),
     ("spec/trim/tt_sample_2/command.log", replace("offset_untrimmed_uv", "offset_raw_uv"), "offset_untrimmed_uv"),
+    ("spec/model/tt/record.txt", drop_last_rows(1), "rows, not 4096"),
+    ("spec/model/tt/record.txt", replace("\n2", "\n5000", ), "not a 12-bit code"),
 ])
 def test_garbled_file_fails(tmp_path, capsys, name, edit, message):
     run = stage(tmp_path)

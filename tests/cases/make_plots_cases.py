@@ -64,6 +64,14 @@ def loops(freq):
     return differential, common_mode
 
 
+# model: an ideal 12-bit quantizer on the model's sine, with 100 uV of seeded noise
+def model_codes():
+    index = np.arange(4096)
+    sine = 0.8 * 10 ** (-0.5 / 20) * np.sin(2 * np.pi * 2039 * index / 4096)
+    noisy = sine + np.random.default_rng(1).normal(0, 100e-6, index.size)
+    return np.clip(np.floor(noisy / (1.6 / 4096)) + 2048, 0, 4095).astype(int)
+
+
 def main():
     write("report.json", json.dumps({"name": "furdrv", "verdict": "OPEN"}) + "\n")
 
@@ -83,6 +91,7 @@ def main():
     header = ["frequency", "t_v", "t_v", "t_i", "t_i"]
     write_table("spec/stb_dm/tt/stb.txt", header, stb_rows(differential, freq))
     write_table("spec/stb_cm/tt/stb.txt", header, stb_rows(common_mode, freq))
+    write("spec/model/tt/record.txt", "code\n" + "\n".join(str(code) for code in model_codes()) + "\n")
 
 
 if __name__ == "__main__":

@@ -8,6 +8,14 @@ Hand-written text.
 
 <!-- table: core -->
 
+## Offset
+
+<!-- table: offset -->
+
+## Model
+
+<!-- table: model -->
+
 ## Runs
 
 <!-- table: run -->
