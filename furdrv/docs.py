@@ -335,7 +335,8 @@ def core_table(specs, corners, run, config_path, drawn):
 
 
 def run_table(runs):
-    rows = [[run["report"].get("name", run["folder"].name), f"signoff run {config}", run["date"],
+    rows = [[run["report"].get("name", run["folder"].name),
+             f"signoff run {config}" + (" --release" if run["report"].get("release") is True else ""), run["date"],
              _verdict(run["report"]), str(run["report"].get("version", "unknown"))] for config, run in runs]
     return _table(["run", "command", "date", "verdict", "signoff version"], rows)
 

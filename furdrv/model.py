@@ -16,18 +16,18 @@ SAMPLE_RATE = 1e6  # S/s
 TRACK = 250e-9  # s, the sampling window
 HOLD = 1 / SAMPLE_RATE - TRACK  # s, the CDAC is away converting
 
-# the record
+# the record: its length from the specification, the rest chosen here
 POINTS = 4096
-CYCLES = 2039  # prime and near Nyquist, so every track opens with nearly a full-scale kick-back
-LEVEL_DBFS = -0.5  # leaves the amplifier's gain error clear of the quantizer's ends
-SEED = 1
-WARM_UP = 64  # conversions run before the record starts
+CYCLES = 2039  # prime and near Nyquist, so every window opens with nearly a full-scale kick-back
+LEVEL_DBFS = -0.5  # dB at the sampled node, clear of the quantizer's ends
+SEED = 1  # fixed, so every run draws the same noise
+WARM_UP = 64  # conversions run and thrown away before the record starts
 
-# integration steps, small against the amplifier's and the filter's time constants (a few ns and up)
+# integration steps, small against the loop's and the filter's time constants (5 ns and up at every corner)
 STEP_TRACK = 0.25e-9  # s
 STEP_HOLD = 2.5e-9  # s
 
-# the full-scale kick-back of the settle deck: outputs at the negative full scale, CDAC at the positive one
+# the full-scale kick-back of benches/settle.sp: outputs at the negative full scale, CDAC at the positive one
 KICK_INPUT = 0.8  # V differential at INP, INN
 KICK_PRECHARGE = 0.8  # V differential on the CDAC
 KICK_READ = 250e-9  # s after the switches close

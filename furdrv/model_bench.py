@@ -10,13 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from furdrv import measure, model, post
+from furdrv.docs import FIGURE
+from furdrv.trim import FAULT
 
 ROOT = Path(__file__).resolve().parents[1]
-
-FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
-FAULT = re.compile(r"^\s*(error|fatal)\b|\berror:|no such command|simulation\(s\) aborted|iteration limit|"
-                   r"timestep too small|unable to open|could not find|can't find|undefined (parameter|subcircuit)|"
-                   r"unknown (subckt|device|model)", re.I)
 
 FURDRV = """xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD 0 0 0 0 0 furdrv
 

@@ -121,7 +121,7 @@ def test_datasheet_rows_carry_worst_values_and_source(tmp_path, monkeypatch):
     assert "| area of furdrv_core | 72,581 um2 |" in sheet
     assert re.search(r"^\| furdrv \| signoff run signoff/furdrv\.toml \| \d{4}-\d\d-\d\d \| SIGNOFF OPEN \| 1\.6c \|$",
                      sheet, re.M)
-    assert re.search(r"^\| furdrv_core \| signoff run signoff/furdrv_core\.toml \| \d{4}-\d\d-\d\d \| SIGNOFF PASS \| 1\.6c \|$",
+    assert re.search(r"^\| furdrv_core \| signoff run signoff/furdrv_core\.toml --release \| \d{4}-\d\d-\d\d \| SIGNOFF PASS \| 1\.6c \|$",
                      sheet, re.M)
 
 

@@ -20,30 +20,35 @@ A folded-cascode OTA with an lvt PMOS input pair and Miller-compensated class-A 
 
 ## Results
 
-Every row below is from `signoff run signoff/furdrv.toml` (run of 2026-12-22, verdict SIGNOFF OPEN, the two model rows open), which simulates the drawn core from its extraction (`build/gds/furdrv_core.gds`, Magic, capacitance only), with the bias, feedback network and filter as schematic. signoff's row texts and `spec/values.csv` label such a mixed netlist "schematic"; the run's `cells.spice` holds Magic's netlist of `furdrv_core`. The worst figure is over tt, slow_cold, slow_hot and fast_cold. Offset rows are the worst of 30 fixed-seed mismatch samples at tt.
+Every row below is from `signoff run signoff/furdrv.toml --release` (run of 2026-12-22, verdict SIGNOFF PASS), which simulates the drawn core from its extraction (`build/gds/furdrv_core.gds`, Magic, capacitance only), with the bias, feedback network and filter as schematic. signoff's row texts and `spec/values.csv` label such a mixed netlist "schematic"; the run's `cells.spice` holds Magic's netlist of `furdrv_core`. The model rows come from the discrete-time model, with its parameters from block decks on the same netlist. Rows judged on mismatch give the worst of 30 fixed-seed samples. `make datasheet` writes this table and the datasheet's from that run, so the two agree; the datasheet is `doc/datasheet.md`.
 
 <!-- table: results -->
-| row | limit | tt | worst (corner) | netlist | status |
-|---|---|---|---|---|---|
-| settling | at most 390 uV | 2.09 uV | 28.9 uV (slow_hot) | extracted core | met |
-| settling_stretch | at most 195 uV | 2.09 uV | 28.9 uV (slow_hot) | extracted core | met (stretch) |
-| offset_trimmed | at most 200 uV | | 121.3 uV (sample 18) | extracted core | met |
-| offset_trimmed_cold | at most 1500 uV | | 151.3 uV (sample 18) | extracted core | met |
-| offset_trimmed_hot | at most 1500 uV | | 136.6 uV (sample 22) | extracted core | met |
-| trim_range | at least 7 mV | 7.56 mV | | extracted core | met |
-| trim_step | at most 250 uV | 240.2 uV | | extracted core | met |
-| thd | at most -76 dBc | -84.85 dBc | -84.38 dBc (fast_cold) | extracted core | met |
-| thd_stretch | at most -84 dBc | -84.85 dBc | | extracted core | met (stretch) |
-| noise | at most 150 uV rms | 109.1 uV | 109.3 uV (slow_hot) | extracted core | met |
-| pm_differential | at least 60 deg | 70.2 deg | 69.8 deg (fast_cold) | extracted core | met |
-| pm_common_mode | at least 45 deg | 53.2 deg | 52.1 deg (fast_cold) | extracted core | met |
-| startup | at most 10 mV | 1.17 mV | 1.17 mV (tt) | extracted core | met |
-| startup_mismatch_slow_cold | at most 10 mV | | 4.11 mV (slow_cold, sample 15) | extracted core | met |
-| function_typical | at most 0.5 % | 0.128 % | | extracted core | met |
-| function | at most 1 % | 0.128 % | 0.212 % (slow_hot) | extracted core | met |
-| supply_current | at most 1.5 mA | 1.131 mA | | extracted core | met |
-| sndr_model | at least 68 dB | | | | no model yet |
-| model_agreement | at most 100 uV | | | | no model yet |
+
+| parameter | limit | tt | slow_cold | slow_hot | fast_cold | source |
+|---|---|---|---|---|---|---|
+| settling: differential error at 250 ns after a full-scale kick-back, against the value at 2 us | at most 390 uV | 2.089 uV | 24.68 uV | 28.90 uV | 0.3285 uV | extracted core |
+| settling_stretch (stretch): half an LSB | at most 195 uV | 2.089 uV | 24.68 uV | 28.90 uV | 0.3285 uV | extracted core |
+| offset_trimmed: input-referred offset after the trim search, every mismatch sample | at most 200 uV | 121.3 uV (sample 18) |  |  |  | extracted core |
+| offset_trimmed_cold: input-referred offset with the trimmed code held at -40 C | at most 1500 uV | 151.3 uV (sample 18) |  |  |  | extracted core |
+| offset_trimmed_hot: input-referred offset with the trimmed code held at 85 C | at most 1500 uV | 136.6 uV (sample 22) |  |  |  | extracted core |
+| trim_range: smaller of the two input-referred reaches of the trim DAC from its zero | at least 7 mV | 7.564 mV |  |  |  | extracted core |
+| trim_step: largest input-referred step between adjacent trim codes | at most 250 uV | 240.2 uV |  |  |  | extracted core |
+| thd: 7 periods in 64 samples at 1 MS/s, 1.6 Vpp differential, at the sampled output | at most -76 dBc | -84.85 dBc | -84.85 dBc | -84.77 dBc | -84.38 dBc | extracted core |
+| thd_stretch (stretch): THD at typical on transistors | at most -84 dBc | -84.85 dBc |  |  |  | extracted core |
+| noise: differential noise on the sampling capacitor in track, 1 kHz to 100 MHz, from .noise | at most 150 uV rms | 109.1 uV rms | 93.08 uV rms | 109.3 uV rms | 105.6 uV rms | extracted core |
+| pm_differential: phase margin of the differential loop | at least 60 deg | 70.15 deg | 77.82 deg | 70.77 deg | 69.77 deg | extracted core |
+| pm_common_mode: phase margin of the common-mode loop | at least 45 deg | 53.19 deg | 58.86 deg | 54.20 deg | 52.11 deg | extracted core |
+| startup: output common-mode error 20 us after the supply ramp ends | at most 10 mV | 1.168 mV | 0.5731 mV | 1.149 mV | 1.128 mV | extracted core |
+| function_typical: sampled-record inverting gain against -R_F/(R_IN+R_S), whole circuit | at most 0.5 % | 0.1284 % |  |  |  | extracted core |
+| function: sampled-record inverting gain against -R_F/(R_IN+R_S), whole circuit, every corner | at most 1 % | 0.1284 % | 0.1783 % | 0.2117 % | 0.07458 % | extracted core |
+| supply_current: VDD current in track with the input shorted, from a transient | at most 1.5 mA | 1.131 mA |  |  |  | extracted core |
+| sndr_model: 4096-point record with an ideal 12-bit quantizer and kT/C, parameters from block benches at the same corner | at least 68 dB | 70.12 dB | 70.70 dB | 69.90 dB | 70.28 dB | model |
+| model_agreement: model against transistors: difference of the settling error at 250 ns | at most 100 uV | 1.617 uV | 7.510 uV | 25.08 uV | 0.2616 uV | model |
+| startup_mismatch_slow_cold: largest output common-mode error over the last 5 us of a 30 us start from both outputs held at VDD, 30 fixed-seed samples | at most 10 mV |  | 4.111 mV (sample 15) |  |  | extracted core |
+
+Note that "extracted core" means furdrv_core from its extraction, with the bias, feedback network and
+filter as schematic. signoff's `spec/values.csv` labels such a mixed netlist "schematic".
+
 <!-- end of table: written by make datasheet -->
 
 The drawn core has its own configuration, `signoff/furdrv_core.toml`, which ends SIGNOFF PASS (run of 2026-12-22): zero DRC errors in KLayout's and Magic's decks, an LVS match, the planted layout fault caught by LVS, an area of 72,581 um2 for its bounding box, and a common-mode margin on the extracted core of 53.2, 58.9, 54.2 and 52.1 deg at tt, slow_cold, slow_hot and fast_cold. The picture below is `doc/furdrv_core.png` (`make picture`): the trim DAC on the left, the OTA in the middle with its Miller capacitors on top, the CMFB with its lag capacitor on the right, and the wiring channel with the ports along the bottom.
@@ -60,6 +65,8 @@ The extraction costs the loops most. From the schematic (`signoff sim signoff/fu
 | pm_common_mode (deg) | 56.2 to 53.2 | 61.6 to 58.9 | 57.1 to 54.2 | 55.1 to 52.1 |
 
 The noise figure is an estimate from .noise with the sampling switches held closed, because ngspice has no periodic noise analysis and its devices are silent in transient. startup_mismatch_slow_cold is the project's own row. It starts the circuit from both outputs held at VDD on 30 mismatch samples at slow_cold, where a starved input pair leaves only the fixed folding sinks against the PMOS loads.
+
+The model (`furdrv/model.py`) runs a 4096-point record of a sine near Nyquist through the closed loop, the kick-back filter and an ideal 12-bit quantizer, one 250 ns window at a time, with the CDAC reconnecting at the previous code's voltage. Its bench (`furdrv/model_bench.py`, bench `model`) takes the loop's gain and bandwidth, the output's slew current, the offset, the noise on the CDAC and R_FLT, C_FLT and C_DAC from its own decks at each corner, then runs the transistor settle deck at the same corner to compare the settling error at 250 ns. The .noise figure holds R_FLT's and the switches' noise only up to 100 MHz, so the model takes both out and adds kT/C of C_DAC, their whole contribution on the sampled node, in their place. The datasheet gives every parameter at each corner. The planted circuit fault draws both R_FLT resistors ten times too long; the model's settling error then parts from the transistors' by far more than 100 uV, so model_agreement fails.
 
 The crossings of the specification's ranges (`signoff/crossings.toml`, table in `doc/crossings.md`) and the device margins at every corner and crossing (`make margins`, table in `doc/margins.md`) are recorded apart. The design review asks for 55 deg of common-mode margin and 100 mV of saturation margin for every first-stage device. The first is met on the schematic and missed by up to 2.9 deg on the extracted core, the second is met at the four corners and missed by the PMOS cascodes at the crossing ss_hot_rc_low (89 mV); the design notes give both.
 
@@ -85,7 +92,7 @@ The sizer (`make sizer`) bounds R_FLT three ways: settling, THD and the kick-bac
 | `layout/` | `furdrv_core.tcl`, the Magic script of the drawn core and its three subcells, and the picture script |
 | `furdrv/` | sizer, trim search, the model and its bench, measurements, the generators of `doc/crossings.md`, `doc/margins.md`, the datasheet's tables and its plots |
 | `signoff/` | configurations (`furdrv`, `furdrv_core`, `crossings`), the copies of the locked limits, the pending list |
-| `doc/` | design review, design notes, the datasheet's template, crossings and margins tables, the core's picture |
+| `doc/` | the datasheet and its template, design review, design notes, crossings and margins tables, the plots and the core's picture |
 | `tests/` | pytest, synthetic cases, planted faults |
 
 ## Sign-off and tests
@@ -108,7 +115,7 @@ make test       # the tests: sign-off, then pytest, then the pending list
 | `make crossings` | runs `signoff/crossings.toml` and writes `doc/crossings.md` |
 | `make margins` | runs the margins bench on the schematic at every corner and crossing and writes `doc/margins.md` |
 | `make datasheet` | fills `doc/datasheet.in.md` into `doc/datasheet.md` and rewrites the results table above, both from the runs of `make signoff` |
-| `make plots` | writes the datasheet plots (`doc/settling.png`, `doc/thd_spectrum.png`, `doc/bode.png`, `doc/offset_histogram.png`) from the recorded run in `build/signoff/furdrv` |
+| `make plots` | writes the datasheet plots (`doc/settling.png`, `doc/thd_spectrum.png`, `doc/bode.png`, `doc/offset_histogram.png`, `doc/model_spectrum.png`) from the recorded run in `build/signoff/furdrv` |
 | `make sim BENCH=thd CORNER=tt` | one bench at one corner, while working |
 
 The device margins come from probes of the schematic's instances, which the extracted core renumbers, so the margins bench is listed in the configurations without a row and runs only through `signoff sim ... --schematic`.
