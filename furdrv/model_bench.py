@@ -15,19 +15,25 @@ from furdrv.trim import FAULT
 
 ROOT = Path(__file__).resolve().parents[1]
 
-FURDRV = """xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD 0 0 0 0 0 furdrv
-
-* source at 0.5 V common mode, 50 Ohm per leg
-vcm src_cm 0 0.5
-vsp srcp src_cm {p}
-vsn src_cm srcn {n}
-rsp srcp INP 50
-rsn srcn INN 50
-
+SUPPLIES = """vdd VDD 0 {vdd}
 vocm vocm_ref 0 0.9
 rocm vocm_ref VOCM 1k
 ibias VDD IBIAS 10u
 rbias VDD IBIAS 10meg
+"""
+
+# furdrv in track, the switches held closed on the CDAC; the input is shorted at DC and driven
+# with 1 V differential for ac and noise
+TRACKING = SUPPLIES + """xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD 0 0 0 0 0 furdrv
+vclk clk 0 {vdd}
+xcdac VDD 0 OUTP OUTN clk CP CN bench_cdac
+
+* source at 0.5 V common mode, 50 Ohm per leg
+vcm src_cm 0 0.5
+vsp srcp src_cm 0 ac 0.5
+vsn src_cm srcn 0 ac 0.5
+rsp srcp INP 50
+rsn srcn INN 50
 """
 
 CM_CHECK = """let cm_check_mv = 1000*((v(xdut.vop) + v(xdut.von))/2 - v(vocm))
@@ -37,18 +43,14 @@ if abs(cm_check_mv) > 10
 end
 """
 
-# closed-loop gain and bandwidth to VOP-VON, loaded by the filter and the CDAC in track
-AC_DECK = """* furdrv model: closed-loop gain and bandwidth
-{includes}
-vdd VDD 0 {{vdd}}
-{furdrv}
-vclk clk 0 {{vdd}}
-xcdac VDD 0 OUTP OUTN clk CP CN bench_cdac
-
-.control
+# offset at VOP-VON with the trim at mid-scale, then gain and bandwidth to VOP-VON,
+# loaded by the filter and the CDAC
+LOOP_CONTROL = """.control
 set num_threads=1
+set numdgt=10
 op
-{cm_check}
+""" + CM_CHECK + """let offset = v(xdut.vop) - v(xdut.von)
+print offset
 ac dec 50 1k 1g
 let h = (v(xdut.vop) - v(xdut.von))/(v(srcp) - v(srcn))
 set wr_singlescale
@@ -60,18 +62,11 @@ quit 0
 """
 
 # the most one output sources into the kit's capacitors after a full-scale input step
-SLEW_DECK = """* furdrv model: output slew current
-{includes}
-vdd VDD 0 {{vdd}}
-vcm src_cm 0 0.5
+SLEW_CIRCUIT = SUPPLIES + """vcm src_cm 0 0.5
 vsp srcp src_cm pwl(0 -0.4 5n -0.4 6n 0.4)
 vsn src_cm srcn pwl(0 -0.4 5n -0.4 6n 0.4)
 rsp srcp INP 50
 rsn srcn INN 50
-vocm vocm_ref 0 0.9
-rocm vocm_ref VOCM 1k
-ibias VDD IBIAS 10u
-rbias VDD IBIAS 10meg
 
 xcore VDD 0 VIP VIN VOP VON VOCM IBIAS VCN VBP VCP VDD 0 0 0 0 0 cmc cmc furdrv_core
 xbias VDD 0 IBIAS VCN VBP VCP furdrv_bias
@@ -80,9 +75,9 @@ xfbnet INP INN VIP VIN VOP VON 0 furdrv_fbnet
 * 10 pF per side straight on the outputs, so the step asks far more than the output stage has
 vlp VOP loadp 0
 vln VON loadn 0
-{loads}
+"""
 
-.control
+SLEW_CONTROL = """.control
 set num_threads=1
 save VOP VON vlp#branch vln#branch
 tran 0.2n 60n
@@ -96,48 +91,21 @@ quit 0
 .end
 """
 
-OFFSET_DECK = """* furdrv model: output offset with the input shorted, trim at mid-scale
-{includes}
-vdd VDD 0 {{vdd}}
-{furdrv}
-vclk clk 0 {{vdd}}
-xcdac VDD 0 OUTP OUTN clk CP CN bench_cdac
-
-.control
-set num_threads=1
-set numdgt=10
-op
-{cm_check}
-let offset = v(xdut.vop) - v(xdut.von)
-print offset
-quit 0
-.endc
-.end
-"""
-
 # the switches' and R_FLT's parts come out again, because kT/C stands in for them in the model
-NOISE_DECK = """* furdrv model: noise on the CDAC in track
-{includes}
-vdd VDD 0 {{vdd}}
-{furdrv}
-vclk clk 0 {{vdd}}
-xcdac VDD 0 OUTP OUTN clk CP CN bench_cdac
-
-.control
+NOISE_CONTROL = """.control
 set num_threads=1
 set numdgt=10
 op
-{cm_check}
-delete all
+""" + CM_CHECK + """delete all
 noise v(CP,CN) vsp dec 40 1k 100meg 1
 let filter = 0
 foreach unit fltp fltn
-  let filter = filter + onoise_total_r.xdut.xfilter.xr_{{$unit}}.rbody^2 + onoise_total_r.xdut.xfilter.xr_{{$unit}}.rhead^2
+  let filter = filter + onoise_total_r.xdut.xfilter.xr_{$unit}.rbody^2 + onoise_total_r.xdut.xfilter.xr_{$unit}.rhead^2
 end
 let switches = 0
 foreach gate xswp xswn
-  let switches = switches + onoise_total.m.xcdac.{{$gate}}.xmn.msky130_fd_pr__nfet_01v8_lvt^2
-  let switches = switches + onoise_total.m.xcdac.{{$gate}}.xmp.msky130_fd_pr__pfet_01v8_lvt^2
+  let switches = switches + onoise_total.m.xcdac.{$gate}.xmn.msky130_fd_pr__nfet_01v8_lvt^2
+  let switches = switches + onoise_total.m.xcdac.{$gate}.xmp.msky130_fd_pr__pfet_01v8_lvt^2
 end
 let noise_total = onoise_total
 let noise_filter = sqrt(filter)
@@ -154,9 +122,7 @@ quit 0
 
 # R_FLT from 0.1 V across one side; C_FLT with the open switch's near side, and C_DAC with its far
 # side, from the current of 1 V at 1 MHz on both at once, so that the switch's own coupling carries none
-PASSIVES_DECK = """* furdrv model: R_FLT, C_FLT and C_DAC at the corner
-{includes}
-vdd VDD 0 {{vdd}}
+PASSIVES = """vdd VDD 0 {vdd}
 xfilter vop von outp outn 0 furdrv_filter
 vop vop 0 0.9
 von von 0 0.9
@@ -167,8 +133,9 @@ vclk clk 0 0
 xcdac VDD 0 outp outn clk cp cn bench_cdac
 vcp cp 0 dc 0.9 ac 1
 vcn cn 0 0.9
+"""
 
-.control
+PASSIVES_CONTROL = """.control
 set num_threads=1
 set numdgt=10
 op
@@ -195,9 +162,11 @@ class BenchError(RuntimeError):
     pass
 
 
-def includes(header, netlist, root=ROOT):
-    return "\n".join(f'.include "{path}"' for path in (header, netlist, root / "ip/furdrv.spice",
-                                                          root / "benches/cdac.spice"))
+def deck(title, header, netlist, circuit, control, root=ROOT):
+    """A block deck on the corner's header and netlist, with furdrv and the bench CDAC above them."""
+    includes = [header, netlist, root / "ip/furdrv.spice", root / "benches/cdac.spice"]
+    return "\n".join([f"* furdrv model: {title}"] + [f'.include "{path}"' for path in includes]
+                     + [circuit, control])
 
 
 def settle_deck(header, netlist, root=ROOT):
@@ -224,9 +193,9 @@ def settle_deck(header, netlist, root=ROOT):
 
 def simulate(folder, name, text):
     """Run one deck in batch and return what it printed as name = value, each once."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
     if result.returncode != 0:
@@ -301,18 +270,14 @@ def load_caps(count=10):
 
 def block_parameters(folder, header, netlist, temperature):
     """Every model parameter from its own block deck at this corner."""
-    common = {"includes": includes(header, netlist), "cm_check": CM_CHECK,
-              "furdrv": FURDRV.format(p=0, n=0)}
-
-    passives = simulate(folder, "passives", PASSIVES_DECK.format(**common))
-    offset = simulate(folder, "offset", OFFSET_DECK.format(**common))
-
-    driven = common | {"furdrv": FURDRV.format(p="0 ac 0.5", n="0 ac 0.5")}
-    noise = simulate(folder, "noise", NOISE_DECK.format(**driven))
-    simulate(folder, "ac", AC_DECK.format(**driven))
+    passives = simulate(folder, "passives", deck("R_FLT, C_FLT and C_DAC at the corner", header, netlist,
+                                                 PASSIVES, PASSIVES_CONTROL))
+    loop = simulate(folder, "loop", deck("closed-loop offset, gain and bandwidth", header, netlist,
+                                         TRACKING, LOOP_CONTROL))
     gain, bandwidth = closed_loop(folder)
-
-    simulate(folder, "slew", SLEW_DECK.format(includes=common["includes"], loads=load_caps()))
+    noise = simulate(folder, "noise", deck("noise on the CDAC in track", header, netlist, TRACKING, NOISE_CONTROL))
+    simulate(folder, "slew", deck("output slew current", header, netlist, SLEW_CIRCUIT + load_caps(),
+                                  SLEW_CONTROL))
 
     total = read(noise, "noise_total", "noise")
     passive = math.hypot(read(noise, "noise_filter", "noise"), read(noise, "noise_switches", "noise"))
@@ -322,7 +287,7 @@ def block_parameters(folder, header, netlist, temperature):
         "gain": gain,
         "bandwidth": bandwidth,
         "slew_current": slew_current(folder),
-        "offset": read(offset, "offset", "offset"),
+        "offset": read(loop, "offset", "loop"),
         "noise_amplifier": math.sqrt(total**2 - passive**2),
         "r_filter": read(passives, "r_filter", "passives"),
         "c_filter": read(passives, "c_filter", "passives"),
