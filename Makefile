@@ -53,6 +53,7 @@ margins: setup
 # the datasheet and README's results from the recorded runs of make signoff; it runs nothing
 datasheet:
 	python3 -m furdrv.docs datasheet
+
 # the datasheet plots from the recorded run of signoff/furdrv.toml
 plots: setup
 	python3 -m furdrv.plots build/signoff/furdrv doc

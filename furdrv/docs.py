@@ -134,18 +134,10 @@ def crossings_table(config, values, report):
 
 def write_crossings(config_path, run_folder, output):
     config = tomllib.loads(Path(config_path).read_text())
-    run_folder = Path(run_folder)
-    values_path = run_folder / "spec" / "values.csv"
-    report_path = run_folder / "report.json"
-    for path in (values_path, report_path):
-        if not path.is_file():
-            raise ReportError(f"{path} is missing")
-    with open(values_path, newline="") as handle:
-        values = list(csv.DictReader(handle))
-    report = json.loads(report_path.read_text())
-    rows = crossings_table(config, values, report)
-    stamp = time.strftime("%Y-%m-%d", time.gmtime(report_path.stat().st_mtime))
-    run = f"signoff run {config_path} of {stamp}, verdict {report.get('verdict', 'unknown')}"
+    recorded = read_run(run_folder)
+    report = recorded["report"]
+    rows = crossings_table(config, recorded["values"], report)
+    run = f"signoff run {config_path} of {recorded['date']}, verdict {report.get('verdict', 'unknown')}"
     table = ["| bench | crossing | figure | limit | result | netlist | run |", "|---|---|---|---|---|---|---|"]
     table += [f"| {' | '.join(row)} | {run} |" for row in rows]
     notes = [f"- {item['name']}: {item['text']}" for item in report["checks"]["spec"]["items"]]

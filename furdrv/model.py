@@ -42,14 +42,14 @@ class ModelError(ValueError):
 class Parameters:
     """Every figure the model takes from the block benches at one corner."""
 
-    gain: float  # V/V, closed-loop DC gain from the source to VOP-VON (ac bench)
-    bandwidth: float  # Hz, -3 dB frequency of that gain (ac bench)
-    slew_current: float  # A, the most one output sources into its load (slew bench)
-    offset: float  # V, VOP-VON with the input shorted, trim at mid-scale (offset bench)
-    noise_amplifier: float  # V rms differential on the CDAC, less the filter and switches (noise bench)
-    r_filter: float  # Ohm per side, R_FLT at the corner's res (passives bench)
-    c_filter: float  # F per side, C_FLT at the corner's cap (passives bench)
-    c_dac: float  # F per side, the CDAC and its closed switch (passives bench)
+    gain: float  # V/V, closed-loop DC gain from the source to VOP-VON (loop deck)
+    bandwidth: float  # Hz, -3 dB frequency of that gain (loop deck)
+    slew_current: float  # A, the most one output sources into its load (slew deck)
+    offset: float  # V, VOP-VON with the input shorted, trim at mid-scale (loop deck)
+    noise_amplifier: float  # V rms differential on the CDAC, less the filter and switches (noise deck)
+    r_filter: float  # Ohm per side, R_FLT at the corner's res (passives deck)
+    c_filter: float  # F per side, C_FLT at the corner's cap with the open switch's near side (passives deck)
+    c_dac: float  # F per side, the CDAC with the open switch's far side (passives deck)
     temperature: float  # C, the corner's
 
     @classmethod
@@ -140,7 +140,6 @@ class Driver:
                 self.amplifier = self.filter + math.copysign(limit, drive)
             else:
                 self.filter = self.amplifier + (self.filter - self.amplifier) * filter_decay
-        return start + steps * step
 
 
 def quantize(v_diff):
