@@ -650,23 +650,25 @@ proc draw_furdrv_cmfb {} {
     via1 $x 4.225
 
     # mirror loads, gates at the bottom, sources up to the lag band's tap
+    set load_l 1.5
+    set stripe [expr {$load_l / 2 + 0.145}]
     foreach slot {0 1 2 3} role {dummy lds ldr dummy} {
         set x [expr {$load_x + 3 * $slot}]
         if {$role eq "dummy"} {
-            device load_dummy$slot sky130_fd_pr__pfet_01v8_lvt $x 15.8025 w 5 l 2 nf 1 guard 0 topc 0 botc 1 \
+            device load_dummy$slot sky130_fd_pr__pfet_01v8_lvt $x 15.8025 w 5 l $load_l nf 1 guard 0 topc 0 botc 1 \
                 viagate 0 viasrc 0 viadrn 0
-            rect li [expr {$x - 1.23}] 12.9 [expr {$x + 1.23}] 19.2
+            rect li [expr {$x - $stripe - 0.085}] 12.9 [expr {$x + $stripe + 0.085}] 19.2
             continue
         }
-        device xm_$role sky130_fd_pr__pfet_01v8_lvt $x 15.8025 w 5 l 2 nf 1 guard 0 topc 0 botc 1
-        rect metal1 [expr {$x - 1.26}] 18.4 [expr {$x - 1.03}] 19.35
+        device xm_$role sky130_fd_pr__pfet_01v8_lvt $x 15.8025 w 5 l $load_l nf 1 guard 0 topc 0 botc 1
+        rect metal1 [expr {$x - $stripe - 0.115}] 18.4 [expr {$x - $stripe + 0.115}] 19.35
     }
     set lds [expr {$load_x + 3}]
     set ldr [expr {$load_x + 6}]
-    rect metal1 [expr {$lds - 0.98}] 12.965 [expr {$ldr + 0.98}] 13.195
-    rect metal1 [expr {$lds + 1.03}] 12.965 [expr {$lds + 1.26}] 13.4
+    rect metal1 [expr {$lds - $load_l / 2 + 0.02}] 12.965 [expr {$ldr + $load_l / 2 - 0.02}] 13.195
+    rect metal1 [expr {$lds + $stripe - 0.115}] 12.965 [expr {$lds + $stripe + 0.115}] 13.4
     via1 $lds 13.08
-    via1 [expr {$ldr + 1.145}] 14.0
+    via1 [expr {$ldr + $stripe}] 14.0
     rect nwell [expr {$load_x - 1.7}] 12.4 [expr {$load_x + 10.7}] 18.9
 
     # drains and sources of the pair
@@ -674,7 +676,7 @@ proc draw_furdrv_cmfb {} {
     rect metal2 [expr {$ea_x - 7.03}] 11.84 [expr {$lds + 0.16}] 12.16
     rect metal2 [expr {$lds - 0.16}] 11.84 [expr {$lds + 0.16}] 13.24
     rect metal2 [expr {$drnr_x - 0.16}] 8.84 [expr {$rz_x + 0.16}] 9.16
-    rect metal2 [expr {$ldr + 0.985}] 8.84 [expr {$ldr + 1.305}] 14.16
+    rect metal2 [expr {$ldr + $stripe - 0.16}] 8.84 [expr {$ldr + $stripe + 0.16}] 14.16
 
     # CMC diode, gate tied to the drain at the top, source down to the tap
     device xm_cmc sky130_fd_pr__nfet_01v8 $cmc_x 7.915 w 7.5 l 0.5 nf 1 guard 0 topc 1 botc 0
@@ -718,10 +720,11 @@ proc draw_furdrv_cmfb {} {
     rect metal3 [expr {$rz_x - 0.2}] 17.3 [expr {$bus + 0.2}] 17.7
     via2 $bus 17.5
 
-    # lag capacitor: five rows of 30 fingers under and beside the MIM capacitors
+    # lag capacitor: eight rows of 30 fingers under, beside and above the MIM capacitors
     # Source and drain stripes run down into the tap strip below their row; the
     # gate bars run right to the lag bus.
-    for {set row 0} {$row < 5} {incr row} {
+    set rows 8
+    for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$lag_y + $row * 11.6}]
         device xm_lag$row sky130_fd_pr__pfet_01v8_lvt 66.495 [expr {$y + 0.0975}] w 10 l 4 nf 30 guard 0 topc 1 botc 0
         for {set stripe 0} {$stripe <= 30} {incr stripe} {
@@ -736,7 +739,7 @@ proc draw_furdrv_cmfb {} {
     # This row is flipped, with its gate bar at the bottom and its stripes up
     # into the first tap strip, which is its only tap.
     set y [expr {$lag_y - 11.6}]
-    device xm_lag5 sky130_fd_pr__pfet_01v8_lvt [expr {$band_x + 21.45}] [expr {$y - 0.0975}] w 10 l 4 nf 10 guard 0 topc 0 botc 1
+    device xm_lag$rows sky130_fd_pr__pfet_01v8_lvt [expr {$band_x + 21.45}] [expr {$y - 0.0975}] w 10 l 4 nf 10 guard 0 topc 0 botc 1
     for {set stripe 0} {$stripe <= 10} {incr stripe} {
         set x [expr {$band_x + $stripe * 4.29}]
         rect metal1 [expr {$x - 0.115}] [expr {$y + 4.9}] [expr {$x + 0.115}] [expr {$y + 6.0}]
@@ -744,14 +747,14 @@ proc draw_furdrv_cmfb {} {
     rect metal1 [expr {$band_x + 0.165}] [expr {$y - 5.435}] [expr {$bus + 0.16}] [expr {$y - 5.205}]
     via1 $bus [expr {$y - 5.32}]
     rect nwell [expr {$band_x - 0.5}] [expr {$y - 5.5}] [expr {$bus - 0.42}] [expr {$lag_y - 5.9}]
-    rect metal2 [expr {$bus - 0.16}] [expr {$y - 5.48}] [expr {$bus + 0.16}] [expr {$lag_y + 51.6}]
+    rect metal2 [expr {$bus - 0.16}] [expr {$y - 5.48}] [expr {$bus + 0.16}] [expr {$lag_y + $rows * 11.6 - 6.4}]
 
     # n-tap strips between the rows, joined at the left end
-    for {set row 0} {$row <= 5} {incr row} {
+    for {set row 0} {$row <= $rows} {incr row} {
         set y [expr {$lag_y - 5.81 + $row * 11.6}]
         tap n 0.18 $y [expr {$bus - 0.6}] [expr {$y + 0.41}]
     }
-    set top [expr {$lag_y + 52.61}]
+    set top [expr {$lag_y + $rows * 11.6 - 5.39}]
     tap n 0.18 [expr {$lag_y - 5.81}] 0.59 $top
     rect nwell 0 [expr {$lag_y - 5.99}] [expr {$bus - 0.42}] [expr {$top + 0.18}]
 
