@@ -60,7 +60,7 @@ The plan was reviewed before any design work, against the specification and the 
    * - D10
      - The plan's CMFB has a loop transconductance near 0.9 mS, so any mismatch between its balanced current and what the folding nodes need stays as CM error. Over 30 mismatch samples the first cut spread from -21 to +12 mV, and 15 samples failed the 10 mV check.
      - serious
-     - Mirror-loaded error amplifier with 8 kOhm and 18 pF on its output (PI zero near 1.1 MHz, about 85 dB of DC gain; 4 kOhm and 48 pF since D12), and a degenerated mirror into the CMC diode. The operating-point check of ``signoff run signoff/furdrv.toml`` read -1.2 to -1.9 mV at the four corners, and all 30 trim samples passed it. Its independent review gave D12 to D16.
+     - Mirror-loaded error amplifier with 8 kOhm and 18 pF on its output (PI zero near 1.1 MHz, about 85 dB of DC gain; 4 kOhm and 75 pF since D12), and a degenerated mirror into the CMC diode. The operating-point check of ``signoff run signoff/furdrv.toml`` read -1.2 to -1.9 mV at the four corners, and all 30 trim samples passed it. Its independent review gave D12 to D16.
      - rows pm_common_mode, startup; the check in every operating-point bench; bench trim on 30 samples
    * - D11
      - Half the sink under CMFB control does not ensure start-up: at slow_cold with both outputs near 1.7 V the CMFB share is off, and escape needs the fixed sink below the PMOS cascode current plus leftovers. A die whose NMOS-to-PMOS bias ratio is 3 % high can stay latched.
@@ -70,17 +70,17 @@ The plan was reviewed before any design work, against the specification and the 
    * - D12
      - The common-mode margin was 48.6 deg at tt and 46.9 at fast_cold against 45, and about 9 deg of its excess phase came from the error amplifier's mirror pole near 30 MHz (loads 7.5/3 um at 5 uA). A smaller mirror gained the phase but raised the worst start-from-VDD CM error on 30 samples at slow_cold from 5.41 to 7.68 mV.
      - serious
-     - The amplifier runs at 20 uA with 5/2 um loads, which moves the mirror pole near 80 MHz and brings drns to the level xm_mir needs, so the systematic CM error fell to -0.1 to -0.8 mV. R_Z is 4 kOhm and the lag 48 pF (PI zero near 0.8 MHz). Schematic: 55.1 to 61.6 deg; extracted: 52.1 to 58.9 deg, under the 55 deg target at fast_cold, tt and slow_hot (design note on the mirror pole). startup_mismatch_slow_cold fell to 4.11 mV extracted. At the crossing ss_hot_rc_low the extracted margin is 46.2 deg, the loop's thinnest case.
+     - The amplifier runs at 20 uA with 5/1.5 um loads, which moves the mirror pole past 80 MHz. R_Z is 4 kOhm and the lag 75 pF (PI zero near 0.5 MHz), because the loop's phase peaks at its crossover and a lower zero lifts the peak. Schematic: 58.7 to 64.7 deg; extracted: 55.7 to 62.0 deg, above the 55 deg target at every corner (design note on the mirror pole, with the scratch runs that chose the change). The systematic CM error is 0.1 to 0.6 mV and startup_mismatch_slow_cold 2.63 mV extracted. At the crossing ss_hot_rc_low the extracted margin is 50.7 deg, the loop's thinnest case and under the target.
      - pm_common_mode at every corner and ``signoff/crossings.toml`` pm_common_mode at every crossing, on the extracted core; pm_common_mode_core in ``signoff/furdrv_core.toml``; startup_mismatch_slow_cold
    * - D13
      - The lag capacitor was an nfet_01v8 of 600/4 um with its gate on lag, 7 mV above threshold at slow_cold, where its capacitance fell to 15.3 pF against 17.8 at tt.
      - serious
-     - The lag capacitor is a pfet_01v8_lvt with source, drain and well on VDD, now 1600/4 um. Its least overdrive over the kick-back is 0.27 V or more at every corner and crossing (``make margins``).
+     - The lag capacitor is a pfet_01v8_lvt with source, drain and well on VDD, now 2500/4 um. Its least overdrive over the kick-back is 0.27 V or more at every corner and crossing (``make margins``).
      - the lag's overdrive in ``doc/margins.md``; stb_cm and startup at every corner and crossing
    * - D14
      - The folding sinks kept 84 mV at fast_cold and the PMOS cascodes 87 mV in the kick-back at slow_hot. Printing every first-stage device added the PMOS loads, at 58 mV at fast_cold.
      - moderate
-     - VCN from a 1/10 diode, PMOS cascodes of 210/1 um and the VCP diode at 0.12 of the unit. Every first-stage device keeps 107 mV or more at the four corners. At the crossing ss_hot_rc_low the PMOS cascodes keep 89 mV, missed after three recorded attempts (design note on the first-stage margins).
+     - VCN from a 1/10 diode, PMOS cascodes of 210/1 um and the VCP diode at 0.12 of the unit. Every first-stage device keeps 107 mV or more at the four corners. At the crossing ss_hot_rc_low the PMOS cascodes keep 88 mV, missed after three recorded attempts (design note on the first-stage margins).
      - the margins bench on the schematic at every corner and crossing (``make margins``, recorded in ``doc/margins.md``)
    * - D15
      - The benches printed margins from device probes of the schematic, which the extracted core renumbers, so every deck would have voided its run once the core was drawn.
@@ -105,5 +105,5 @@ The plan was reviewed before any design work, against the specification and the 
    * - D19
      - The loop-gain post-processing printed no phase below the crossover, though the common-mode loop starts near -180 deg. The reviewer took this to be two integrators below the PI zero and the loop to be free of conditional stability.
      - minor
-     - The post prints ``lead_below_deg``, the least phase above -180 deg below the first crossover. On the extracted core it reads -55.8 deg at tt and -55.9 to -59.2 deg at the other corners; in a scratch run on the schematic the dip lay near 25 kHz, where the loop gain was 77 dB. That case proves the reviewer's picture wrong: the loop gain is -19400 at 0.1 Hz (phase 180 deg with a flat magnitude, in a scratch stb_cm sweep from 0.1 Hz at tt on the schematic), because the OTA broken at CMC has its own positive common-mode loop (the start-up latch of D3 and D11), which gives the open loop one right-half-plane pole. The Nyquist count on the same record is one counterclockwise encirclement of -1, so the closed loop is stable, and the phase is back above -180 deg at 317 kHz with 44 dB of gain, which is how far the CMFB gain could fall before the loop turned unstable. Start-up from zero and from the outputs at VDD, where the error amplifier saturates, settles at every corner, crossing and sample.
+     - The post prints ``lead_below_deg``, the least phase above -180 deg below the first crossover. On the extracted core it reads -60.6 deg at tt and -60.7 to -63.0 deg at the other corners; in a scratch run on the schematic the dip lay near 25 kHz, where the loop gain was 77 dB. That case proves the reviewer's picture wrong: the loop gain is -19400 at 0.1 Hz (phase 180 deg with a flat magnitude, in a scratch stb_cm sweep from 0.1 Hz at tt on the schematic), because the OTA broken at CMC has its own positive common-mode loop (the start-up latch of D3 and D11), which gives the open loop one right-half-plane pole. The Nyquist count on the same record is one counterclockwise encirclement of -1, so the closed loop is stable, and the phase is back above -180 deg at 317 kHz with 44 dB of gain, which is how far the CMFB gain could fall before the loop turned unstable. With the 75 pF lag the extracted core's record at tt (``signoff run signoff/furdrv.toml --release`` of 2026-12-23) comes back above -180 deg at 278 kHz with 41.3 dB. Start-up from zero and from the outputs at VDD, where the error amplifier saturates, settles at every corner, crossing and sample.
      - stb_cm's ``lead_below_deg``; ``tests/test_measure.py`` lead cases; startup and startup_mismatch_slow_cold

@@ -51,7 +51,7 @@ filter as schematic. signoff's `spec/values.csv` labels such a mixed netlist "sc
 
 <!-- end of table: written by make datasheet -->
 
-The drawn core has its own configuration, `signoff/furdrv_core.toml`, which ends SIGNOFF PASS (run of 2026-12-22): zero DRC errors in KLayout's and Magic's decks, an LVS match, the planted layout fault caught by LVS, an area of 72,581 um2 for its bounding box, and a common-mode margin on the extracted core of 53.2, 58.9, 54.2 and 52.1 deg at tt, slow_cold, slow_hot and fast_cold. The picture below is `doc/furdrv_core.png` (`make picture`): the trim DAC on the left, the OTA in the middle with its Miller capacitors on top, the CMFB with its lag capacitor on the right, and the wiring channel with the ports along the bottom.
+The drawn core has its own configuration, `signoff/furdrv_core.toml`, which ends SIGNOFF PASS (`--release` run of 2026-12-23): zero DRC errors in KLayout's and Magic's decks, an LVS match, the planted layout fault caught by LVS, an area of 72,581 um2 for its bounding box, and a common-mode margin on the extracted core of 56.9, 62.0, 57.9 and 55.7 deg at tt, slow_cold, slow_hot and fast_cold. The picture below is `doc/furdrv_core.png` (`make picture`): the trim DAC on the left, the OTA in the middle with its Miller capacitors on top, the CMFB with its lag capacitor on the right, and the wiring channel with the ports along the bottom.
 
 ![furdrv_core](doc/furdrv_core.png)
 
@@ -59,16 +59,16 @@ The extraction costs the loops most. From the schematic (`signoff sim signoff/fu
 
 | figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| settling (uV) | 2.01 to 2.09 | 25.64 to 24.68 | 30.95 to 28.90 | 0.270 to 0.328 |
+| settling (uV) | 1.79 to 1.80 | 25.47 to 24.47 | 30.78 to 28.69 | 0.181 to 0.249 |
 | noise (uV rms) | 108.5 to 109.1 | 92.6 to 93.1 | 108.6 to 109.3 | 105.1 to 105.6 |
 | pm_differential (deg) | 73.5 to 70.2 | 81.2 to 77.8 | 73.9 to 70.8 | 73.5 to 69.8 |
-| pm_common_mode (deg) | 56.2 to 53.2 | 61.6 to 58.9 | 57.1 to 54.2 | 55.1 to 52.1 |
+| pm_common_mode (deg) | 59.8 to 56.9 | 64.7 to 62.0 | 60.8 to 57.9 | 58.7 to 55.7 |
 
 The noise figure is an estimate from .noise with the sampling switches held closed, because ngspice has no periodic noise analysis and its devices are silent in transient. startup_mismatch_slow_cold is the project's own row. It starts the circuit from both outputs held at VDD on 30 mismatch samples at slow_cold, where a starved input pair leaves only the fixed folding sinks against the PMOS loads.
 
 The model (`furdrv/model.py`) runs a 4096-point record of a sine near Nyquist through the closed loop, the kick-back filter and an ideal 12-bit quantizer, one 250 ns window at a time, with the CDAC reconnecting at the previous code's voltage. Its bench (`furdrv/model_bench.py`, bench `model`) takes the loop's gain and bandwidth, the output's slew current, the offset, the noise on the CDAC and R_FLT, C_FLT and C_DAC from its own decks at each corner, then runs the transistor settle deck at the same corner to compare the settling error at 250 ns. The .noise figure holds R_FLT's and the switches' noise only up to 100 MHz, so the model takes both out and adds kT/C of C_DAC, their whole contribution on the sampled node, in their place. The datasheet gives every parameter at each corner. The planted circuit fault draws both R_FLT resistors ten times too long; the model's settling error then parts from the transistors' by far more than 100 uV, so model_agreement fails.
 
-The crossings of the specification's ranges (`signoff/crossings.toml`, table in `doc/crossings.md`) and the device margins at every corner and crossing (`make margins`, table in `doc/margins.md`) are recorded apart. The design review asks for 55 deg of common-mode margin and 100 mV of saturation margin for every first-stage device. The first is met on the schematic and missed by up to 2.9 deg on the extracted core, the second is met at the four corners and missed by the PMOS cascodes at the crossing ss_hot_rc_low (89 mV); the design notes give both.
+The crossings of the specification's ranges (`signoff/crossings.toml`, table in `doc/crossings.md`) and the device margins at every corner and crossing (`make margins`, table in `doc/margins.md`) are recorded apart. The design review asks for 55 deg of common-mode margin and 100 mV of saturation margin for every first-stage device. The first is met at the four corners on the extracted core and missed at the crossing ss_hot_rc_low (50.7 deg), the second is met at the four corners and missed by the PMOS cascodes at that crossing (88 mV). The design notes give both.
 
 The sizer (`make sizer`) bounds R_FLT three ways: settling, THD and the kick-back current that the output driver can give up. The smallest C_FLT that leaves a window is 10 pF, with N_TC = 7.22, a settling limit of 2886 Ohm (2207 Ohm after the slow corner's growth of 1.307), a THD limit of 1858 Ohm and a kick-back limit of 1778 Ohm, so R_FLT is 1.8 kOhm with 60.3 % margin against the settling limit.
 
