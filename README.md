@@ -20,31 +20,31 @@ A folded-cascode OTA with an lvt PMOS input pair and Miller-compensated class-A 
 
 ## Results
 
-Every row below is from `signoff run signoff/furdrv.toml --release` (run of 2026-12-22, verdict SIGNOFF PASS), which simulates the drawn core from its extraction (`build/gds/furdrv_core.gds`, Magic, capacitance only), with the bias, feedback network and filter as schematic. signoff's row texts and `spec/values.csv` label such a mixed netlist "schematic"; the run's `cells.spice` holds Magic's netlist of `furdrv_core`. The model rows come from the discrete-time model, with its parameters from block decks on the same netlist. Rows judged on mismatch give the worst of 30 fixed-seed samples. `make datasheet` writes this table and the datasheet's from that run, so the two agree; the datasheet is `doc/datasheet.md`.
+Every row below is from `signoff run signoff/furdrv.toml --release` (run of 2026-12-23, verdict SIGNOFF PASS), which simulates the drawn core from its extraction (`build/gds/furdrv_core.gds`, Magic, capacitance only), with the bias, feedback network and filter as schematic. signoff's row texts and `spec/values.csv` label such a mixed netlist "schematic"; the run's `cells.spice` holds Magic's netlist of `furdrv_core`. The model rows come from the discrete-time model, with its parameters from block decks on the same netlist. Rows judged on mismatch give the worst of 30 fixed-seed samples. `make datasheet` writes this table and the datasheet's from that run, so the two agree; the datasheet is `doc/datasheet.md`.
 
 <!-- table: results -->
 
 | parameter | limit | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|---|
-| settling: differential error at 250 ns after a full-scale kick-back, against the value at 2 us | at most 390 uV | 2.089 uV | 24.68 uV | 28.90 uV | 0.3285 uV | extracted core |
-| settling_stretch (stretch): half an LSB | at most 195 uV | 2.089 uV | 24.68 uV | 28.90 uV | 0.3285 uV | extracted core |
-| offset_trimmed: input-referred offset after the trim search, every mismatch sample | at most 200 uV | 121.3 uV (sample 18) |  |  |  | extracted core |
-| offset_trimmed_cold: input-referred offset with the trimmed code held at -40 C | at most 1500 uV | 151.3 uV (sample 18) |  |  |  | extracted core |
-| offset_trimmed_hot: input-referred offset with the trimmed code held at 85 C | at most 1500 uV | 136.6 uV (sample 22) |  |  |  | extracted core |
+| settling: differential error at 250 ns after a full-scale kick-back, against the value at 2 us | at most 390 uV | 1.798 uV | 24.47 uV | 28.69 uV | 0.2486 uV | extracted core |
+| settling_stretch (stretch): half an LSB | at most 195 uV | 1.798 uV | 24.47 uV | 28.69 uV | 0.2486 uV | extracted core |
+| offset_trimmed: input-referred offset after the trim search, every mismatch sample | at most 200 uV | 116.3 uV (sample 1) |  |  |  | extracted core |
+| offset_trimmed_cold: input-referred offset with the trimmed code held at -40 C | at most 1500 uV | 169.0 uV (sample 11) |  |  |  | extracted core |
+| offset_trimmed_hot: input-referred offset with the trimmed code held at 85 C | at most 1500 uV | 225.0 uV (sample 26) |  |  |  | extracted core |
 | trim_range: smaller of the two input-referred reaches of the trim DAC from its zero | at least 7 mV | 7.564 mV |  |  |  | extracted core |
 | trim_step: largest input-referred step between adjacent trim codes | at most 250 uV | 240.2 uV |  |  |  | extracted core |
-| thd: 7 periods in 64 samples at 1 MS/s, 1.6 Vpp differential, at the sampled output | at most -76 dBc | -84.85 dBc | -84.85 dBc | -84.77 dBc | -84.38 dBc | extracted core |
+| thd: 7 periods in 64 samples at 1 MS/s, 1.6 Vpp differential, at the sampled output | at most -76 dBc | -84.85 dBc | -84.93 dBc | -84.79 dBc | -84.38 dBc | extracted core |
 | thd_stretch (stretch): THD at typical on transistors | at most -84 dBc | -84.85 dBc |  |  |  | extracted core |
 | noise: differential noise on the sampling capacitor in track, 1 kHz to 100 MHz, from .noise | at most 150 uV rms | 109.1 uV rms | 93.08 uV rms | 109.3 uV rms | 105.6 uV rms | extracted core |
 | pm_differential: phase margin of the differential loop | at least 60 deg | 70.15 deg | 77.82 deg | 70.77 deg | 69.77 deg | extracted core |
-| pm_common_mode: phase margin of the common-mode loop | at least 45 deg | 53.19 deg | 58.86 deg | 54.20 deg | 52.11 deg | extracted core |
-| startup: output common-mode error 20 us after the supply ramp ends | at most 10 mV | 1.168 mV | 0.5731 mV | 1.149 mV | 1.128 mV | extracted core |
+| pm_common_mode: phase margin of the common-mode loop | at least 45 deg | 56.87 deg | 61.97 deg | 57.94 deg | 55.70 deg | extracted core |
+| startup: output common-mode error 20 us after the supply ramp ends | at most 10 mV | 0.5722 mV | 0.09829 mV | 0.4405 mV | 0.6417 mV | extracted core |
 | function_typical: sampled-record inverting gain against -R_F/(R_IN+R_S), whole circuit | at most 0.5 % | 0.1284 % |  |  |  | extracted core |
 | function: sampled-record inverting gain against -R_F/(R_IN+R_S), whole circuit, every corner | at most 1 % | 0.1284 % | 0.1783 % | 0.2117 % | 0.07458 % | extracted core |
 | supply_current: VDD current in track with the input shorted, from a transient | at most 1.5 mA | 1.131 mA |  |  |  | extracted core |
-| sndr_model: 4096-point record with an ideal 12-bit quantizer and kT/C, parameters from block benches at the same corner | at least 68 dB | 70.12 dB | 70.70 dB | 69.90 dB | 70.28 dB | model |
-| model_agreement: model against transistors: difference of the settling error at 250 ns | at most 100 uV | 1.617 uV | 7.510 uV | 25.08 uV | 0.2616 uV | model |
-| startup_mismatch_slow_cold: largest output common-mode error over the last 5 us of a 30 us start from both outputs held at VDD, 30 fixed-seed samples | at most 10 mV |  | 4.111 mV (sample 15) |  |  | extracted core |
+| sndr_model: 4096-point record with an ideal 12-bit quantizer and kT/C, parameters from block benches at the same corner | at least 68 dB | 70.12 dB | 70.70 dB | 69.90 dB | 70.29 dB | model |
+| model_agreement: model against transistors: difference of the settling error at 250 ns | at most 100 uV | 1.909 uV | 7.716 uV | 25.29 uV | 0.1817 uV | model |
+| startup_mismatch_slow_cold: largest output common-mode error over the last 5 us of a 30 us start from both outputs held at VDD, 30 fixed-seed samples | at most 10 mV |  | 2.626 mV (sample 30) |  |  | extracted core |
 
 Note that "extracted core" means furdrv_core from its extraction, with the bias, feedback network and
 filter as schematic. signoff's `spec/values.csv` labels such a mixed netlist "schematic".

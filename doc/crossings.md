@@ -11,32 +11,32 @@ network and filter are schematic.
 
 | bench | crossing | figure | limit | result | netlist | run |
 |---|---|---|---|---|---|---|
-| settle | ff_hot | 1.999 uV | at most 390 uV | met | schematic | signoff run signoff/crossings.toml of 2026-12-22, verdict PASS |
-| settle | ss_hot_rc_low | 1.05 uV | at most 390 uV | met | schematic | signoff run signoff/crossings.toml of 2026-12-22, verdict PASS |
-| settle | ff_cold_rc_high | 28.47 uV | at most 390 uV | met | schematic | signoff run signoff/crossings.toml of 2026-12-22, verdict PASS |
-| settle | sf | 2.13 uV | at most 390 uV | met | schematic | signoff run signoff/crossings.toml of 2026-12-22, verdict PASS |
-| settle | fs | 1.971 uV | at most 390 uV | met | schematic | signoff run signoff/crossings.toml of 2026-12-22, verdict PASS |
-| stb_dm | ff_hot | 67.74 deg | at least 60 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-22, verdict PASS |
-| stb_dm | ss_hot_rc_low | 62.18 deg | at least 60 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-22, verdict PASS |
-| stb_dm | ff_cold_rc_high | 79.35 deg | at least 60 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-22, verdict PASS |
-| stb_dm | sf | 70.37 deg | at least 60 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-22, verdict PASS |
-| stb_dm | fs | 69.64 deg | at least 60 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-22, verdict PASS |
-| stb_cm | ff_hot | 51.57 deg | at least 45 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-22, verdict PASS |
-| stb_cm | ss_hot_rc_low | 46.15 deg | at least 45 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-22, verdict PASS |
-| stb_cm | ff_cold_rc_high | 60.06 deg | at least 45 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-22, verdict PASS |
-| stb_cm | sf | 53.39 deg | at least 45 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-22, verdict PASS |
-| stb_cm | fs | 52.76 deg | at least 45 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-22, verdict PASS |
-| startup | ff_hot | 1.79 mV | at most 10 mV | met | schematic | signoff run signoff/crossings.toml of 2026-12-22, verdict PASS |
-| startup | ss_hot_rc_low | 1.628 mV | at most 10 mV | met | schematic | signoff run signoff/crossings.toml of 2026-12-22, verdict PASS |
-| startup | ff_cold_rc_high | 0.6487 mV | at most 10 mV | met | schematic | signoff run signoff/crossings.toml of 2026-12-22, verdict PASS |
-| startup | sf | 0.8521 mV | at most 10 mV | met | schematic | signoff run signoff/crossings.toml of 2026-12-22, verdict PASS |
-| startup | fs | 1.691 mV | at most 10 mV | met | schematic | signoff run signoff/crossings.toml of 2026-12-22, verdict PASS |
-| thd | ss_hot_rc_low | -88.8 dBc | at most -76 dBc | met | schematic | signoff run signoff/crossings.toml of 2026-12-22, verdict PASS |
+| settle | ff_hot | 1.959 uV | at most 390 uV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| settle | ss_hot_rc_low | 0.802 uV | at most 390 uV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| settle | ff_cold_rc_high | 28.32 uV | at most 390 uV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| settle | sf | 1.811 uV | at most 390 uV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| settle | fs | 1.764 uV | at most 390 uV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| stb_dm | ff_hot | 67.75 deg | at least 60 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| stb_dm | ss_hot_rc_low | 62.18 deg | at least 60 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| stb_dm | ff_cold_rc_high | 79.35 deg | at least 60 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| stb_dm | sf | 70.37 deg | at least 60 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| stb_dm | fs | 69.64 deg | at least 60 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| stb_cm | ff_hot | 55.45 deg | at least 45 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| stb_cm | ss_hot_rc_low | 50.74 deg | at least 45 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| stb_cm | ff_cold_rc_high | 63.02 deg | at least 45 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| stb_cm | sf | 57.03 deg | at least 45 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| stb_cm | fs | 56.52 deg | at least 45 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| startup | ff_hot | 0.9149 mV | at most 10 mV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| startup | ss_hot_rc_low | 0.9513 mV | at most 10 mV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| startup | ff_cold_rc_high | 0.125 mV | at most 10 mV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| startup | sf | 0.2707 mV | at most 10 mV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| startup | fs | 1.002 mV | at most 10 mV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| thd | ss_hot_rc_low | -88.82 dBc | at most -76 dBc | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
 
 What signoff printed for each row:
 
-- settling: 28.4659 uV (at most 390) at ff_cold_rc_high; 5 values from 1.0499 to 28.466
-- pm_differential: 62.1811 deg (at least 60) at ss_hot_rc_low; 5 values from 62.181 to 79.353
-- pm_common_mode: 46.1526 deg (at least 45) at ss_hot_rc_low; 5 values from 46.153 to 60.059
-- startup: 1.78958 mV (at most 10) at ff_hot; 5 values from 0.64873 to 1.7896
-- thd: -88.8039 dBc (at most -76) at ss_hot_rc_low
+- settling: 28.3208 uV (at most 390) at ff_cold_rc_high; 5 values from 0.80197 to 28.321
+- pm_differential: 62.1824 deg (at least 60) at ss_hot_rc_low; 5 values from 62.182 to 79.353
+- pm_common_mode: 50.7362 deg (at least 45) at ss_hot_rc_low; 5 values from 50.736 to 63.023
+- startup: 1.00158 mV (at most 10) at fs; 5 values from 0.12501 to 1.0016
+- thd: -88.8218 dBc (at most -76) at ss_hot_rc_low

@@ -39,25 +39,25 @@ Each corner column gives the worst value at that corner. Rows judged on mismatch
 
 | parameter | limit | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|---|
-| settling: differential error at 250 ns after a full-scale kick-back, against the value at 2 us | at most 390 uV | 2.089 uV | 24.68 uV | 28.90 uV | 0.3285 uV | extracted core |
-| settling_stretch (stretch): half an LSB | at most 195 uV | 2.089 uV | 24.68 uV | 28.90 uV | 0.3285 uV | extracted core |
-| offset_trimmed: input-referred offset after the trim search, every mismatch sample | at most 200 uV | 121.3 uV (sample 18) |  |  |  | extracted core |
-| offset_trimmed_cold: input-referred offset with the trimmed code held at -40 C | at most 1500 uV | 151.3 uV (sample 18) |  |  |  | extracted core |
-| offset_trimmed_hot: input-referred offset with the trimmed code held at 85 C | at most 1500 uV | 136.6 uV (sample 22) |  |  |  | extracted core |
+| settling: differential error at 250 ns after a full-scale kick-back, against the value at 2 us | at most 390 uV | 1.798 uV | 24.47 uV | 28.69 uV | 0.2486 uV | extracted core |
+| settling_stretch (stretch): half an LSB | at most 195 uV | 1.798 uV | 24.47 uV | 28.69 uV | 0.2486 uV | extracted core |
+| offset_trimmed: input-referred offset after the trim search, every mismatch sample | at most 200 uV | 116.3 uV (sample 1) |  |  |  | extracted core |
+| offset_trimmed_cold: input-referred offset with the trimmed code held at -40 C | at most 1500 uV | 169.0 uV (sample 11) |  |  |  | extracted core |
+| offset_trimmed_hot: input-referred offset with the trimmed code held at 85 C | at most 1500 uV | 225.0 uV (sample 26) |  |  |  | extracted core |
 | trim_range: smaller of the two input-referred reaches of the trim DAC from its zero | at least 7 mV | 7.564 mV |  |  |  | extracted core |
 | trim_step: largest input-referred step between adjacent trim codes | at most 250 uV | 240.2 uV |  |  |  | extracted core |
-| thd: 7 periods in 64 samples at 1 MS/s, 1.6 Vpp differential, at the sampled output | at most -76 dBc | -84.85 dBc | -84.85 dBc | -84.77 dBc | -84.38 dBc | extracted core |
+| thd: 7 periods in 64 samples at 1 MS/s, 1.6 Vpp differential, at the sampled output | at most -76 dBc | -84.85 dBc | -84.93 dBc | -84.79 dBc | -84.38 dBc | extracted core |
 | thd_stretch (stretch): THD at typical on transistors | at most -84 dBc | -84.85 dBc |  |  |  | extracted core |
 | noise: differential noise on the sampling capacitor in track, 1 kHz to 100 MHz, from .noise | at most 150 uV rms | 109.1 uV rms | 93.08 uV rms | 109.3 uV rms | 105.6 uV rms | extracted core |
 | pm_differential: phase margin of the differential loop | at least 60 deg | 70.15 deg | 77.82 deg | 70.77 deg | 69.77 deg | extracted core |
-| pm_common_mode: phase margin of the common-mode loop | at least 45 deg | 53.19 deg | 58.86 deg | 54.20 deg | 52.11 deg | extracted core |
-| startup: output common-mode error 20 us after the supply ramp ends | at most 10 mV | 1.168 mV | 0.5731 mV | 1.149 mV | 1.128 mV | extracted core |
+| pm_common_mode: phase margin of the common-mode loop | at least 45 deg | 56.87 deg | 61.97 deg | 57.94 deg | 55.70 deg | extracted core |
+| startup: output common-mode error 20 us after the supply ramp ends | at most 10 mV | 0.5722 mV | 0.09829 mV | 0.4405 mV | 0.6417 mV | extracted core |
 | function_typical: sampled-record inverting gain against -R_F/(R_IN+R_S), whole circuit | at most 0.5 % | 0.1284 % |  |  |  | extracted core |
 | function: sampled-record inverting gain against -R_F/(R_IN+R_S), whole circuit, every corner | at most 1 % | 0.1284 % | 0.1783 % | 0.2117 % | 0.07458 % | extracted core |
 | supply_current: VDD current in track with the input shorted, from a transient | at most 1.5 mA | 1.131 mA |  |  |  | extracted core |
-| sndr_model: 4096-point record with an ideal 12-bit quantizer and kT/C, parameters from block benches at the same corner | at least 68 dB | 70.12 dB | 70.70 dB | 69.90 dB | 70.28 dB | model |
-| model_agreement: model against transistors: difference of the settling error at 250 ns | at most 100 uV | 1.617 uV | 7.510 uV | 25.08 uV | 0.2616 uV | model |
-| startup_mismatch_slow_cold: largest output common-mode error over the last 5 us of a 30 us start from both outputs held at VDD, 30 fixed-seed samples | at most 10 mV |  | 4.111 mV (sample 15) |  |  | extracted core |
+| sndr_model: 4096-point record with an ideal 12-bit quantizer and kT/C, parameters from block benches at the same corner | at least 68 dB | 70.12 dB | 70.70 dB | 69.90 dB | 70.29 dB | model |
+| model_agreement: model against transistors: difference of the settling error at 250 ns | at most 100 uV | 1.909 uV | 7.716 uV | 25.29 uV | 0.1817 uV | model |
+| startup_mismatch_slow_cold: largest output common-mode error over the last 5 us of a 30 us start from both outputs held at VDD, 30 fixed-seed samples | at most 10 mV |  | 2.626 mV (sample 30) |  |  | extracted core |
 
 Note that "extracted core" means furdrv_core from its extraction, with the bias, feedback network and
 filter as schematic. signoff's `spec/values.csv` labels such a mixed netlist "schematic".
@@ -86,8 +86,8 @@ The trim DAC steers unit currents between the folding nodes. The production rout
 
 | offset at INP, INN (uV) | samples | mean | sigma | largest magnitude |
 |---|---|---|---|---|
-| before trim, mid-scale code | 30 | 187.8 | 3073 | 7309 (sample 12) |
-| after trim | 30 | 54.25 | 40.41 | 121.3 (sample 18) |
+| before trim, mid-scale code | 30 | -749.9 | 2527 | 5333 (sample 11) |
+| after trim | 30 | 58.65 | 33.81 | 116.3 (sample 1) |
 
 ![offset histogram](offset_histogram.png)
 
@@ -97,7 +97,7 @@ The OTA, its CMFB and the trim DAC are drawn as one core by a Magic script that 
 
 | parameter | limit | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|---|
-| pm_common_mode_core: common-mode loop phase margin of the extracted core, loaded by the feedback network, filter and CDAC | at least 45 deg | 53.19 deg | 58.86 deg | 54.20 deg | 52.11 deg | extracted core |
+| pm_common_mode_core: common-mode loop phase margin of the extracted core, loaded by the feedback network, filter and CDAC | at least 45 deg | 56.87 deg | 61.97 deg | 57.94 deg | 55.70 deg | extracted core |
 
 | figure | value |
 |---|---|
@@ -118,7 +118,7 @@ The same model runs the settle deck's full-scale kick-back, and the bench compar
 |---|---|---|---|---|---|
 | closed-loop DC gain | V/V | 0.9900 | 0.9909 | 0.9914 | 0.9880 |
 | closed-loop bandwidth | MHz | 22.08 | 18.29 | 17.42 | 29.33 |
-| slew current, sourcing side | uA | 159.1 | 161.6 | 157.7 | 161.8 |
+| slew current, sourcing side | uA | 158.9 | 161.4 | 157.6 | 161.6 |
 | output offset, trim at mid-scale | uV | -118.8 | -124.5 | -110.2 | -111.9 |
 | noise on the CDAC, .noise to 100 MHz | uV rms | 109.1 | 93.08 | 109.3 | 105.6 |
 | of which R_FLT and the switches | uV rms | 25.38 | 23.43 | 27.69 | 23.09 |
@@ -128,10 +128,10 @@ The same model runs the settle deck's full-scale kick-back, and the bench compar
 | R_FLT | Ohm | 1827 | 2015 | 2135 | 1524 |
 | C_FLT with the switch's near side | pF | 10.10 | 11.36 | 11.36 | 8.918 |
 | C_DAC with the switch's far side | pF | 2.103 | 2.358 | 2.362 | 1.857 |
-| SNDR, 4096 points | dB | 70.12 | 70.70 | 69.90 | 70.28 |
+| SNDR, 4096 points | dB | 70.12 | 70.70 | 69.90 | 70.29 |
 | settling error at 250 ns, model | uV | 3.707 | 32.19 | 53.98 | 0.06684 |
-| settling error at 250 ns, transistors | uV | 2.089 | 24.68 | 28.90 | 0.3285 |
-| difference of the two | uV | 1.617 | 7.510 | 25.08 | 0.2616 |
+| settling error at 250 ns, transistors | uV | 1.798 | 24.47 | 28.69 | 0.2486 |
+| difference of the two | uV | 1.909 | 7.716 | 25.29 | 0.1817 |
 
 ![model spectrum](model_spectrum.png)
 
@@ -141,5 +141,5 @@ Every table above is written by `make datasheet` from these runs, and every plot
 
 | run | command | date | verdict | signoff version |
 |---|---|---|---|---|
-| furdrv | signoff run signoff/furdrv.toml --release | 2026-12-22 | SIGNOFF PASS | 1.6c |
-| furdrv_core | signoff run signoff/furdrv_core.toml --release | 2026-12-22 | SIGNOFF PASS | 1.6c |
+| furdrv | signoff run signoff/furdrv.toml --release | 2026-12-23 | SIGNOFF PASS | 1.6c |
+| furdrv_core | signoff run signoff/furdrv_core.toml --release | 2026-12-23 | SIGNOFF PASS | 1.6c |
