@@ -66,7 +66,7 @@ The trim DAC steers unit currents between the folding nodes. The production rout
 
 ## Layout
 
-The OTA, its CMFB and the trim DAC are drawn as one core by a Magic script that calls the kit's device generators, with a common-centroid cross-quad input pair, interdigitated folding sinks and PMOS cascode mirrors with dummies, a common-centroid CMFB error amplifier and the 63 trim units in a common-centroid array with a dummy ring. The bias, feedback network and filter are not drawn yet. The core is signed off on its own, with its common-mode margin judged on its extraction, and the area is that of its bounding box.
+The OTA, its CMFB and the trim DAC are drawn as one core by a Magic script that calls the kit's device generators, with a common-centroid cross-quad input pair, interdigitated folding sinks and PMOS cascode mirrors with dummies, a common-centroid CMFB error amplifier and the 63 trim units in a common-centroid array with a dummy ring. The bias, feedback network and filter lie outside the drawn core and are simulated as schematic. The core is signed off on its own, with its common-mode margin judged on its extraction, and the area is that of its bounding box.
 
 <!-- table: core -->
 
