@@ -368,20 +368,26 @@ def model_table(corners, run):
     return _table(["figure", "unit"] + corners, rows)
 
 
+def trim_offsets(folder, samples):
+    """Each trim sample's offset in uV at the mid-scale code and after the search, from its own log."""
+    before, after = [], []
+    for sample in samples:
+        log = Path(folder) / "spec" / "trim" / f"tt_sample_{sample}" / "command.log"
+        figures = read_figures(log)
+        for name, values in (("offset_untrimmed_uv", before), ("offset_uv", after)):
+            if name not in figures:
+                raise ReportError(f"{log} prints no {name}")
+            values.append(figures[name])
+    return before, after
+
+
 def offset_table(run):
     """Offset of every trim sample at the mid-scale code and after the search, input-referred."""
     samples = sorted({int(match.group(2)) for entry in run["values"] if entry["row"] == "offset_trimmed"
                       for match in [WHERE.match(entry["where"] or "")] if match and match.group(2)})
     if len(samples) < 2:
         raise ReportError(f"{run['folder']}: values.csv holds fewer than two samples of offset_trimmed")
-    before, after = [], []
-    for sample in samples:
-        log = run["folder"] / "spec" / "trim" / f"tt_sample_{sample}" / "command.log"
-        figures = read_figures(log)
-        for name, values in (("offset_untrimmed_uv", before), ("offset_uv", after)):
-            if name not in figures:
-                raise ReportError(f"{log} prints no {name}")
-            values.append(figures[name])
+    before, after = trim_offsets(run["folder"], samples)
 
     rows = []
     for label, values in (("before trim, mid-scale code", before), ("after trim", after)):

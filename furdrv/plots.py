@@ -14,7 +14,7 @@ from matplotlib.figure import Figure
 from matplotlib.ticker import MultipleLocator
 
 from furdrv import measure, model, post
-from furdrv.docs import read_figures
+from furdrv.docs import trim_offsets
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "furdrv.limits.toml"
@@ -204,18 +204,13 @@ def bode(run, caption):
 
 
 def offset_histogram(run, caption):
-    trimmed = read_values(run, "offset_trimmed")
-    before, after = [], []
-    for where in trimmed:
+    samples = []
+    for where in read_values(run, "offset_trimmed"):
         match = SAMPLE.match(where)
         if not match:
             raise PlotError(f"values.csv row offset_trimmed is at {where!r}, not at a tt sample")
-        log = run / "spec" / "trim" / f"tt_sample_{match.group(1)}" / "command.log"
-        figures = read_figures(log)
-        for name, values in (("offset_untrimmed_uv", before), ("offset_uv", after)):
-            if name not in figures:
-                raise PlotError(f"{log} prints no {name}")
-            values.append(figures[name])
+        samples.append(match.group(1))
+    before, after = trim_offsets(run, samples)
     if len(before) < 2:
         raise PlotError("values.csv names fewer than two trim samples")
     limit_uv = limit("offset_trimmed", "max")
