@@ -1,7 +1,7 @@
 * bench CDAC: 2 pF of cap_mim_m3_1 per side behind transmission-gate sampling switches
 
 * transmission gate, closed while CTL is high; CTLB is its complement
-* on-resistance at most 103 Ohm from 0.5 to 1.3 V at tt, slow_cold, slow_hot and fast_cold (worst at slow_cold near 0.93 V)
+* on-resistance at most 105 Ohm from 0.5 to 1.3 V at tt, slow_cold, slow_hot and fast_cold (104.7 Ohm at slow_cold near 0.94 V)
 .subckt bench_tgate VDD VSS A B CTL CTLB
 xmn A CTL B VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=23.2 as=23.2 pd=84.64 ps=84.64
 xmp A CTLB B VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=46.4 as=46.4 pd=169.28 ps=169.28
