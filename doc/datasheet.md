@@ -31,7 +31,7 @@ The source has 50 Ohm per leg, and IBIAS comes from a 10 uA current source. The 
 
 ## Load
 
-Every figure was measured with the bench CDAC on OUTP and OUTN: 2 pF of cap_mim_m3_1 per side behind a transmission-gate sampling switch (nfet_01v8_lvt of 80/0.15 um and pfet_01v8_lvt of 160/0.35 um, at most 103 Ohm from 0.5 to 1.3 V), clocked at 1 MS/s with a 250 ns sampling window. The switch is part of the measured load. Its channel charge follows the signal, and its tracking current across R_FLT sets most of the HD3 in the THD figure, so a different switch gives a different THD. For the settling figure, the CDAC is precharged to the positive full scale (1.3 V and 0.5 V) while the outputs sit at the negative full scale, and the switches close once. The trim search connects the 2 pF per side directly. The filter (R_FLT of 1.8 kOhm and C_FLT of 10 pF per side) is part of the macro.
+Every figure was measured with the bench CDAC on OUTP and OUTN: 2 pF of cap_mim_m3_1 per side behind a transmission-gate sampling switch (nfet_01v8_lvt of 80/0.15 um and pfet_01v8_lvt of 160/0.35 um, at most 104.7 Ohm from 0.5 to 1.3 V, at slow_cold near 0.94 V, in a DC sweep of the switch alone with 10 uA through it at the four corners, run of 2026-12-23), clocked at 1 MS/s with a 250 ns sampling window. The switch is part of the measured load. Its channel charge follows the signal, and its tracking current across R_FLT sets most of the HD3 in the THD figure, so a different switch gives a different THD. For the settling figure, the CDAC is precharged to the positive full scale (1.3 V and 0.5 V) while the outputs sit at the negative full scale, and the switches close once. The trim search connects the 2 pF per side directly. The filter (R_FLT of 1.8 kOhm and C_FLT of 10 pF per side) is part of the macro.
 
 ## Electrical characteristics
 
