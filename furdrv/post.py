@@ -10,6 +10,7 @@ from furdrv import measure
 
 THD_SAMPLES = 64
 THD_PERIODS = 7
+NYQUIST_PERIODS = 31
 FUNCTION_SAMPLES = 16
 
 
@@ -69,9 +70,13 @@ def settle(folder):
     return {"error_uv": error * 1e6}
 
 
-def thd(folder):
+def thd(folder, periods=THD_PERIODS):
     data = read_wrdata(folder / "thd.txt", ["time", "v_diff"], rows=THD_SAMPLES)
-    return {"thd_dbc": measure.thd_dbc(data["v_diff"], THD_PERIODS)}
+    return {"thd_dbc": measure.thd_dbc(data["v_diff"], periods)}
+
+
+def thd_nyquist(folder):
+    return thd(folder, NYQUIST_PERIODS)
 
 
 def function(folder):
@@ -90,7 +95,7 @@ def stb(folder):
     return {"pm_deg": margin, "f_unity_mhz": f_unity / 1e6, "lead_below_deg": lead}
 
 
-KINDS = {"settle": settle, "thd": thd, "function": function, "stb": stb}
+KINDS = {"settle": settle, "thd": thd, "thd_nyquist": thd_nyquist, "function": function, "stb": stb}
 
 
 def main(arguments):

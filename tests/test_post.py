@@ -10,6 +10,7 @@ CASES = ROOT / "tests" / "cases" / "post"
 FILES = {
     "settle": ["settle.txt"],
     "thd": ["thd.txt"],
+    "thd_nyquist": ["thd.txt"],
     "function": ["function.txt", "resistors.txt"],
     "stb": ["stb.txt"],
 }
@@ -56,8 +57,23 @@ def test_good_file(tmp_path, kind, expected):
         assert figures[name] == pytest.approx(value, abs=tolerance)
 
 
+def test_nyquist_record(tmp_path):
+    # 10 log10(1e-8 + 1e-9) = -79.586 dBc; read as 7 periods, the record has no fundamental where it looks
+    folder = stage("nyquist", "thd_nyquist", tmp_path)
+    code, figures, error = post("thd_nyquist", folder)
+    assert code == 0, error
+    assert figures["thd_dbc"] == pytest.approx(-79.586, abs=0.01)
+    code, figures, error = post("thd", folder)
+    assert code != 0 or figures["thd_dbc"] > 0
+
+
+def test_low_frequency_record_read_near_nyquist(tmp_path):
+    code, figures, error = post("thd_nyquist", stage("good", "thd", tmp_path))
+    assert code != 0 or figures["thd_dbc"] > 0
+
+
 GARBLED = [(case, kind) for case in ("missing_column", "text_in_number", "empty") for kind in FILES]
-GARBLED += [("short", "thd"), ("short", "function"), ("no_resistors", "function"), ("nothing", "settle")]
+GARBLED += [("short", "thd"), ("short", "thd_nyquist"), ("short", "function"), ("no_resistors", "function"), ("nothing", "settle")]
 
 
 @pytest.mark.parametrize("case, kind", GARBLED)

@@ -46,6 +46,14 @@ def thd_rows():
     return np.column_stack([index * 1e-6, v_diff])
 
 
+# thd near Nyquist: 31 periods in 64 samples, HD3 at -80 dBc (folded to bin 29) and HD5 at -90 dBc (bin 27)
+def nyquist_rows():
+    index = np.arange(64)
+    phase = 2 * np.pi * 31 * index / 64
+    v_diff = 0.8 * (np.sin(phase) + 1e-4 * np.sin(3 * phase + 0.2) + 10 ** -4.5 * np.sin(5 * phase + 0.3))
+    return np.column_stack([index * 1e-6, v_diff])
+
+
 # function: gain -0.985 with 1 mV offset against R_IN = R_F = 5 kOhm and R_S = 50 Ohm
 def function_rows():
     index = np.arange(16)
@@ -72,6 +80,7 @@ def main():
     write("good", "function.txt", ["time", "v_in", "v_out"], function_rows())
     write("good", "resistors.txt", ["index", "r_in", "r_f", "r_source"], [[0, 5000, 5000, 50]])
     write("good", "stb.txt", ["frequency", "t_v", "t_v", "t_i", "t_i"], stb_rows())
+    write("nyquist", "thd.txt", ["time", "v_diff"], nyquist_rows())
 
     # a missing column
     write("missing_column", "settle.txt", ["time", "v_diff"], settle_rows()[:, :2])
