@@ -1,7 +1,16 @@
-"""Discrete-time model of furdrv tracking onto the CDAC, with an ideal 12-bit quantizer."""
+"""Discrete-time model of furdrv tracking onto the CDAC, with an ideal 12-bit quantizer.
+
+Each side of the closed loop is a source behind its measured output impedance, which drives
+R_FLT into C_FLT and, while the CDAC tracks, the switch into C_DAC, one 250 ns window a
+conversion. The switch also holds a charge that follows its measured capacitance against
+voltage, and that charge drawn through R_FLT is what makes the model distort near Nyquist.
+Every figure it takes comes from a deck at the corner, listed in Parameters.
+"""
 
 import math
 from dataclasses import dataclass, fields
+from functools import cached_property
+from operator import mul
 
 import numpy as np
 
@@ -15,6 +24,7 @@ LSB = SPAN / 2**BITS  # V differential, 390.6 uV
 SAMPLE_RATE = 1e6  # S/s
 TRACK = 250e-9  # s, the sampling window
 HOLD = 1 / SAMPLE_RATE - TRACK  # s, the CDAC is away converting
+COMMON_MODE = 0.9  # V at OUTP and OUTN
 
 # the record: its length from the specification, the rest chosen here
 POINTS = 4096
@@ -23,15 +33,28 @@ LEVEL_DBFS = -0.5  # dB at the sampled node, clear of the quantizer's ends
 SEED = 1  # fixed, so every run draws the same noise
 WARM_UP = 64  # conversions run and thrown away before the record starts
 
-# integration steps, small against the loop's and the filter's time constants (5 ns and up at every corner)
-STEP_TRACK = 0.25e-9  # s
-STEP_HOLD = 2.5e-9  # s
+# the record of benches/thd_nyquist.sp
+THD_POINTS = 64
+THD_CYCLES = 31
+THD_WARM_UP = 8
+THD_INPUT = 0.8  # V differential peak at INP, INN
+
+# Each step is exact for the linear network, so the steps only need to be short against the
+# signal and the switch charge's change. Against steps of 0.1 and 2.5 ns, these moved THD near
+# Nyquist by 0.03 dB and the kick-back error at 100 ns by 0.03 %.
+STEP_TRACK = 1e-9  # s
+STEP_HOLD = 25e-9  # s
 
 # the full-scale kick-back of benches/settle.sp: outputs at the negative full scale, CDAC at the positive one
 KICK_INPUT = 0.8  # V differential at INP, INN
 KICK_PRECHARGE = 0.8  # V differential on the CDAC
 KICK_READ = 250e-9  # s after the switches close
+KICK_EARLY = (25e-9, 50e-9, 100e-9)  # s after the switches close
 KICK_FINAL = 2e-6  # s, the reference value
+
+# switch table: a fit of this order in the voltage, of which the even terms are kept
+SWITCH_ORDER = 4
+SWITCH_REACH = SPAN / 4  # V either side of the common mode that the table must cover
 
 
 class ModelError(ValueError):
@@ -40,16 +63,23 @@ class ModelError(ValueError):
 
 @dataclass(frozen=True)
 class Parameters:
-    """Every figure the model takes from the block benches at one corner."""
+    """Every figure the model takes from the block decks at one corner."""
 
-    gain: float  # V/V, closed-loop DC gain from the source to VOP-VON (loop deck)
+    gain: float  # V/V, closed-loop DC gain from the source to VOP-VON, output unloaded (loop deck)
     bandwidth: float  # Hz, -3 dB frequency of that gain (loop deck)
+    r_output: float  # Ohm per side, closed-loop output resistance at DC (loop deck)
+    l_output: float  # H per side, the output's inductance below the loop's crossover (loop deck)
+    r_output_open: float  # Ohm per side, output resistance where the loop has run out of gain (loop deck)
+    c_output: float  # F per side, output capacitance that resonates with l_output (loop deck)
     slew_current: float  # A, the most one output sources into its load (slew deck)
     offset: float  # V, VOP-VON with the input shorted, trim at mid-scale (loop deck)
     noise_amplifier: float  # V rms differential on the CDAC, less the filter and switches (noise deck)
     r_filter: float  # Ohm per side, R_FLT at the corner's res (passives deck)
     c_filter: float  # F per side, C_FLT at the corner's cap with the open switch's near side (passives deck)
+    r_switch: float  # Ohm, the closed switch at the common mode (passives deck)
     c_dac: float  # F per side, the CDAC with the open switch's far side (passives deck)
+    switch_voltage: tuple  # V, where the closed switch's capacitance was taken (passives deck)
+    switch_capacitance: tuple  # F, the closed switch's capacitance less the open one's, at each voltage (passives deck)
     temperature: float  # C, the corner's
 
     @classmethod
@@ -65,20 +95,26 @@ class Parameters:
 
         values = {}
         for name in names:
-            text = figures[name]
-            try:
-                if isinstance(text, bool):
-                    raise TypeError
-                value = float(text)
-            except (TypeError, ValueError):
-                raise ModelError(f"the parameter {name} is {text!r}, not a number") from None
-            if not math.isfinite(value):
-                raise ModelError(f"the parameter {name} is {text!r}, not a finite number")
+            if name in ("switch_voltage", "switch_capacitance"):
+                values[name] = _table(name, figures[name])
+                continue
+            value = _number(name, figures[name])
             if name not in ("offset", "temperature") and value <= 0:
                 raise ModelError(f"the parameter {name} is {value:g} and must be positive")
             values[name] = value
         if values["temperature"] <= -ZERO_CELSIUS:
             raise ModelError(f"the temperature {values['temperature']:g} C is below absolute zero")
+
+        voltage, capacitance = values["switch_voltage"], values["switch_capacitance"]
+        if len(voltage) != len(capacitance):
+            raise ModelError(f"switch_voltage has {len(voltage)} values and switch_capacitance {len(capacitance)}")
+        if len(voltage) <= SWITCH_ORDER:
+            raise ModelError(f"the switch table has {len(voltage)} points, too few for a fit of order {SWITCH_ORDER}")
+        if any(later <= earlier for earlier, later in zip(voltage, voltage[1:])):
+            raise ModelError("switch_voltage must rise from point to point")
+        if voltage[0] > COMMON_MODE - SWITCH_REACH + 1e-9 or voltage[-1] < COMMON_MODE + SWITCH_REACH - 1e-9:
+            raise ModelError(f"the switch table spans {voltage[0]:g} to {voltage[-1]:g} V, not the swing "
+                             f"{COMMON_MODE - SWITCH_REACH:g} to {COMMON_MODE + SWITCH_REACH:g} V")
         return cls(**values)
 
     @property
@@ -97,49 +133,189 @@ class Parameters:
         """
         return math.hypot(self.noise_amplifier, self.ktc)
 
+    @cached_property
+    def switch_fit(self):
+        """Even part of the closed switch's capacitance about the common mode: (C0, C2, C4), F, F/V^2, F/V^4.
+
+        The two sides swing in opposite directions about the common mode. The odd part of
+        C(V) then stores the same charge on both, which moves only the common mode, so one
+        side with the even part C0 + C2 v^2 + C4 v^4 is the whole differential story.
+        """
+        offsets = np.asarray(self.switch_voltage) - COMMON_MODE
+        fit = np.polynomial.polynomial.polyfit(offsets, self.switch_capacitance, SWITCH_ORDER)
+        return float(fit[0]), float(fit[2]), float(fit[4])
+
+    def switch_charge(self, v):
+        """Charge of the closed switch beyond its linear part C0 v, v per side about the common mode."""
+        _, c2, c4 = self.switch_fit
+        return c2 * v**3 / 3 + c4 * v**5 / 5
+
+    def switch_excess(self, v):
+        """Capacitance of the closed switch beyond C0, the derivative of switch_charge."""
+        _, c2, c4 = self.switch_fit
+        return c2 * v**2 + c4 * v**4
+
+
+def _number(name, text):
+    try:
+        if isinstance(text, bool):
+            raise TypeError
+        value = float(text)
+    except (TypeError, ValueError):
+        raise ModelError(f"the parameter {name} is {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise ModelError(f"the parameter {name} is {text!r}, not a finite number")
+    return value
+
+
+def _table(name, values):
+    if isinstance(values, (str, bytes)) or not hasattr(values, "__iter__"):
+        raise ModelError(f"the parameter {name} is {values!r}, not a list of numbers")
+    return tuple(_number(name, value) for value in values)
+
+
+def _exponential(matrix):
+    """exp(matrix), by squaring the Taylor series of a scaled copy."""
+    norm = np.abs(matrix).sum(axis=1).max()
+    halvings = max(0, math.ceil(math.log2(norm)) + 1) if norm > 0 else 0
+    scaled = matrix / 2.0**halvings
+    result = term = np.eye(len(matrix))
+    for k in range(1, 16):
+        term = term @ scaled / k
+        result = result + term
+    for _ in range(halvings):
+        result = result @ result
+    return result
+
 
 class Driver:
-    """One side of the driver, per-side volts, the CDAC side of R_FLT being the filter node.
+    """One side of the driver and the CDAC, in volts about the common mode.
 
-    The closed loop is one pole at the measured bandwidth towards -gain times the input. Its
-    output drives at most slew_current through R_FLT, either way, and past that the filter node
-    only ramps. The class-A outputs sink more than they source, so in a differential step the
-    sourcing side sets that limit. The filter node charges C_FLT, with C_DAC in track.
+    The state is [v_source, i_inductor, v_tank, v_filter, v_dac]. The closed loop is a source
+    (one pole at the bandwidth towards -gain times the input) behind its output impedance,
+    r_output in series with the tank of l_output, r_output_open and c_output. The loop
+    looks inductive to a load current below its crossover and falls back to the open-loop
+    output resistance above it. The output current runs through R_FLT into C_FLT and, in track,
+    through the switch into C_DAC:
+
+        i_out = (v_source - v_tank - v_filter) / (R_FLT + r_output)
+        L di_inductor/dt = v_tank
+        C_out dv_tank/dt = i_out - i_inductor - v_tank / r_output_open
+        C_FLT dv_filter/dt = i_out - (v_filter - v_dac) / R_switch
+        C_DAC dv_dac/dt = (v_filter - v_dac) / R_switch
+
+    The closed switch's linear capacitance C0 is split between its two ends. Its excess
+    charge is a current into each end, taken from the voltages that a step without it
+    reaches and applied through the same step. The output never sources more than
+    slew_current, and while it would, the current is held there instead.
     """
 
-    def __init__(self, parameters):
-        self.p = parameters
-        self.amplifier = 0.0  # V at VOP
-        self.filter = 0.0  # V at OUTP
+    def __init__(self, parameters, c_fixture=0.0):
+        p = self.p = parameters
+        self.c_dac = p.c_dac + c_fixture
+        self.c_switch = p.switch_fit[0]
+        self.state = [0.0] * 5
+        self.propagators = {}
+
+    @property
+    def v_dac(self):
+        return float(self.state[4])
 
     def settle_to(self, target):
-        self.amplifier = self.filter = target
+        """At rest: no load current, so the tank carries nothing and the filter sits at the source."""
+        self.state = [target, 0.0, 0.0, target, target]
 
     def connect(self, cdac):
-        """Charge sharing as the switches close on the CDAC at the previous code's voltage."""
+        """The switch closes on the CDAC at cdac, the channel's charge included.
+
+        The charge on C_FLT and C_DAC is shared, and the switch takes its own from it:
+        (C_FLT + C_DAC + C0) v + q(v) = C_FLT v_filter + C_DAC cdac.
+        """
+        p, x = self.p, self.state
+        charge = p.c_filter * x[3] + self.c_dac * cdac
+        linear = p.c_filter + self.c_dac + self.c_switch
+        v = charge / linear
+        for _ in range(6):
+            v -= (linear * v + p.switch_charge(v) - charge) / (linear + p.switch_excess(v))
+        x[3] = x[4] = v
+
+    def network(self, tracking, slewing):
+        """A and B of dx/dt = A x + B u, u = [target, slewing current, switch current at each end]."""
         p = self.p
-        self.filter = (p.c_filter * self.filter + p.c_dac * cdac) / (p.c_filter + p.c_dac)
+        series = p.r_filter + p.r_output
+        c_filter = p.c_filter + (self.c_switch / 2 if tracking else 0.0)
+        c_dac = self.c_dac + self.c_switch / 2
+        a, b = np.zeros((5, 5)), np.zeros((5, 4))
+
+        # output current, from the source or held at the slewing limit
+        out_state, out_input = np.zeros(5), np.zeros(4)
+        if slewing:
+            out_input[1] = 1.0
+        else:
+            out_state[[0, 2, 3]] = np.array([1.0, -1.0, -1.0]) / series
+
+        # source, one pole
+        pole = 2 * math.pi * p.bandwidth
+        a[0, 0], b[0, 0] = -pole, pole
+
+        # tank
+        a[1, 2] = 1 / p.l_output
+        a[2] = out_state / p.c_output
+        a[2, 1] -= 1 / p.c_output
+        a[2, 2] -= 1 / (p.r_output_open * p.c_output)
+        b[2] = out_input / p.c_output
+
+        # filter node
+        a[3] = out_state / c_filter
+        b[3] = out_input / c_filter
+
+        # switch and CDAC in track
+        if tracking:
+            a[3, 3] -= 1 / (p.r_switch * c_filter)
+            a[3, 4] += 1 / (p.r_switch * c_filter)
+            a[4, 3] = 1 / (p.r_switch * c_dac)
+            a[4, 4] = -1 / (p.r_switch * c_dac)
+            b[3, 2] = 1 / c_filter
+            b[4, 3] = 1 / c_dac
+        return a, b
+
+    def propagator(self, tracking, slewing, step):
+        """Phi and Gamma of x(t + step) = Phi x(t) + Gamma u, u held through the step, as rows."""
+        key = (tracking, slewing, step)
+        if key not in self.propagators:
+            a, b = self.network(tracking, slewing)
+            # Squaring multiplies the rounding of the scaled series by about norm x step, so a
+            # network far stiffer than any furdrv corner would lose its slow modes.
+            if np.abs(a).sum(axis=1).max() * step > 1e9:
+                raise ModelError(f"a time constant of the network is 1e9 times shorter than the {step:g} s step")
+            augmented = np.zeros((9, 9))
+            augmented[:5, :5], augmented[:5, 5:] = a, b
+            exact = _exponential(augmented * step)
+            self.propagators[key] = exact[:5, :5].tolist(), exact[:5, 5:].tolist()
+        return self.propagators[key]
 
     def run(self, source, start, duration, step, tracking):
-        """Advance by duration; source(t) is the differential input at t."""
+        """Advance by duration; source(t) is the differential input at the times t (an array)."""
         p = self.p
-        capacitance = p.c_filter + (p.c_dac if tracking else 0.0)
-        amplifier_decay = math.exp(-2 * math.pi * p.bandwidth * step)
-        filter_decay = math.exp(-step / (p.r_filter * capacitance))
-        limit = p.slew_current * p.r_filter
-
+        series = p.r_filter + p.r_output
+        charge = p.switch_charge
         steps = max(1, round(duration / step))
-        for k in range(steps):
-            target = -p.gain * source(start + (k + 0.5) * step) / 2
-            self.amplifier = target + (self.amplifier - target) * amplifier_decay
+        targets = -p.gain * source(start + (np.arange(steps) + 0.5) * step) / 2
+        x = self.state
+        for target in targets.tolist():
+            drive = (x[0] - x[2] - x[3]) / series
+            slewing = abs(drive) > p.slew_current
+            phi, gamma = self.propagator(tracking, slewing, step)
+            pushed = math.copysign(p.slew_current, drive) if slewing else 0.0
+            new = [sum(map(mul, row, x)) + into[0] * target + into[1] * pushed for row, into in zip(phi, gamma)]
 
-            drive = self.amplifier - self.filter
-            if abs(drive) > limit:
-                # slewing: slew_current into R_FLT, the output tied to the filter node
-                self.filter += math.copysign(p.slew_current, drive) * step / capacitance
-                self.amplifier = self.filter + math.copysign(limit, drive)
-            else:
-                self.filter = self.amplifier + (self.filter - self.amplifier) * filter_decay
+            if tracking:
+                # half the switch's excess charge at each end
+                to_filter = (charge(x[3]) - charge(new[3])) / (2 * step)
+                to_dac = (charge(x[4]) - charge(new[4])) / (2 * step)
+                new = [value + into[2] * to_filter + into[3] * to_dac for value, into in zip(new, gamma)]
+            x = new
+        self.state = x
 
 
 def quantize(v_diff):
@@ -181,52 +357,91 @@ def input_amplitude(parameters, level_dbfs=LEVEL_DBFS):
     return SPAN / 2 * 10 ** (level_dbfs / 20) / parameters.gain
 
 
+def conversions(parameters, source, points, warm_up, convert):
+    """Track source onto the CDAC once a conversion, for warm_up conversions and then points more.
+
+    convert(n, held) is called with each differential voltage held on the CDAC (n < 0 during
+    the warm-up) and returns the differential voltage the CDAC comes back with.
+    """
+    driver = Driver(parameters)
+    first = -warm_up
+    driver.run(source, first / SAMPLE_RATE - HOLD, HOLD, STEP_HOLD, tracking=False)
+    returned = 0.0
+    for n in range(first, points):
+        start = n / SAMPLE_RATE
+        driver.connect(returned / 2)
+        driver.run(source, start, TRACK, STEP_TRACK, tracking=True)
+        returned = convert(n, 2 * driver.v_dac)
+        driver.run(source, start + TRACK, HOLD, STEP_HOLD, tracking=False)
+
+
 def record(parameters, points=POINTS, cycles=CYCLES, seed=SEED):
-    """Codes of a coherent sine record, each sample tracked through the driver onto the CDAC."""
+    """Codes of a coherent sine record, each sample tracked through the driver onto the CDAC.
+
+    The CDAC comes back from each conversion at its code's voltage. Conversions before the
+    record are thrown away, so that a slow filter's start-up does not spread over the spectrum.
+    """
     p = parameters
     amplitude = input_amplitude(p)
     frequency = cycles * SAMPLE_RATE / points
 
     def source(t):
-        return amplitude * math.sin(2 * math.pi * frequency * t)
+        return amplitude * np.sin(2 * math.pi * frequency * t)
 
-    generator = np.random.default_rng(seed)
-    noise = generator.normal(0.0, p.noise, points)
-
-    # Conversions before the record are thrown away, so that a slow filter's start-up
-    # does not spread over the spectrum.
-    driver = Driver(p)
-    first = -WARM_UP
-    driver.run(source, first / SAMPLE_RATE - HOLD, HOLD, STEP_HOLD, tracking=False)
-    previous = 0.0
-
+    noise = np.random.default_rng(seed).normal(0.0, p.noise, points)
     codes = np.empty(points, dtype=int)
-    for n in range(first, points):
-        start = n / SAMPLE_RATE
-        driver.connect(previous / 2)
-        driver.run(source, start, TRACK, STEP_TRACK, tracking=True)
 
-        held = 2 * driver.filter + p.offset + (noise[n] if n >= 0 else 0.0)
-        code = int(quantize(held))
+    def convert(n, held):
+        code = int(quantize(held + p.offset + (noise[n] if n >= 0 else 0.0)))
         if n >= 0:
             codes[n] = code
-        previous = float(code_voltage(code))
+        return float(code_voltage(code))
 
-        driver.run(source, start + TRACK, HOLD, STEP_HOLD, tracking=False)
+    conversions(p, source, points, WARM_UP, convert)
     return codes
 
 
-def kickback(parameters):
-    """Differential error at KICK_READ against KICK_FINAL, signed, after the settle deck's kick-back."""
-    p = parameters
-    driver = Driver(p)
-    driver.settle_to(-p.gain * KICK_INPUT / 2)
-    driver.connect(KICK_PRECHARGE / 2)
+def thd_record(parameters, points=THD_POINTS, cycles=THD_CYCLES, amplitude=THD_INPUT):
+    """Differential samples held on the CDAC for the thd_nyquist deck's record.
+
+    As in the deck, the input is amplitude peak at INP, INN, nothing is quantized or noisy,
+    and the CDAC keeps what it held through each conversion.
+    """
+    frequency = cycles * SAMPLE_RATE / points
 
     def source(t):
-        return KICK_INPUT
+        return amplitude * np.sin(2 * math.pi * frequency * t)
 
-    driver.run(source, 0.0, KICK_READ, STEP_TRACK, tracking=True)
-    read = 2 * driver.filter
-    driver.run(source, KICK_READ, KICK_FINAL - KICK_READ, STEP_TRACK, tracking=True)
-    return read - 2 * driver.filter
+    held = np.empty(points)
+
+    def convert(n, voltage):
+        if n >= 0:
+            held[n] = voltage
+        return voltage
+
+    conversions(parameters, source, points, THD_WARM_UP, convert)
+    return held
+
+
+def kickback(parameters, times=(KICK_READ,), precharge=KICK_PRECHARGE, c_fixture=0.0):
+    """Differential errors at times after the settle deck's kick-back, against KICK_FINAL, signed.
+
+    precharge is the differential voltage the CDAC holds as the switches close, and c_fixture
+    what the deck hangs on each CDAC node besides the CDAC (its precharge gate).
+    """
+    p = parameters
+    driver = Driver(p, c_fixture)
+    driver.settle_to(-p.gain * KICK_INPUT / 2)
+    driver.connect(precharge / 2)
+
+    def source(t):
+        return np.full_like(t, KICK_INPUT)
+
+    readings, now = [], 0.0
+    for instant in sorted(times) + [KICK_FINAL]:
+        driver.run(source, now, instant - now, STEP_TRACK, tracking=True)
+        readings.append(2 * driver.v_dac)
+        now = instant
+    final = readings.pop()
+    by_time = dict(zip(sorted(times), readings))
+    return np.array([by_time[instant] - final for instant in times])

@@ -1,3 +1,4 @@
+import cmath
 import math
 import tomllib
 from pathlib import Path
@@ -8,6 +9,7 @@ import pytest
 from furdrv import model
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
+VOLTAGES = [0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
 
 
 def parameters(name="good", **changes):
@@ -15,10 +17,25 @@ def parameters(name="good", **changes):
     return model.Parameters.read(figures | changes)
 
 
+def switch(c0=0.0, c1=0.0, c2=0.0):
+    """A switch table of C0 + C1 v + C2 v^2, v about the common mode."""
+    table = [c0 + c1 * (voltage - 0.9) + c2 * (voltage - 0.9) ** 2 for voltage in VOLTAGES]
+    return {"switch_voltage": VOLTAGES, "switch_capacitance": table}
+
+
 def ideal(**changes):
-    """A driver that follows the input at once: a fast loop and a filter of picoseconds."""
-    fast = {"gain": 1.0, "bandwidth": 1e15, "slew_current": 1.0, "offset": 0.0, "r_filter": 1.0, "c_filter": 1e-12}
-    return parameters(**(fast | changes))
+    """A driver that follows the input at once: a fast loop, no output impedance, a filter of
+    picoseconds and a switch of no resistance and no charge."""
+    fast = {"gain": 1.0, "bandwidth": 1e15, "slew_current": 1.0, "offset": 0.0, "r_filter": 1.0, "c_filter": 1e-12,
+            "r_output": 1e-6, "l_output": 1e-12, "r_output_open": 1e-3, "c_output": 1e-9, "r_switch": 1e-3}
+    return parameters(**(fast | switch() | changes))
+
+
+def bins(held):
+    spectrum = np.fft.rfft(held)
+    fundamental = model.THD_CYCLES
+    third = 3 * fundamental % model.THD_POINTS
+    return spectrum[fundamental], spectrum[min(third, model.THD_POINTS - third)]
 
 
 # SNDR of known records
@@ -40,7 +57,7 @@ def test_white_noise_on_the_record():
     assert p.ktc == pytest.approx(91.0e-6, rel=1e-3)
     signal = (model.SPAN / 2 * 10 ** (model.LEVEL_DBFS / 20)) ** 2 / 2
     expected = 10 * math.log10(signal / (model.LSB**2 / 12 + 300e-6**2 + p.ktc**2))
-    assert model.sndr_db(model.record(p), model.CYCLES) == pytest.approx(expected, abs=0.3)
+    assert model.sndr_db(model.record(p, points=1024, cycles=509), 509) == pytest.approx(expected, abs=0.3)
 
 
 def test_record_without_noise_is_the_quantizer_alone():
@@ -62,12 +79,35 @@ def test_single_pole_settling():
     # 1.6 V across the CDAC, shared 2:12, then R_FLT (C_FLT + C_DAC) = 5 kOhm x 12 pF = 60 ns
     p = ideal(r_filter=5e3, c_filter=10e-12, c_dac=2e-12)
     expected = 1.6 * 2 / 12 * math.exp(-250e-9 / 60e-9)
-    assert model.kickback(p) == pytest.approx(expected, rel=1e-3)
+    assert model.kickback(p)[0] == pytest.approx(expected, rel=1e-3)
 
 
 def test_settling_scales_with_the_time_constant():
     slow = ideal(r_filter=10e3, c_filter=10e-12, c_dac=2e-12)
-    assert model.kickback(slow) == pytest.approx(1.6 * 2 / 12 * math.exp(-250e-9 / 120e-9), rel=1e-3)
+    assert model.kickback(slow)[0] == pytest.approx(1.6 * 2 / 12 * math.exp(-250e-9 / 120e-9), rel=1e-3)
+
+
+def test_early_errors_and_the_fixture():
+    # the settle deck's precharge of 0.85 V and 0.1 pF more on each CDAC node: 1.642 V shared 2.1:12.1,
+    # then 5 kOhm x 12.1 pF = 60.5 ns
+    p = ideal(r_filter=5e3, c_filter=10e-12, c_dac=2e-12)
+    times = (25e-9, 50e-9, 100e-9)
+    errors = model.kickback(p, times, precharge=0.85, c_fixture=0.1e-12)
+    step = (0.85 + 0.8) * 2.1 / 12.1
+    assert errors == pytest.approx([step * math.exp(-t / 60.5e-9) for t in times], rel=1e-3)
+
+
+def test_switch_resistance_adds_to_the_time_constant():
+    # R_FLT, C_FLT, then R_switch to C_DAC: 1 kOhm, 10 pF, 500 Ohm, 10 pF. The slow pole of the ladder
+    # is the larger root of tau^2 - (R1 C1 + R1 C2 + R2 C2) tau + R1 C1 R2 C2 = 0, 22.8 ns against 20 ns
+    # without the switch; the charge shared at the close holds both nodes equal, so the fast pole
+    # carries almost nothing
+    p = ideal(r_filter=1e3, c_filter=10e-12, c_dac=10e-12, r_switch=500.0)
+    total, product = 1e3 * 10e-12 + 1e3 * 10e-12 + 500 * 10e-12, 1e3 * 10e-12 * 500 * 10e-12
+    slow = (total + math.sqrt(total**2 - 4 * product)) / 2
+    assert slow == pytest.approx(22.8e-9, rel=2e-3)
+    errors = model.kickback(p, (100e-9, 200e-9))
+    assert errors[0] / errors[1] == pytest.approx(math.exp(100e-9 / slow), rel=1e-3)
 
 
 def test_slewing_delays_the_exponential():
@@ -76,7 +116,39 @@ def test_slewing_delays_the_exponential():
     p = ideal(r_filter=5e3, c_filter=10e-12, c_dac=2e-12, slew_current=20e-6)
     ramp = (0.8 * 2 / 12 - 20e-6 * 5e3) * 12e-12 / 20e-6
     expected = 2 * 20e-6 * 5e3 * math.exp(-(250e-9 - ramp) / 60e-9)
-    assert model.kickback(p) == pytest.approx(expected, rel=0.01)
+    assert model.kickback(p)[0] == pytest.approx(expected, rel=0.01)
+
+
+def series_rlc(step, resistance, inductance, capacitance, t):
+    """Error of C after a step, in series with R and L from a source that stands still, no current at first.
+
+    The roots s1, s2 of L C s^2 + R C s + 1 = 0 give e(t) = step (s2 e^(s1 t) - s1 e^(s2 t)) / (s2 - s1),
+    which starts at step with zero slope; complex roots give the ringing case.
+    """
+    alpha = resistance / (2 * inductance)
+    root = cmath.sqrt(alpha**2 - 1 / (inductance * capacitance))
+    s1, s2 = -alpha + root, -alpha - root
+    return (step * (s2 * cmath.exp(s1 * t) - s1 * cmath.exp(s2 * t)) / (s2 - s1)).real
+
+
+@pytest.mark.parametrize("inductance", [150e-6, 300e-6])
+def test_the_loop_inductance_rings_with_the_filter(inductance):
+    # a tank of pure inductance (r_output_open 1 GOhm, c_output 0.1 fF) in series with 5 kOhm into
+    # 12 pF; critical damping is at R^2 C / 4 = 75 uH, so both ring
+    p = ideal(r_filter=5e3, c_filter=10e-12, c_dac=2e-12, l_output=inductance, r_output_open=1e9, c_output=1e-16)
+    times = (25e-9, 50e-9, 100e-9, 250e-9)
+    expected = [series_rlc(1.6 * 2 / 12, 5e3, inductance, 12e-12, t) for t in times]
+    assert model.kickback(p, times) == pytest.approx(expected, rel=2e-3, abs=1e-6)
+
+
+def test_half_the_loop_bandwidth_grows_the_residue():
+    # the loop's inductance is its open-loop output resistance over its crossover, so half the
+    # bandwidth doubles it; once the filter rings, the decay rate R/2L halves, 16.7 to 8.3 per us
+    residues = []
+    for inductance in (150e-6, 300e-6):
+        p = ideal(r_filter=5e3, c_filter=10e-12, c_dac=2e-12, l_output=inductance, r_output_open=1e9, c_output=1e-16)
+        residues.append(abs(model.kickback(p)[0]))
+    assert residues[1] > 5 * residues[0]
 
 
 def test_a_slow_amplifier_loses_amplitude_near_nyquist():
@@ -85,6 +157,41 @@ def test_a_slow_amplifier_loses_amplitude_near_nyquist():
     slow = ideal(noise_amplifier=1e-15, temperature=-273.14, bandwidth=1e6)
     amplitude = [np.ptp(model.code_voltage(model.record(p, points=1024, cycles=509))) for p in (fast, slow)]
     assert 20 * math.log10(amplitude[1] / amplitude[0]) == pytest.approx(-0.96, abs=0.05)
+
+
+# switch charge and THD near Nyquist
+
+def test_a_linear_switch_gives_no_third_harmonic():
+    p = ideal(r_filter=1e3, c_filter=10e-12, c_dac=1e-15, **switch(c0=0.5e-12))
+    fundamental, third = bins(model.thd_record(p))
+    assert abs(third) < 1e-9 * abs(fundamental)
+
+
+def test_the_odd_part_of_the_switch_moves_only_the_common_mode():
+    p = ideal(**switch(c0=0.5e-12, c1=0.3e-12, c2=-2e-12))
+    assert p.switch_fit == pytest.approx((0.5e-12, -2e-12, 0.0), abs=1e-18)
+
+
+@pytest.mark.parametrize("c2", [-0.5e-12, 0.5e-12])
+def test_a_cubic_switch_charge_gives_the_third_harmonic_of_hand(c2):
+    # The switch's C(v) = C0 + C2 v^2 stores q = C0 v + C2 v^3 / 3 on each side. With an ideal driver
+    # behind R and C = C_FLT + C_DAC + C0, the node obeys C dv/dt + dq3/dt = (source - v) / R, where
+    # q3 = C2 v^3 / 3. Taking v = Re(V1 e^(jwt)) from the linear part, v^3 holds Re(V1^3 e^(3jwt)) / 4,
+    # so q3 has the phasor C2 V1^3 / 12 at 3w. It draws 3jw times that through R parallel to C:
+    # V3 = -3jw R C2 V1^3 / (12 (1 + 3jw R C)), or V3 / V1^3 = -jw R C2 / (4 (1 + 3jw R C)).
+    # Sampled, bin 31 holds (N/2) 2 V1 and bin 29 (the alias of 93) holds (N/2) 2 V3, each times the
+    # same phase of the instants cubed, so V3 / V1^3 = N^2 X29 / X31^3 for N = 64 differential samples.
+    resistance, capacitance = 1e3, 10e-12 + 1e-15 + 0.5e-12
+    p = ideal(r_filter=resistance, c_filter=10e-12, c_dac=1e-15, **switch(c0=0.5e-12, c2=c2))
+    omega = 2 * math.pi * model.THD_CYCLES * model.SAMPLE_RATE / model.THD_POINTS
+    expected = -1j * omega * resistance * c2 / (4 * (1 + 3j * omega * resistance * capacitance))
+
+    fundamental, third = bins(model.thd_record(p))
+    measured = model.THD_POINTS**2 * third / fundamental**3
+    assert abs(measured) == pytest.approx(abs(expected), rel=0.01)
+    assert cmath.phase(measured / expected) == pytest.approx(0.0, abs=0.01)
+    # about -84 dBc at the 0.4 V peak of each side
+    assert 20 * math.log10(abs(expected) * 0.4**2) == pytest.approx(-84.4, abs=0.1)
 
 
 # parameters
@@ -97,9 +204,15 @@ def test_good_parameters_and_their_noise():
 
 @pytest.mark.parametrize("case, message", [
     ("missing", "lacks the parameter c_dac"),
-    ("garbled", "bandwidth is '22 MHz', not a number"),
+    ("missing_inductance", "lacks the parameter l_output"),
+    ("garbled", "bandwidth is '27 MHz', not a number"),
     ("negative", "r_filter is -1827 and must be positive"),
     ("unknown", "no parameter c_dacs"),
+    ("switch_garbled", "switch_capacitance is '0.547 pF', not a number"),
+    ("switch_short", "switch_voltage has 8 values and switch_capacitance 9"),
+    ("switch_narrow", "spans 0.6 to 1.2 V, not the swing 0.5 to 1.3 V"),
+    ("switch_unsorted", "switch_voltage must rise"),
+    ("switch_number", "switch_capacitance is 5.47e-13, not a list of numbers"),
 ])
 def test_bad_parameters_are_refused(case, message):
     with pytest.raises(model.ModelError, match=message):
@@ -113,3 +226,5 @@ def test_parameters_refuse_what_is_not_finite():
         parameters(temperature=-300)
     with pytest.raises(model.ModelError, match="not a number"):
         parameters(offset=True)
+    with pytest.raises(model.ModelError, match="too few"):
+        parameters(switch_voltage=[0.5, 0.9, 1.3], switch_capacitance=[0.1e-12, 0.5e-12, 0.5e-12])
