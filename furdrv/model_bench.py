@@ -23,8 +23,8 @@ rbias VDD IBIAS 10meg
 """
 
 # furdrv in track, the switches held closed on the CDAC; the input is shorted at DC and driven
-# with 1 V differential for ac and noise
-TRACKING = SUPPLIES + """xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD 0 0 0 0 0 furdrv
+# with 1 V differential for ac and noise, and VOP and VON take 1 A differential for the output impedance
+TRACKING = SUPPLIES + """xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD 0 0 0 0 0 VOP VON furdrv_probed
 vclk clk 0 {vdd}
 xcdac VDD 0 OUTP OUTN clk CP CN bench_cdac
 
@@ -34,28 +34,42 @@ vsp srcp src_cm 0 ac 0.5
 vsn src_cm srcn 0 ac 0.5
 rsp srcp INP 50
 rsn srcn INN 50
+
+iinjp 0 VOP 0 ac 0
+iinjn 0 VON 0 ac 0
 """
 
-CM_CHECK = """let cm_check_mv = 1000*((v(xdut.vop) + v(xdut.von))/2 - v(vocm))
+CM_CHECK = """let cm_check_mv = 1000*((v(vop) + v(von))/2 - v(vocm))
 if abs(cm_check_mv) > 10
   echo "output common mode is $&cm_check_mv mV off VOCM: operating point rejected"
   quit 1
 end
 """
 
-# offset at VOP-VON with the trim at mid-scale, then gain and bandwidth to VOP-VON,
-# loaded by the filter and the CDAC
+# offset at VOP-VON with the trim at mid-scale; then the gain to VOP-VON as the filter loads it,
+# and the output impedance from a current into VOP and VON. With both, the gain is the unloaded one:
+# v(VOP) = h vin - z i(filter), so h = (v(VOP) + z i(filter))/vin.
 LOOP_CONTROL = """.control
 set num_threads=1
 set numdgt=10
 op
-""" + CM_CHECK + """let offset = v(xdut.vop) - v(xdut.von)
+""" + CM_CHECK + """let offset = v(vop) - v(von)
 print offset
 ac dec 50 1k 1g
-let h = (v(xdut.vop) - v(xdut.von))/(v(srcp) - v(srcn))
+let vin = v(srcp) - v(srcn)
+let loaded = (v(vop) - v(von))/vin
+let drawn = (v.xdut.vsensep#branch - v.xdut.vsensen#branch)/vin
+set driven = $curplot
+alter vsp acmag=0
+alter vsn acmag=0
+alter iinjp acmag=0.5
+alter iinjn acmag=-0.5
+ac dec 50 1k 1g
+let z = (v(vop) - v(von))/(1 - (v.xdut.vsensep#branch - v.xdut.vsensen#branch))
+let h = {$driven}.loaded + z*{$driven}.drawn
 set wr_singlescale
 set wr_vecnames
-wrdata ac.txt h
+wrdata ac.txt h z
 quit 0
 .endc
 .end
@@ -133,28 +147,63 @@ vclk clk 0 0
 xcdac VDD 0 outp outn clk cp cn bench_cdac
 vcp cp 0 dc 0.9 ac 1
 vcn cn 0 0.9
+
+* closed switches: both ends of one on vsw for its capacitance, 1 mV across another for its resistance
+vctl ctl 0 {vdd}
+vctlb ctlb 0 0
+vsw sw 0 dc 0.9 ac 1
+xsw VDD 0 sw sw ctl ctlb bench_tgate
+vron_a ron_a 0 0.9
+vron_b ron_b 0 0.899
+xron VDD 0 ron_a ron_b ctl ctlb bench_tgate
+
+* an open switch on vopen; and the settle deck's open precharge gate, its far side on vfix
+vopen open 0 dc 0.9 ac 1
+xopen VDD 0 open open 0 VDD bench_tgate
+vpre pre 0 0.9
+vfix fix 0 dc 0.9 ac 1
+xfix VDD 0 pre fix 0 VDD bench_tgate
 """
 
-PASSIVES_CONTROL = """.control
-set num_threads=1
-set numdgt=10
-op
-let r_filter = 0.1/abs(i(vop))
-print r_filter
-ac lin 1 1meg 1meg
-let c_filter = imag(-i(vfp))/(2*pi*1e6)
-let c_dac = imag(-i(vcp))/(2*pi*1e6)
-print c_filter c_dac
-quit 0
-.endc
-.end
-"""
+# where the closed switch's capacitance is taken: the swing of each side about 0.9 V
+SWITCH_VOLTAGES = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3)
 
-SETTLE_INCLUDES = {
-    ".include ../ip/furdrv_core.spice": None,
-    ".include ../ip/furdrv.spice": "ip/furdrv.spice",
-    ".include cdac.spice": "benches/cdac.spice",
-    ".include kickback.spice": "benches/kickback.spice",
+
+def passives_control(voltages=SWITCH_VOLTAGES):
+    lines = [".control", "set num_threads=1", "set numdgt=10", "op",
+             "let r_filter = 0.1/abs(i(vop))",
+             "let r_switch = 0.001/abs(i(vron_a))",
+             "print r_filter r_switch",
+             "ac lin 1 1meg 1meg"]
+    for name, source in (("c_filter", "vfp"), ("c_dac", "vcp"), ("c_switch_open", "vopen"), ("c_fixture", "vfix")):
+        lines.append(f"let {name} = imag(-i({source}))/(2*pi*1e6)")
+    lines.append("print c_filter c_dac c_switch_open c_fixture")
+    for voltage in voltages:
+        name = switch_name(voltage)
+        lines += [f"alter vsw dc={voltage:g}", "ac lin 1 1meg 1meg",
+                  f"let {name} = imag(-i(vsw))/(2*pi*1e6)", f"print {name}"]
+    return "\n".join(lines + ["quit 0", ".endc", ".end", ""])
+
+
+def switch_name(voltage):
+    return f"c_switch_{round(voltage * 1000)}mv"
+
+
+# the bench decks that the model bench reruns, and where each of their includes is found here;
+# the core's include takes the corner's header and signoff's netlist
+RERUNS = {
+    "settle": ("benches/settle.sp", {
+        "../ip/furdrv_core.spice": None,
+        "../ip/furdrv.spice": "ip/furdrv.spice",
+        "cdac.spice": "benches/cdac.spice",
+        "kickback.spice": "benches/kickback.spice",
+    }),
+    "thd_nyquist": ("benches/thd_nyquist.sp", {
+        "../ip/furdrv_core.spice": None,
+        "../ip/furdrv.spice": "ip/furdrv.spice",
+        "cdac.spice": "benches/cdac.spice",
+        "thd_record.spice": "benches/thd_record.spice",
+    }),
 }
 
 
@@ -169,26 +218,56 @@ def deck(title, header, netlist, circuit, control, root=ROOT):
                      + [circuit, control])
 
 
-def settle_deck(header, netlist, root=ROOT):
-    """The settle bench's own deck, with the corner's header and netlist in place of its includes."""
-    source = (root / "benches/settle.sp").read_text()
+def bench_deck(bench, header, netlist, root=ROOT):
+    """A bench's own deck, with the corner's header and netlist in place of its core and supply."""
+    path, places = RERUNS[bench]
     lines, found = [], set()
-    for line in source.splitlines():
+    for line in (root / path).read_text().splitlines():
         stripped = line.strip()
-        if stripped in SETTLE_INCLUDES:
-            found.add(stripped)
-            if stripped == ".include ../ip/furdrv_core.spice":
+        include = re.match(r"^\.include\s+(\S+)$", stripped, re.I)
+        if include and include.group(1) in places:
+            name = include.group(1)
+            found.add(f".include {name}")
+            if places[name] is None:
                 lines += [f'.include "{header}"', f'.include "{netlist}"']
             else:
-                lines.append(f'.include "{root / SETTLE_INCLUDES[stripped]}"')
+                lines.append(f'.include "{root / places[name]}"')
+        elif include:
+            raise BenchError(f"{path} includes {include.group(1)}, which the model bench can't place")
         elif re.match(r"^\.param\s+vdd\s*=", stripped, re.I):
             found.add(".param vdd")
         else:
             lines.append(line)
-    missing = sorted((set(SETTLE_INCLUDES) | {".param vdd"}) - found)
+    missing = sorted({f".include {name}" for name in places} - found | {".param vdd"} - found)
     if missing:
-        raise BenchError(f"benches/settle.sp no longer has {', '.join(missing)}, so it can't be rerun here")
+        raise BenchError(f"{path} no longer has {', '.join(missing)}, so it can't be rerun here")
     return "\n".join(lines) + "\n"
+
+
+def probed_furdrv(root=ROOT):
+    """furdrv as ip/furdrv.spice draws it, with VOP and VON brought out and an ammeter into each side of the filter."""
+    text = (root / "ip/furdrv.spice").read_text()
+    body = re.search(r"^\.subckt\s+furdrv\s+([^\n]*)\n(.*?)^\.ends\b", text, re.M | re.S | re.I)
+    if not body:
+        raise BenchError("ip/furdrv.spice has no subcircuit furdrv")
+    ports, lines = body.group(1).split(), body.group(2).splitlines()
+    if any(line.lstrip().startswith("+") for line in lines) or {"VOP", "VON"} & {port.upper() for port in ports}:
+        raise BenchError("ip/furdrv.spice: furdrv has changed its form, so its filter can't be probed here")
+
+    probed, found = [f".subckt furdrv_probed {' '.join(ports)} VOP VON"], False
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == "xfilter":
+            if len(words) != 7 or [word.upper() for word in words[1:3]] != ["VOP", "VON"]:
+                raise BenchError(f"ip/furdrv.spice: the filter is placed as '{line.strip()}', not on VOP and VON")
+            probed += ["vsensep VOP filter_p 0", "vsensen VON filter_n 0",
+                       " ".join([words[0], "filter_p", "filter_n"] + words[3:])]
+            found = True
+        else:
+            probed.append(line)
+    if not found:
+        raise BenchError("ip/furdrv.spice: furdrv has no xfilter")
+    return "\n".join(probed + [".ends furdrv_probed", ""])
 
 
 def simulate(folder, name, text):
@@ -225,10 +304,17 @@ def read(figures, name, deck):
     return value
 
 
+def loop_response(folder):
+    data = post.read_wrdata(folder / "ac.txt", ["frequency", ("h", True), ("z", True)])
+    if np.any(data["frequency"] <= 0) or np.any(np.diff(data["frequency"]) <= 0):
+        raise BenchError("ac.txt: the frequencies do not rise")
+    return data["frequency"], data["h"], data["z"]
+
+
 def closed_loop(folder):
-    """DC gain magnitude at 1 kHz and the first -3 dB frequency above it."""
-    data = post.read_wrdata(folder / "ac.txt", ["frequency", ("h", True)])
-    frequency, magnitude = data["frequency"], np.abs(data["h"])
+    """DC gain magnitude at the sweep's start and the first -3 dB frequency above it."""
+    frequency, response, _ = loop_response(folder)
+    magnitude = np.abs(response)
     gain = magnitude[0]
     below = np.flatnonzero(magnitude < gain / math.sqrt(2))
     if gain <= 0 or below.size == 0 or below[0] == 0:
@@ -238,6 +324,42 @@ def closed_loop(folder):
     share = (np.log10(magnitude[k - 1]) - level) / (np.log10(magnitude[k - 1]) - np.log10(magnitude[k]))
     bandwidth = 10 ** (np.log10(frequency[k - 1]) + share * np.log10(frequency[k] / frequency[k - 1]))
     return float(gain), float(bandwidth)
+
+
+def tank_impedance(frequency, r_output, l_output, r_output_open, c_output):
+    """r_output in series with l_output, r_output_open and c_output in parallel."""
+    s = 2j * np.pi * np.asarray(frequency)
+    return r_output + 1 / (1 / (s * l_output) + 1 / r_output_open + s * c_output)
+
+
+def output_impedance(folder):
+    """The tank that stands for the closed loop's output impedance, and how far it strays below resonance.
+
+    Well below the loop's crossover the output looks like r_output in series with an
+    inductance, so both come from the sweep's first point. Where the reactance falls through
+    zero, l_output resonates with c_output, and the real part there is r_output plus r_output_open.
+    """
+    frequency, _, z = loop_response(folder)
+    r_output = z[0].real
+    l_output = z[0].imag / (2 * np.pi * frequency[0])
+    if r_output <= 0 or l_output <= 0:
+        raise BenchError(f"ac.txt: the output impedance starts at {z[0]:.4g} Ohm, not resistive and inductive")
+
+    falling = np.flatnonzero((z.imag[:-1] > 0) & (z.imag[1:] <= 0))
+    if falling.size == 0:
+        raise BenchError("ac.txt: the output impedance never turns capacitive inside the sweep")
+    k = falling[0]
+    share = z.imag[k] / (z.imag[k] - z.imag[k + 1])
+    resonance = 10 ** (np.log10(frequency[k]) + share * np.log10(frequency[k + 1] / frequency[k]))
+    r_output_open = z.real[k] + share * (z.real[k + 1] - z.real[k]) - r_output
+    c_output = 1 / ((2 * np.pi * resonance) ** 2 * l_output)
+    if r_output_open <= 0:
+        raise BenchError(f"ac.txt: the output impedance's real part at {resonance:.4g} Hz is below its DC value")
+
+    fit = tank_impedance(frequency[: k + 1], r_output, l_output, r_output_open, c_output)
+    stray = float(np.max(np.abs(fit - z[: k + 1]) / np.abs(z[: k + 1])))
+    return {"r_output": float(r_output), "l_output": float(l_output), "r_output_open": float(r_output_open),
+            "c_output": float(c_output)}, stray
 
 
 def slew_current(folder):
@@ -255,10 +377,24 @@ def density_at(folder, frequency):
     return float(np.interp(np.log10(frequency), np.log10(data["frequency"]), data["onoise_spectrum"]))
 
 
-def settle_error(folder):
-    """Signed error of the transistor settle deck, as measure.settling_error reads it."""
+def settle_errors(folder, times):
+    """Signed errors of the transistor settle deck at each time after the switches close, as measure reads them."""
     data = post.read_wrdata(folder / "settle.txt", ["time", "v_diff", "track"])
-    return measure.settling_deviation(data["time"], data["v_diff"], data["track"])
+    return np.array([measure.settling_deviation(data["time"], data["v_diff"], data["track"], read_after=instant)
+                     for instant in times])
+
+
+def precharge(folder, before=1e-9):
+    """Differential voltage on the CDAC just before the settle deck's switches close.
+
+    The precharge gate opens 100 ns earlier and leaves its own pedestal, so this is not exactly
+    the 0.8 V it was charged to.
+    """
+    data = post.read_wrdata(folder / "settle.txt", ["time", "v_diff", "track"])
+    closing = measure.rising_edge(data["time"], data["track"])
+    if closing - before < data["time"][0]:
+        raise BenchError("settle.txt starts after the switches close")
+    return float(np.interp(closing - before, data["time"], data["v_diff"]))
 
 
 def load_caps(count=10):
@@ -270,12 +406,14 @@ def load_caps(count=10):
 
 def block_parameters(folder, header, netlist, temperature):
     """Every model parameter from its own block deck at this corner."""
-    passives = simulate(folder, "passives", deck("R_FLT, C_FLT and C_DAC at the corner", header, netlist,
-                                                 PASSIVES, PASSIVES_CONTROL))
-    loop = simulate(folder, "loop", deck("closed-loop offset, gain and bandwidth", header, netlist,
-                                         TRACKING, LOOP_CONTROL))
+    passives = simulate(folder, "passives", deck("R_FLT, C_FLT, C_DAC and the switch at the corner", header, netlist,
+                                                 PASSIVES, passives_control()))
+    tracking = TRACKING + probed_furdrv()
+    loop = simulate(folder, "loop", deck("closed-loop offset, gain and output impedance", header, netlist,
+                                         tracking, LOOP_CONTROL))
     gain, bandwidth = closed_loop(folder)
-    noise = simulate(folder, "noise", deck("noise on the CDAC in track", header, netlist, TRACKING, NOISE_CONTROL))
+    output, stray = output_impedance(folder)
+    noise = simulate(folder, "noise", deck("noise on the CDAC in track", header, netlist, tracking, NOISE_CONTROL))
     simulate(folder, "slew", deck("output slew current", header, netlist, SLEW_CIRCUIT + load_caps(),
                                   SLEW_CONTROL))
 
@@ -283,6 +421,7 @@ def block_parameters(folder, header, netlist, temperature):
     passive = math.hypot(read(noise, "noise_filter", "noise"), read(noise, "noise_switches", "noise"))
     if passive >= total:
         raise BenchError(f"noise: the filter and switches give {passive:.4g} V of {total:.4g} V, leaving no amplifier part")
+    open_switch = read(passives, "c_switch_open", "passives")
     figures = {
         "gain": gain,
         "bandwidth": bandwidth,
@@ -291,10 +430,15 @@ def block_parameters(folder, header, netlist, temperature):
         "noise_amplifier": math.sqrt(total**2 - passive**2),
         "r_filter": read(passives, "r_filter", "passives"),
         "c_filter": read(passives, "c_filter", "passives"),
+        "r_switch": read(passives, "r_switch", "passives"),
         "c_dac": read(passives, "c_dac", "passives"),
+        "switch_voltage": SWITCH_VOLTAGES,
+        "switch_capacitance": [read(passives, switch_name(voltage), "passives") - open_switch
+                               for voltage in SWITCH_VOLTAGES],
         "temperature": temperature,
-    }
-    extra = {"noise_total": total, "noise_passive": passive, "density_1mhz": density_at(folder, 1e6)}
+    } | output
+    extra = {"noise_total": total, "noise_passive": passive, "density_1mhz": density_at(folder, 1e6),
+             "output_stray": stray, "c_fixture": read(passives, "c_fixture", "passives")}
     return model.Parameters.read(figures), extra
 
 
@@ -315,22 +459,48 @@ def environment():
     return folder, header, netlist, temperature
 
 
+def early_figures(model_errors, transistor_errors):
+    """Each early model error against the transistors', in percent of the transistors'."""
+    figures = {}
+    for instant, ours, theirs in zip(model.KICK_EARLY, model_errors, transistor_errors):
+        label = f"{round(instant * 1e9)}ns"
+        if theirs == 0:
+            raise BenchError(f"settle: the transistors' error at {label} is exactly zero")
+        figures |= {f"model_early_{label}_mv": ours * 1e3, f"transistor_early_{label}_mv": theirs * 1e3,
+                    f"early_{label}_pct": 100 * abs(ours - theirs) / abs(theirs)}
+    return figures
+
+
 def run(folder, header, netlist, temperature):
     parameters, extra = block_parameters(folder, header, netlist, temperature)
+
+    # kick-back, on the settle deck's own CDAC and precharge
+    simulate(folder, "settle", bench_deck("settle", header, netlist))
+    times = (model.KICK_READ,) + model.KICK_EARLY
+    transistor_errors = settle_errors(folder, times)
+    extra["precharge"] = precharge(folder)
+    model_errors = model.kickback(parameters, times, extra["precharge"], extra["c_fixture"])
+
+    # THD near Nyquist
+    simulate(folder, "thd_nyquist", bench_deck("thd_nyquist", header, netlist))
+    transistor_thd = post.thd_nyquist(folder)["thd_dbc"]
+    held = model.thd_record(parameters)
+    np.savetxt(folder / "thd_model.txt", held, fmt="%.9e", header="v_diff", comments="")
+    model_thd = measure.thd_dbc(held, model.THD_CYCLES)
 
     codes = model.record(parameters)
     np.savetxt(folder / "record.txt", codes, fmt="%d", header="code", comments="")
     sndr = model.sndr_db(codes, model.CYCLES)
-    model_error = model.kickback(parameters)
-
-    simulate(folder, "settle", settle_deck(header, netlist))
-    transistor_error = settle_error(folder)
 
     return parameters, extra, {
         "sndr_db": sndr,
-        "model_error_uv": abs(model_error) * 1e6,
-        "transistor_error_uv": abs(transistor_error) * 1e6,
-        "agreement_uv": abs(model_error - transistor_error) * 1e6,
+        "model_error_uv": abs(model_errors[0]) * 1e6,
+        "transistor_error_uv": abs(transistor_errors[0]) * 1e6,
+        "agreement_uv": abs(model_errors[0] - transistor_errors[0]) * 1e6,
+    } | early_figures(model_errors[1:], transistor_errors[1:]) | {
+        "model_thd_nyquist_dbc": model_thd,
+        "transistor_thd_nyquist_dbc": transistor_thd,
+        "thd_difference_db": abs(model_thd - transistor_thd),
     }
 
 
@@ -342,9 +512,15 @@ def main():
         return 1
 
     p = parameters
+    c0, c2, c4 = p.switch_fit
     printed = {
         "gain": p.gain,
         "bandwidth_mhz": p.bandwidth / 1e6,
+        "r_output_ohm": p.r_output,
+        "l_output_uh": p.l_output * 1e6,
+        "r_output_open_ohm": p.r_output_open,
+        "c_output_pf": p.c_output * 1e12,
+        "output_stray_pct": extra["output_stray"] * 100,
         "slew_current_ua": p.slew_current * 1e6,
         "offset_uv": p.offset * 1e6,
         "noise_total_uv": extra["noise_total"] * 1e6,
@@ -355,7 +531,13 @@ def main():
         "noise_sample_uv": p.noise * 1e6,
         "r_filter_ohm": p.r_filter,
         "c_filter_pf": p.c_filter * 1e12,
+        "r_switch_ohm": p.r_switch,
         "c_dac_pf": p.c_dac * 1e12,
+        "c_switch_pf": c0 * 1e12,
+        "c_switch_c2_pf": c2 * 1e12,
+        "c_switch_c4_pf": c4 * 1e12,
+        "c_fixture_pf": extra["c_fixture"] * 1e12,
+        "precharge_v": extra["precharge"],
         "temperature_c": p.temperature,
     } | figures
     for name, value in printed.items():

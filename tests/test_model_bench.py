@@ -1,3 +1,4 @@
+import math
 import os
 from pathlib import Path
 
@@ -14,10 +15,10 @@ def write_table(path, header, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-# settle deck
+# rerun decks
 
 def test_settle_deck_takes_the_corner_and_the_netlist(tmp_path):
-    deck = model_bench.settle_deck(tmp_path / "header.spice", tmp_path / "cells.spice")
+    deck = model_bench.bench_deck("settle", tmp_path / "header.spice", tmp_path / "cells.spice")
     assert f'.include "{tmp_path / "header.spice"}"' in deck
     assert f'.include "{tmp_path / "cells.spice"}"' in deck
     assert deck.index("header.spice") < deck.index("cells.spice") < deck.index("ip/furdrv.spice")
@@ -28,22 +29,71 @@ def test_settle_deck_takes_the_corner_and_the_netlist(tmp_path):
     assert "wrdata settle.txt v_diff track" in deck
 
 
-def test_settle_deck_refuses_a_changed_bench(tmp_path):
+def test_thd_deck_keeps_its_periods(tmp_path):
+    deck = model_bench.bench_deck("thd_nyquist", tmp_path / "header.spice", tmp_path / "cells.spice")
+    assert ".param periods=31" in deck
+    assert f'.include "{ROOT / "benches/thd_record.spice"}"' in deck
+    assert "furdrv_core.spice" not in deck and ".param vdd" not in deck
+
+
+def changed_bench(tmp_path, old, new):
     root = tmp_path / "root"
     (root / "benches").mkdir(parents=True)
-    text = (ROOT / "benches/settle.sp").read_text().replace(".include kickback.spice", ".include kick.spice")
+    text = (ROOT / "benches/settle.sp").read_text().replace(old, new)
     (root / "benches/settle.sp").write_text(text)
+    return root
+
+
+def test_settle_deck_refuses_a_changed_bench(tmp_path):
+    root = changed_bench(tmp_path, ".include kickback.spice", "* kick-back left out")
     with pytest.raises(model_bench.BenchError, match="no longer has .include kickback.spice"):
-        model_bench.settle_deck(tmp_path / "header.spice", tmp_path / "cells.spice", root)
+        model_bench.bench_deck("settle", tmp_path / "header.spice", tmp_path / "cells.spice", root)
+    root = changed_bench(tmp_path / "other", ".include kickback.spice", ".include kick.spice")
+    with pytest.raises(model_bench.BenchError, match="includes kick.spice, which the model bench can't place"):
+        model_bench.bench_deck("settle", tmp_path / "header.spice", tmp_path / "cells.spice", root)
+
+
+# block decks
+
+def test_furdrv_probed_at_its_filter():
+    text = model_bench.probed_furdrv()
+    assert text.splitlines()[0].endswith("TRIM0 VOP VON")
+    assert "vsensep VOP filter_p 0" in text and "vsensen VON filter_n 0" in text
+    assert "xfilter filter_p filter_n OUTP OUTN VSS furdrv_filter" in text
+    assert "xfilter VOP" not in text
+
+
+def test_furdrv_probed_refuses_a_filter_elsewhere(tmp_path):
+    (tmp_path / "ip").mkdir()
+    text = (ROOT / "ip/furdrv.spice").read_text().replace("xfilter VOP VON", "xfilter VOP_F VON_F")
+    (tmp_path / "ip/furdrv.spice").write_text(text)
+    with pytest.raises(model_bench.BenchError, match="not on VOP and VON"):
+        model_bench.probed_furdrv(tmp_path)
+
+
+def test_passives_take_the_switch_at_each_voltage():
+    control = model_bench.passives_control((0.5, 0.9, 1.3))
+    for name in ("c_switch_500mv", "c_switch_900mv", "c_switch_1300mv"):
+        assert f"print {name}" in control
+    assert "alter vsw dc=1.3" in control
+    assert control.index("print c_filter c_dac c_switch_open c_fixture") < control.index("alter vsw")
 
 
 # block figures
+
+def write_loop(path, frequency, response, impedance):
+    write_table(path / "ac.txt", ["frequency", "h", "h", "z", "z"],
+                [frequency, response.real, response.imag, impedance.real, impedance.imag])
+
+
+TANK = {"r_output": 0.4, "l_output": 3.9e-6, "r_output_open": 770.0, "c_output": 2.0e-12}
+
 
 def test_closed_loop_of_one_pole(tmp_path):
     # 0.99 with its pole at 20 MHz
     frequency = np.logspace(3, 9, 301)
     response = 0.99 / (1 + 1j * frequency / 20e6)
-    write_table(tmp_path / "ac.txt", ["frequency", "h", "h"], [frequency, response.real, response.imag])
+    write_loop(tmp_path, frequency, response, model_bench.tank_impedance(frequency, **TANK))
     gain, bandwidth = model_bench.closed_loop(tmp_path)
     assert gain == pytest.approx(0.99, rel=1e-6)
     assert bandwidth == pytest.approx(20e6, rel=0.01)
@@ -52,9 +102,32 @@ def test_closed_loop_of_one_pole(tmp_path):
 def test_closed_loop_needs_its_corner(tmp_path):
     frequency = np.logspace(3, 6, 31)
     response = 0.99 / (1 + 1j * frequency / 20e6)
-    write_table(tmp_path / "ac.txt", ["frequency", "h", "h"], [frequency, response.real, response.imag])
+    write_loop(tmp_path, frequency, response, model_bench.tank_impedance(frequency, **TANK))
     with pytest.raises(model_bench.BenchError, match="never falls 3 dB"):
         model_bench.closed_loop(tmp_path)
+
+
+def test_output_impedance_of_a_known_tank(tmp_path):
+    # resonance at 1/(2 pi sqrt(3.9 uH x 2 pF)) = 57.0 MHz, inside the sweep
+    frequency = np.logspace(3, 9, 301)
+    write_loop(tmp_path, frequency, 0.99 / (1 + 1j * frequency / 20e6), model_bench.tank_impedance(frequency, **TANK))
+    tank, stray = model_bench.output_impedance(tmp_path)
+    assert tank["r_output"] == pytest.approx(0.4, rel=1e-3)
+    assert tank["l_output"] == pytest.approx(3.9e-6, rel=1e-3)
+    assert tank["r_output_open"] == pytest.approx(770, rel=0.01)
+    assert tank["c_output"] == pytest.approx(2.0e-12, rel=0.01)
+    assert stray < 0.01
+
+
+def test_output_impedance_refuses_what_is_no_tank(tmp_path):
+    frequency = np.logspace(3, 9, 301)
+    response = 0.99 / (1 + 1j * frequency / 20e6)
+    write_loop(tmp_path, frequency, response, 0.4 + 2j * np.pi * frequency * 3.9e-6)
+    with pytest.raises(model_bench.BenchError, match="never turns capacitive"):
+        model_bench.output_impedance(tmp_path)
+    write_loop(tmp_path, frequency, response, -model_bench.tank_impedance(frequency, **TANK))
+    with pytest.raises(model_bench.BenchError, match="not resistive and inductive"):
+        model_bench.output_impedance(tmp_path)
 
 
 def test_slew_current_takes_the_sourcing_side(tmp_path):
@@ -124,3 +197,32 @@ def test_simulate_reads_what_the_deck_printed(fake_ngspice):
 def test_simulate_refuses_a_failed_run(fake_ngspice, deck, message):
     with pytest.raises(model_bench.BenchError, match=message):
         model_bench.simulate(fake_ngspice, "slew", deck)
+
+
+# settle deck's record
+
+def write_settle(path):
+    # switches close at 1 us; the CDAC held 0.85 V, then 0.25 V of error decays with 20 ns onto -0.79 V
+    time = np.arange(6201) * 0.5e-9
+    track = 1.8 * np.clip((time - 1e-6) / 1e-9 + 0.5, 0, 1)
+    after = np.clip(time - 1e-6, 0, None)
+    v_diff = np.where(time < 1e-6, 0.85, -0.79 + 0.25 * np.exp(-after / 20e-9))
+    write_table(path / "settle.txt", ["time", "v_diff", "track"], [time, v_diff, track])
+
+
+def test_settle_errors_and_precharge(tmp_path):
+    write_settle(tmp_path)
+    errors = model_bench.settle_errors(tmp_path, (25e-9, 50e-9, 100e-9))
+    expected = [0.25 * (math.exp(-t / 20e-9) - math.exp(-2e-6 / 20e-9)) for t in (25e-9, 50e-9, 100e-9)]
+    assert errors == pytest.approx(expected, rel=1e-3)
+    assert model_bench.precharge(tmp_path) == pytest.approx(0.85)
+
+
+def test_early_figures_in_percent_of_the_transistors():
+    figures = model_bench.early_figures([0.110, 0.0300, -0.0024], [0.100, 0.0320, 0.0020])
+    assert figures["early_25ns_pct"] == pytest.approx(10.0)
+    assert figures["early_50ns_pct"] == pytest.approx(6.25)
+    assert figures["early_100ns_pct"] == pytest.approx(220.0)
+    assert figures["model_early_25ns_mv"] == pytest.approx(110.0)
+    with pytest.raises(model_bench.BenchError, match="exactly zero"):
+        model_bench.early_figures([0.1, 0.1, 0.1], [0.1, 0.0, 0.1])
