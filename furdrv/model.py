@@ -2,9 +2,10 @@
 
 Each side of the closed loop is a source behind its measured output impedance, which drives
 R_FLT into C_FLT and, while the CDAC tracks, the switch into C_DAC, one 250 ns window a
-conversion. The switch also holds a charge that follows its measured capacitance against
-voltage, and that charge drawn through R_FLT is what makes the model distort near Nyquist.
-Every figure it takes comes from a deck at the corner, listed in Parameters.
+conversion. The switch's resistance and the charge it holds follow their measured values
+against voltage, and with the loop's own distortion from a tone deck they make the model
+distort near Nyquist as the transistors do. Every figure it takes comes from a deck at the
+corner, listed in Parameters.
 """
 
 import math
@@ -38,6 +39,7 @@ THD_POINTS = 64
 THD_CYCLES = 31
 THD_WARM_UP = 8
 THD_INPUT = 0.8  # V differential peak at INP, INN
+THD_FREQUENCY = THD_CYCLES * SAMPLE_RATE / THD_POINTS  # Hz, 484.4 kHz
 
 # Each step is exact for the linear network, so the steps only need to be short against the
 # signal and the switch charge's change. Against steps of 0.1 and 2.5 ns, these moved THD near
@@ -52,9 +54,16 @@ KICK_READ = 250e-9  # s after the switches close
 KICK_EARLY = (25e-9, 50e-9, 100e-9)  # s after the switches close
 KICK_FINAL = 2e-6  # s, the reference value
 
-# switch table: a fit of this order in the voltage, of which the even terms are kept
-SWITCH_ORDER = 4
-SWITCH_REACH = SPAN / 4  # V either side of the common mode that the table must cover
+# switch table: it must cover the swing, and the model reads it every millivolt out to SWITCH_GRID
+SWITCH_REACH = SPAN / 4  # V either side of the common mode
+SWITCH_GRID = 0.8  # V either side; the table's end values hold beyond its ends
+SWITCH_STEP = 1e-3  # V
+SWITCH_POINTS = 5  # fewest in a table
+# The switch's resistance is held through each step, and a network is kept for every 0.2 % of it.
+RESISTANCE_BIN = math.log(1.002)
+
+# the switch's tables, all at switch_voltage
+TABLES = ("switch_voltage", "switch_capacitance", "switch_resistance")
 
 
 class ModelError(ValueError):
@@ -76,10 +85,12 @@ class Parameters:
     noise_amplifier: float  # V rms differential on the CDAC, less the filter and switches (noise deck)
     r_filter: float  # Ohm per side, R_FLT at the corner's res (passives deck)
     c_filter: float  # F per side, C_FLT at the corner's cap with the open switch's near side (passives deck)
-    r_switch: float  # Ohm, the closed switch at the common mode (passives deck)
     c_dac: float  # F per side, the CDAC with the open switch's far side (passives deck)
-    switch_voltage: tuple  # V, where the closed switch's capacitance was taken (passives deck)
+    switch_voltage: tuple  # V, where the closed switch was taken, both ends at once (passives deck)
     switch_capacitance: tuple  # F, the closed switch's capacitance less the open one's, at each voltage (passives deck)
+    switch_resistance: tuple  # Ohm, the closed switch's resistance at each voltage (passives deck)
+    driver_hd3_real: float  # 1/V^2, V3 / V1^3 per side on a linear CDAC at THD_FREQUENCY, real part (tone deck)
+    driver_hd3_imag: float  # 1/V^2, and its imaginary part (tone deck)
     temperature: float  # C, the corner's
 
     @classmethod
@@ -95,26 +106,29 @@ class Parameters:
 
         values = {}
         for name in names:
-            if name in ("switch_voltage", "switch_capacitance"):
+            if name in TABLES:
                 values[name] = _table(name, figures[name])
                 continue
             value = _number(name, figures[name])
-            if name not in ("offset", "temperature") and value <= 0:
+            if name not in ("offset", "temperature", "driver_hd3_real", "driver_hd3_imag") and value <= 0:
                 raise ModelError(f"the parameter {name} is {value:g} and must be positive")
             values[name] = value
         if values["temperature"] <= -ZERO_CELSIUS:
             raise ModelError(f"the temperature {values['temperature']:g} C is below absolute zero")
 
-        voltage, capacitance = values["switch_voltage"], values["switch_capacitance"]
-        if len(voltage) != len(capacitance):
-            raise ModelError(f"switch_voltage has {len(voltage)} values and switch_capacitance {len(capacitance)}")
-        if len(voltage) <= SWITCH_ORDER:
-            raise ModelError(f"the switch table has {len(voltage)} points, too few for a fit of order {SWITCH_ORDER}")
+        voltage = values["switch_voltage"]
+        for name in TABLES[1:]:
+            if len(values[name]) != len(voltage):
+                raise ModelError(f"switch_voltage has {len(voltage)} values and {name} {len(values[name])}")
+        if len(voltage) < SWITCH_POINTS:
+            raise ModelError(f"the switch table has {len(voltage)} points, too few to follow the switch")
         if any(later <= earlier for earlier, later in zip(voltage, voltage[1:])):
             raise ModelError("switch_voltage must rise from point to point")
         if voltage[0] > COMMON_MODE - SWITCH_REACH + 1e-9 or voltage[-1] < COMMON_MODE + SWITCH_REACH - 1e-9:
             raise ModelError(f"the switch table spans {voltage[0]:g} to {voltage[-1]:g} V, not the swing "
                              f"{COMMON_MODE - SWITCH_REACH:g} to {COMMON_MODE + SWITCH_REACH:g} V")
+        if min(values["switch_resistance"]) <= 0:
+            raise ModelError("switch_resistance must be positive at every voltage")
         return cls(**values)
 
     @property
@@ -134,26 +148,47 @@ class Parameters:
         return math.hypot(self.noise_amplifier, self.ktc)
 
     @cached_property
-    def switch_fit(self):
-        """Even part of the closed switch's capacitance about the common mode: (C0, C2, C4), F, F/V^2, F/V^4.
+    def switch(self):
+        """The closed switch, one side, every SWITCH_STEP about the common mode: (capacitance, charge, resistance).
 
-        The two sides swing in opposite directions about the common mode. The odd part of
-        C(V) then stores the same charge on both, which moves only the common mode, so one
-        side with the even part C0 + C2 v^2 + C4 v^4 is the whole differential story.
+        The two sides swing in opposite directions about the common mode, so the differential
+        sees the even part of each, (f(v) + f(-v)) / 2. The odd part of the capacitance stores
+        the same charge on both sides and moves only the common mode. The charge is the
+        integral of the even capacitance from the common mode, so it is odd in v.
         """
-        offsets = np.asarray(self.switch_voltage) - COMMON_MODE
-        fit = np.polynomial.polynomial.polyfit(offsets, self.switch_capacitance, SWITCH_ORDER)
-        return float(fit[0]), float(fit[2]), float(fit[4])
+        offsets = switch_offsets()
+        voltage = np.asarray(self.switch_voltage) - COMMON_MODE
 
-    def switch_charge(self, v):
-        """Charge of the closed switch beyond its linear part C0 v, v per side about the common mode."""
-        _, c2, c4 = self.switch_fit
-        return c2 * v**3 / 3 + c4 * v**5 / 5
+        def even(table):
+            return (np.interp(offsets, voltage, table) + np.interp(-offsets, voltage, table)) / 2
 
-    def switch_excess(self, v):
-        """Capacitance of the closed switch beyond C0, the derivative of switch_charge."""
-        _, c2, c4 = self.switch_fit
-        return c2 * v**2 + c4 * v**4
+        capacitance = even(self.switch_capacitance)
+        charge = np.concatenate([[0.0], np.cumsum((capacitance[1:] + capacitance[:-1]) / 2 * SWITCH_STEP)])
+        charge -= charge[offsets.size // 2]
+        return capacitance, charge, even(self.switch_resistance)
+
+    @property
+    def c_switch(self):
+        """The closed switch's capacitance at the common mode, F."""
+        return float(self.switch[0][self.switch[0].size // 2])
+
+    @property
+    def r_switch(self):
+        """The closed switch's resistance at the common mode, Ohm."""
+        return float(self.switch[2][self.switch[2].size // 2])
+
+
+def switch_offsets():
+    """Where the model reads the switch, V per side about the common mode."""
+    reach = round(SWITCH_GRID / SWITCH_STEP)
+    return np.arange(-reach, reach + 1) * SWITCH_STEP
+
+
+def _lookup(table, v):
+    """A switch table at v per side, between its millivolt points."""
+    place = min(max((v + SWITCH_GRID) / SWITCH_STEP, 0.0), len(table) - 1.0)
+    k = min(int(place), len(table) - 2)
+    return table[k] + (place - k) * (table[k + 1] - table[k])
 
 
 def _number(name, text):
@@ -201,21 +236,44 @@ class Driver:
         i_out = (v_source - v_tank - v_filter) / (R_FLT + r_output)
         L di_inductor/dt = v_tank
         C_out dv_tank/dt = i_out - i_inductor - v_tank / r_output_open
-        C_FLT dv_filter/dt = i_out - (v_filter - v_dac) / R_switch
-        C_DAC dv_dac/dt = (v_filter - v_dac) / R_switch
+        C_FLT dv_filter/dt = i_out - (v_filter - v_dac) / R_switch(v)
+        C_DAC dv_dac/dt = (v_filter - v_dac) / R_switch(v)
 
-    The closed switch's linear capacitance C0 is split between its two ends. Its excess
-    charge is a current into each end, taken from the voltages that a step without it
-    reaches and applied through the same step. The output never sources more than
-    slew_current, and while it would, the current is held there instead.
+    The switch's resistance is taken at its mean voltage and held through each step. Its
+    capacitance at the common mode, C0, is split between its two ends, and the charge beyond
+    C0 v is a current into each end, taken from the voltages that a step without it reaches
+    and applied through the same step. The output never sources more than slew_current, and
+    while it would, the current is held there instead.
+
+    The loop's own distortion grows with the signal's slope, and it is put on the target as
+    a u (u'/w)^2 + b (u'/w)^3, w being the tone deck's. Both terms vanish for a still input, and
+    their third harmonic at the tone is -(a + jb) U^3 / 4. a and b are chosen so that it reaches
+    the CDAC as the tone deck measured it, through this network's own response.
     """
 
     def __init__(self, parameters, c_fixture=0.0):
         p = self.p = parameters
         self.c_dac = p.c_dac + c_fixture
-        self.c_switch = p.switch_fit[0]
+        self.c_switch = p.c_switch
+        capacitance, charge, resistance = p.switch
+        self.excess_charge = (charge - self.c_switch * switch_offsets()).tolist()
+        self.excess_capacitance = (capacitance - self.c_switch).tolist()
+        self.resistance = resistance.tolist()
         self.state = [0.0] * 5
         self.propagators = {}
+        self.mixed_cubic, self.slope_cubic = self.distortion()
+
+    def response(self, frequency):
+        """v_dac over the target at frequency, the switch held closed at its common-mode resistance."""
+        a, b = self.network(True, False, self.p.r_switch)
+        s = 2j * math.pi * frequency
+        return complex(np.linalg.solve(s * np.eye(5) - a, b[:, 0])[4])
+
+    def distortion(self):
+        """a and b of the target's distortion, from the tone deck's V3 / V1^3 on the CDAC."""
+        measured = complex(self.p.driver_hd3_real, self.p.driver_hd3_imag)
+        at_target = measured * self.response(THD_FREQUENCY) ** 3 / self.response(3 * THD_FREQUENCY)
+        return -4 * at_target.real, -4 * at_target.imag
 
     @property
     def v_dac(self):
@@ -229,17 +287,18 @@ class Driver:
         """The switch closes on the CDAC at cdac, the channel's charge included.
 
         The charge on C_FLT and C_DAC is shared, and the switch takes its own from it:
-        (C_FLT + C_DAC + C0) v + q(v) = C_FLT v_filter + C_DAC cdac.
+        (C_FLT + C_DAC + C0) v + q(v) = C_FLT v_filter + C_DAC cdac, q being the charge beyond C0 v.
         """
         p, x = self.p, self.state
         charge = p.c_filter * x[3] + self.c_dac * cdac
         linear = p.c_filter + self.c_dac + self.c_switch
         v = charge / linear
-        for _ in range(6):
-            v -= (linear * v + p.switch_charge(v) - charge) / (linear + p.switch_excess(v))
+        for _ in range(8):
+            residue = linear * v + _lookup(self.excess_charge, v) - charge
+            v -= residue / (linear + _lookup(self.excess_capacitance, v))
         x[3] = x[4] = v
 
-    def network(self, tracking, slewing):
+    def network(self, tracking, slewing, r_switch):
         """A and B of dx/dt = A x + B u, u = [target, slewing current, switch current at each end]."""
         p = self.p
         series = p.r_filter + p.r_output
@@ -271,19 +330,19 @@ class Driver:
 
         # switch and CDAC in track
         if tracking:
-            a[3, 3] -= 1 / (p.r_switch * c_filter)
-            a[3, 4] += 1 / (p.r_switch * c_filter)
-            a[4, 3] = 1 / (p.r_switch * c_dac)
-            a[4, 4] = -1 / (p.r_switch * c_dac)
+            a[3, 3] -= 1 / (r_switch * c_filter)
+            a[3, 4] += 1 / (r_switch * c_filter)
+            a[4, 3] = 1 / (r_switch * c_dac)
+            a[4, 4] = -1 / (r_switch * c_dac)
             b[3, 2] = 1 / c_filter
             b[4, 3] = 1 / c_dac
         return a, b
 
-    def propagator(self, tracking, slewing, step):
+    def propagator(self, tracking, slewing, step, resistance_bin=0):
         """Phi and Gamma of x(t + step) = Phi x(t) + Gamma u, u held through the step, as rows."""
-        key = (tracking, slewing, step)
+        key = (tracking, slewing, step, resistance_bin)
         if key not in self.propagators:
-            a, b = self.network(tracking, slewing)
+            a, b = self.network(tracking, slewing, math.exp(resistance_bin * RESISTANCE_BIN))
             # Squaring multiplies the rounding of the scaled series by about norm x step, so a
             # network far stiffer than any furdrv corner would lose its slow modes.
             if np.abs(a).sum(axis=1).max() * step > 1e9:
@@ -298,21 +357,30 @@ class Driver:
         """Advance by duration; source(t) is the differential input at the times t (an array)."""
         p = self.p
         series = p.r_filter + p.r_output
-        charge = p.switch_charge
+        excess = self.excess_charge
         steps = max(1, round(duration / step))
-        targets = -p.gain * source(start + (np.arange(steps) + 0.5) * step) / 2
+        middles = start + (np.arange(steps) + 0.5) * step
+        targets = -p.gain * source(middles) / 2
+        if self.mixed_cubic or self.slope_cubic:
+            slopes = -p.gain * (source(middles + step / 2) - source(middles - step / 2)) / (2 * step)
+            slopes /= 2 * math.pi * THD_FREQUENCY
+            targets = targets + (self.mixed_cubic * targets + self.slope_cubic * slopes) * slopes**2
         x = self.state
+        resistance_bin = 0
         for target in targets.tolist():
             drive = (x[0] - x[2] - x[3]) / series
             slewing = abs(drive) > p.slew_current
-            phi, gamma = self.propagator(tracking, slewing, step)
+            if tracking:
+                r_switch = _lookup(self.resistance, (x[3] + x[4]) / 2)
+                resistance_bin = round(math.log(r_switch) / RESISTANCE_BIN)
+            phi, gamma = self.propagator(tracking, slewing, step, resistance_bin)
             pushed = math.copysign(p.slew_current, drive) if slewing else 0.0
             new = [sum(map(mul, row, x)) + into[0] * target + into[1] * pushed for row, into in zip(phi, gamma)]
 
             if tracking:
                 # half the switch's excess charge at each end
-                to_filter = (charge(x[3]) - charge(new[3])) / (2 * step)
-                to_dac = (charge(x[4]) - charge(new[4])) / (2 * step)
+                to_filter = (_lookup(excess, x[3]) - _lookup(excess, new[3])) / (2 * step)
+                to_dac = (_lookup(excess, x[4]) - _lookup(excess, new[4])) / (2 * step)
                 new = [value + into[2] * to_filter + into[3] * to_dac for value, into in zip(new, gamma)]
             x = new
         self.state = x

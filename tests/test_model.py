@@ -9,7 +9,7 @@ import pytest
 from furdrv import model
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
-VOLTAGES = [0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
+VOLTAGES = [round(0.5 + 0.01 * k, 2) for k in range(81)]
 
 
 def parameters(name="good", **changes):
@@ -17,17 +17,19 @@ def parameters(name="good", **changes):
     return model.Parameters.read(figures | changes)
 
 
-def switch(c0=0.0, c1=0.0, c2=0.0):
-    """A switch table of C0 + C1 v + C2 v^2, v about the common mode."""
-    table = [c0 + c1 * (voltage - 0.9) + c2 * (voltage - 0.9) ** 2 for voltage in VOLTAGES]
-    return {"switch_voltage": VOLTAGES, "switch_capacitance": table}
+def switch(c0=0.0, c1=0.0, c2=0.0, r0=1e-3, r2=0.0):
+    """A switch table every 10 mV of C0 + C1 v + C2 v^2 and R0 + R2 v^2, v about the common mode."""
+    offsets = [voltage - 0.9 for voltage in VOLTAGES]
+    return {"switch_voltage": VOLTAGES, "switch_capacitance": [c0 + c1 * v + c2 * v**2 for v in offsets],
+            "switch_resistance": [r0 + r2 * v**2 for v in offsets]}
 
 
 def ideal(**changes):
     """A driver that follows the input at once: a fast loop, no output impedance, a filter of
     picoseconds and a switch of no resistance and no charge."""
     fast = {"gain": 1.0, "bandwidth": 1e15, "slew_current": 1.0, "offset": 0.0, "r_filter": 1.0, "c_filter": 1e-12,
-            "r_output": 1e-6, "l_output": 1e-12, "r_output_open": 1e-3, "c_output": 1e-9, "r_switch": 1e-3}
+            "r_output": 1e-6, "l_output": 1e-12, "r_output_open": 1e-3, "c_output": 1e-9,
+            "driver_hd3_real": 0.0, "driver_hd3_imag": 0.0}
     return parameters(**(fast | switch() | changes))
 
 
@@ -102,7 +104,7 @@ def test_switch_resistance_adds_to_the_time_constant():
     # is the larger root of tau^2 - (R1 C1 + R1 C2 + R2 C2) tau + R1 C1 R2 C2 = 0, 22.8 ns against 20 ns
     # without the switch; the charge shared at the close holds both nodes equal, so the fast pole
     # carries almost nothing
-    p = ideal(r_filter=1e3, c_filter=10e-12, c_dac=10e-12, r_switch=500.0)
+    p = ideal(r_filter=1e3, c_filter=10e-12, c_dac=10e-12, **switch(r0=500.0))
     total, product = 1e3 * 10e-12 + 1e3 * 10e-12 + 500 * 10e-12, 1e3 * 10e-12 * 500 * 10e-12
     slow = (total + math.sqrt(total**2 - 4 * product)) / 2
     assert slow == pytest.approx(22.8e-9, rel=2e-3)
@@ -168,8 +170,17 @@ def test_a_linear_switch_gives_no_third_harmonic():
 
 
 def test_the_odd_part_of_the_switch_moves_only_the_common_mode():
-    p = ideal(**switch(c0=0.5e-12, c1=0.3e-12, c2=-2e-12))
-    assert p.switch_fit == pytest.approx((0.5e-12, -2e-12, 0.0), abs=1e-18)
+    p = ideal(**switch(c0=0.5e-12, c1=0.3e-12, c2=-2e-12, r0=100.0, r2=50.0))
+    capacitance, charge, resistance = p.switch
+    offsets = model.switch_offsets()
+    for v in (0.1, 0.25, 0.4):
+        k = int(np.argmin(np.abs(offsets - v)))
+        assert capacitance[k] == pytest.approx(0.5e-12 - 2e-12 * v**2, rel=1e-9)
+        assert resistance[k] == pytest.approx(100.0 + 50.0 * v**2, rel=1e-9)
+        # the charge is odd, C0 v + C2 v^3 / 3, to the table's millivolt steps
+        assert charge[k] == pytest.approx(0.5e-12 * v - 2e-12 * v**3 / 3, rel=1e-4)
+        assert charge[offsets.size - 1 - k] == pytest.approx(-charge[k], rel=1e-12)
+    assert p.c_switch == pytest.approx(0.5e-12) and p.r_switch == pytest.approx(100.0)
 
 
 @pytest.mark.parametrize("c2", [-0.5e-12, 0.5e-12])
@@ -194,6 +205,39 @@ def test_a_cubic_switch_charge_gives_the_third_harmonic_of_hand(c2):
     assert 20 * math.log10(abs(expected) * 0.4**2) == pytest.approx(-84.4, abs=0.1)
 
 
+@pytest.mark.parametrize("r2", [-500.0, 500.0])
+def test_a_switch_resistance_that_varies_gives_the_third_harmonic_of_hand(r2):
+    # The filter node follows the source, and the switch charges C_DAC with R(m) = R0 + R2 m^2 at its
+    # mean voltage m: v + R(m) C dv/dt = v_filter. To first order m = v + R0 C dv/dt / 2, the phasor
+    # M = V1 (1 + jw R0 C / 2). The part R2 C m^2 dv/dt holds Re(M^2 jw V1 e^(3jwt)) / 4 at 3w, so
+    # V3 (1 + 3jw R0 C) = -jw R2 C M^2 V1 / 4. Read from the bins as in the test above.
+    resistance, capacitance = 1e3, 10e-12
+    p = ideal(c_filter=10e-12, c_dac=capacitance, **switch(r0=resistance, r2=r2))
+    omega = 2 * math.pi * model.THD_CYCLES * model.SAMPLE_RATE / model.THD_POINTS
+    mean = 1 + 0.5j * omega * resistance * capacitance
+    expected = -1j * omega * r2 * capacitance * mean**2 / (4 * (1 + 3j * omega * resistance * capacitance))
+
+    fundamental, third = bins(model.thd_record(p))
+    measured = model.THD_POINTS**2 * third / fundamental**3
+    assert abs(measured) == pytest.approx(abs(expected), rel=0.02)
+    assert cmath.phase(measured / expected) == pytest.approx(0.0, abs=0.02)
+
+
+def test_the_driver_distortion_reaches_the_cdac_as_the_tone_deck_gave_it():
+    # the tone deck's V3 / V1^3 per side, as at tt, on a linear switch and a 22 ns filter
+    measured = complex(1.1e-4, -5.6e-4)
+    p = ideal(r_filter=1.8e3, c_filter=10e-12, c_dac=2e-12, driver_hd3_real=measured.real,
+              driver_hd3_imag=measured.imag, **switch(c0=0.5e-12, r0=27.0))
+    fundamental, third = bins(model.thd_record(p))
+    assert model.THD_POINTS**2 * third / fundamental**3 == pytest.approx(measured, rel=0.01)
+
+
+def test_the_driver_distortion_leaves_a_still_input_alone():
+    still = ideal(r_filter=5e3, c_filter=10e-12, c_dac=2e-12)
+    distorting = ideal(r_filter=5e3, c_filter=10e-12, c_dac=2e-12, driver_hd3_real=1e-3, driver_hd3_imag=-1e-3)
+    assert model.kickback(distorting, model.KICK_EARLY) == pytest.approx(model.kickback(still, model.KICK_EARLY), rel=1e-12)
+
+
 # parameters
 
 def test_good_parameters_and_their_noise():
@@ -210,6 +254,9 @@ def test_good_parameters_and_their_noise():
     ("unknown", "no parameter c_dacs"),
     ("switch_garbled", "switch_capacitance is '0.547 pF', not a number"),
     ("switch_short", "switch_voltage has 8 values and switch_capacitance 9"),
+    ("switch_resistance_missing", "lacks the parameter switch_resistance"),
+    ("switch_resistance_zero", "switch_resistance must be positive"),
+    ("driver_missing", "lacks the parameters driver_hd3_real, driver_hd3_imag"),
     ("switch_narrow", "spans 0.6 to 1.2 V, not the swing 0.5 to 1.3 V"),
     ("switch_unsorted", "switch_voltage must rise"),
     ("switch_number", "switch_capacitance is 5.47e-13, not a list of numbers"),
@@ -227,4 +274,5 @@ def test_parameters_refuse_what_is_not_finite():
     with pytest.raises(model.ModelError, match="not a number"):
         parameters(offset=True)
     with pytest.raises(model.ModelError, match="too few"):
-        parameters(switch_voltage=[0.5, 0.9, 1.3], switch_capacitance=[0.1e-12, 0.5e-12, 0.5e-12])
+        parameters(switch_voltage=[0.5, 0.9, 1.3], switch_capacitance=[0.1e-12, 0.5e-12, 0.5e-12],
+                   switch_resistance=[13.0, 27.0, 38.0])

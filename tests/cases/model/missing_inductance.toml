@@ -9,8 +9,10 @@ offset = -119e-6
 noise_amplifier = 106e-6
 r_filter = 1827
 c_filter = 10.10e-12
-r_switch = 27.0
 c_dac = 2.10e-12
 switch_voltage = [0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
 switch_capacitance = [0.122e-12, 0.206e-12, 0.358e-12, 0.487e-12, 0.547e-12, 0.569e-12, 0.576e-12, 0.575e-12, 0.572e-12]
+switch_resistance = [13.5, 15.3, 17.6, 21.0, 27.0, 38.0, 47.3, 44.0, 38.4]
+driver_hd3_real = 1.1e-4
+driver_hd3_imag = -5.6e-4
 temperature = 27
