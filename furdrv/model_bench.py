@@ -134,6 +134,48 @@ quit 0
 .end
 """
 
+# the thd_nyquist deck's tone tracked without a break, for the driver's own distortion: the switches
+# become their resistance at 0.9 V with their capacitance there, half at each end, and the CDAC follows
+TONE_PERIODS = 4
+
+
+def tone_circuit(r_switch, c_switch):
+    lines = [SUPPLIES.rstrip(), "xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD 0 0 0 0 0 furdrv", ""]
+    for side in ("p", "n"):
+        node, cdac = f"OUT{side.upper()}", f"C{side.upper()}"
+        lines += [f"rsw{side} {node} {cdac} {r_switch:.6g}", f"cswf{side} {node} 0 {c_switch / 2:.6g}",
+                  f"cswd{side} {cdac} 0 {c_switch / 2:.6g}"]
+        lines += [f"xc{side}{unit} {cdac} 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21" for unit in (1, 2)]
+    amplitude = model.THD_INPUT / 2
+    lines += ["", "vcm src_cm 0 0.5", f"vsp srcp src_cm sin(0 {amplitude:g} {model.THD_FREQUENCY:g})",
+              f"vsn src_cm srcn sin(0 {amplitude:g} {model.THD_FREQUENCY:g})", "rsp srcp INP 50", "rsn srcn INN 50", ""]
+    return "\n".join(lines)
+
+
+def tone_control():
+    end = TONE_PERIODS / model.THD_FREQUENCY
+    return f""".control
+set num_threads=1
+save OUTP OUTN VOCM CP CN
+tran 1n {end:.10g} 0 1n
+let cm = 1000*((v(outp) + v(outn))/2 - v(vocm))
+let cm_check_mv = 1e3
+meas tran cm_check_mv avg cm from={end / 2:.10g} to={end:.10g} > /dev/null
+if abs(cm_check_mv) > 10
+  echo "output common mode is $&cm_check_mv mV off VOCM: operating point rejected"
+  quit 1
+end
+linearize CP CN
+let v_diff = v(cp) - v(cn)
+set wr_singlescale
+set wr_vecnames
+wrdata tone.txt v_diff
+quit 0
+.endc
+.end
+"""
+
+
 # R_FLT from 0.1 V across one side; C_FLT with the open switch's near side, and C_DAC with its far
 # side, from the current of 1 V at 1 MHz on both at once, so that the switch's own coupling carries none
 PASSIVES = """vdd VDD 0 {vdd}
@@ -165,28 +207,30 @@ vfix fix 0 dc 0.9 ac 1
 xfix VDD 0 pre fix 0 VDD bench_tgate
 """
 
-# where the closed switch's capacitance is taken: the swing of each side about 0.9 V
-SWITCH_VOLTAGES = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3)
+# where the closed switch is taken: the swing of each side about 0.9 V, finely enough to follow the
+# slow corners, where the switch is barely on near the common mode
+SWITCH_VOLTAGES = tuple(round(0.5 + 0.05 * k, 2) for k in range(17))
 
 
 def passives_control(voltages=SWITCH_VOLTAGES):
     lines = [".control", "set num_threads=1", "set numdgt=10", "op",
              "let r_filter = 0.1/abs(i(vop))",
-             "let r_switch = 0.001/abs(i(vron_a))",
-             "print r_filter r_switch",
+             "print r_filter",
              "ac lin 1 1meg 1meg"]
     for name, source in (("c_filter", "vfp"), ("c_dac", "vcp"), ("c_switch_open", "vopen"), ("c_fixture", "vfix")):
         lines.append(f"let {name} = imag(-i({source}))/(2*pi*1e6)")
     lines.append("print c_filter c_dac c_switch_open c_fixture")
     for voltage in voltages:
-        name = switch_name(voltage)
-        lines += [f"alter vsw dc={voltage:g}", "ac lin 1 1meg 1meg",
-                  f"let {name} = imag(-i(vsw))/(2*pi*1e6)", f"print {name}"]
+        capacitance, resistance = switch_names(voltage)
+        lines += [f"alter vsw dc={voltage:g}", f"alter vron_a dc={voltage + 0.0005:g}", f"alter vron_b dc={voltage - 0.0005:g}",
+                  "op", f"let {resistance} = 0.001/abs(i(vron_a))", f"print {resistance}",
+                  "ac lin 1 1meg 1meg", f"let {capacitance} = imag(-i(vsw))/(2*pi*1e6)", f"print {capacitance}"]
     return "\n".join(lines + ["quit 0", ".endc", ".end", ""])
 
 
-def switch_name(voltage):
-    return f"c_switch_{round(voltage * 1000)}mv"
+def switch_names(voltage):
+    millivolts = round(voltage * 1000)
+    return f"c_switch_{millivolts}mv", f"r_switch_{millivolts}mv"
 
 
 # the bench decks that the model bench reruns, and where each of their includes is found here;
@@ -362,6 +406,28 @@ def output_impedance(folder):
             "c_output": float(c_output)}, stray
 
 
+def tone_distortion(folder, periods=2):
+    """V3 / V1^3 per side on the CDAC over the tone deck's last periods.
+
+    Each side carries half the differential, so V3 / V1^3 per side is four times the differential's.
+    """
+    data = post.read_wrdata(folder / "tone.txt", ["time", "v_diff"])
+    time, v_diff = data["time"], data["v_diff"]
+    span = periods / model.THD_FREQUENCY
+    if time[-1] - span < time[0] or np.any(np.diff(time) <= 0):
+        raise BenchError(f"tone.txt does not hold {periods} periods of the tone")
+
+    # whole periods exactly, between the simulator's points, so that the tone leaks into no harmonic
+    count = 2048 * periods
+    instants = time[-1] - span + np.arange(count) * span / count
+    samples = np.interp(instants, time, v_diff)
+    omega = 2 * np.pi * model.THD_FREQUENCY
+    first, third = (2 * np.mean(samples * np.exp(-1j * order * omega * instants)) for order in (1, 3))
+    if abs(first) == 0:
+        raise BenchError("tone.txt holds no tone")
+    return complex(4 * third / first**3), float(20 * np.log10(abs(third) / abs(first)))
+
+
 def slew_current(folder):
     data = post.read_wrdata(folder / "slew.txt", ["time", "sourced_p", "sourced_n"])
     current = float(max(data["sourced_p"].max(), data["sourced_n"].max()))
@@ -422,6 +488,11 @@ def block_parameters(folder, header, netlist, temperature):
     if passive >= total:
         raise BenchError(f"noise: the filter and switches give {passive:.4g} V of {total:.4g} V, leaving no amplifier part")
     open_switch = read(passives, "c_switch_open", "passives")
+    middle = switch_names(model.COMMON_MODE)
+    simulate(folder, "tone", deck("the driver's own distortion near Nyquist, linear switches", header, netlist,
+                                  tone_circuit(read(passives, middle[1], "passives"), read(passives, middle[0], "passives")),
+                                  tone_control()))
+    driver_hd3, driver_hd3_dbc = tone_distortion(folder)
     figures = {
         "gain": gain,
         "bandwidth": bandwidth,
@@ -430,15 +501,18 @@ def block_parameters(folder, header, netlist, temperature):
         "noise_amplifier": math.sqrt(total**2 - passive**2),
         "r_filter": read(passives, "r_filter", "passives"),
         "c_filter": read(passives, "c_filter", "passives"),
-        "r_switch": read(passives, "r_switch", "passives"),
         "c_dac": read(passives, "c_dac", "passives"),
         "switch_voltage": SWITCH_VOLTAGES,
-        "switch_capacitance": [read(passives, switch_name(voltage), "passives") - open_switch
+        "switch_capacitance": [read(passives, switch_names(voltage)[0], "passives") - open_switch
                                for voltage in SWITCH_VOLTAGES],
+        "switch_resistance": [read(passives, switch_names(voltage)[1], "passives") for voltage in SWITCH_VOLTAGES],
+        "driver_hd3_real": driver_hd3.real,
+        "driver_hd3_imag": driver_hd3.imag,
         "temperature": temperature,
     } | output
     extra = {"noise_total": total, "noise_passive": passive, "density_1mhz": density_at(folder, 1e6),
-             "output_stray": stray, "c_fixture": read(passives, "c_fixture", "passives")}
+             "output_stray": stray, "c_fixture": read(passives, "c_fixture", "passives"),
+             "driver_hd3_dbc": driver_hd3_dbc}
     return model.Parameters.read(figures), extra
 
 
@@ -512,7 +586,6 @@ def main():
         return 1
 
     p = parameters
-    c0, c2, c4 = p.switch_fit
     printed = {
         "gain": p.gain,
         "bandwidth_mhz": p.bandwidth / 1e6,
@@ -533,9 +606,9 @@ def main():
         "c_filter_pf": p.c_filter * 1e12,
         "r_switch_ohm": p.r_switch,
         "c_dac_pf": p.c_dac * 1e12,
-        "c_switch_pf": c0 * 1e12,
-        "c_switch_c2_pf": c2 * 1e12,
-        "c_switch_c4_pf": c4 * 1e12,
+        "c_switch_pf": p.c_switch * 1e12,
+        "driver_hd3_dbc": extra["driver_hd3_dbc"],
+        "driver_hd3_deg": math.degrees(math.atan2(p.driver_hd3_imag, p.driver_hd3_real)),
         "c_fixture_pf": extra["c_fixture"] * 1e12,
         "precharge_v": extra["precharge"],
         "temperature_c": p.temperature,

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from furdrv import model_bench
+from furdrv import model, model_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -73,9 +73,11 @@ def test_furdrv_probed_refuses_a_filter_elsewhere(tmp_path):
 
 def test_passives_take_the_switch_at_each_voltage():
     control = model_bench.passives_control((0.5, 0.9, 1.3))
-    for name in ("c_switch_500mv", "c_switch_900mv", "c_switch_1300mv"):
+    for name in ("c_switch_500mv", "c_switch_900mv", "c_switch_1300mv", "r_switch_500mv", "r_switch_1300mv"):
         assert f"print {name}" in control
     assert "alter vsw dc=1.3" in control
+    # 1 mV across the second switch, centred on each voltage
+    assert "alter vron_a dc=0.9005" in control and "alter vron_b dc=0.8995" in control
     assert control.index("print c_filter c_dac c_switch_open c_fixture") < control.index("alter vsw")
 
 
@@ -226,3 +228,31 @@ def test_early_figures_in_percent_of_the_transistors():
     assert figures["model_early_25ns_mv"] == pytest.approx(110.0)
     with pytest.raises(model_bench.BenchError, match="exactly zero"):
         model_bench.early_figures([0.1, 0.1, 0.1], [0.1, 0.0, 0.1])
+
+
+# tone deck
+
+def test_tone_distortion_of_a_known_third(tmp_path):
+    # 0.8 V differential with a third 60 dB down and 30 deg behind: V3 / V1^3 per side is
+    # 4 x 0.8e-3 e^(-j pi/6) / 0.8^3, the differential's times four
+    omega = 2 * np.pi * model.THD_FREQUENCY
+    time = np.arange(8259) * 1e-9
+    v_diff = 0.8 * np.cos(omega * time) + 0.8e-3 * np.cos(3 * omega * time - np.pi / 6)
+    write_table(tmp_path / "tone.txt", ["time", "v_diff"], [time, v_diff])
+    ratio, dbc = model_bench.tone_distortion(tmp_path)
+    assert ratio == pytest.approx(4 * 0.8e-3 * np.exp(-1j * np.pi / 6) / 0.8**3, rel=1e-3)
+    assert dbc == pytest.approx(-60.0, abs=0.01)
+
+
+def test_tone_distortion_needs_its_periods(tmp_path):
+    time = np.arange(3000) * 1e-9
+    write_table(tmp_path / "tone.txt", ["time", "v_diff"], [time, np.sin(2 * np.pi * model.THD_FREQUENCY * time)])
+    with pytest.raises(model_bench.BenchError, match="does not hold 2 periods"):
+        model_bench.tone_distortion(tmp_path)
+
+
+def test_tone_deck_stands_in_for_the_switches():
+    circuit = model_bench.tone_circuit(27.0, 0.75e-12)
+    assert "rswp OUTP CP 27" in circuit and "cswdn CN 0 3.75e-13" in circuit
+    assert "bench_cdac" not in circuit
+    assert f"sin(0 0.4 {model.THD_FREQUENCY:g})" in circuit
