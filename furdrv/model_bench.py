@@ -177,18 +177,20 @@ quit 0
 
 
 # R_FLT from 0.1 V across one side; C_FLT with the open switch's near side, and C_DAC with its far
-# side, from the current of 1 V at 1 MHz on both at once, so that the switch's own coupling carries none
+# side, from the current of 1 V at 1 MHz on both at once, so that the switch's own coupling carries none.
+# Both sides are driven in opposition, so a capacitor across the pair counts twice, as the differential
+# kick-back sees it.
 PASSIVES = """vdd VDD 0 {vdd}
 xfilter vop von outp outn 0 furdrv_filter
 vop vop 0 0.9
 von von 0 0.9
 vfp outp 0 dc 0.8 ac 1
-vfn outn 0 0.9
+vfn outn 0 dc 0.9 ac -1
 
 vclk clk 0 0
 xcdac VDD 0 outp outn clk cp cn bench_cdac
 vcp cp 0 dc 0.9 ac 1
-vcn cn 0 0.9
+vcn cn 0 dc 0.9 ac -1
 
 * closed switches: both ends of one on vsw for its capacitance, 1 mV across another for its resistance
 vctl ctl 0 {vdd}
