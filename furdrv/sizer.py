@@ -2,10 +2,11 @@
 SAR ADC in Low-Power Ultrasound Imaging Systems", Section II, equations 3 to 6.
 
 We size for the worst step the CDAC can return, a full-scale one, in place of the paper's
-sine-slope step. Settling sets only the largest R_FLT. Two more bounds come from our transistor
-runs: the sampled THD grows with R_FLT, because the tracking current of the sampling switches'
-channel charge drops across it, and the kick-back current V_step / R_FLT takes the output driver
-towards weak inversion. C_FLT is the smallest whole picofarad that leaves a window between them.
+sine-slope step. Settling sets only the largest R_FLT. Three more bounds come from our transistor
+runs: the sampled THD at 109 kHz and near Nyquist grows with R_FLT, because the tracking current of
+the sampling switches' channel charge drops across it, and the kick-back current V_step / R_FLT
+takes the output driver towards weak inversion. C_FLT is the smallest whole picofarad that leaves a
+window between them.
 """
 
 import math
@@ -14,7 +15,7 @@ FULL_SCALE = 1.6  # V, differential
 BITS = 12
 C_DAC = 2e-12  # F per side
 T_WINDOW = 250e-9  # s, sampling window
-R_GRID = 100.0  # Ohm
+R_GRID = 50.0  # Ohm, fine enough for an R_FLT under 1 kOhm
 
 # THD at the sampled output against R_FLT, thd bench at tt with C_FLT = 8 pF: -81.20 dBc at 2.5 kOhm,
 # -83.64 at 2.0 and -84.85 at 1.77 kOhm (scratch signoff sim runs, in the design note on the THD stretch),
@@ -24,6 +25,17 @@ R_REFERENCE = 2500.0  # Ohm
 THD_SLOPE = 25.6  # dB per decade of R_FLT
 THD_TARGET = -84.0  # dBc, the stretch row
 THD_MARGIN = 0.5  # dB
+
+# THD near Nyquist (31 periods in 64 samples) against R_FLT, thd_nyquist bench at tt on the extracted core:
+# -71.65 dBc at 1827 Ohm with C_FLT = 10 pF, -77.64 at 1027 and -83.90 at 628 Ohm with 26 pF (signoff sim
+# runs, in the design note on THD near Nyquist; R_FLT from an operating point of the resistor alone).
+# The least-squares line through the three gives -78.35 dBc at 1 kOhm and 26.3 dB a decade. The margin
+# covers the corners, up to 0.33 dB above tt at 1.8 kOhm, and the fit's scatter of 0.4 dB.
+NYQUIST_REFERENCE = -78.35  # dBc
+NYQUIST_R_REFERENCE = 1000.0  # Ohm
+NYQUIST_SLOPE = 26.3  # dB per decade of R_FLT
+NYQUIST_TARGET = -80.0  # dBc, the project's row
+NYQUIST_MARGIN = 1.0  # dB
 
 # largest kick-back current through R_FLT for which the driver keeps 0.15 V of overdrive at fast_cold:
 # 161 mV at 128 uA and 149.9 mV at 160 uA in the same runs
@@ -82,12 +94,17 @@ def corner_growth(sheet_nominal=SHEET_NOMINAL, sheet_high=SHEET_HIGH, mim_nomina
 
 def r_flt_thd(target=THD_TARGET - THD_MARGIN, reference=THD_REFERENCE, r_reference=R_REFERENCE,
               slope=THD_SLOPE):
-    """Largest R_FLT whose THD stays at the target."""
+    """Largest R_FLT whose THD stays at the target, on a line of slope dB a decade through the reference."""
     _positive(r_reference=r_reference, slope=slope)
     for name, value in (("target", target), ("reference", reference)):
         if not (isinstance(value, (int, float)) and math.isfinite(value)):
             raise ValueError(f"{name} must be a finite number, got {value!r}")
     return r_reference * 10 ** ((target - reference) / slope)
+
+
+def r_flt_nyquist(target=NYQUIST_TARGET - NYQUIST_MARGIN):
+    """Largest R_FLT whose THD near Nyquist stays at the target."""
+    return r_flt_thd(target, NYQUIST_REFERENCE, NYQUIST_R_REFERENCE, NYQUIST_SLOPE)
 
 
 def r_flt_kick(c_flt, c_dac=C_DAC, full_scale=FULL_SCALE, current=KICK_CURRENT):
@@ -100,7 +117,8 @@ def r_flt_window(c_flt, growth, grid=R_GRID, c_dac=C_DAC):
     """Grid values (lowest, highest) that R_FLT may take with this C_FLT; lowest > highest when none."""
     _positive(growth=growth, grid=grid)
     # The tolerance keeps a bound that falls on the grid from moving a step on rounding.
-    highest = math.floor(min(r_flt_limit(c_flt, c_dac) / growth, r_flt_thd()) / grid * (1 + 1e-12)) * grid
+    upper = min(r_flt_limit(c_flt, c_dac) / growth, r_flt_thd(), r_flt_nyquist())
+    highest = math.floor(upper / grid * (1 + 1e-12)) * grid
     lowest = math.ceil(r_flt_kick(c_flt, c_dac) / grid * (1 - 1e-12)) * grid
     return lowest, highest
 
@@ -132,6 +150,7 @@ def design():
         "r_flt_limit_ohm": limit,
         "growth": growth,
         "r_flt_thd_ohm": r_flt_thd(),
+        "r_flt_nyquist_ohm": r_flt_nyquist(),
         "r_flt_kick_ohm": r_flt_kick(c_flt),
         "r_flt_ohm": r_flt,
         "margin_pct": margin(limit, r_flt) * 100,

@@ -62,47 +62,77 @@ def test_kick_bound():
     assert sizer.r_flt_kick(10e-12) == pytest.approx(1777.78, abs=0.01)
 
 
-def test_window_closed_at_8_pf_and_open_at_10():
-    growth = sizer.corner_growth()
-    # 8 pF: at least 2200 by the kick-back, at most min(3377.7 / 1.3075, 1858.0) = 1858 -> 1800
-    assert sizer.r_flt_window(8e-12, growth) == (2200, 1800)
-    # 10 pF: N_TC = ln(0.26667 / 195.3125e-6) = 7.21915, limit 250 ns / (7.21915 x 12 pF) = 2885.8 Ohm,
-    # 2885.8 / 1.3075 = 2207.2; THD bounds it to 1858, the kick-back to 1777.8, so 1800 to 1800
-    assert sizer.r_flt_limit(10e-12) == pytest.approx(2885.8, abs=0.1)
-    assert sizer.r_flt_window(10e-12, growth) == (1800, 1800)
+def test_nyquist_bound():
+    # 1000 x 10^((-81 + 78.35) / 26.3) = 1000 x 10^-0.100760 = 792.94 Ohm
+    assert sizer.r_flt_nyquist() == pytest.approx(792.94, abs=0.05)
+    # one slope of 26.3 dB lower is a tenth of the resistance
+    assert sizer.r_flt_nyquist(target=-78.35 - 26.3) == pytest.approx(100.0, rel=1e-12)
+    # at the fit's own reference the bound is the reference resistance
+    assert sizer.r_flt_nyquist(target=-78.35) == pytest.approx(1000.0, rel=1e-12)
 
 
-def test_tighter_of_the_two_upper_bounds_wins():
-    # at 20 pF the settling bound falls below the THD bound, at 10 pF the THD bound is the lower
+def test_wrong_nyquist_slope_or_sign_would_fail():
+    # half the slope: 1000 x 10^(-2.65 / 13.15) = 628.75 Ohm; the sign swapped: 1000 x 10^(2.65 / 26.3) = 1261.1 Ohm
+    bound = sizer.r_flt_nyquist()
+    for wrong in (628.75, 1261.1):
+        assert abs(bound - wrong) > 100
+
+
+def test_nyquist_bound_is_the_tighter_thd_bound():
+    # 792.94 Ohm near Nyquist against 1857.95 Ohm at 109 kHz
+    assert sizer.r_flt_nyquist() < sizer.r_flt_thd()
+
+
+def test_windows_around_the_choice():
     growth = sizer.corner_growth()
-    settle_20 = sizer.r_flt_limit(20e-12) / growth
-    assert settle_20 < sizer.r_flt_thd()
-    assert sizer.r_flt_window(20e-12, growth)[1] == math.floor(settle_20 / 100) * 100
-    assert sizer.r_flt_limit(10e-12) / growth > sizer.r_flt_thd()
-    assert sizer.r_flt_window(10e-12, growth)[1] == 1800
+    # every upper bound but settling is fixed, and near Nyquist it is the tightest: 792.94 -> 750
+    # 8 pF: 0.32 V / 150 uA = 2133.3 -> 2150
+    assert sizer.r_flt_window(8e-12, growth) == (2150, 750)
+    # 10 pF: 0.26667 V / 150 uA = 1777.8 -> 1800
+    assert sizer.r_flt_window(10e-12, growth) == (1800, 750)
+    # 26 pF: 1.6 x 2 / 28 = 0.114286 V, / 150 uA = 761.9 -> 800, still closed
+    assert sizer.r_flt_window(26e-12, growth) == (800, 750)
+    # 27 pF: 1.6 x 2 / 29 = 0.110345 V, / 150 uA = 735.6 -> 750, open
+    assert sizer.r_flt_window(27e-12, growth) == (750, 750)
+
+
+def test_tightest_upper_bound_wins():
+    growth = sizer.corner_growth()
+    # at 10 pF the Nyquist bound (792.94) lies under the settling (2207.2) and 109 kHz (1857.95) bounds
+    assert sizer.r_flt_nyquist() < sizer.r_flt_limit(10e-12) / growth
+    assert sizer.r_flt_window(10e-12, growth)[1] == 750
+    # 60 pF: step = 3.2 / 62 = 0.051613 V, N_TC = ln(264.26) = 5.57695,
+    # limit = 250 ns / (5.57695 x 62 pF) = 723.0 Ohm, / 1.30747 = 553.0, under the Nyquist bound -> 550
+    settle_60 = sizer.r_flt_limit(60e-12) / growth
+    assert settle_60 == pytest.approx(553.0, abs=0.5)
+    assert sizer.r_flt_window(60e-12, growth)[1] == 550
 
 
 def test_chosen_values():
-    # 9 pF needs 1.6 x 2 / 11 / 150 uA = 1939 -> 2000 Ohm, above 1800, so 10 pF is the first with a window
+    # 26 pF needs 800 Ohm against the kick-back, above 750, so 27 pF is the first with a window
     c_flt, r_flt = sizer.choose_filter(sizer.corner_growth())
-    assert c_flt == pytest.approx(10e-12, rel=1e-12)
-    assert r_flt == 1800
+    assert c_flt == pytest.approx(27e-12, rel=1e-12)
+    assert r_flt == 750
 
-    # 2885.8 / 1800 - 1 = 60.32 %
+    # 27 pF: N_TC = ln(0.110345 / 195.3125e-6) = 6.33676, limit 250 ns / (6.33676 x 29 pF) = 1360.42 Ohm,
+    # 1360.42 / 750 - 1 = 81.39 %
     figures = sizer.design()
-    assert figures["c_flt_pf"] == pytest.approx(10)
-    assert figures["r_flt_ohm"] == 1800
-    assert figures["margin_pct"] == pytest.approx(60.32, abs=0.02)
+    assert figures["c_flt_pf"] == pytest.approx(27)
+    assert figures["r_flt_ohm"] == 750
+    assert figures["r_flt_limit_ohm"] == pytest.approx(1360.42, abs=0.05)
+    assert figures["r_flt_nyquist_ohm"] == pytest.approx(792.94, abs=0.05)
+    assert figures["margin_pct"] == pytest.approx(81.39, abs=0.02)
 
 
 def test_printout():
     done = subprocess.run([sys.executable, "-m", "furdrv.sizer"], capture_output=True, text=True, check=True)
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert list(figures) == ["lsb_uv", "c_flt_pf", "step_v", "n_tc", "r_flt_limit_ohm", "growth", "r_flt_thd_ohm",
-                             "r_flt_kick_ohm", "r_flt_ohm", "margin_pct"]
+                             "r_flt_nyquist_ohm", "r_flt_kick_ohm", "r_flt_ohm", "margin_pct"]
     assert float(figures["lsb_uv"]) == pytest.approx(390.625, rel=1e-5)
-    assert float(figures["n_tc"]) == pytest.approx(7.21915, abs=1e-4)
-    assert float(figures["r_flt_ohm"]) == 1800
+    assert float(figures["n_tc"]) == pytest.approx(6.33676, abs=1e-4)
+    assert float(figures["r_flt_nyquist_ohm"]) == pytest.approx(792.94, abs=0.05)
+    assert float(figures["r_flt_ohm"]) == 750
 
 
 @pytest.mark.parametrize("call", [
@@ -114,9 +144,12 @@ def test_printout():
     lambda: sizer.time_constants(100e-6, TARGET),
     lambda: sizer.r_flt_thd(slope=0.0),
     lambda: sizer.r_flt_thd(target=float("nan")),
+    lambda: sizer.r_flt_nyquist(target=float("nan")),
+    lambda: sizer.r_flt_nyquist(target="-81"),
+    lambda: sizer.r_flt_nyquist(target=None),
     lambda: sizer.r_flt_kick(8e-12, current=-1e-6),
     lambda: sizer.r_flt_window(8e-12, growth=0.0),
-    lambda: sizer.choose_filter(1.3, largest_pf=8),
+    lambda: sizer.choose_filter(1.3, largest_pf=26),
 ])
 def test_bad_input_raises(call):
     with pytest.raises(ValueError):
