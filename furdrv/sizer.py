@@ -2,11 +2,14 @@
 SAR ADC in Low-Power Ultrasound Imaging Systems", Section II, equations 3 to 6.
 
 We size for the worst step the CDAC can return, a full-scale one, in place of the paper's
-sine-slope step. Settling sets only the largest R_FLT. Three more bounds come from our transistor
+sine-slope step. Settling sets only the largest R_FLT. Four more bounds come from our transistor
 runs: the sampled THD at 109 kHz and near Nyquist grows with R_FLT, because the tracking current of
-the sampling switches' channel charge drops across it, and the kick-back current V_step / R_FLT
-takes the output driver towards weak inversion. C_FLT is the smallest whole picofarad that leaves a
-window between them.
+the sampling switches' channel charge drops across it, the kick-back current V_step / R_FLT takes
+the output driver towards weak inversion, and the differential loop loses phase margin as R_FLT and
+C_FLT shrink. C_FLT is the smallest whole picofarad that leaves a window between them.
+
+C_FLT is the capacitance that one side presents to the differential kick-back, so a capacitor
+across the pair counts twice.
 """
 
 import math
@@ -36,6 +39,19 @@ NYQUIST_R_REFERENCE = 1000.0  # Ohm
 NYQUIST_SLOPE = 26.3  # dB per decade of R_FLT
 NYQUIST_TARGET = -80.0  # dBc, the project's row
 NYQUIST_MARGIN = 1.0  # dB
+
+# differential loop margin against R_FLT and C_FLT, stb_dm at the crossing ss_hot_rc_low (ss, 1.7 V, 85 C,
+# res and cap low) on the extracted core: 56.80 deg at 750 Ohm and 20 pF, 59.62 at 27, 59.97 at 28, 61.90
+# at 34 and 63.51 at 40 pF, 61.87 at 850 Ohm and 28 pF, 59.51 at 650 Ohm and 34 pF (signoff sim runs, in
+# the design note on THD near Nyquist). A least-squares plane in log R_FLT and log (C_FLT + C_DAC) fits
+# all seven within 0.09 deg.
+LOOP_REFERENCE = 59.97  # deg
+LOOP_R_REFERENCE = 750.0  # Ohm
+LOOP_C_REFERENCE = 30e-12  # F, C_FLT + C_DAC
+LOOP_SLOPE_R = 36.6  # deg per decade of R_FLT
+LOOP_SLOPE_C = 23.9  # deg per decade of C_FLT + C_DAC
+LOOP_TARGET = 60.0  # deg, the specification's row
+LOOP_MARGIN = 1.0  # deg
 
 # largest kick-back current through R_FLT for which the driver keeps 0.15 V of overdrive at fast_cold:
 # 161 mV at 128 uA and 149.9 mV at 160 uA in the same runs
@@ -113,13 +129,23 @@ def r_flt_kick(c_flt, c_dac=C_DAC, full_scale=FULL_SCALE, current=KICK_CURRENT):
     return returned_step(c_flt, c_dac, full_scale) / current
 
 
+def r_flt_loop(c_flt, c_dac=C_DAC, target=LOOP_TARGET + LOOP_MARGIN):
+    """Smallest R_FLT that keeps the differential loop's margin at the target with this C_FLT."""
+    _positive(c_flt=c_flt, c_dac=c_dac)
+    if not (isinstance(target, (int, float)) and math.isfinite(target)):
+        raise ValueError(f"target must be a finite number, got {target!r}")
+    shortfall = target - LOOP_REFERENCE - LOOP_SLOPE_C * math.log10((c_flt + c_dac) / LOOP_C_REFERENCE)
+    return LOOP_R_REFERENCE * 10 ** (shortfall / LOOP_SLOPE_R)
+
+
 def r_flt_window(c_flt, growth, grid=R_GRID, c_dac=C_DAC):
     """Grid values (lowest, highest) that R_FLT may take with this C_FLT; lowest > highest when none."""
     _positive(growth=growth, grid=grid)
     # The tolerance keeps a bound that falls on the grid from moving a step on rounding.
     upper = min(r_flt_limit(c_flt, c_dac) / growth, r_flt_thd(), r_flt_nyquist())
     highest = math.floor(upper / grid * (1 + 1e-12)) * grid
-    lowest = math.ceil(r_flt_kick(c_flt, c_dac) / grid * (1 - 1e-12)) * grid
+    lower = max(r_flt_kick(c_flt, c_dac), r_flt_loop(c_flt, c_dac))
+    lowest = math.ceil(lower / grid * (1 - 1e-12)) * grid
     return lowest, highest
 
 
@@ -152,6 +178,7 @@ def design():
         "r_flt_thd_ohm": r_flt_thd(),
         "r_flt_nyquist_ohm": r_flt_nyquist(),
         "r_flt_kick_ohm": r_flt_kick(c_flt),
+        "r_flt_loop_ohm": r_flt_loop(c_flt),
         "r_flt_ohm": r_flt,
         "margin_pct": margin(limit, r_flt) * 100,
     }

@@ -83,17 +83,39 @@ def test_nyquist_bound_is_the_tighter_thd_bound():
     assert sizer.r_flt_nyquist() < sizer.r_flt_thd()
 
 
+def test_loop_bound():
+    # at the fit's references (C_FLT + C_DAC = 30 pF) the 59.97 deg target needs exactly 750 Ohm,
+    # and one R slope of 36.6 deg more needs ten times the resistance
+    assert sizer.r_flt_loop(28e-12, target=59.97) == pytest.approx(750.0, rel=1e-12)
+    assert sizer.r_flt_loop(28e-12, target=59.97 + 36.6) == pytest.approx(7500.0, rel=1e-12)
+    # 32 pF, 61 deg: 61 - 59.97 - 23.9 log10(34 / 30) = -0.26915, 750 x 10^(-0.26915 / 36.6) = 737.41 Ohm
+    assert sizer.r_flt_loop(32e-12) == pytest.approx(737.41, abs=0.05)
+    # a decade more C_FLT + C_DAC (298 pF) lowers it by 23.9 / 36.6 of a decade: 750 x 10^-0.65301 = 166.7 Ohm
+    assert sizer.r_flt_loop(298e-12, target=59.97) == pytest.approx(166.7, abs=0.05)
+
+
+def test_wrong_loop_slopes_would_fail():
+    # the C slope's sign swapped: 750 x 10^((1.03 + 1.29915) / 36.6) = 869.8 Ohm;
+    # the R slope doubled: 750 x 10^(-0.26915 / 73.2) = 743.7 Ohm
+    bound = sizer.r_flt_loop(32e-12)
+    for wrong in (869.8, 743.7):
+        assert abs(bound - wrong) > 5
+
+
 def test_windows_around_the_choice():
     growth = sizer.corner_growth()
-    # every upper bound but settling is fixed, and near Nyquist it is the tightest: 792.94 -> 750
-    # 8 pF: 0.32 V / 150 uA = 2133.3 -> 2150
+    # the upper end is the Nyquist bound, 792.94 -> 750, from 8 pF up
+    # 8 pF: the kick-back sets the lower end, 0.32 V / 150 uA = 2133.3 -> 2150
     assert sizer.r_flt_window(8e-12, growth) == (2150, 750)
-    # 10 pF: 0.26667 V / 150 uA = 1777.8 -> 1800
-    assert sizer.r_flt_window(10e-12, growth) == (1800, 750)
-    # 26 pF: 1.6 x 2 / 28 = 0.114286 V, / 150 uA = 761.9 -> 800, still closed
-    assert sizer.r_flt_window(26e-12, growth) == (800, 750)
-    # 27 pF: 1.6 x 2 / 29 = 0.110345 V, / 150 uA = 735.6 -> 750, open
-    assert sizer.r_flt_window(27e-12, growth) == (750, 750)
+    assert sizer.r_flt_kick(8e-12) > sizer.r_flt_loop(8e-12)
+    # 27 pF: kick-back 735.6, loop 750 x 10^((1.03 - 23.9 log10(29 / 30)) / 36.6) = 818.1 -> 850
+    assert sizer.r_flt_loop(27e-12) == pytest.approx(818.1, abs=0.1)
+    assert sizer.r_flt_window(27e-12, growth) == (850, 750)
+    # 31 pF: loop 751.9 -> 800, still closed
+    assert sizer.r_flt_window(31e-12, growth) == (800, 750)
+    # 32 pF: loop 737.4 and kick-back 1.6 x 2 / 34 / 150 uA = 627.5 -> 750, open
+    assert sizer.r_flt_kick(32e-12) == pytest.approx(627.45, abs=0.01)
+    assert sizer.r_flt_window(32e-12, growth) == (750, 750)
 
 
 def test_tightest_upper_bound_wins():
@@ -109,28 +131,30 @@ def test_tightest_upper_bound_wins():
 
 
 def test_chosen_values():
-    # 26 pF needs 800 Ohm against the kick-back, above 750, so 27 pF is the first with a window
+    # 31 pF needs 800 Ohm for the loop, above 750, so 32 pF is the first with a window
     c_flt, r_flt = sizer.choose_filter(sizer.corner_growth())
-    assert c_flt == pytest.approx(27e-12, rel=1e-12)
+    assert c_flt == pytest.approx(32e-12, rel=1e-12)
     assert r_flt == 750
 
-    # 27 pF: N_TC = ln(0.110345 / 195.3125e-6) = 6.33676, limit 250 ns / (6.33676 x 29 pF) = 1360.42 Ohm,
-    # 1360.42 / 750 - 1 = 81.39 %
+    # 32 pF: N_TC = ln(0.0941176 / 195.3125e-6) = 6.17770, limit 250 ns / (6.17770 x 34 pF) = 1190.24 Ohm,
+    # 1190.24 / 750 - 1 = 58.70 %
     figures = sizer.design()
-    assert figures["c_flt_pf"] == pytest.approx(27)
+    assert figures["c_flt_pf"] == pytest.approx(32)
     assert figures["r_flt_ohm"] == 750
-    assert figures["r_flt_limit_ohm"] == pytest.approx(1360.42, abs=0.05)
+    assert figures["n_tc"] == pytest.approx(6.17770, abs=1e-4)
+    assert figures["r_flt_limit_ohm"] == pytest.approx(1190.24, abs=0.05)
     assert figures["r_flt_nyquist_ohm"] == pytest.approx(792.94, abs=0.05)
-    assert figures["margin_pct"] == pytest.approx(81.39, abs=0.02)
+    assert figures["r_flt_loop_ohm"] == pytest.approx(737.41, abs=0.05)
+    assert figures["margin_pct"] == pytest.approx(58.70, abs=0.02)
 
 
 def test_printout():
     done = subprocess.run([sys.executable, "-m", "furdrv.sizer"], capture_output=True, text=True, check=True)
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert list(figures) == ["lsb_uv", "c_flt_pf", "step_v", "n_tc", "r_flt_limit_ohm", "growth", "r_flt_thd_ohm",
-                             "r_flt_nyquist_ohm", "r_flt_kick_ohm", "r_flt_ohm", "margin_pct"]
+                             "r_flt_nyquist_ohm", "r_flt_kick_ohm", "r_flt_loop_ohm", "r_flt_ohm", "margin_pct"]
     assert float(figures["lsb_uv"]) == pytest.approx(390.625, rel=1e-5)
-    assert float(figures["n_tc"]) == pytest.approx(6.33676, abs=1e-4)
+    assert float(figures["n_tc"]) == pytest.approx(6.17770, abs=1e-4)
     assert float(figures["r_flt_nyquist_ohm"]) == pytest.approx(792.94, abs=0.05)
     assert float(figures["r_flt_ohm"]) == 750
 
@@ -147,9 +171,12 @@ def test_printout():
     lambda: sizer.r_flt_nyquist(target=float("nan")),
     lambda: sizer.r_flt_nyquist(target="-81"),
     lambda: sizer.r_flt_nyquist(target=None),
+    lambda: sizer.r_flt_loop(-32e-12),
+    lambda: sizer.r_flt_loop(32e-12, target=float("inf")),
+    lambda: sizer.r_flt_loop(32e-12, target="61"),
     lambda: sizer.r_flt_kick(8e-12, current=-1e-6),
     lambda: sizer.r_flt_window(8e-12, growth=0.0),
-    lambda: sizer.choose_filter(1.3, largest_pf=26),
+    lambda: sizer.choose_filter(1.3, largest_pf=31),
 ])
 def test_bad_input_raises(call):
     with pytest.raises(ValueError):
