@@ -33,7 +33,8 @@ THD_MARGIN = 0.5  # dB
 # -71.65 dBc at 1827 Ohm with C_FLT = 10 pF, -77.64 at 1027 and -83.90 at 628 Ohm with 26 pF (signoff sim
 # runs, in the design note on THD near Nyquist; R_FLT from an operating point of the resistor alone).
 # The least-squares line through the three gives -78.35 dBc at 1 kOhm and 26.3 dB a decade. The margin
-# covers the corners, up to 0.33 dB above tt at 1.8 kOhm, and the fit's scatter of 0.4 dB.
+# covers the corners, up to 0.33 dB above tt at 1.8 kOhm, and the fit's scatter of 0.4 dB. At slow_hot and
+# slow_cold the bench switch's own on-resistance adds distortion that no R_FLT removes.
 NYQUIST_REFERENCE = -78.35  # dBc
 NYQUIST_R_REFERENCE = 1000.0  # Ohm
 NYQUIST_SLOPE = 26.3  # dB per decade of R_FLT

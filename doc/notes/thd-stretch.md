@@ -11,3 +11,5 @@ THD at tt was -81.2 dBc against the -84 dBc stretch. The design review traced th
 A lower R_FLT lets the CDAC's returned step through as a larger current (V_step / R_FLT), which takes the VON driver towards weak inversion during the kick-back. With 8 pF no R_FLT satisfies both the THD bound and the 150 uA that the driver can give up. A larger C_FLT lowers the returned step from 0.32 to 0.267 V, which opens a window. The sizer now computes both bounds with the settling bound and takes the smallest C_FLT that leaves a window (`make sizer`): 10 pF and 1.8 kOhm (l = 14.78 um). THD moves as 25.6 dB a decade of R_FLT in the runs above, which is the slope the sizer uses.
 
 `signoff run signoff/furdrv.toml --release` of 2026-12-23 on the extracted core reads -84.85 dBc at tt and -84.38 dBc at fast_cold, noise of 109.1 uV at tt, and settling of 28.7 uV at slow_hot.
+
+Near Nyquist this filter gave -71.6 dBc at tt, and it has since been replaced by a lower R_FLT with its capacitors across the pair (see the note on THD near Nyquist).
