@@ -20,8 +20,8 @@ xr_z drnr lag VSS sky130_fd_pr__res_high_po w=0.69 l=7.6 $ 4 kOhm sets the gain 
 xm_lag VDD lag VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2500 l=4 nf=250 ad=725 as=725 pd=2645 ps=2645 $ 75 pF of gate to VDD, at least 0.27 V past threshold at every corner and crossing: PI zero near 0.5 MHz; drawn under and above the MIM capacitors
 
 * CMC drive: degenerated PMOS into the CMC diode
-xm_mir CMC drnr mirs VDD sky130_fd_pr__pfet_01v8_lvt w=33.1 l=1 nf=4 ad=9.599 as=9.599 pd=35.42 ps=35.42 $ about 35 uA, set by the loop
-xr_mirs VDD mirs VSS sky130_fd_pr__res_high_po w=0.69 l=9.49 $ 5 kOhm cuts xm_mir's gm by three, so R_z can be large
-xm_cmc CMC CMC VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ at the CMFB sinks' density; low impedance keeps CMC's pole near 380 MHz
+xm_mir CMC drnr mirs VDD sky130_fd_pr__pfet_01v8_lvt w=33.1 l=1 nf=4 ad=9.599 as=9.599 pd=35.42 ps=35.42 $ about 64 uA, set by the loop
+xr_mirs VDD mirs VSS sky130_fd_pr__res_high_po w=0.69 l=1.8 $ 1.37 kOhm halves xm_mir's gm and drops 88 mV, which puts drnr within 20 mV of drns
+xm_cmc CMC CMC VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1.6 nf=4 ad=9.28 as=9.28 pd=34.3 ps=34.3 $ the sinks' L and density; 0.77 mS against 1.2 pF keeps CMC's pole near 100 MHz
 
 .ends furdrv_cmfb

@@ -5,14 +5,14 @@
 xm_tail tail VBP VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=1 nf=18 ad=52.2 as=52.2 pd=190.4 ps=190.4 $ 18 PMOS units, 200 uA; long L keeps it in saturation at 0.3 V
 
 * input pair, own well at the tail
-xm_inp FOLDP VIP tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 nf=60 ad=174 as=174 pd=634.8 ps=634.8 $ 300 um2 for 0.63 mV sigma; gm/ID near 17 at 100 uA
-xm_inn FOLDN VIN tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 nf=60 ad=174 as=174 pd=634.8 ps=634.8 $ matched to xm_inp
+xm_inp FOLDP VIP tail tail sky130_fd_pr__pfet_01v8_lvt w=1008 l=0.85 nf=72 ad=292.3 as=292.3 pd=1049.8 ps=1049.8 $ 857 um2 for 0.37 mV sigma; W/L of 1186 keeps gm/ID near 16 at 100 uA, so the trim units still fit gm1
+xm_inn FOLDN VIN tail tail sky130_fd_pr__pfet_01v8_lvt w=1008 l=0.85 nf=72 ad=292.3 as=292.3 pd=1049.8 ps=1049.8 $ matched to xm_inp
 
-* folding sinks: fixed share kept below the PMOS load for start-up
-xm_fixp FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=2 nf=5 ad=14.5 as=14.5 pd=55.8 ps=55.8 $ 5 NMOS units, 50 uA: 2/3 of the 75 uA load; 100 um2 keeps its share of the offset near 0.8 mV
-xm_fixn FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=2 nf=5 ad=14.5 as=14.5 pd=55.8 ps=55.8 $ as xm_fixp
-xm_cmp FOLDP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=28.8 l=0.5 nf=4 ad=8.352 as=8.352 pd=31.12 ps=31.12 $ CMFB share, 3.84x the CMC diode (about 125 uA); short L keeps CMC's pole high
-xm_cmn FOLDN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=28.8 l=0.5 nf=4 ad=8.352 as=8.352 pd=31.12 ps=31.12 $ as xm_cmp
+* folding sinks: a fixed share on VBN and the CMFB share on CMC
+xm_fixp FOLDP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2.9 nf=6 ad=17.4 as=17.4 pd=63.5 ps=63.5 $ about 70 uA at tt; 174 um2 keeps its share of the offset near 0.4 mV, and W/L near the NMOS unit's keeps 100 mV of margin
+xm_fixn FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2.9 nf=6 ad=17.4 as=17.4 pd=63.5 ps=63.5 $ as xm_fixp
+xm_cmp FOLDP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1.6 nf=6 ad=13.92 as=13.92 pd=51.5 ps=51.5 $ CMFB share, 1.5x the CMC diode (about 90 uA); 77 um2 for 0.8 mV of offset share, L kept short for CMC's pole
+xm_cmn FOLDN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1.6 nf=6 ad=13.92 as=13.92 pd=51.5 ps=51.5 $ as xm_cmp
 
 * NMOS cascodes
 xm_ncp outp1 VCN FOLDP VSS sky130_fd_pr__nfet_01v8 w=37.5 l=1 nf=4 ad=10.88 as=10.88 pd=39.82 ps=39.82 $ 75 uA at the bias cascode density
@@ -31,8 +31,8 @@ xm_outp VOP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=330 l=1 nf=33 ad=95.7 as=95.7 
 xm_outn VON VBP VDD VDD sky130_fd_pr__pfet_01v8 w=330 l=1 nf=33 ad=95.7 as=95.7 pd=349.14 ps=349.14 $ as xm_outp
 
 * Miller compensation with nulling resistor
-xr_zp VOP zp VSS sky130_fd_pr__res_high_po w=2.85 l=2.69 $ 450 Ohm: 1/gm2 moves the zero to infinity, the rest puts it near p2
-xr_zn VON zn VSS sky130_fd_pr__res_high_po w=2.85 l=2.69 $ as xr_zp
+xr_zp VOP zp VSS sky130_fd_pr__res_high_po w=2.85 l=8 $ 1.05 kOhm against 1/gm2 of 620 Ohm: the zero near 90 MHz wins back the phase of the pair's larger gate
+xr_zn VON zn VSS sky130_fd_pr__res_high_po w=2.85 l=8 $ as xr_zp
 xc_cp1 outp1 zp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF units, 4 pF per side (gm1/C_C near 65 MHz), bottom plate on the driven side
 xc_cp2 outp1 zp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xc_cp3 outp1 zp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21

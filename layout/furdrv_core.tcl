@@ -233,13 +233,15 @@ proc draw_furdrv_ota {} {
     set mid 50.34
     set tail_y 8.0
     set pair_y 21.0
-    set n1 45.21
-    set n2 56.77
-    set d1 68.7
-    set d2 80.26
-    set d3 91.82
-    set cap_y 114.2
-    set res_y 76.05
+    set pair_w 14
+    set pair_l 0.85
+    set pair_nf 74
+    set n1 53.21
+    set n2 64.77
+    set d1 76.7
+    set d2 88.26
+    set d3 99.82
+    set cap_y 122.2
 
     # tail, sources down to its own VDD tap
     device tail sky130_fd_pr__pfet_01v8 $mid [expr {$tail_y + 5.095}] w 10 l 1 nf 18 guard 0 topc 1 botc 0
@@ -259,38 +261,45 @@ proc draw_furdrv_ota {} {
 
     # input pair as a cross-quad, A B over B A, with a dummy finger at each row end
     # The lower row has its gates on top and the upper row below, so both rows'
-    # gate bars meet between the rows.
-    foreach row {0 1} nets {{FOLDN FOLDP} {FOLDP FOLDN}} tracks {{tail 2 FOLDP 5 FOLDN 8} {FOLDN 2 FOLDP 5 tail 8}} {
-        set bottom [expr {$pair_y + 12 * $row}]
-        set rail [expr {$row ? $bottom + 10.75 : $bottom - 0.75}]
-        set edge [expr {$row ? $bottom + 10 : $bottom}]
-        set gate [expr {$row ? $bottom - 0.32 : $bottom + 10.32}]
-        device pair$row sky130_fd_pr__pfet_01v8_lvt $mid [expr {$bottom + ($row ? 4.905 : 5.095)}] \
-            w 10 l 0.5 nf 62 guard 0 topc [expr {!$row}] botc $row
-        for {set k 0} {$k <= 62} {incr k} {
-            set x [expr {$mid + ($k - 31) * 0.79}]
-            set net [lindex $nets [expr {$k > 31}]]
-            if {$k % 2 || $k % 62 == 0} {
+    # gate bars meet between the rows. Half the finger count must be odd, so
+    # that the centre stripe is a source and both halves get the same fingers.
+    set pitch [expr {$pair_l + 0.29}]
+    set half_nf [expr {$pair_nf / 2}]
+    set reach [expr {$half_nf * $pitch}]
+    set row_pitch [expr {$pair_w + 2}]
+    foreach row {0 1} nets {{FOLDN FOLDP} {FOLDP FOLDN}} tracks {{tail 2.5 FOLDP 7 FOLDN 11.5} {FOLDN 2.5 FOLDP 7 tail 11.5}} {
+        set bottom [expr {$pair_y + $row_pitch * $row}]
+        set rail [expr {$row ? $bottom + $pair_w + 0.75 : $bottom - 0.75}]
+        set edge [expr {$row ? $bottom + $pair_w : $bottom}]
+        set gate [expr {$row ? $bottom - 0.32 : $bottom + $pair_w + 0.32}]
+        device pair$row sky130_fd_pr__pfet_01v8_lvt $mid [expr {$bottom + $pair_w / 2.0 + ($row ? -0.095 : 0.095)}] \
+            w $pair_w l $pair_l nf $pair_nf guard 0 topc [expr {!$row}] botc $row
+        for {set k 0} {$k <= $pair_nf} {incr k} {
+            set x [expr {$mid + ($k - $half_nf) * $pitch}]
+            set net [lindex $nets [expr {$k > $half_nf}]]
+            if {$k % 2 || $k % $pair_nf == 0} {
                 set net tail
                 rect metal1 [expr {$x - 0.115}] [expr {min($rail, $edge)}] [expr {$x + 0.115}] [expr {max($rail, $edge)}]
             }
             via1 $x [expr {$bottom + [dict get $tracks $net]}]
         }
         dict for {net offset} $tracks {
-            rect metal2 [expr {$mid - 24.9}] [expr {$bottom + $offset - 0.4}] [expr {$mid + 24.9}] [expr {$bottom + $offset + 0.4}]
+            rect metal2 [expr {$mid - $reach - 0.41}] [expr {$bottom + $offset - 0.4}] [expr {$mid + $reach + 0.41}] [expr {$bottom + $offset + 0.4}]
         }
+        # The dummy finger's gate is tied to the outer source stripe.
         foreach side {-1 1} {
-            rect metal1 [expr {$mid + 0.165 * $side}] [expr {$gate - 0.115}] [expr {$mid + 23.535 * $side}] [expr {$gate + 0.115}]
-            rect metal1 [expr {$mid + 24.1 * $side}] [expr {min($edge, $gate) - 0.115}] [expr {$mid + 24.605 * $side}] [expr {max($edge, $gate) + 0.115}]
+            rect metal1 [expr {$mid + 0.165 * $side}] [expr {$gate - 0.115}] [expr {$mid + ($reach - $pitch - 0.165) * $side}] [expr {$gate + 0.115}]
+            rect metal1 [expr {$mid + ($reach - 0.39) * $side}] [expr {min($edge, $gate) - 0.115}] [expr {$mid + ($reach + 0.115) * $side}] [expr {max($edge, $gate) + 0.115}]
         }
     }
-    tap n [expr {$mid - 25}] [expr {$pair_y - 0.81}] [expr {$mid + 25}] [expr {$pair_y - 0.4}]
-    tap n [expr {$mid - 25}] [expr {$pair_y + 22.4}] [expr {$mid + 25}] [expr {$pair_y + 22.81}]
-    rect nwell [expr {$mid - 25.18}] [expr {$pair_y - 0.99}] [expr {$mid + 25.18}] [expr {$pair_y + 22.99}]
+    set pair_top [expr {$pair_y + $row_pitch + $pair_w}]
+    tap n [expr {$mid - $reach - 0.51}] [expr {$pair_y - 0.81}] [expr {$mid + $reach + 0.51}] [expr {$pair_y - 0.4}]
+    tap n [expr {$mid - $reach - 0.51}] [expr {$pair_top + 0.4}] [expr {$mid + $reach + 0.51}] [expr {$pair_top + 0.81}]
+    rect nwell [expr {$mid - $reach - 0.69}] [expr {$pair_y - 0.99}] [expr {$mid + $reach + 0.69}] [expr {$pair_top + 0.99}]
 
     # gate crossing, VIP in metal2 and VIN in metal3
-    set low [expr {$pair_y + 10.32}]
-    set high [expr {$pair_y + 11.68}]
+    set low [expr {$pair_y + $pair_w + 0.32}]
+    set high [expr {$pair_y + $row_pitch - 0.32}]
     via1 [expr {$mid - 1.6}] $high
     via1 [expr {$mid + 0.6}] $low
     rect metal2 [expr {$mid - 1.8}] [expr {$low - 0.8}] [expr {$mid - 1.4}] [expr {$high + 0.2}]
@@ -309,15 +318,15 @@ proc draw_furdrv_ota {} {
     # tail risers to the pair
     foreach side {-1 1} {
         set x [expr {$mid + 4 * $side}]
-        rect metal3 [expr {$x - 0.3}] [expr {$tail_y + 4.7}] [expr {$x + 0.3}] [expr {$pair_y + 20.3}]
-        foreach y [list [expr {$tail_y + 5}] [expr {$pair_y + 2}] [expr {$pair_y + 20}]] { via2 $x $y }
+        rect metal3 [expr {$x - 0.3}] [expr {$tail_y + 4.7}] [expr {$x + 0.3}] [expr {$pair_y + $row_pitch + 11.8}]
+        foreach y [list [expr {$tail_y + 5}] [expr {$pair_y + 2.5}] [expr {$pair_y + $row_pitch + 11.5}]] { via2 $x $y }
     }
 
     # NMOS tap rows and ring
     foreach y [list [expr {$n1 - 0.81}] [expr {$n2 - 0.81}] [expr {$n2 + 10.13}]] {
-        tap p [expr {$mid - 20.91}] $y [expr {$mid + 20.91}] [expr {$y + 0.41}]
+        tap p [expr {$mid - 30.21}] $y [expr {$mid + 30.21}] [expr {$y + 0.41}]
     }
-    foreach x {-20.91 20.5} {
+    foreach x {-30.21 29.8} {
         tap p [expr {$mid + $x}] [expr {$n1 - 0.81}] [expr {$mid + $x + 0.41}] [expr {$n2 + 10.54}]
     }
 
@@ -333,8 +342,8 @@ proc draw_furdrv_ota {} {
     # interdigitated unit rows, P and N alternating, a li-only dummy at each end
     # Every unit has its source on the side away from the centre line.
     foreach {tag type w l pitch bottom units first sources drains tracks} [list \
-            fix nfet_01v8 10 2 2.9 $n1 10 0 {VSS VSS} {FOLDP FOLDN} {FOLDP 1.5 FOLDN 3.5} \
-            cm nfet_01v8 7.2 0.5 1.4 $n2 8 0 {VSS VSS} {FOLDP FOLDN} {FOLDP 1.5 FOLDN 3.5} \
+            fix nfet_01v8 10 2.9 3.8 $n1 12 0 {VSS VSS} {FOLDP FOLDN} {FOLDP 1.5 FOLDN 3.5} \
+            cm nfet_01v8 8 1.6 2.5 $n2 12 0 {VSS VSS} {FOLDP FOLDN} {FOLDP 1.5 FOLDN 3.5} \
             pca pfet_01v8 10 1 1.9 $d1 21 0 {ploadp ploadn} {outp1 outn1} {ploadp 1.5 ploadn 3.5 outp1 6 outn1 8} \
             pcb pfet_01v8 10 1 1.9 $d2 21 1 {ploadp ploadn} {outp1 outn1} {ploadp 1.5 ploadn 3.5 outp1 6 outn1 8} \
             pld pfet_01v8 20 2 2.9 $d3 14 0 {VDD VDD} {ploadp ploadn} {ploadp 3 ploadn 6}] {
@@ -374,18 +383,18 @@ proc draw_furdrv_ota {} {
         }
     }
 
-    # NMOS cascodes and output drivers, mirrored
-    rect metal2 [expr {$mid - 13.945}] [expr {$n2 + 1.25}] [expr {$mid + 13.945}] [expr {$n2 + 1.75}]
-    rect metal2 [expr {$mid - 13.945}] [expr {$n2 + 3.25}] [expr {$mid + 13.945}] [expr {$n2 + 3.75}]
+    # NMOS cascodes and output drivers, mirrored, outside the outp1 and outn1 risers
+    rect metal2 [expr {$mid - 25.4}] [expr {$n2 + 1.25}] [expr {$mid + 25.4}] [expr {$n2 + 1.75}]
+    rect metal2 [expr {$mid - 25.4}] [expr {$n2 + 3.25}] [expr {$mid + 25.4}] [expr {$n2 + 3.75}]
     foreach side {-1 1} fold {1.5 3.5} {
-        set x [expr {$mid + 11.065 * $side}]
+        set x [expr {$mid + 22.6 * $side}]
         device nc$side sky130_fd_pr__nfet_01v8 $x [expr {$n2 + 4.845}] w 9.375 l 1 nf 4 guard 0 topc 1 botc 0
         for {set k 0} {$k <= 4} {incr k} {
             via1 [expr {$x + ($k - 2) * 1.29}] [expr {$n2 + ($k % 2 ? 8.5 : $fold)}]
         }
-        rect metal2 [expr {$mid + 9.475 * $side}] [expr {$n2 + 8.25}] [expr {$mid + 19.3 * $side}] [expr {$n2 + 8.75}]
+        rect metal2 [expr {$mid + 18.815 * $side}] [expr {$n2 + 8.25}] [expr {$x + 1.45 * $side}] [expr {$n2 + 8.75}]
 
-        set x [expr {$mid + 16.225 * $side}]
+        set x [expr {$mid + 27.4 * $side}]
         device drv$side sky130_fd_pr__nfet_01v8 $x [expr {$n2 + 2.655}] w 5 l 0.5 nf 2 guard 0 topc 1 botc 0
         foreach k {-1 1} {
             rect metal1 [expr {$x + 0.79 * $k - 0.115}] [expr {$n2 - 0.75}] [expr {$x + 0.79 * $k + 0.115}] $n2
@@ -394,14 +403,14 @@ proc draw_furdrv_ota {} {
         rect metal2 $x [expr {$n2 + 2.25}] [expr {$mid + 30.74 * $side}] [expr {$n2 + 2.75}]
         via2 [expr {$mid + 30.74 * $side}] [expr {$n2 + 2.5}]
 
-        # driver gate out to the cascode's drain riser
+        # driver gate out past the driver, then in metal2 over the cascode to the riser
         set y [expr {$n2 + 5.275}]
-        rect metal1 [expr {$x - 0.625 * $side}] [expr {$y - 0.115}] [expr {$mid + 18.56 * $side}] [expr {$y + 0.115}]
-        via1 [expr {$mid + 18.4 * $side}] $y
-        rect metal2 [expr {$mid + 18.24 * $side}] [expr {$y - 0.185}] [expr {$mid + 19.185 * $side}] [expr {$y + 0.185}]
+        rect metal1 [expr {$x - 0.625 * $side}] [expr {$y - 0.115}] [expr {$x + 1.5 * $side}] [expr {$y + 0.115}]
+        via1 [expr {$x + 1.3 * $side}] $y
+        rect metal2 [expr {$mid + 18.815 * $side}] [expr {$y - 0.16}] [expr {$x + 1.46 * $side}] [expr {$y + 0.16}]
         via2 [expr {$mid + 19 * $side}] $y
     }
-    rect metal1 [expr {$mid - 13.48}] [expr {$n2 + 9.54}] [expr {$mid + 13.48}] [expr {$n2 + 9.77}]
+    rect metal1 [expr {$mid - 25.015}] [expr {$n2 + 9.54}] [expr {$mid + 25.015}] [expr {$n2 + 9.77}]
 
     # PMOS output loads, three rows of 11 fingers a side
     foreach side {-1 1} {
@@ -459,7 +468,7 @@ proc draw_furdrv_ota {} {
     via1 [expr {$mid - 11}] [expr {$tail_y + 10.32}]
 
     # folding nodes, down to the channel
-    foreach side {-1 1} channel {3.5 4.5} offsets {{5 17 1.5 1.5} {8 14 3.5 3.5}} {
+    foreach side {-1 1} channel {3.5 4.5} offsets [list {7 23 1.5 1.5} {11.5 18.5 3.5 3.5}] {
         set x [expr {$mid + 6.65 * $side}]
         foreach y [list $channel [expr {$pair_y + [lindex $offsets 0]}] [expr {$pair_y + [lindex $offsets 1]}] \
                 [expr {$n1 + [lindex $offsets 2]}] [expr {$n2 + [lindex $offsets 3]}]] {
@@ -474,16 +483,22 @@ proc draw_furdrv_ota {} {
     rect metal2 [expr {$mid + 9.635}] [expr {$y - 0.185}] [expr {$mid + 10.58}] [expr {$y + 0.185}]
     via2 [expr {$mid + 9.82}] $y
     rect metal3 [expr {$mid + 9.52}] 0 [expr {$mid + 10.12}] [expr {$y + 0.3}]
-    rect metal1 [expr {$mid + 5}] [expr {$n2 + 7.36}] [expr {$mid + 6.5}] [expr {$n2 + 7.59}]
-    foreach net {CMC VBN} y [list [expr {$n2 + 7.475}] [expr {$n1 + 10.275}]] from {6.3 10.15} to {35 38} {
-        via1 [expr {$mid + $from}] $y
+
+    # CMC and VBN buses
+    # CMC leaves the sinks' gate bar past the end dummy, because the VCN bar runs just above it.
+    set y [expr {$n2 + 8.275}]
+    rect metal1 [expr {$mid + 14.4}] [expr {$y - 0.115}] [expr {$mid + 18.0}] [expr {$y + 0.115}]
+    via1 [expr {$mid + 17.8}] $y
+    rect metal2 [expr {$mid + 17.64}] [expr {$n2 + 6.8}] [expr {$mid + 17.96}] [expr {$y + 0.16}]
+    foreach net {CMC VBN} y [list [expr {$n2 + 7.0}] [expr {$n1 + 10.275}]] from {17.8 10.15} to {35 38} {
+        if {$net eq "VBN"} { via1 [expr {$mid + $from}] $y }
         rect metal2 [expr {$mid + $from - 0.16}] [expr {$y - 0.2}] [expr {$mid + $to + 0.185}] [expr {$y + 0.2}]
         via2 [expr {$mid + $to}] $y
         rect metal3 [expr {$mid + $to - 0.3}] 0 [expr {$mid + $to + 0.3}] [expr {$y + 0.3}]
     }
 
     # supplies
-    foreach x {13.4 18.3} y [list [expr {$d1 - 0.605}] [expr {$n1 - 0.605}]] {
+    foreach x {13.4 18.695} y [list [expr {$d1 - 0.605}] [expr {$n1 - 0.605}]] {
         via1 [expr {$mid + $x}] $y
         rect metal2 [expr {$mid + $x - 0.16}] [expr {$y - 0.185}] [expr {$mid + $x + 1.385}] [expr {$y + 0.185}]
         via2 [expr {$mid + $x + 1.2}] $y
@@ -499,13 +514,15 @@ proc draw_furdrv_ota {} {
     # so that both sides have their bottom plate contacts in the same places.
     foreach side {-1 1} name {p n} {
         set x [expr {$mid + 45.5 * $side}]
-        device rz$name sky130_fd_pr__res_high_po_2p85 $x $res_y w 2.85 l 2.69
+        # Each head contact sits 0.9975 beyond the body, so the VOP end stays at d1 + 5.
+        set top [expr {$d1 + 5 + 8 + 2 * 0.9975}]
+        device rz$name sky130_fd_pr__res_high_po_2p85 $x [expr {$d1 + 5 + 4 + 0.9975}] w 2.85 l 8
         via1 $x [expr {$d1 + 5}]
         rect metal2 [expr {$x - 0.16 * $side}] [expr {$d1 + 4.75}] [expr {$mid + 38.14 * $side}] [expr {$d1 + 5.25}]
-        via1 [expr {$x - 0.4 * $side}] [expr {$res_y + 2.34}]
-        rect metal2 [expr {$x - 0.56}] [expr {$res_y + 2.155}] [expr {$x + 0.56}] [expr {$res_y + 2.525}]
-        via2 [expr {$x + 0.4 * $side}] [expr {$res_y + 2.34}]
-        rect metal3 [expr {$x + 0.4 * $side - 0.3}] [expr {$res_y + 2.04}] [expr {$x + 0.4 * $side + 0.3}] [expr {$cap_y + 0.5}]
+        via1 [expr {$x - 0.4 * $side}] $top
+        rect metal2 [expr {$x - 0.56}] [expr {$top - 0.185}] [expr {$x + 0.56}] [expr {$top + 0.185}]
+        via2 [expr {$x + 0.4 * $side}] $top
+        rect metal3 [expr {$x + 0.4 * $side - 0.3}] [expr {$top - 0.3}] [expr {$x + 0.4 * $side + 0.3}] [expr {$cap_y + 0.5}]
 
         foreach column {0 1} {
             set x [expr {$mid + (13.035 + 25.27 * $column) * $side}]
@@ -544,7 +561,7 @@ proc draw_furdrv_cmfb {} {
     set axis 25.57
     set res_y 11.0
     set cap_y 30.805
-    set cmc_x 34.0
+    set cmc_x 10.0
     set mir_x 39.5
     set drnr_x 43.5
     set rmirs_x 45.0
@@ -678,12 +695,24 @@ proc draw_furdrv_cmfb {} {
     rect metal2 [expr {$drnr_x - 0.16}] 8.84 [expr {$rz_x + 0.16}] 9.16
     rect metal2 [expr {$ldr + $stripe - 0.16}] 8.84 [expr {$ldr + $stripe + 0.16}] 14.16
 
-    # CMC diode, gate tied to the drain at the top, source down to the tap
-    device xm_cmc sky130_fd_pr__nfet_01v8 $cmc_x 7.915 w 7.5 l 0.5 nf 1 guard 0 topc 1 botc 0
-    rect metal1 [expr {$cmc_x - 0.51}] 2.36 [expr {$cmc_x - 0.28}] 4.2
-    rect metal1 [expr {$cmc_x - 0.23}] 11.66 [expr {$cmc_x + 0.51}] 11.89
-    rect metal1 [expr {$cmc_x + 0.28}] 11.5 [expr {$cmc_x + 0.51}] 11.89
-    via1 [expr {$cmc_x + 0.395}] 10.0
+    # CMC diode in the free corner left of the sense resistors: sources down to the tap,
+    # drains and the gate bar joined in metal2, and CMC over to its pad in metal3
+    device xm_cmc sky130_fd_pr__nfet_01v8 $cmc_x 8.165 w 8 l 1.6 nf 4 guard 0 topc 1 botc 0
+    foreach stripe {0 1 2 3 4} {
+        set x [expr {$cmc_x + ($stripe - 2) * 1.89}]
+        if {$stripe % 2} {
+            via1 $x 6.0
+        } else {
+            rect metal1 [expr {$x - 0.115}] 2.36 [expr {$x + 0.115}] 4.4
+        }
+    }
+    rect metal1 [expr {$cmc_x - 3.615}] 12.16 [expr {$cmc_x + 5.0}] 12.39
+    via1 [expr {$cmc_x + 4.75}] 12.275
+    rect metal2 [expr {$cmc_x - 2.05}] 5.84 [expr {$cmc_x + 4.91}] 6.16
+    rect metal2 [expr {$cmc_x + 4.59}] 5.84 [expr {$cmc_x + 4.91}] 12.435
+    via2 [expr {$cmc_x + 4.75}] 9.0
+    rect metal3 [expr {$cmc_x + 4.45}] 8.7 [expr {$mir_x - 2.9}] 9.3
+    via2 [expr {$mir_x - 3.2}] 9.0
 
     # degenerated PMOS into the diode: sources on mirs, drains on CMC
     device xm_mir sky130_fd_pr__pfet_01v8_lvt $mir_x 10.235 w 8.275 l 1 nf 4 guard 0 topc 1 botc 0
@@ -696,7 +725,7 @@ proc draw_furdrv_cmfb {} {
     pin CMC metal3 [expr {$x - 0.6}] 0 [expr {$x + 0.6}] 1.5
     via2 $x 1.0
     rect metal2 [expr {$x - 0.16}] 0.8 [expr {$x + 0.16}] 10.16
-    rect metal2 [expr {$cmc_x + 0.235}] 9.84 [expr {$mir_x + 1.45}] 10.16
+    rect metal2 [expr {$x - 0.16}] 9.84 [expr {$mir_x + 1.45}] 10.16
 
     # drnr up to the gates
     via1 [expr {$mir_x + 0.645}] 14.595
@@ -704,11 +733,11 @@ proc draw_furdrv_cmfb {} {
     rect metal2 [expr {$drnr_x - 0.16}] 8.84 [expr {$drnr_x + 0.16}] 14.755
 
     # degeneration resistor, VDD at the top
-    device xr_mirs sky130_fd_pr__res_high_po_0p69 $rmirs_x 10.5 w 0.69 l 9.49 guard 0
+    device xr_mirs sky130_fd_pr__res_high_po_0p69 $rmirs_x 6.655 w 0.69 l 1.8 guard 0
     via1 $rmirs_x 5.2
     rect metal2 [expr {$mir_x - 2.74}] 6.84 [expr {$rmirs_x + 0.16}] 7.16
     rect metal2 [expr {$rmirs_x - 0.16}] 5.04 [expr {$rmirs_x + 0.16}] 7.16
-    rect metal1 [expr {$rmirs_x - 0.295}] 17.295 [expr {$rmirs_x + 0.295}] 19.35
+    rect metal1 [expr {$rmirs_x - 0.295}] 9.0 [expr {$rmirs_x + 0.295}] 19.35
 
     # zero resistor, drnr at the bottom, lag out at the top
     device xr_z sky130_fd_pr__res_high_po_0p69 $rz_x 10.0 w 0.69 l 7.6 guard 0
