@@ -48,7 +48,9 @@ end
 
 # offset at VOP-VON with the trim at mid-scale; then the gain to VOP-VON as the filter loads it,
 # and the output impedance from a current into VOP and VON. With both, the gain is the unloaded one:
-# v(VOP) = h vin - z i(filter), so h = (v(VOP) + z i(filter))/vin.
+# v(VOP) = h vin - z i(filter), so h = (v(VOP) + z i(filter))/vin. The output impedance that the
+# model takes is swept once more with the input held at the settle deck's full scale, because the
+# kick-back settles onto that output, where the drivers carry other currents than at mid-scale.
 LOOP_CONTROL = """.control
 set num_threads=1
 set numdgt=10
@@ -65,8 +67,14 @@ alter vsn acmag=0
 alter iinjp acmag=0.5
 alter iinjn acmag=-0.5
 ac dec 50 1k 1g
+let z_middle = (v(vop) - v(von))/(1 - (v.xdut.vsensep#branch - v.xdut.vsensen#branch))
+let h = {$driven}.loaded + z_middle*{$driven}.drawn
+set middle = $curplot
+alter vsp dc=""" + f"{model.KICK_INPUT / 2:g}" + """
+alter vsn dc=""" + f"{model.KICK_INPUT / 2:g}" + """
+ac dec 50 1k 1g
 let z = (v(vop) - v(von))/(1 - (v.xdut.vsensep#branch - v.xdut.vsensen#branch))
-let h = {$driven}.loaded + z*{$driven}.drawn
+let h = {$middle}.h
 set wr_singlescale
 set wr_vecnames
 wrdata ac.txt h z
@@ -379,16 +387,21 @@ def tank_impedance(frequency, r_output, l_output, r_output_open, c_output):
 
 
 def output_impedance(folder):
-    """The tank that stands for the closed loop's output impedance, and how far it strays below resonance.
+    """The tank that stands for the closed loop's output impedance, and how far it strays over its band.
 
     Well below the loop's crossover the output looks like r_output in series with an
-    inductance, so both come from the sweep's first point. Where the reactance falls through
-    zero, l_output resonates with c_output, and the real part there is r_output plus r_output_open.
+    inductance, so r_output comes from the sweep's first point. Where the reactance falls
+    through zero the tank resonates at f_0, and the rest of the tank is fitted below f_0 / 2,
+    where the kick-back rings. Past r_output the tank's admittance is linear in its parameters,
+
+        Y = 1 / (Z - r_output) = 1 / (j w l_output) + 1 / r_output_open + j w c_output,
+
+    so its real part gives 1 / r_output_open and its imaginary part 1 / l_output and c_output,
+    each point weighted by 1 / |Y| so that every point counts by its relative error in Z.
     """
     frequency, _, z = loop_response(folder)
     r_output = z[0].real
-    l_output = z[0].imag / (2 * np.pi * frequency[0])
-    if r_output <= 0 or l_output <= 0:
+    if r_output <= 0 or z[0].imag <= 0:
         raise BenchError(f"ac.txt: the output impedance starts at {z[0]:.4g} Ohm, not resistive and inductive")
 
     falling = np.flatnonzero((z.imag[:-1] > 0) & (z.imag[1:] <= 0))
@@ -397,15 +410,26 @@ def output_impedance(folder):
     k = falling[0]
     share = z.imag[k] / (z.imag[k] - z.imag[k + 1])
     resonance = 10 ** (np.log10(frequency[k]) + share * np.log10(frequency[k + 1] / frequency[k]))
-    r_output_open = z.real[k] + share * (z.real[k + 1] - z.real[k]) - r_output
-    c_output = 1 / ((2 * np.pi * resonance) ** 2 * l_output)
-    if r_output_open <= 0:
-        raise BenchError(f"ac.txt: the output impedance's real part at {resonance:.4g} Hz is below its DC value")
 
-    fit = tank_impedance(frequency[: k + 1], r_output, l_output, r_output_open, c_output)
-    stray = float(np.max(np.abs(fit - z[: k + 1]) / np.abs(z[: k + 1])))
-    return {"r_output": float(r_output), "l_output": float(l_output), "r_output_open": float(r_output_open),
-            "c_output": float(c_output)}, stray
+    band = frequency <= resonance / 2
+    if np.count_nonzero(band) < 4:
+        raise BenchError(f"ac.txt: fewer than four points below {resonance / 2:.4g} Hz")
+    w = 2 * np.pi * frequency[band]
+    admittance = 1 / (z[band] - r_output)
+    weight = 1 / np.abs(admittance)
+    conductance = float(np.sum(weight**2 * admittance.real) / np.sum(weight**2))
+    columns = np.stack([-1 / w, w], axis=1) * weight[:, None]
+    scale = np.linalg.norm(columns, axis=0)
+    solution = np.linalg.lstsq(columns / scale, admittance.imag * weight, rcond=None)[0] / scale
+    inverse_l, c_output = (float(value) for value in solution)
+    if conductance <= 0 or inverse_l <= 0 or c_output <= 0:
+        raise BenchError(f"ac.txt: below {resonance / 2:.4g} Hz the output impedance is no tank")
+    tank = {"r_output": float(r_output), "l_output": 1 / inverse_l, "r_output_open": 1 / conductance,
+            "c_output": c_output}
+
+    fit = tank_impedance(frequency[band], **tank)
+    stray = float(np.max(np.abs(fit - z[band]) / np.abs(z[band])))
+    return tank, stray
 
 
 def tone_distortion(folder, periods=2):

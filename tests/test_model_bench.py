@@ -121,6 +121,20 @@ def test_output_impedance_of_a_known_tank(tmp_path):
     assert stray < 0.01
 
 
+def test_output_impedance_is_fitted_below_half_its_resonance(tmp_path):
+    # the same tank, with everything above its 57.0 MHz resonance 30 % larger: the band below
+    # 28.5 MHz and the resonance itself are unchanged, so the tank is too
+    frequency = np.logspace(3, 9, 301)
+    impedance = model_bench.tank_impedance(frequency, **TANK)
+    impedance = np.where(frequency > 57.1e6, 1.3 * impedance, impedance)
+    write_loop(tmp_path, frequency, 0.99 / (1 + 1j * frequency / 20e6), impedance)
+    tank, stray = model_bench.output_impedance(tmp_path)
+    assert tank["l_output"] == pytest.approx(3.9e-6, rel=1e-3)
+    assert tank["r_output_open"] == pytest.approx(770, rel=0.01)
+    assert tank["c_output"] == pytest.approx(2.0e-12, rel=0.01)
+    assert stray < 0.01
+
+
 def test_output_impedance_refuses_what_is_no_tank(tmp_path):
     frequency = np.logspace(3, 9, 301)
     response = 0.99 / (1 + 1j * frequency / 20e6)

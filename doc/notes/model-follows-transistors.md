@@ -103,6 +103,20 @@ The filter is being resized for THD near Nyquist. On a scratch copy with R_FLT o
 
 THD and SNDR follow as intended, and SNDR is back above 68 dB. The 100 ns row is missed. With C_FLT at 26 pF the filter and the loop's inductance sit near critical damping (R^2 C / 4 is 4.9 uH against l_output of 3.87 uH). The transistors' error at 100 ns is then 0.16 % of its value at 10 ns and crosses zero near 112 ns, while the model's crosses near 133 ns. A kick-back 14 times smaller (a scratch settle deck with the CDAC precharged 0.12 V from the outputs instead of 1.64 V) gave the transistors the same waveform once scaled, so the difference lies in the model's linear network and not in any large-signal effect. Near critical damping the pole pair moves with the square root of any error in the output impedance. The tank is within 1 % of the sweep up to resonance, but 5 % more l_output would bring the model to within 11 % at 100 ns. A better fit will need more than one tank, fitted over the filter's own band. This has not been tried.
 
+## The early rows on the final design
+
+With the filter of 750 Ohm and 32 pF, the 1008/0.85 um pair and C_F of 2.74 pF, the 100 ns row failed again. The transistors' error there lies just before (tt) or just after (fast_cold) its zero crossing, tens of microvolts against 50 to 90 mV at 10 ns, so the row asks the model to follow the tail to a few hundredths of a per cent of the kick-back. Three attempts, each at all four corners:
+
+| attempt | output impedance taken | early error at 100 ns, tt / slow_cold / slow_hot / fast_cold (%) | source |
+|---|---|---|---|
+| 1 | the tank from the sweep's first point and its resonance, at mid-scale | 35.81 / 0.52 / 1.26 / 103.36 | `signoff sim signoff/furdrv.toml model --corner tt,slow_cold,slow_hot,fast_cold -j 4` |
+| 2 | the tank fitted by weighted least squares on its admittance below half its resonance, at mid-scale | 31.64 / 0.61 / 2.33 / 85.10 | the bench's own functions on attempt 1's recorded decks |
+| 3 | as 2, with the impedance swept at the settle deck's full-scale output | 6.88 / 0.94 / 1.67 / 23.61 | as 2, with the loop deck rerun by ngspice at each corner on a copy of its folder |
+
+Attempt 2 alone changed little, because the single tank already fitted the sweep within 5 % below resonance; on the design with C_F of 1 pF it had brought tt from 10.88 % (`signoff sim signoff/furdrv.toml model --corner tt -j 1`) to about 3.9 % (the same offline check). Attempt 3 found the larger term. The kick-back settles onto the settle deck's final output, -0.8 V differential, where each driver carries the feedback network's current as well, and there l_output is 4 to 5 % larger than at mid-scale (3.90 against 3.75 uH at tt). The loop deck now sweeps the output impedance a second time with the input held at that full scale, and the model takes that tank; the gain and bandwidth still come from mid-scale. The early rows at 25 and 50 ns read at most 0.89 and 1.80 % (fast_cold), and model_agreement at most 7.65 uV (slow_hot).
+
+At fast_cold the 100 ns row is still missed. There the transistors' error crosses zero near 88 ns and reads -58.9 uV at 100 ns, and the model's crosses near 90 ns and reads -45.0 uV. From 40 to 80 ns the transistors' error falls about 2 % a time constant faster than the model's. The tank fits the sweep within 0.9 % below 38 MHz at that corner, so the difference lies outside the loop's small-signal output impedance as measured, and we did not find it in this session. The row stays in `signoff/pending` with its best figure, which the sign-off run gives.
+
 ## What the model still leaves out
 
 The model does not include the pedestal the switch leaves when it opens (the decks sample before it), the common mode, or any distortion of the loop's output impedance with signal. The switch tables are taken with both ends at one voltage, so the first nanosecond after closing, with 0.8 V across the switch, is only a charge share.
