@@ -336,7 +336,9 @@ def run_table(runs):
 # what the model bench prints, in the order of the model's equations
 MODEL_FIGURES = [
     ("gain", "closed-loop DC gain", "V/V"),
-    ("bandwidth_mhz", "closed-loop bandwidth", "MHz"),
+    ("bandwidth_mhz", "closed-loop bandwidth, unloaded", "MHz"),
+    ("r_output_ohm", "closed-loop output impedance: series R", "Ohm"),
+    ("l_output_uh", "closed-loop output impedance: series L", "uH"),
     ("slew_current_ua", "slew current, sourcing side", "uA"),
     ("offset_uv", "output offset, trim at mid-scale", "uV"),
     ("noise_total_uv", "noise on the CDAC, .noise to 100 MHz", "uV rms"),
@@ -347,10 +349,18 @@ MODEL_FIGURES = [
     ("r_filter_ohm", "R_FLT", "Ohm"),
     ("c_filter_pf", "C_FLT with the switch's near side", "pF"),
     ("c_dac_pf", "C_DAC with the switch's far side", "pF"),
+    ("r_switch_ohm", "switch on-resistance at the common mode", "Ohm"),
+    ("driver_hd3_dbc", "driver's own HD3 near Nyquist, tone deck", "dBc"),
     ("sndr_db", "SNDR, 4096 points", "dB"),
     ("model_error_uv", "settling error at 250 ns, model", "uV"),
     ("transistor_error_uv", "settling error at 250 ns, transistors", "uV"),
     ("agreement_uv", "difference of the two", "uV"),
+    ("early_25ns_pct", "settling error 25 ns after closing, model against transistors", "%"),
+    ("early_50ns_pct", "the same, 50 ns", "%"),
+    ("early_100ns_pct", "the same, 100 ns", "%"),
+    ("model_thd_nyquist_dbc", "THD near Nyquist, model", "dBc"),
+    ("transistor_thd_nyquist_dbc", "THD near Nyquist, transistors", "dBc"),
+    ("thd_difference_db", "THD difference, model against transistors", "dB"),
 ]
 
 

@@ -2,7 +2,7 @@
 
 furdrv is a hard macro for SKY130 (sky130A): a fully differential, offset-trimmed driver for the 2 pF-per-side sampling CDAC of a 12-bit, 1 MS/s SAR ADC. It takes a differential input at 0.5 V common mode, inverts it with a gain of one, moves the common mode to VOCM (0.9 V) and settles the CDAC's full-scale kick-back to one LSB (390 uV differential) within the 250 ns sampling window, from 1.7 to 1.9 V and -40 to 85 C.
 
-A folded-cascode OTA with an lvt PMOS input pair and Miller-compensated class-A outputs closes the loop through equal res_high_po resistors. A differential RC filter between the OTA and the CDAC absorbs the charge that the CDAC returns when it reconnects, so the OTA only refills the filter capacitor through R_FLT. The filter is sized by `furdrv/sizer.py`. The OTA, its CMFB and the trim DAC are drawn as one core by a Magic script that calls the kit's device generators. A 6-bit current trim steers unit currents between the folding nodes, and its search runs as a command bench.
+A folded-cascode OTA with an lvt PMOS input pair and Miller-compensated class-A outputs closes the loop through equal res_high_po resistors. A differential RC filter between the OTA and the CDAC absorbs the charge that the CDAC returns when it reconnects, so the OTA only refills the filter capacitor through R_FLT. The filter is R_FLT of 750 Ohm a side with 16 pF of MIM capacitors across the pair, so each side sees 32 pF against a differential kick-back and the common-mode loop sees none of it; it is sized by `furdrv/sizer.py`. The OTA, its CMFB and the trim DAC are drawn as one core by a Magic script that calls the kit's device generators. A 6-bit current trim steers unit currents between the folding nodes, and its search runs as a command bench.
 
 ```
                   +------------- R_F -------------+
@@ -66,11 +66,11 @@ The extraction costs the loops most. From the schematic (`signoff sim signoff/fu
 
 The noise figure is an estimate from .noise with the sampling switches held closed, because ngspice has no periodic noise analysis and its devices are silent in transient. startup_mismatch_slow_cold is the project's own row. It starts the circuit from both outputs held at VDD on 30 mismatch samples at slow_cold, where a starved input pair leaves only the fixed folding sinks against the PMOS loads.
 
-The model (`furdrv/model.py`) runs a 4096-point record of a sine near Nyquist through the closed loop, the kick-back filter and an ideal 12-bit quantizer, one 250 ns window at a time, with the CDAC reconnecting at the previous code's voltage. Its bench (`furdrv/model_bench.py`, bench `model`) takes the loop's gain and bandwidth, the output's slew current, the offset, the noise on the CDAC and R_FLT, C_FLT and C_DAC from its own decks at each corner, then runs the transistor settle deck at the same corner to compare the settling error at 250 ns. The .noise figure holds R_FLT's and the switches' noise only up to 100 MHz, so the model takes both out and adds kT/C of C_DAC, their whole contribution on the sampled node, in their place. The datasheet gives every parameter at each corner. The planted circuit fault draws both R_FLT resistors ten times too long; the model's settling error then parts from the transistors' by far more than 100 uV, so model_agreement fails.
+The model (`furdrv/model.py`) runs a 4096-point record of a sine near Nyquist through the closed loop, the kick-back filter, the sampling switch and an ideal 12-bit quantizer, one 250 ns window at a time, with the CDAC reconnecting at the previous code's voltage. Its bench (`furdrv/model_bench.py`, bench `model`) takes from its own decks at each corner the loop's gain and bandwidth, its closed-loop output impedance (a series R and L with the open loop's R and C, fitted below half the tank's resonance, so a slower loop settles the kick-back more slowly), the output's slew current, the offset, the noise on the CDAC, R_FLT, C_FLT and C_DAC, the switch's resistance and charge against voltage every 50 mV, and the loop's own HD3 near Nyquist from a tone deck. It then runs the transistor settle deck and compares the settling errors at 250 ns (model_agreement) and at 25, 50 and 100 ns (model_early_*), and the transistor thd_nyquist deck against the model's THD on the same record (model_thd_nyquist). The .noise figure holds R_FLT's and the switches' noise only up to 100 MHz, so the model takes both out and adds kT/C of C_DAC, their whole contribution on the sampled node, in their place. The datasheet gives every parameter at each corner. The planted circuit fault draws both R_FLT resistors ten times too long; the model follows it, but its distortion near Nyquist then takes sndr_model below 68 dB.
 
 The crossings of the specification's ranges (`signoff/crossings.toml`, table in `doc/crossings.md`) and the device margins at every corner and crossing (`make margins`, table in `doc/margins.md`) are recorded apart. The design review asks for 55 deg of common-mode margin and 100 mV of saturation margin for every first-stage device. The first is met at the four corners on the extracted core and missed at the crossing ss_hot_rc_low (50.7 deg), the second is met at the four corners and missed by the PMOS cascodes at that crossing (88 mV). The design notes give both.
 
-The sizer (`make sizer`) bounds R_FLT three ways: settling, THD and the kick-back current that the output driver can give up. The smallest C_FLT that leaves a window is 10 pF, with N_TC = 7.22, a settling limit of 2886 Ohm (2207 Ohm after the slow corner's growth of 1.307), a THD limit of 1858 Ohm and a kick-back limit of 1778 Ohm, so R_FLT is 1.8 kOhm with 60.3 % margin against the settling limit.
+The sizer (`make sizer`) bounds R_FLT five ways: settling, THD at 109 kHz, THD near Nyquist and, from below, the kick-back current that the output driver can give up and the differential loop's margin at the crossing ss_hot_rc_low. The smallest C_FLT that leaves a window is 32 pF a side, with N_TC = 6.18, a settling limit of 910 Ohm after the slow corner's growth of 1.307, a THD limit of 1858 Ohm, a Nyquist THD limit of 793 Ohm, a kick-back limit of 627 Ohm and a loop limit of 737 Ohm, so R_FLT is 750 Ohm with 58.7 % margin against the settling limit. The two THD fits and the loop fit come from the runs in the design notes on the THD stretch and on THD near Nyquist; the loop fit was made with the 600/0.5 um pair and C_F of 1 pF, before the pair grew for trim yield and C_F with it.
 
 ## Pins
 

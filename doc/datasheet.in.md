@@ -2,7 +2,7 @@
 
 furdrv is a hard macro for SKY130 (sky130A) that drives the 2 pF-per-side sampling CDAC of a 12-bit, 1 MS/s SAR ADC. It takes a differential input at 0.5 V common mode, inverts it with a gain of one, moves the common mode to VOCM and settles the CDAC's full-scale kick-back to one LSB (390 uV differential) within the 250 ns sampling window.
 
-A folded-cascode OTA with an lvt PMOS input pair and Miller-compensated class-A outputs closes the loop through equal res_high_po resistors (R_IN = R_F = 5 kOhm, with C_F = 1 pF across R_F). A differential RC filter between the OTA and the CDAC absorbs the charge that the CDAC returns when it reconnects, so the OTA only refills the filter capacitor through R_FLT. A 6-bit current DAC trims the input offset from static pins.
+A folded-cascode OTA with an lvt PMOS input pair and Miller-compensated class-A outputs closes the loop through equal res_high_po resistors (R_IN = R_F = 5 kOhm, with C_F = 2.74 pF across R_F). A differential RC filter between the OTA and the CDAC absorbs the charge that the CDAC returns when it reconnects, so the OTA only refills the filter capacitor through R_FLT (750 Ohm a side, with 16 MIM units of 1 pF across the pair, so 32 pF a side for a differential signal). A 6-bit current DAC trims the input offset from static pins.
 
 ## Pins
 
@@ -30,7 +30,7 @@ The source has 50 Ohm per leg, and IBIAS comes from a 10 uA current source. The 
 
 ## Load
 
-Every figure was measured with the bench CDAC on OUTP and OUTN: 2 pF of cap_mim_m3_1 per side behind a transmission-gate sampling switch (nfet_01v8_lvt of 80/0.15 um and pfet_01v8_lvt of 160/0.35 um, at most 104.7 Ohm from 0.5 to 1.3 V, at slow_cold near 0.94 V, in a DC sweep of the switch alone with 10 uA through it at the four corners, run of 2026-12-23), clocked at 1 MS/s with a 250 ns sampling window. The switch is part of the measured load. Its channel charge follows the signal, and its tracking current across R_FLT sets most of the HD3 in the THD figure, so a different switch gives a different THD. For the settling figure, the CDAC is precharged to the positive full scale (1.3 V and 0.5 V) while the outputs sit at the negative full scale, and the switches close once. The trim search connects the 2 pF per side directly. The filter (R_FLT of 1.8 kOhm and C_FLT of 10 pF per side) is part of the macro.
+Every figure was measured with the bench CDAC on OUTP and OUTN: 2 pF of cap_mim_m3_1 per side behind a transmission-gate sampling switch (nfet_01v8_lvt of 80/0.15 um and pfet_01v8_lvt of 160/0.35 um, at most 104.7 Ohm from 0.5 to 1.3 V, at slow_cold near 0.94 V, in a DC sweep of the switch alone with 10 uA through it at the four corners, run of 2026-12-23), clocked at 1 MS/s with a 250 ns sampling window. The switch is part of the measured load. Its channel charge follows the signal, and its tracking current across R_FLT and across its own signal-dependent on-resistance sets most of the HD3 in the THD figures, so a different switch gives a different THD. Near Nyquist at slow_cold the switch alone costs about 11 dB: the sampled output reads -74.55 dBc with the bench switch and -85.77 dBc with a linear 100 Ohm switch in its place, while the OTA's outputs read -85.70 dBc (scratch copies of the thd_nyquist deck, described in the design note on THD near Nyquist). For the settling figure, the CDAC is precharged to the positive full scale (1.3 V and 0.5 V) while the outputs sit at the negative full scale, and the switches close once. The trim search connects the 2 pF per side directly. The filter (R_FLT of 750 Ohm per side, res_high_po of 2.85 by 5.33 um, and 16 cap_mim_m3_1 units of 22.21 um square across OUTP and OUTN with alternating plates, none to VSS) is part of the macro. Its capacitors lie across the pair, so the common-mode loop sees only R_FLT and the CDAC, while each side sees 32 pF against a differential kick-back. A CDAC that returned a common-mode step would find no capacitor to share it with.
 
 ## Electrical characteristics
 
@@ -42,7 +42,7 @@ The noise rows are estimates from .noise with the sampling switches held closed,
 
 ## Settling and the kick-back filter
 
-`make sizer` chooses the filter. The CDAC's worst returned step, attenuated by C_DAC/(C_DAC + C_FLT), must decay to LSB/2 within the window, which takes N_TC = 7.22 time constants with C_FLT = 10 pF. That bounds R_FLT to 2886 Ohm, or 2207 Ohm after the slow corner's growth of 1.307. THD bounds it to 1858 Ohm and the kick-back current that the output driver can give up to 1778 Ohm, so R_FLT is 1.8 kOhm, with 60.3 % margin against the settling bound.
+`make sizer` chooses the filter. It bounds R_FLT five ways and takes the smallest C_FLT, on a 1 pF grid, that leaves a window on a 50 Ohm grid of R_FLT: C_FLT = 32 pF per side and R_FLT = 750 Ohm. The CDAC's worst returned step of 94.1 mV must decay to LSB/2 within the window, which takes N_TC = 6.18 time constants and bounds R_FLT to 1190 Ohm, or 910 Ohm after the slow corner's growth of 1.307 (58.7 % margin at 750 Ohm). THD at 109 kHz bounds it to 1858 Ohm (25.6 dB a decade of R_FLT), and THD near Nyquist to 793 Ohm (a line through thd_nyquist runs at 628 to 1827 Ohm: -78.35 dBc at 1 kOhm, 26.3 dB a decade, with -80 dBc and 1 dB of margin). From below, the kick-back current that the output driver can give up (150 uA) asks for at least 627 Ohm, and the differential loop's 60 deg at ss_hot_rc_low, from a plane fitted to stb_dm runs in R_FLT and C_FLT + C_DAC, asks for at least 737 Ohm. The runs behind each fit are in the design notes on THD near Nyquist and on the THD stretch.
 
 The plot shows the kick-back at the worst corner of the settling row.
 
@@ -66,7 +66,7 @@ The trim DAC steers unit currents between the folding nodes. The production rout
 
 ## Layout
 
-The OTA, its CMFB and the trim DAC are drawn as one core by a Magic script that calls the kit's device generators, with a common-centroid cross-quad input pair, interdigitated folding sinks and PMOS cascode mirrors with dummies, a common-centroid CMFB error amplifier and the 63 trim units in a common-centroid array with a dummy ring. The bias, feedback network and filter lie outside the drawn core and are simulated as schematic. The core is signed off on its own, with its common-mode margin judged on its extraction, and the area is that of its bounding box.
+The OTA, its CMFB and the trim DAC are drawn as one core by a Magic script that calls the kit's device generators, with a common-centroid cross-quad input pair (1008/0.85 um a side in 72 fingers, sized for trim yield), interdigitated folding sinks and PMOS cascode mirrors with dummies, a common-centroid CMFB error amplifier and the 63 trim units in a common-centroid array with a dummy ring. The bias, feedback network and filter lie outside the drawn core and are simulated as schematic. The core is signed off on its own, with its common-mode margin judged on its extraction, and the area is that of its bounding box.
 
 <!-- table: core -->
 
@@ -74,11 +74,11 @@ The OTA, its CMFB and the trim DAC are drawn as one core by a Magic script that 
 
 ## Model
 
-The converter's SNDR comes from a discrete-time model (`furdrv/model.py`) that takes its parameters from block decks at each corner. Each conversion tracks for 250 ns. The input passes the closed loop, one pole at the measured bandwidth with the measured DC gain, and the loop's output drives at most the measured slew current through R_FLT. At the start of the window the CDAC, still at the previous code's voltage, shares its charge with C_FLT, and the filter node then settles through R_FLT (C_FLT + C_DAC). The held sample gets the offset and a seeded Gaussian noise, and an ideal 12-bit quantizer over the 1.6 V span gives the code. The record is 4096 conversions of a sine of 2039 cycles (497.8 kHz, near Nyquist, so that every window opens with nearly a full-scale kick-back), 0.5 dB below full scale at the sampled node.
+The converter's SNDR comes from a discrete-time model (`furdrv/model.py`) that takes its parameters from block decks at each corner. Each conversion tracks for 250 ns. Each side of the closed loop is a source with the measured DC gain and bandwidth behind the loop's closed-loop output impedance, a series R and L (from the loop deck's output-impedance sweep) in parallel with the open loop's R and C, so a slower loop settles the kick-back more slowly. It drives at most the measured slew current through R_FLT into C_FLT, and while the CDAC tracks, through the switch into C_DAC. The switch's resistance and the charge it holds follow tables against voltage every 50 mV from 0.5 to 1.3 V (passives deck), and the loop's own HD3 near Nyquist comes from a tone deck on a linear CDAC, so the model distorts near Nyquist as the transistors do. The held sample gets the offset and a seeded Gaussian noise, and an ideal 12-bit quantizer over the 1.6 V span gives the code. The record is 4096 conversions of a sine of 2039 cycles (497.8 kHz, near Nyquist, so that every window opens with nearly a full-scale kick-back), 0.5 dB below full scale at the sampled node.
 
 The .noise figure on the CDAC already holds R_FLT's and the switches' thermal noise, but only up to 100 MHz. The model therefore takes both out of it and adds kT/C of C_DAC instead. In track each capacitor of that passive network sits between one node and ground, so its noise on C_DAC over all frequencies is kT/C_DAC per side. No source is counted twice.
 
-The same model runs the settle deck's full-scale kick-back, and the bench compares its error at 250 ns with that of the transistor settle deck, which it runs at the same corner. Both errors fall as e to the power of -250 ns over the filter's time constant, so a few per cent in that time constant moves them by tens of per cent. The model's errors are the larger ones at tt and at both slow corners.
+The same model runs the settle deck's full-scale kick-back, and the bench compares its error with that of the transistor settle deck, which it runs at the same corner: at 250 ns (the locked model_agreement row) and 25, 50 and 100 ns after the switches close, where both errors are still large. It also runs the thd_nyquist record (31 periods in 64 samples) through the same measurement as the transistors' deck and compares the two THDs.
 
 <!-- table: model -->
 

@@ -7,3 +7,5 @@ The budget counted only the input pair. A 30-sample screen of the output offset 
 The fixed sinks and the PMOS loads sit on bias nets, so they could grow without touching a loop: they are now 50/2 and 140/2 um. That brought sigma to 2.63 mV with the worst sample at 6.4 mV. Doing the same to the CMFB sinks gave 2.38 mV, but their gates form CMC, and the larger gate capacitance cost 1.5 deg more of the common-mode margin, so they were left alone. The trim bench then read 116.3 uV worst on the schematic and 121.3 uV on the extracted core (`signoff run signoff/furdrv.toml --release` of 2026-12-22).
 
 When the CMFB's lag capacitor grew by three rows (see the note on the mirror pole), most samples' untrimmed offsets on the extracted core moved by millivolts, far more than a common-mode change can move a differential offset, and two of the old values (-3.87 and 4.13 mV) came back under other sample numbers. The spread went from 3.07 to 2.53 mV sigma and the largest sample from 7.31 to 5.33 mV (`signoff run signoff/furdrv.toml --release` of 2026-12-23). The extracted netlist changed with the drawing, so we read this as another draw of the 30 fixed-seed samples, not as a change of the circuit's spread. The worst trimmed offset is now 116.3 uV.
+
+Either draw left the trim's reach at only 2.4 to 3.1 sigma of the untrimmed offset. The pair, both sink pairs and the CMC diode have since been resized for trim yield, and the trim bench on the extracted core now reads a sigma of 1.14 mV (see the note on trim yield and the untrimmed offset).
