@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, against the specification and the locked limits, by reading and hand calculation. The findings D1 to D9 come from that review and D11 from a second reading of the plan. D10 was found in simulation of the first cut and changes the plan's common-mode feedback. D12 to D17 come from an independent review of that proportional-integral CMFB and of the first cut's benches, read against the drawn core that followed; the last two rows are that review's smaller points. Figures named "extracted" come from ``signoff run signoff/furdrv.toml``, which simulates the drawn core from its extraction. Each finding is covered by the test or run named in its row. Rows are the specification's limits in ``signoff/furdrv.limits.toml`` and the project's own rows in ``signoff/furdrv.toml``; tests are in ``tests/``.
+The plan was reviewed before any design work, against the specification and the locked limits, by reading and hand calculation. The findings D1 to D9 come from that review and D11 from a second reading of the plan. D10 was found in simulation of the first cut and changes the plan's common-mode feedback. D12 to D17 come from an independent review of that proportional-integral CMFB and of the first cut's benches, read against the drawn core that followed; D18 and D19 are that review's smaller points. R1 to R3 come from a review of the finished design, against figures the sign-off did not see. Figures named "extracted" come from ``signoff run signoff/furdrv.toml``, which simulates the drawn core from its extraction. Each finding is covered by the test or run named in its row. Rows are the specification's limits in ``signoff/furdrv.limits.toml`` and the project's own rows in ``signoff/furdrv.toml``; tests are in ``tests/``.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,18 @@ The plan was reviewed before any design work, against the specification and the 
      - minor
      - The post prints ``lead_below_deg``, the least phase above -180 deg below the first crossover. On the extracted core it reads -60.6 deg at tt and -60.7 to -63.0 deg at the other corners; in a scratch run on the schematic the dip lay near 25 kHz, where the loop gain was 77 dB. That case proves the reviewer's picture wrong: the loop gain is -19400 at 0.1 Hz (phase 180 deg with a flat magnitude, in a scratch stb_cm sweep from 0.1 Hz at tt on the schematic), because the OTA broken at CMC has its own positive common-mode loop (the start-up latch of D3 and D11), which gives the open loop one right-half-plane pole. The Nyquist count on the same record is one counterclockwise encirclement of -1, so the closed loop is stable, and the phase is back above -180 deg at 317 kHz with 44 dB of gain, which is how far the CMFB gain could fall before the loop turned unstable. With the 75 pF lag the extracted core's record at tt (``signoff run signoff/furdrv.toml --release`` of 2026-12-23) comes back above -180 deg at 278 kHz with 41.3 dB. Start-up from zero and from the outputs at VDD, where the error amplifier saturates, settles at every corner, crossing and sample.
      - stb_cm's ``lead_below_deg``; ``tests/test_measure.py`` lead cases; startup and startup_mismatch_slow_cold
+   * - R1
+     - Near Nyquist the transistors distorted far more than the THD row showed: with 31 periods in 64 samples (484 kHz) the sampled output read -71.6 dBc at tt on the extracted core, against -84.9 dBc at 109 kHz, because the switches' tracking current grows with frequency and flowed through R_FLT of 1.8 kOhm. The linear model's SNDR was about 2 dB too high for the same reason.
+     - serious
+     - R_FLT is 750 Ohm with 16 pF of MIM across the pair (32 pF a side for a differential signal, none to VSS, so the common-mode loop does not see it). The sizer bounds R_FLT five ways, with a THD bound near Nyquist and a loop bound from below; three filter attempts are in the design note on THD near Nyquist. The transistors' thd_nyquist deck reads -80.64, -74.60, -78.19 and -80.48 dBc at tt, slow_cold, slow_hot and fast_cold (the model bench's rerun of the deck, ``signoff sim signoff/furdrv.toml model --corner tt,slow_cold,slow_hot,fast_cold -j 4``). At the slow corners the rest arises across the bench switch, whose on-resistance varies with the signal while it carries C_DAC times the signal's slope (-74.55 dBc with the bench switch, -85.77 dBc with a linear one, at slow_cold); the -80 dBc row is missed at slow_cold and slow_hot and the -76 dBc row at slow_cold, and both stay pending with these figures. C_F grew to 2.74 pF with the larger pair of R3, which keeps the differential margin at 67.5 deg or more at ss_hot_rc_low (design note on C_F after the pair grew).
+     - rows thd_nyquist, thd_nyquist_limit, thd, sndr_model, model_thd_nyquist, pm_differential and pm_common_mode at every corner and crossing; ``test_nyquist_bound``, ``test_nyquist_bound_is_the_tighter_thd_bound``, ``test_loop_bound`` and their wrong-slope cases in ``tests/test_sizer.py``; ``test_nyquist_record`` in ``tests/test_post.py``
+   * - R2
+     - model_agreement could not fail: it compared errors at 250 ns, where both are microvolts. Early in the window the model and the transistors parted, and the model's closed-loop output impedance was zero, so a slower loop gave the same kick-back residue.
+     - serious
+     - The model's driver sits behind the loop's closed-loop output impedance, a series R and L with the open loop's R and C, fitted below half its resonance on a sweep taken at the settle deck's full-scale output. The switch's resistance and charge come from tables every 50 mV, and the loop's own HD3 near Nyquist from a tone deck. Early errors at 25 and 50 ns agree within 1.7 and 4.7 % at every corner; at 100 ns the transistors' error is near its zero crossing, and the row is missed at fast_cold after three recorded attempts (design note on the model that follows the transistors).
+     - rows model_early_25ns, model_early_50ns, model_early_100ns, model_thd_nyquist, model_agreement and sndr_model at every corner; ``test_half_the_loop_bandwidth_grows_the_residue``, ``test_a_linear_switch_gives_no_third_harmonic``, ``test_a_cubic_switch_charge_gives_the_third_harmonic_of_hand``, ``test_bad_parameters_are_refused`` in ``tests/test_model.py``; ``test_output_impedance_is_fitted_below_half_its_resonance`` in ``tests/test_model_bench.py``
+   * - R3
+     - The trim reached only 2.4 to 3.1 sigma of the untrimmed offset (2.53 and 3.07 mV sigma in two draws against a reach of 7.56 mV).
+     - serious
+     - The CMFB sinks went to 48/1.6 um, the fixed sinks to 60/2.9 um and the input pair to 1008/0.85 um; the CMC diode grew to 32/1.6 um to keep the common-mode pole, R_Z to 1.05 kOhm and xr_mirs to 1.37 kOhm. The untrimmed sigma on the extracted core is 1140 uV over the 30 samples, against 1890 uV, with a reach of 7.61 mV, steps of at most 241.7 uV and trimmed offsets of at most 114.0 uV (``signoff sim signoff/furdrv.toml trim --corner tt -j 4``). The attempts are in the design note on trim yield.
+     - row offset_untrimmed_sigma (signoff's sigma statistic over the 30 samples), with trim_step, trim_range, offset_trimmed, offset_trimmed_cold and offset_trimmed_hot

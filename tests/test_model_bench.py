@@ -109,16 +109,21 @@ def test_closed_loop_needs_its_corner(tmp_path):
         model_bench.closed_loop(tmp_path)
 
 
-def test_output_impedance_of_a_known_tank(tmp_path):
-    # resonance at 1/(2 pi sqrt(3.9 uH x 2 pF)) = 57.0 MHz, inside the sweep
-    frequency = np.logspace(3, 9, 301)
-    write_loop(tmp_path, frequency, 0.99 / (1 + 1j * frequency / 20e6), model_bench.tank_impedance(frequency, **TANK))
-    tank, stray = model_bench.output_impedance(tmp_path)
+def assert_tank(folder):
+    """The bench's tank from folder's ac.txt is TANK, and strays under 1 % from the sweep."""
+    tank, stray = model_bench.output_impedance(folder)
     assert tank["r_output"] == pytest.approx(0.4, rel=1e-3)
     assert tank["l_output"] == pytest.approx(3.9e-6, rel=1e-3)
     assert tank["r_output_open"] == pytest.approx(770, rel=0.01)
     assert tank["c_output"] == pytest.approx(2.0e-12, rel=0.01)
     assert stray < 0.01
+
+
+def test_output_impedance_of_a_known_tank(tmp_path):
+    # resonance at 1/(2 pi sqrt(3.9 uH x 2 pF)) = 57.0 MHz, inside the sweep
+    frequency = np.logspace(3, 9, 301)
+    write_loop(tmp_path, frequency, 0.99 / (1 + 1j * frequency / 20e6), model_bench.tank_impedance(frequency, **TANK))
+    assert_tank(tmp_path)
 
 
 def test_output_impedance_is_fitted_below_half_its_resonance(tmp_path):
@@ -128,11 +133,7 @@ def test_output_impedance_is_fitted_below_half_its_resonance(tmp_path):
     impedance = model_bench.tank_impedance(frequency, **TANK)
     impedance = np.where(frequency > 57.1e6, 1.3 * impedance, impedance)
     write_loop(tmp_path, frequency, 0.99 / (1 + 1j * frequency / 20e6), impedance)
-    tank, stray = model_bench.output_impedance(tmp_path)
-    assert tank["l_output"] == pytest.approx(3.9e-6, rel=1e-3)
-    assert tank["r_output_open"] == pytest.approx(770, rel=0.01)
-    assert tank["c_output"] == pytest.approx(2.0e-12, rel=0.01)
-    assert stray < 0.01
+    assert_tank(tmp_path)
 
 
 def test_output_impedance_refuses_what_is_no_tank(tmp_path):

@@ -55,15 +55,6 @@ The drawn core has its own configuration, `signoff/furdrv_core.toml`, which ends
 
 ![furdrv_core](doc/furdrv_core.png)
 
-The extraction costs the loops most. From the schematic (`signoff sim signoff/furdrv.toml BENCH --corner C --schematic`, the same circuit) to the extracted core (the run above):
-
-| figure | tt | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|
-| settling (uV) | 1.79 to 1.80 | 25.47 to 24.47 | 30.78 to 28.69 | 0.181 to 0.249 |
-| noise (uV rms) | 108.5 to 109.1 | 92.6 to 93.1 | 108.6 to 109.3 | 105.1 to 105.6 |
-| pm_differential (deg) | 73.5 to 70.2 | 81.2 to 77.8 | 73.9 to 70.8 | 73.5 to 69.8 |
-| pm_common_mode (deg) | 59.8 to 56.9 | 64.7 to 62.0 | 60.8 to 57.9 | 58.7 to 55.7 |
-
 The noise figure is an estimate from .noise with the sampling switches held closed, because ngspice has no periodic noise analysis and its devices are silent in transient. startup_mismatch_slow_cold is the project's own row. It starts the circuit from both outputs held at VDD on 30 mismatch samples at slow_cold, where a starved input pair leaves only the fixed folding sinks against the PMOS loads.
 
 The model (`furdrv/model.py`) runs a 4096-point record of a sine near Nyquist through the closed loop, the kick-back filter, the sampling switch and an ideal 12-bit quantizer, one 250 ns window at a time, with the CDAC reconnecting at the previous code's voltage. Its bench (`furdrv/model_bench.py`, bench `model`) takes from its own decks at each corner the loop's gain and bandwidth, its closed-loop output impedance (a series R and L with the open loop's R and C, fitted below half the tank's resonance, so a slower loop settles the kick-back more slowly), the output's slew current, the offset, the noise on the CDAC, R_FLT, C_FLT and C_DAC, the switch's resistance and charge against voltage every 50 mV, and the loop's own HD3 near Nyquist from a tone deck. It then runs the transistor settle deck and compares the settling errors at 250 ns (model_agreement) and at 25, 50 and 100 ns (model_early_*), and the transistor thd_nyquist deck against the model's THD on the same record (model_thd_nyquist). The .noise figure holds R_FLT's and the switches' noise only up to 100 MHz, so the model takes both out and adds kT/C of C_DAC, their whole contribution on the sampled node, in their place. The datasheet gives every parameter at each corner. The planted circuit fault draws both R_FLT resistors ten times too long; the model follows it, but its distortion near Nyquist then takes sndr_model below 68 dB.

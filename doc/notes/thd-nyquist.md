@@ -104,6 +104,10 @@ R_FLT now adds less than 1 dB to the OTA's own distortion. The other 11 dB arise
 
 Reaching -76 dBc at slow_cold needs a switch whose on-resistance varies less over the signal range (a bootstrapped switch or a wider transmission gate). The bench CDAC stands for the ADC's switch, so this is a question for the ADC rather than for the driver. The -76 and -80 dBc rows are missed at slow_cold, and the -80 dBc row at slow_hot, with the figures above as the best.
 
+## With the larger pair and C_F
+
+The input pair then grew to 1008/0.85 um for trim yield, and C_F to 2.74 pF to keep the differential margin (see the notes on trim yield and on C_F after the pair grew). The sizer's loop bound was fitted before both changes and was not refitted; with them the differential margin is 67.46 deg at ss_hot_rc_low, above the 61.30 deg that the fit describes. On the final design the model bench's rerun of the thd_nyquist deck (`signoff sim signoff/furdrv.toml model --corner tt,slow_cold,slow_hot,fast_cold -j 4`, extracted core) read -80.64, -74.60, -78.19 and -80.48 dBc at tt, slow_cold, slow_hot and fast_cold, within 0.27 dB of attempt 3.
+
 ## Caveats
 
 The bench CDAC returns a differential step, precharged to 1.3 V and 0.5 V around the 0.9 V common mode. A CDAC that came back at another common mode would find no capacitor to share its charge with, and the whole common-mode step would drive current through R_FLT. An ADC whose switching moves the top plates' common mode would need some of C_FLT to VSS, at 1 to 1.3 deg of common-mode margin a pF (the table above).
