@@ -165,7 +165,8 @@ What signoff printed for each row:
 
 MARKER = re.compile(r"^<!--\s*table:\s*(.*?)\s*-->$")
 README_END = "<!-- end of table: written by make datasheet -->"
-WHERE = re.compile(r"^(\S+)(?: sample (\d+))?$")
+# a row's place in values.csv: a corner, a corner and a sample, or a corner and a statistic over samples
+WHERE = re.compile(r"^([^\s,]+)(?: sample (\d+)|, (sigma of \d+ samples))?$")
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 CORE = "furdrv_core"
 
@@ -261,7 +262,8 @@ def characteristics_rows(specs, corners, values, drawn, label="values.csv", limi
         if entry["unit"] != units[name]:
             raise ReportError(f"{place}: unit {entry['unit']!r}, the limits give {units[name]!r}")
         value = _number(entry["value"], f"{place} (row {name} at {entry['where']})")
-        entries[name].setdefault(match.group(1), []).append((value, match.group(2)))
+        label = f"sample {match.group(2)}" if match.group(2) else match.group(3)
+        entries[name].setdefault(match.group(1), []).append((value, label))
 
     rows = []
     for spec in specs:
@@ -281,7 +283,7 @@ def characteristics_rows(specs, corners, values, drawn, label="values.csv", limi
             value, sample = min(found, key=lambda item: _margin(item[0], spec))
             text = f"{_figure(value)} {units[name]}".rstrip()
             if sample is not None:
-                text += f" (sample {sample})"
+                text += f" ({sample})"
             if _margin(value, spec) < 0:
                 text += " (missed)"
             cells.append(text)

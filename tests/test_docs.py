@@ -111,6 +111,8 @@ def test_datasheet_rows_carry_worst_values_and_source(tmp_path, monkeypatch):
         "| offset_trimmed: input-referred offset after the trim search | at most 200 uV"
         " | 121.3 uV (sample 2) |  | extracted core |")
     assert "| 6.912 mV (missed) |" in row_of(sheet, "trim_range:")
+    assert row_of(sheet, "offset_untrimmed_sigma:").endswith(
+        "| at most 1890 uV | 2654 uV (sigma of 3 samples) (missed) |  | extracted core |")
     assert row_of(sheet, "thd_stretch (stretch): THD at typical |").endswith("| -84.85 dBc |  | extracted core |")
     assert row_of(sheet, "sndr_model:").endswith("| at least 68 dB | not run | not run | model |")
     assert row_of(sheet, "startup_mismatch:").endswith("| at most 10 mV |  | 4.111 mV (sample 2) | extracted core |")

@@ -17,3 +17,13 @@ unit = "mV"
 samples = 2
 corners = ["slow_hot"]
 about = "output common-mode error after a start from VDD"
+
+[[spec]]
+name = "offset_untrimmed_sigma"
+figure = "trim.offset_untrimmed_uv"
+max = 1890
+unit = "uV"
+samples = 3
+statistic = "sigma"
+corners = ["tt"]
+about = "sigma of the untrimmed offset over the mismatch samples"

@@ -58,7 +58,7 @@ Both loops are measured by Middlebrook's double injection on the extracted core,
 
 ## Offset and trim
 
-The trim DAC steers unit currents between the folding nodes. The production routine measures the output with the input shorted, searches the code by successive approximation at tt, 27 C and 1.8 V, and keeps the better neighbour. The same code is then held while the sample is simulated at -40 and 85 C. The table gives the input-referred offset of the 30 fixed-seed mismatch samples at the mid-scale code, before the search, and with the code that the search found.
+The trim DAC steers unit currents between the folding nodes. The production routine measures the output with the input shorted, searches the code by successive approximation at tt, 27 C and 1.8 V, and keeps the better neighbour. The same code is then held while the sample is simulated at -40 and 85 C. The table gives the input-referred offset of the 30 fixed-seed mismatch samples at the mid-scale code, before the search, and with the code that the search found. The project row offset_untrimmed_sigma holds the sigma of the offsets before the search to a quarter of the trim's 7.56 mV reach (1890 uV), so that a die beyond the reach lies past four sigma. The input pair (1008/0.85 um), the folding sinks (CMFB share 48/1.6 um, fixed share 60/2.9 um) and the CMC diode were sized for it; the design note on trim yield gives each group's share.
 
 <!-- table: offset -->
 
