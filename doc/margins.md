@@ -12,36 +12,36 @@ over the whole run. The targets are the design's, not rows of the specification.
 
 | device | target | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| tail | at least 100 | 545 | 250 | 444 | 624 |
-| input pair | at least 100 | 681 | 952 | 605 | 787 |
-| fixed folding sinks | at least 100 | 128 | 135 | 149 | 108 |
-| CMFB folding sinks | at least 100 | 169 | 172 | 197 | 141 |
-| NMOS cascodes | at least 100 | 447 | 537 | 406 | 497 |
-| PMOS cascodes | at least 100 | 294 | 258 | 107 | 493 |
+| tail | at least 100 | 480 | 191 | 383 | 558 |
+| input pair | at least 100 | 751 | 1011 | 674 | 857 |
+| fixed folding sinks | at least 100 | 127 | 132 | 148 | 106 |
+| CMFB folding sinks | at least 100 | 132 | 144 | 154 | 112 |
+| NMOS cascodes | at least 100 | 462 | 548 | 420 | 513 |
+| PMOS cascodes | at least 100 | 308 | 268 | 122 | 507 |
 | PMOS loads | at least 100 | 151 | 133 | 168 | 127 |
-| output loads |  | 327 | 252 | 208 | 450 |
-| CMFB tail |  | 232 | 200 | 221 | 238 |
-| lag capacitor overdrive |  | 311 | 278 | 343 | 277 |
-| driver overdrive, VOP side | at least 150 | 419 | 342 | 492 | 341 |
-| driver overdrive, VON side | at least 150 | 227 | 191 | 294 | 156 |
-| driver least current, VOP side (mA) |  | 0.415 | 0.407 | 0.402 | 0.435 |
-| driver least current, VON side (mA) |  | 0.15 | 0.16 | 0.169 | 0.122 |
+| output loads |  | 328 | 249 | 211 | 450 |
+| CMFB tail |  | 229 | 195 | 216 | 238 |
+| lag capacitor overdrive |  | 378 | 319 | 421 | 329 |
+| driver overdrive, VOP side | at least 150 | 411 | 332 | 482 | 336 |
+| driver overdrive, VON side | at least 150 | 242 | 202 | 308 | 171 |
+| driver least current, VOP side (mA) |  | 0.401 | 0.388 | 0.387 | 0.425 |
+| driver least current, VON side (mA) |  | 0.167 | 0.176 | 0.184 | 0.142 |
 
 ## Crossings
 
 | device | target | ff_hot | ss_hot_rc_low | ff_cold_rc_high | sf | fs |
 |---|---|---|---|---|---|---|
-| tail | at least 100 | 623 | 443 | 625 | 406 | 687 |
-| input pair | at least 100 | 456 | 592 | 800 | 845 | 510 |
-| fixed folding sinks | at least 100 | 112 | 146 | 111 | 112 | 145 |
-| CMFB folding sinks | at least 100 | 157 | 193 | 145 | 149 | 190 |
-| NMOS cascodes | at least 100 | 392 | 358 | 536 | 436 | 457 |
-| PMOS cascodes | at least 100 | 170 | 88 | 509 | 317 | 271 |
-| PMOS loads | at least 100 | 156 | 167 | 127 | 153 | 149 |
-| output loads |  | 208 | 204 | 453 | 327 | 326 |
-| CMFB tail |  | 259 | 221 | 239 | 256 | 208 |
-| lag capacitor overdrive |  | 357 | 302 | 321 | 315 | 311 |
-| driver overdrive, VOP side | at least 150 | 479 | 501 | 334 | 420 | 419 |
-| driver overdrive, VON side | at least 150 | 269 | 247 | 193 | 230 | 224 |
-| driver least current, VOP side (mA) |  | 0.411 | 0.415 | 0.421 | 0.418 | 0.413 |
-| driver least current, VON side (mA) |  | 0.153 | 0.122 | 0.176 | 0.154 | 0.146 |
+| tail | at least 100 | 558 | 385 | 559 | 336 | 628 |
+| input pair | at least 100 | 532 | 668 | 864 | 915 | 580 |
+| fixed folding sinks | at least 100 | 111 | 146 | 108 | 111 | 142 |
+| CMFB folding sinks | at least 100 | 110 | 151 | 114 | 112 | 152 |
+| NMOS cascodes | at least 100 | 404 | 380 | 544 | 453 | 469 |
+| PMOS cascodes | at least 100 | 186 | 107 | 518 | 331 | 287 |
+| PMOS loads | at least 100 | 156 | 168 | 127 | 152 | 149 |
+| output loads |  | 210 | 207 | 449 | 321 | 328 |
+| CMFB tail |  | 253 | 214 | 238 | 254 | 203 |
+| lag capacitor overdrive |  | 440 | 391 | 358 | 372 | 391 |
+| driver overdrive, VOP side | at least 150 | 467 | 487 | 331 | 414 | 407 |
+| driver overdrive, VON side | at least 150 | 281 | 268 | 202 | 247 | 236 |
+| driver least current, VOP side (mA) |  | 0.392 | 0.395 | 0.413 | 0.408 | 0.393 |
+| driver least current, VON side (mA) |  | 0.166 | 0.142 | 0.189 | 0.174 | 0.16 |
