@@ -11,32 +11,32 @@ network and filter are schematic.
 
 | bench | crossing | figure | limit | result | netlist | run |
 |---|---|---|---|---|---|---|
-| settle | ff_hot | 1.959 uV | at most 390 uV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
-| settle | ss_hot_rc_low | 0.802 uV | at most 390 uV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
-| settle | ff_cold_rc_high | 28.32 uV | at most 390 uV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
-| settle | sf | 1.811 uV | at most 390 uV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
-| settle | fs | 1.764 uV | at most 390 uV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
-| stb_dm | ff_hot | 67.75 deg | at least 60 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
-| stb_dm | ss_hot_rc_low | 62.18 deg | at least 60 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
-| stb_dm | ff_cold_rc_high | 79.35 deg | at least 60 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
-| stb_dm | sf | 70.37 deg | at least 60 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
-| stb_dm | fs | 69.64 deg | at least 60 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
-| stb_cm | ff_hot | 55.45 deg | at least 45 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
-| stb_cm | ss_hot_rc_low | 50.74 deg | at least 45 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
-| stb_cm | ff_cold_rc_high | 63.02 deg | at least 45 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
-| stb_cm | sf | 57.03 deg | at least 45 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
-| stb_cm | fs | 56.52 deg | at least 45 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
-| startup | ff_hot | 0.9149 mV | at most 10 mV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
-| startup | ss_hot_rc_low | 0.9513 mV | at most 10 mV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
-| startup | ff_cold_rc_high | 0.125 mV | at most 10 mV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
-| startup | sf | 0.2707 mV | at most 10 mV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
-| startup | fs | 1.002 mV | at most 10 mV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
-| thd | ss_hot_rc_low | -88.82 dBc | at most -76 dBc | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| settle | ff_hot | 0.06984 uV | at most 390 uV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| settle | ss_hot_rc_low | 0.4565 uV | at most 390 uV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| settle | ff_cold_rc_high | 7.804 uV | at most 390 uV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| settle | sf | 0.4081 uV | at most 390 uV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| settle | fs | 0.2671 uV | at most 390 uV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| stb_dm | ff_hot | 76.48 deg | at least 60 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| stb_dm | ss_hot_rc_low | 67.46 deg | at least 60 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| stb_dm | ff_cold_rc_high | 96.64 deg | at least 60 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| stb_dm | sf | 81.55 deg | at least 60 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| stb_dm | fs | 79.56 deg | at least 60 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| stb_cm | ff_hot | 59.38 deg | at least 45 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| stb_cm | ss_hot_rc_low | 55.42 deg | at least 45 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| stb_cm | ff_cold_rc_high | 66.56 deg | at least 45 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| stb_cm | sf | 60.38 deg | at least 45 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| stb_cm | fs | 60.44 deg | at least 45 deg | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| startup | ff_hot | 0.2409 mV | at most 10 mV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| startup | ss_hot_rc_low | 0.1124 mV | at most 10 mV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| startup | ff_cold_rc_high | 0.3456 mV | at most 10 mV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| startup | sf | 0.4702 mV | at most 10 mV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| startup | fs | 0.04608 mV | at most 10 mV | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
+| thd | ss_hot_rc_low | -97.35 dBc | at most -76 dBc | met | schematic | signoff run signoff/crossings.toml of 2026-12-23, verdict PASS |
 
 What signoff printed for each row:
 
-- settling: 28.3208 uV (at most 390) at ff_cold_rc_high; 5 values from 0.80197 to 28.321
-- pm_differential: 62.1824 deg (at least 60) at ss_hot_rc_low; 5 values from 62.182 to 79.353
-- pm_common_mode: 50.7362 deg (at least 45) at ss_hot_rc_low; 5 values from 50.736 to 63.023
-- startup: 1.00158 mV (at most 10) at fs; 5 values from 0.12501 to 1.0016
-- thd: -88.8218 dBc (at most -76) at ss_hot_rc_low
+- settling: 7.80368 uV (at most 390) at ff_cold_rc_high; 5 values from 0.06984 to 7.8037
+- pm_differential: 67.4558 deg (at least 60) at ss_hot_rc_low; 5 values from 67.456 to 96.638
+- pm_common_mode: 55.4161 deg (at least 45) at ss_hot_rc_low; 5 values from 55.416 to 66.561
+- startup: 0.470179 mV (at most 10) at sf; 5 values from 0.04608 to 0.47018
+- thd: -97.3494 dBc (at most -76) at ss_hot_rc_low
