@@ -52,6 +52,8 @@ The plot shows the kick-back at the worst corner of the settling row.
 
 ![THD spectrum](thd_spectrum.png)
 
+THD near Nyquist (thd_nyquist: 31 periods in 64 samples at 1 MS/s, 484 kHz, the same record otherwise) is a project row at -80 dBc beside the specification's -76 dBc. At the slow corners the bench switch's own on-resistance, which varies with the signal while it carries the CDAC's tracking current, sets most of it (see Load); those corners are listed in `signoff/pending` with their figures.
+
 Both loops are measured by Middlebrook's double injection on the extracted core, the differential one at the OTA's outputs and the common-mode one between the CMFB's output (CMCY) and the folding sinks' gates (CMCX).
 
 ![loop gain](bode.png)
