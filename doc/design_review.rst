@@ -115,7 +115,7 @@ The plan was reviewed before any design work, against the specification and the 
    * - R2
      - model_agreement could not fail: it compared errors at 250 ns, where both are microvolts. Early in the window the model and the transistors parted, and the model's closed-loop output impedance was zero, so a slower loop gave the same kick-back residue.
      - serious
-     - The model's driver sits behind the loop's closed-loop output impedance, a series R and L with the open loop's R and C, fitted below half its resonance on a sweep taken at the settle deck's full-scale output. The switch's resistance and charge come from tables every 50 mV, and the loop's own HD3 near Nyquist from a tone deck. Early errors at 25 and 50 ns agree within 1.7 and 4.7 % at every corner; at 100 ns the transistors' error is near its zero crossing, and the row is missed at fast_cold after three recorded attempts (design note on the model that follows the transistors).
+     - The model's driver sits behind the loop's closed-loop output impedance, a series R and L with the open loop's R and C, fitted below half its resonance on a sweep taken at the settle deck's full-scale output. The switch's resistance and charge come from tables every 50 mV, and the loop's own HD3 near Nyquist from a tone deck. Early errors at 25 and 50 ns agree within 0.94 and 2.12 % at every corner (`signoff run signoff/furdrv.toml` of 2026-12-23); at 100 ns the transistors' error is near its zero crossing, and the row is missed at fast_cold after three recorded attempts (design note on the model that follows the transistors).
      - rows model_early_25ns, model_early_50ns, model_early_100ns, model_thd_nyquist, model_agreement and sndr_model at every corner; ``test_half_the_loop_bandwidth_grows_the_residue``, ``test_a_linear_switch_gives_no_third_harmonic``, ``test_a_cubic_switch_charge_gives_the_third_harmonic_of_hand``, ``test_bad_parameters_are_refused`` in ``tests/test_model.py``; ``test_output_impedance_is_fitted_below_half_its_resonance`` in ``tests/test_model_bench.py``
    * - R3
      - The trim reached only 2.4 to 3.1 sigma of the untrimmed offset (2.53 and 3.07 mV sigma in two draws against a reach of 7.56 mV).

@@ -3,7 +3,7 @@
 
 furdrv is a hard macro for SKY130 (sky130A) that drives the 2 pF-per-side sampling CDAC of a 12-bit, 1 MS/s SAR ADC. It takes a differential input at 0.5 V common mode, inverts it with a gain of one, moves the common mode to VOCM and settles the CDAC's full-scale kick-back to one LSB (390 uV differential) within the 250 ns sampling window.
 
-A folded-cascode OTA with an lvt PMOS input pair and Miller-compensated class-A outputs closes the loop through equal res_high_po resistors (R_IN = R_F = 5 kOhm, with C_F = 1 pF across R_F). A differential RC filter between the OTA and the CDAC absorbs the charge that the CDAC returns when it reconnects, so the OTA only refills the filter capacitor through R_FLT. A 6-bit current DAC trims the input offset from static pins.
+A folded-cascode OTA with an lvt PMOS input pair and Miller-compensated class-A outputs closes the loop through equal res_high_po resistors (R_IN = R_F = 5 kOhm, with C_F = 2.74 pF across R_F). A differential RC filter between the OTA and the CDAC absorbs the charge that the CDAC returns when it reconnects, so the OTA only refills the filter capacitor through R_FLT (750 Ohm a side, with 16 MIM units of 1 pF across the pair, so 32 pF a side for a differential signal). A 6-bit current DAC trims the input offset from static pins.
 
 ## Pins
 
@@ -31,7 +31,7 @@ The source has 50 Ohm per leg, and IBIAS comes from a 10 uA current source. The 
 
 ## Load
 
-Every figure was measured with the bench CDAC on OUTP and OUTN: 2 pF of cap_mim_m3_1 per side behind a transmission-gate sampling switch (nfet_01v8_lvt of 80/0.15 um and pfet_01v8_lvt of 160/0.35 um, at most 104.7 Ohm from 0.5 to 1.3 V, at slow_cold near 0.94 V, in a DC sweep of the switch alone with 10 uA through it at the four corners, run of 2026-12-23), clocked at 1 MS/s with a 250 ns sampling window. The switch is part of the measured load. Its channel charge follows the signal, and its tracking current across R_FLT sets most of the HD3 in the THD figure, so a different switch gives a different THD. For the settling figure, the CDAC is precharged to the positive full scale (1.3 V and 0.5 V) while the outputs sit at the negative full scale, and the switches close once. The trim search connects the 2 pF per side directly. The filter (R_FLT of 1.8 kOhm and C_FLT of 10 pF per side) is part of the macro.
+Every figure was measured with the bench CDAC on OUTP and OUTN: 2 pF of cap_mim_m3_1 per side behind a transmission-gate sampling switch (nfet_01v8_lvt of 80/0.15 um and pfet_01v8_lvt of 160/0.35 um, at most 104.7 Ohm from 0.5 to 1.3 V, at slow_cold near 0.94 V, in a DC sweep of the switch alone with 10 uA through it at the four corners, run of 2026-12-23), clocked at 1 MS/s with a 250 ns sampling window. The switch is part of the measured load. Its channel charge follows the signal, and its tracking current across R_FLT and across its own signal-dependent on-resistance sets most of the HD3 in the THD figures, so a different switch gives a different THD. Near Nyquist at slow_cold the switch alone costs about 11 dB: the sampled output reads -74.55 dBc with the bench switch and -85.77 dBc with a linear 100 Ohm switch in its place, while the OTA's outputs read -85.70 dBc (scratch copies of the thd_nyquist deck, described in the design note on THD near Nyquist). For the settling figure, the CDAC is precharged to the positive full scale (1.3 V and 0.5 V) while the outputs sit at the negative full scale, and the switches close once. The trim search connects the 2 pF per side directly. The filter (R_FLT of 750 Ohm per side, res_high_po of 2.85 by 5.33 um, and 16 cap_mim_m3_1 units of 22.21 um square across OUTP and OUTN with alternating plates, none to VSS) is part of the macro. Its capacitors lie across the pair, so the common-mode loop sees only R_FLT and the CDAC, while each side sees 32 pF against a differential kick-back. A CDAC that returned a common-mode step would find no capacitor to share it with.
 
 ## Electrical characteristics
 
@@ -39,25 +39,32 @@ Each corner column gives the worst value at that corner. Rows judged on mismatch
 
 | parameter | limit | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|---|
-| settling: differential error at 250 ns after a full-scale kick-back, against the value at 2 us | at most 390 uV | 1.798 uV | 24.47 uV | 28.69 uV | 0.2486 uV | extracted core |
-| settling_stretch (stretch): half an LSB | at most 195 uV | 1.798 uV | 24.47 uV | 28.69 uV | 0.2486 uV | extracted core |
-| offset_trimmed: input-referred offset after the trim search, every mismatch sample | at most 200 uV | 116.3 uV (sample 1) |  |  |  | extracted core |
-| offset_trimmed_cold: input-referred offset with the trimmed code held at -40 C | at most 1500 uV | 169.0 uV (sample 11) |  |  |  | extracted core |
-| offset_trimmed_hot: input-referred offset with the trimmed code held at 85 C | at most 1500 uV | 225.0 uV (sample 26) |  |  |  | extracted core |
-| trim_range: smaller of the two input-referred reaches of the trim DAC from its zero | at least 7 mV | 7.564 mV |  |  |  | extracted core |
-| trim_step: largest input-referred step between adjacent trim codes | at most 250 uV | 240.2 uV |  |  |  | extracted core |
-| thd: 7 periods in 64 samples at 1 MS/s, 1.6 Vpp differential, at the sampled output | at most -76 dBc | -84.85 dBc | -84.93 dBc | -84.79 dBc | -84.38 dBc | extracted core |
-| thd_stretch (stretch): THD at typical on transistors | at most -84 dBc | -84.85 dBc |  |  |  | extracted core |
-| noise: differential noise on the sampling capacitor in track, 1 kHz to 100 MHz, from .noise | at most 150 uV rms | 109.1 uV rms | 93.08 uV rms | 109.3 uV rms | 105.6 uV rms | extracted core |
-| pm_differential: phase margin of the differential loop | at least 60 deg | 70.15 deg | 77.82 deg | 70.77 deg | 69.77 deg | extracted core |
-| pm_common_mode: phase margin of the common-mode loop | at least 45 deg | 56.87 deg | 61.97 deg | 57.94 deg | 55.70 deg | extracted core |
-| startup: output common-mode error 20 us after the supply ramp ends | at most 10 mV | 0.5722 mV | 0.09829 mV | 0.4405 mV | 0.6417 mV | extracted core |
-| function_typical: sampled-record inverting gain against -R_F/(R_IN+R_S), whole circuit | at most 0.5 % | 0.1284 % |  |  |  | extracted core |
-| function: sampled-record inverting gain against -R_F/(R_IN+R_S), whole circuit, every corner | at most 1 % | 0.1284 % | 0.1783 % | 0.2117 % | 0.07458 % | extracted core |
-| supply_current: VDD current in track with the input shorted, from a transient | at most 1.5 mA | 1.131 mA |  |  |  | extracted core |
-| sndr_model: 4096-point record with an ideal 12-bit quantizer and kT/C, parameters from block benches at the same corner | at least 68 dB | 70.12 dB | 70.70 dB | 69.90 dB | 70.29 dB | model |
-| model_agreement: model against transistors: difference of the settling error at 250 ns | at most 100 uV | 1.909 uV | 7.716 uV | 25.29 uV | 0.1817 uV | model |
-| startup_mismatch_slow_cold: largest output common-mode error over the last 5 us of a 30 us start from both outputs held at VDD, 30 fixed-seed samples | at most 10 mV |  | 2.626 mV (sample 30) |  |  | extracted core |
+| settling: differential error at 250 ns after a full-scale kick-back, against the value at 2 us | at most 390 uV | 0.3301 uV | 2.533 uV | 13.72 uV | 0.06833 uV | extracted core |
+| settling_stretch (stretch): half an LSB | at most 195 uV | 0.3301 uV | 2.533 uV | 13.72 uV | 0.06833 uV | extracted core |
+| offset_trimmed: input-referred offset after the trim search, every mismatch sample | at most 200 uV | 114.0 uV (sample 18) |  |  |  | extracted core |
+| offset_trimmed_cold: input-referred offset with the trimmed code held at -40 C | at most 1500 uV | 201.3 uV (sample 13) |  |  |  | extracted core |
+| offset_trimmed_hot: input-referred offset with the trimmed code held at 85 C | at most 1500 uV | 190.2 uV (sample 18) |  |  |  | extracted core |
+| trim_range: smaller of the two input-referred reaches of the trim DAC from its zero | at least 7 mV | 7.610 mV |  |  |  | extracted core |
+| trim_step: largest input-referred step between adjacent trim codes | at most 250 uV | 241.7 uV |  |  |  | extracted core |
+| thd: 7 periods in 64 samples at 1 MS/s, 1.6 Vpp differential, at the sampled output | at most -76 dBc | -97.87 dBc | -88.08 dBc | -95.04 dBc | -95.46 dBc | extracted core |
+| thd_stretch (stretch): THD at typical on transistors | at most -84 dBc | -97.87 dBc |  |  |  | extracted core |
+| noise: differential noise on the sampling capacitor in track, 1 kHz to 100 MHz, from .noise | at most 150 uV rms | 76.50 uV rms | 61.93 uV rms | 78.04 uV rms | 71.26 uV rms | extracted core |
+| pm_differential: phase margin of the differential loop | at least 60 deg | 80.74 deg | 94.58 deg | 83.07 deg | 79.39 deg | extracted core |
+| pm_common_mode: phase margin of the common-mode loop | at least 45 deg | 60.40 deg | 65.70 deg | 62.30 deg | 58.12 deg | extracted core |
+| startup: output common-mode error 20 us after the supply ramp ends | at most 10 mV | 0.2238 mV | 0.3805 mV | 0.4713 mV | 0.001436 mV | extracted core |
+| function_typical: sampled-record inverting gain against -R_F/(R_IN+R_S), whole circuit | at most 0.5 % | 0.2000 % |  |  |  | extracted core |
+| function: sampled-record inverting gain against -R_F/(R_IN+R_S), whole circuit, every corner | at most 1 % | 0.2000 % | 0.2980 % | 0.3355 % | 0.1122 % | extracted core |
+| supply_current: VDD current in track with the input shorted, from a transient | at most 1.5 mA | 1.171 mA |  |  |  | extracted core |
+| sndr_model: 4096-point record with an ideal 12-bit quantizer and kT/C, parameters from block benches at the same corner | at least 68 dB | 70.57 dB | 69.99 dB | 70.39 dB | 70.76 dB | model |
+| model_agreement: model against transistors: difference of the settling error at 250 ns | at most 100 uV | 0.1899 uV | 4.762 uV | 7.585 uV | 0.06541 uV | model |
+| startup_mismatch_slow_cold: largest output common-mode error over the last 5 us of a 30 us start from both outputs held at VDD, 30 fixed-seed samples | at most 10 mV |  | 3.463 mV (sample 6) |  |  | extracted core |
+| thd_nyquist: 31 periods in 64 samples at 1 MS/s (484 kHz), 1.6 Vpp differential, at the sampled output | at most -80 dBc | -80.64 dBc | -74.60 dBc (missed) | -78.19 dBc (missed) | -80.48 dBc | extracted core |
+| thd_nyquist_limit: the specification's THD limit, held near Nyquist | at most -76 dBc | -80.64 dBc | -74.60 dBc (missed) | -78.19 dBc | -80.48 dBc | extracted core |
+| model_early_25ns: settling error 25 ns after the switches close, against the transistors' settle deck | at most 10 % | 0.7950 % | 0.3854 % | 0.6602 % | 0.9386 % | model |
+| model_early_50ns: settling error 50 ns after the switches close, against the transistors' settle deck | at most 10 % | 0.3621 % | 0.7667 % | 0.5163 % | 2.117 % | model |
+| model_early_100ns: settling error 100 ns after the switches close, against the transistors' settle deck | at most 10 % | 6.881 % | 1.127 % | 1.968 % | 28.41 % (missed) | model |
+| model_thd_nyquist: THD near Nyquist against the transistors' thd_nyquist deck, magnitude of the difference | at most 3 dB | 0.3137 dB | 0.1792 dB | 1.149 dB | 0.3017 dB | model |
+| offset_untrimmed_sigma: sigma of the input-referred offset at mid-scale code over the mismatch samples, a quarter of the trim range | at most 1890 uV | 1140 uV (sigma of 30 samples) |  |  |  | extracted core |
 
 Note that "extracted core" means furdrv_core from its extraction, with the bias, feedback network and
 filter as schematic. signoff's `spec/values.csv` labels such a mixed netlist "schematic".
@@ -66,7 +73,7 @@ The noise rows are estimates from .noise with the sampling switches held closed,
 
 ## Settling and the kick-back filter
 
-`make sizer` chooses the filter. The CDAC's worst returned step, attenuated by C_DAC/(C_DAC + C_FLT), must decay to LSB/2 within the window, which takes N_TC = 7.22 time constants with C_FLT = 10 pF. That bounds R_FLT to 2886 Ohm, or 2207 Ohm after the slow corner's growth of 1.307. THD bounds it to 1858 Ohm and the kick-back current that the output driver can give up to 1778 Ohm, so R_FLT is 1.8 kOhm, with 60.3 % margin against the settling bound.
+`make sizer` chooses the filter. It bounds R_FLT five ways and takes the smallest C_FLT, on a 1 pF grid, that leaves a window on a 50 Ohm grid of R_FLT: C_FLT = 32 pF per side and R_FLT = 750 Ohm. The CDAC's worst returned step of 94.1 mV must decay to LSB/2 within the window, which takes N_TC = 6.18 time constants and bounds R_FLT to 1190 Ohm, or 910 Ohm after the slow corner's growth of 1.307 (58.7 % margin at 750 Ohm). THD at 109 kHz bounds it to 1858 Ohm (25.6 dB a decade of R_FLT), and THD near Nyquist to 793 Ohm (a line through thd_nyquist runs at 628 to 1827 Ohm: -78.35 dBc at 1 kOhm, 26.3 dB a decade, with -80 dBc and 1 dB of margin). From below, the kick-back current that the output driver can give up (150 uA) asks for at least 627 Ohm, and the differential loop's 60 deg at ss_hot_rc_low, from a plane fitted to stb_dm runs in R_FLT and C_FLT + C_DAC, asks for at least 737 Ohm. The runs behind each fit are in the design notes on THD near Nyquist and on the THD stretch.
 
 The plot shows the kick-back at the worst corner of the settling row.
 
@@ -76,62 +83,74 @@ The plot shows the kick-back at the worst corner of the settling row.
 
 ![THD spectrum](thd_spectrum.png)
 
+THD near Nyquist (thd_nyquist: 31 periods in 64 samples at 1 MS/s, 484 kHz, the same record otherwise) is a project row at -80 dBc beside the specification's -76 dBc. At the slow corners the bench switch's own on-resistance, which varies with the signal while it carries the CDAC's tracking current, sets most of it (see Load); those corners are listed in `signoff/pending` with their figures.
+
 Both loops are measured by Middlebrook's double injection on the extracted core, the differential one at the OTA's outputs and the common-mode one between the CMFB's output (CMCY) and the folding sinks' gates (CMCX).
 
 ![loop gain](bode.png)
 
 ## Offset and trim
 
-The trim DAC steers unit currents between the folding nodes. The production routine measures the output with the input shorted, searches the code by successive approximation at tt, 27 C and 1.8 V, and keeps the better neighbour. The same code is then held while the sample is simulated at -40 and 85 C. The table gives the input-referred offset of the 30 fixed-seed mismatch samples at the mid-scale code, before the search, and with the code that the search found.
+The trim DAC steers unit currents between the folding nodes. The production routine measures the output with the input shorted, searches the code by successive approximation at tt, 27 C and 1.8 V, and keeps the better neighbour. The same code is then held while the sample is simulated at -40 and 85 C. The table gives the input-referred offset of the 30 fixed-seed mismatch samples at the mid-scale code, before the search, and with the code that the search found. The project row offset_untrimmed_sigma holds the sigma of the offsets before the search to a quarter of the trim's 7.56 mV reach (1890 uV), so that a die beyond the reach lies past four sigma. The input pair (1008/0.85 um), the folding sinks (CMFB share 48/1.6 um, fixed share 60/2.9 um) and the CMC diode were sized for it; the design note on trim yield gives each group's share.
 
 | offset at INP, INN (uV) | samples | mean | sigma | largest magnitude |
 |---|---|---|---|---|
-| before trim, mid-scale code | 30 | -749.9 | 2527 | 5333 (sample 11) |
-| after trim | 30 | 58.65 | 33.81 | 116.3 (sample 1) |
+| before trim, mid-scale code | 30 | -621.9 | 1140 | 2762 (sample 13) |
+| after trim | 30 | 58.72 | 37.22 | 114.0 (sample 18) |
 
 ![offset histogram](offset_histogram.png)
 
 ## Layout
 
-The OTA, its CMFB and the trim DAC are drawn as one core by a Magic script that calls the kit's device generators, with a common-centroid cross-quad input pair, interdigitated folding sinks and PMOS cascode mirrors with dummies, a common-centroid CMFB error amplifier and the 63 trim units in a common-centroid array with a dummy ring. The bias, feedback network and filter lie outside the drawn core and are simulated as schematic. The core is signed off on its own, with its common-mode margin judged on its extraction, and the area is that of its bounding box.
+The OTA, its CMFB and the trim DAC are drawn as one core by a Magic script that calls the kit's device generators, with a common-centroid cross-quad input pair (1008/0.85 um a side in 72 fingers, sized for trim yield), interdigitated folding sinks and PMOS cascode mirrors with dummies, a common-centroid CMFB error amplifier and the 63 trim units in a common-centroid array with a dummy ring. The bias, feedback network and filter lie outside the drawn core and are simulated as schematic. The core is signed off on its own, with its common-mode margin judged on its extraction, and the area is that of its bounding box.
 
 | parameter | limit | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|---|
-| pm_common_mode_core: common-mode loop phase margin of the extracted core, loaded by the feedback network, filter and CDAC | at least 45 deg | 56.87 deg | 61.97 deg | 57.94 deg | 55.70 deg | extracted core |
+| pm_common_mode_core: common-mode loop phase margin of the extracted core, loaded by the feedback network, filter and CDAC | at least 45 deg | 60.40 deg | 65.70 deg | 62.30 deg | 58.12 deg | extracted core |
 
 | figure | value |
 |---|---|
 | verdict | SIGNOFF PASS |
-| area of furdrv_core | 72,581 um2 |
+| area of furdrv_core | 75,813 um2 |
 
 ![furdrv_core](furdrv_core.png)
 
 ## Model
 
-The converter's SNDR comes from a discrete-time model (`furdrv/model.py`) that takes its parameters from block decks at each corner. Each conversion tracks for 250 ns. The input passes the closed loop, one pole at the measured bandwidth with the measured DC gain, and the loop's output drives at most the measured slew current through R_FLT. At the start of the window the CDAC, still at the previous code's voltage, shares its charge with C_FLT, and the filter node then settles through R_FLT (C_FLT + C_DAC). The held sample gets the offset and a seeded Gaussian noise, and an ideal 12-bit quantizer over the 1.6 V span gives the code. The record is 4096 conversions of a sine of 2039 cycles (497.8 kHz, near Nyquist, so that every window opens with nearly a full-scale kick-back), 0.5 dB below full scale at the sampled node.
+The converter's SNDR comes from a discrete-time model (`furdrv/model.py`) that takes its parameters from block decks at each corner. Each conversion tracks for 250 ns. Each side of the closed loop is a source with the measured DC gain and bandwidth behind the loop's closed-loop output impedance, a series R and L (from the loop deck's output-impedance sweep) in parallel with the open loop's R and C, so a slower loop settles the kick-back more slowly. It drives at most the measured slew current through R_FLT into C_FLT, and while the CDAC tracks, through the switch into C_DAC. The switch's resistance and the charge it holds follow tables against voltage every 50 mV from 0.5 to 1.3 V (passives deck), and the loop's own HD3 near Nyquist comes from a tone deck on a linear CDAC, so the model distorts near Nyquist as the transistors do. The held sample gets the offset and a seeded Gaussian noise, and an ideal 12-bit quantizer over the 1.6 V span gives the code. The record is 4096 conversions of a sine of 2039 cycles (497.8 kHz, near Nyquist, so that every window opens with nearly a full-scale kick-back), 0.5 dB below full scale at the sampled node.
 
 The .noise figure on the CDAC already holds R_FLT's and the switches' thermal noise, but only up to 100 MHz. The model therefore takes both out of it and adds kT/C of C_DAC instead. In track each capacitor of that passive network sits between one node and ground, so its noise on C_DAC over all frequencies is kT/C_DAC per side. No source is counted twice.
 
-The same model runs the settle deck's full-scale kick-back, and the bench compares its error at 250 ns with that of the transistor settle deck, which it runs at the same corner. Both errors fall as e to the power of -250 ns over the filter's time constant, so a few per cent in that time constant moves them by tens of per cent. The model's errors are the larger ones at tt and at both slow corners.
+The same model runs the settle deck's full-scale kick-back, and the bench compares its error with that of the transistor settle deck, which it runs at the same corner: at 250 ns (the locked model_agreement row) and 25, 50 and 100 ns after the switches close, where both errors are still large. It also runs the thd_nyquist record (31 periods in 64 samples) through the same measurement as the transistors' deck and compares the two THDs.
 
 | figure | unit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| closed-loop DC gain | V/V | 0.9900 | 0.9909 | 0.9914 | 0.9880 |
-| closed-loop bandwidth | MHz | 22.08 | 18.29 | 17.42 | 29.33 |
-| slew current, sourcing side | uA | 158.9 | 161.4 | 157.6 | 161.6 |
-| output offset, trim at mid-scale | uV | -118.8 | -124.5 | -110.2 | -111.9 |
-| noise on the CDAC, .noise to 100 MHz | uV rms | 109.1 | 93.08 | 109.3 | 105.6 |
-| of which R_FLT and the switches | uV rms | 25.38 | 23.43 | 27.69 | 23.09 |
-| amplifier noise | uV rms | 106.1 | 90.08 | 105.7 | 103.1 |
+| closed-loop DC gain | V/V | 0.9900 | 0.9910 | 0.9914 | 0.9881 |
+| closed-loop bandwidth, unloaded | MHz | 10.59 | 8.305 | 8.070 | 14.46 |
+| closed-loop output impedance: series R | Ohm | 0.2568 | 0.1913 | 0.3052 | 0.2083 |
+| closed-loop output impedance: series L | uH | 3.902 | 3.230 | 5.534 | 2.418 |
+| slew current, sourcing side | uA | 155.4 | 160.8 | 152.9 | 159.0 |
+| output offset, trim at mid-scale | uV | -119.6 | -124.7 | -110.5 | -110.4 |
+| noise on the CDAC, .noise to 100 MHz | uV rms | 76.50 | 61.93 | 78.04 | 71.26 |
+| of which R_FLT and the switches | uV rms | 16.65 | 17.54 | 19.76 | 14.49 |
+| amplifier noise | uV rms | 74.67 | 59.39 | 75.49 | 69.78 |
 | kT/C of C_DAC | uV rms | 62.78 | 52.26 | 64.71 | 58.88 |
-| noise on each held sample | uV rms | 123.3 | 104.1 | 124.0 | 118.7 |
-| R_FLT | Ohm | 1827 | 2015 | 2135 | 1524 |
-| C_FLT with the switch's near side | pF | 10.10 | 11.36 | 11.36 | 8.918 |
+| noise on each held sample | uV rms | 97.56 | 79.11 | 99.43 | 91.30 |
+| R_FLT | Ohm | 750.3 | 828.9 | 873.6 | 629.1 |
+| C_FLT with the switch's near side | pF | 32.10 | 36.09 | 36.10 | 28.33 |
 | C_DAC with the switch's far side | pF | 2.103 | 2.358 | 2.362 | 1.857 |
-| SNDR, 4096 points | dB | 70.12 | 70.70 | 69.90 | 70.29 |
-| settling error at 250 ns, model | uV | 3.707 | 32.19 | 53.98 | 0.06684 |
-| settling error at 250 ns, transistors | uV | 1.798 | 24.47 | 28.69 | 0.2486 |
-| difference of the two | uV | 1.909 | 7.716 | 25.29 | 0.1817 |
+| switch on-resistance at the common mode | Ohm | 26.99 | 95.19 | 58.22 | 13.30 |
+| driver's own HD3 near Nyquist, tone deck | dBc | -81.68 | -86.29 | -76.48 | -86.18 |
+| SNDR, 4096 points | dB | 70.57 | 69.99 | 70.39 | 70.76 |
+| settling error at 250 ns, model | uV | 0.1401 | 7.294 | 6.139 | 0.002921 |
+| settling error at 250 ns, transistors | uV | 0.3301 | 2.533 | 13.72 | 0.06833 |
+| difference of the two | uV | 0.1899 | 4.762 | 7.585 | 0.06541 |
+| settling error 25 ns after closing, model against transistors | % | 0.7950 | 0.3854 | 0.6602 | 0.9386 |
+| the same, 50 ns | % | 0.3621 | 0.7667 | 0.5163 | 2.117 |
+| the same, 100 ns | % | 6.881 | 1.127 | 1.968 | 28.41 |
+| THD near Nyquist, model | dBc | -80.95 | -74.78 | -79.34 | -80.78 |
+| THD near Nyquist, transistors | dBc | -80.64 | -74.60 | -78.19 | -80.48 |
+| THD difference, model against transistors | dB | 0.3137 | 0.1792 | 1.149 | 0.3017 |
 
 ![model spectrum](model_spectrum.png)
 
@@ -141,5 +160,5 @@ Every table above is written by `make datasheet` from these runs, and every plot
 
 | run | command | date | verdict | signoff version |
 |---|---|---|---|---|
-| furdrv | signoff run signoff/furdrv.toml --release | 2026-12-23 | SIGNOFF PASS | 1.6c |
-| furdrv_core | signoff run signoff/furdrv_core.toml --release | 2026-12-23 | SIGNOFF PASS | 1.6c |
+| furdrv | signoff run signoff/furdrv.toml | 2026-12-23 | SIGNOFF OPEN | 1.6c |
+| furdrv_core | signoff run signoff/furdrv_core.toml | 2026-12-23 | SIGNOFF PASS | 1.6c |

@@ -111,11 +111,11 @@ With the filter of 750 Ohm and 32 pF, the 1008/0.85 um pair and C_F of 2.74 pF, 
 |---|---|---|---|
 | 1 | the tank from the sweep's first point and its resonance, at mid-scale | 35.81 / 0.52 / 1.26 / 103.36 | `signoff sim signoff/furdrv.toml model --corner tt,slow_cold,slow_hot,fast_cold -j 4` |
 | 2 | the tank fitted by weighted least squares on its admittance below half its resonance, at mid-scale | 31.64 / 0.61 / 2.33 / 85.10 | the bench's own functions on attempt 1's recorded decks |
-| 3 | as 2, with the impedance swept at the settle deck's full-scale output | 6.88 / 0.94 / 1.67 / 23.61 | as 2, with the loop deck rerun by ngspice at each corner on a copy of its folder |
+| 3 | as 2, with the impedance swept at the settle deck's full-scale output | 6.88 / 0.94 / 1.67 / 23.61 offline; 6.88 / 1.13 / 1.97 / 28.41 in the sign-off run | as 2, with the loop deck rerun by ngspice at each corner on a copy of its folder; then `signoff run signoff/furdrv.toml` of 2026-12-23 |
 
-Attempt 2 alone changed little, because the single tank already fitted the sweep within 5 % below resonance; on the design with C_F of 1 pF it had brought tt from 10.88 % (`signoff sim signoff/furdrv.toml model --corner tt -j 1`) to about 3.9 % (the same offline check). Attempt 3 found the larger term. The kick-back settles onto the settle deck's final output, -0.8 V differential, where each driver carries the feedback network's current as well, and there l_output is 4 to 5 % larger than at mid-scale (3.90 against 3.75 uH at tt). The loop deck now sweeps the output impedance a second time with the input held at that full scale, and the model takes that tank; the gain and bandwidth still come from mid-scale. The early rows at 25 and 50 ns read at most 0.89 and 1.80 % (fast_cold), and model_agreement at most 7.65 uV (slow_hot).
+Attempt 2 alone changed little, because the single tank already fitted the sweep within 5 % below resonance; on the design with C_F of 1 pF it had brought tt from 10.88 % (`signoff sim signoff/furdrv.toml model --corner tt -j 1`) to about 3.9 % (the same offline check). Attempt 3 found the larger term. The kick-back settles onto the settle deck's final output, -0.8 V differential, where each driver carries the feedback network's current as well, and there l_output is 4 to 5 % larger than at mid-scale (3.90 against 3.75 uH at tt). The loop deck now sweeps the output impedance a second time with the input held at that full scale, and the model takes that tank; the gain and bandwidth still come from mid-scale. In the sign-off run the early rows at 25 and 50 ns read at most 0.94 and 2.12 % (fast_cold), and model_agreement at most 7.58 uV (slow_hot). The offline check and the bench part most at fast_cold, where the figure divides by tens of microvolts; we did not trace the 4.8 points between them.
 
-At fast_cold the 100 ns row is still missed. There the transistors' error crosses zero near 88 ns and reads -58.9 uV at 100 ns, and the model's crosses near 90 ns and reads -45.0 uV. From 40 to 80 ns the transistors' error falls about 2 % a time constant faster than the model's. The tank fits the sweep within 0.9 % below 38 MHz at that corner, so the difference lies outside the loop's small-signal output impedance as measured, and we did not find it in this session. The row stays in `signoff/pending` with its best figure, which the sign-off run gives.
+At fast_cold the 100 ns row is still missed. There the transistors' error crosses zero near 88 ns and reads -58.9 uV at 100 ns, and the model's crosses near 90 ns and reads -45.0 uV. From 40 to 80 ns the transistors' error falls about 2 % a time constant faster than the model's. The tank fits the sweep within 0.9 % below 38 MHz at that corner, so the difference lies outside the loop's small-signal output impedance as measured, and we did not find it in this session. The row stays in `signoff/pending` with the sign-off run's 28.41 % as its figure.
 
 ## What the model still leaves out
 
