@@ -14,10 +14,9 @@ xr_inn2 inn_mid VIP VSS sky130_fd_pr__res_high_po w=2.85 l=20.66
 xr_fn1 VIP fbn_mid VSS sky130_fd_pr__res_high_po w=2.85 l=20.66
 xr_fn2 fbn_mid VON VSS sky130_fd_pr__res_high_po w=2.85 l=20.66
 
-* C_F a little above the summing-node capacitance (about 2 pF of the pair's gate, scaled by area from the
-* 0.70 pF of the 600/0.5 um pair, and
-* about 0.08 pF of extracted wiring), so beta does not fall before the crossover; 2 pF left 63.0 deg and
-* 2.74 pF 67.5 deg of differential margin at the crossing ss_hot_rc_low
+* C_F a little above the summing-node capacitance (about 2 pF of the pair's gate, scaled by area from
+* the 0.70 pF of the 600/0.5 um pair, and about 0.08 pF of extracted wiring), so beta does not fall
+* before the crossover; 2 pF left 63.0 deg and 2.74 pF 67.5 deg of differential margin at ss_hot_rc_low
 xc_fp VIN VOP sky130_fd_pr__cap_mim_m3_1 w=37 l=37 $ 2.74 pF, bottom plate on the output
 xc_fn VIP VON sky130_fd_pr__cap_mim_m3_1 w=37 l=37 $ as xc_fp
 
