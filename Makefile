@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(PYTHON_VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= settle
 CORNER ?= tt
-CELL ?= furdrv_core
+CELL ?=
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -23,12 +23,15 @@ sizer: setup
 	mkdir -p build
 	python3 -m furdrv.sizer | tee build/sizer.txt
 
-# the drawn core, or one of its subcells alone with CELL=furdrv_ota, furdrv_cmfb or furdrv_trim
+# every drawn cell, one script each, or one cell alone with CELL=furdrv_fbnet
+DRAWN := $(filter-out primitives,$(basename $(notdir $(wildcard layout/*.tcl))))
 layout:
 	mkdir -p build/gds
-	rm -f build/gds/$(CELL).gds
-	CELL=$(CELL) magic -dnull -noconsole -rcfile $(MAGICRC) layout/furdrv_core.tcl </dev/null >build/gds/$(CELL).log 2>&1
-	@test -s build/gds/$(CELL).gds || { tail -20 build/gds/$(CELL).log; echo "Magic wrote no build/gds/$(CELL).gds" >&2; exit 1; }
+	for cell in $(or $(CELL),$(DRAWN)); do \
+	  rm -f build/gds/$$cell.gds; \
+	  CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null >build/gds/$$cell.log 2>&1; \
+	  test -s build/gds/$$cell.gds || { tail -20 build/gds/$$cell.log; echo "Magic wrote no build/gds/$$cell.gds" >&2; exit 1; }; \
+	done
 
 # the committed picture of the drawn core
 picture: layout
