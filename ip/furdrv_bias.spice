@@ -18,8 +18,4 @@ xmn_cgen VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=
 xmn_feed nfeed IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ NMOS unit
 xmn_fcas VCP VCN nfeed VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ NMOS cascode
 xmp_cgen VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ W/L 0.12 of the unit: splits the room between the first-stage PMOS loads (fast_cold) and cascodes (slow_hot kick-back)
-
-* wiring
-c_vbn IBIAS VSS 5f
-c_vbp VBP VSS 5f
 .ends furdrv_bias
