@@ -117,7 +117,8 @@ proc use {script} {
 }
 
 # Run as the script given to Magic: draw the cell (or $CELL, one of the cells the script
-# knows) and write its GDS. Sourced from another script: nothing.
+# knows), write its GDS and any other views that views_CELL writes. Sourced from another
+# script: nothing.
 proc main {cell} {
     if {$::nested} { return }
     set ::top $cell
@@ -131,6 +132,7 @@ proc main {cell} {
     select top cell
     file mkdir build/gds
     gds write build/gds/$::top.gds
+    if {[llength [info procs views_$::top]]} { views_$::top }
     quit -noprompt
 }
 
