@@ -132,12 +132,12 @@ proc draw_furdrv_bias {} {
         pin $net metal3 [expr {$x - 0.6}] [expr {$top - 1.2}] [expr {$x + 0.6}] $top analog output
     }
 
-    # IBIAS down to the bottom edge
+    # IBIAS up to the top edge
     set x [expr {$left + $pitch}]
     via1 $x $nmos_gate
     via2 $x $nmos_gate
-    rect metal3 [expr {$x - 0.3}] -1.5 [expr {$x + 0.3}] [expr {$nmos_gate + 0.3}]
-    pin IBIAS metal3 [expr {$x - 0.6}] -1.5 [expr {$x + 0.6}] -0.3 analog input
+    rect metal3 [expr {$x - 0.3}] [expr {$nmos_gate - 0.3}] [expr {$x + 0.3}] $top
+    pin IBIAS metal3 [expr {$x - 0.6}] [expr {$top - 1.2}] [expr {$x + 0.6}] $top analog input
 
     # supplies: the substrate tap to the bottom edge, the well tap to the top
     set x [expr {$left + 7 * $pitch + 0.5}]
