@@ -10,6 +10,8 @@ import time
 import tomllib
 from pathlib import Path
 
+from furdrv import views
+
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
 CROSSINGS = ["ff_hot", "ss_hot_rc_low", "ff_cold_rc_high", "sf", "fs"]
 
@@ -169,6 +171,8 @@ README_END = "<!-- end of table: written by make datasheet -->"
 WHERE = re.compile(r"^([^\s,]+)(?: sample (\d+)|, (sigma of \d+ samples))?$")
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 CORE = "furdrv_core"
+LEAVES = ["furdrv_core", "furdrv_bias", "furdrv_fbnet", "furdrv_filter"]
+MACRO = "furdrv"
 
 
 def read_run(folder):
@@ -451,24 +455,102 @@ def fill_readme(text, table, where):
     return "".join(lines[:start + 1]) + "\n" + table + "\n\n" + "".join(lines[ends[0]:])
 
 
-def write_datasheet(run_folder, core_folder, template, output, readme, root="."):
+def _area(run, cell):
+    key = f"{cell}.area_um2"
+    figures = run["report"].get("figures", {})
+    if key not in figures:
+        raise ReportError(f"{run['folder'] / 'report.json'} records no {key}")
+    return _number(figures[key], f"report.json {key}")
+
+
+def area_table(leaf_runs, macro_run):
+    """Each drawn cell's bounding box, the macro's, and the share of the macro that the cells cover."""
+    rows, total = [], 0.0
+    for cell, run in leaf_runs:
+        area = _area(run, cell)
+        total += area
+        rows.append([cell, f"{area:,.0f} um2"])
+    macro = _area(macro_run, MACRO)
+    rows.append([f"{MACRO} (whole macro)", f"{macro:,.0f} um2"])
+    rows.append(["utilization: the four cells' boxes over the macro's", f"{100 * total / macro:.1f} %"])
+    return _table(["cell", "area"], rows)
+
+
+def _worst(values, row, corner, spec, where):
+    found = [_number(entry["value"], f"{where} (row {row} at {corner})") for entry in values
+             if entry["row"] == row and entry["where"] == corner]
+    if not found:
+        return "not run"
+    value = min(found, key=lambda item: _margin(item, spec))
+    return f"{_figure(value)} {spec.get('unit', '')}".rstrip() + (" (missed)" if _margin(value, spec) < 0 else "")
+
+
+def macro_table(pairs, corners, run, macro_run):
+    """Each pair of rows (core-only extraction, whole macro's extraction) side by side at every corner."""
+    rows = []
+    for spec, macro_spec in pairs:
+        for label, source, row_spec in (("core extracted, the rest schematic", run, spec),
+                                        ("whole macro extracted", macro_run, macro_spec)):
+            where = source["folder"] / "spec" / "values.csv"
+            rows.append([spec["name"], label, _limit(spec)] +
+                        [_worst(source["values"], row_spec["name"], corner, row_spec, where) for corner in corners])
+    return _table(["row", "netlist", "limit"] + corners, rows)
+
+
+def pin_table(lef):
+    """Each pin of the LEF with its direction, use, layer, side and place along that side."""
+    size, pins = views.read_lef(lef, MACRO)
+    rows = []
+    for name, pin in pins.items():
+        layer, x1, y1, x2, y2 = pin["rects"][0]
+        edge = views.side(pin["rects"][0], size)
+        if edge is None:
+            raise ReportError(f"{lef}: the pin {name} is not on the macro's boundary")
+        place = (x1 + x2) / 2 if edge in ("bottom", "top") else (y1 + y2) / 2
+        rows.append([name, pin["direction"].lower(), pin["use"].lower(), layer, edge, f"{place:.2f}"])
+    rows.sort(key=lambda row: (row[4], float(row[5])))
+    table = _table(["pin", "direction", "use", "layer", "side", "centre along the side (um)"], rows)
+    return table + f"\n\nThe macro is {size[0]:.2f} um wide and {size[1]:.2f} um tall, with its origin at the lower-left corner."
+
+
+def write_datasheet(run_folder, core_folder, template, output, readme, root=".", leaf_folders=None,
+                    macro_folder="build/signoff/furdrv_macro", lef="build/lef/furdrv.lef"):
     root = Path(root)
+    if leaf_folders is None:
+        leaf_folders = [f"build/signoff/{cell}" for cell in LEAVES[1:]]
     config, corners, specs = read_specs(root, "signoff/furdrv.toml")
     core_config, core_corners, core_specs = read_specs(root, "signoff/furdrv_core.toml")
+    macro_config, macro_corners, macro_specs = read_specs(root, "signoff/furdrv_macro.toml")
     run = read_run(root / run_folder)
     core_run = read_run(root / core_folder)
+    macro_run = read_run(root / macro_folder)
+    leaf_runs = [(CORE, core_run)] + [(cell, read_run(root / folder)) for cell, folder in zip(LEAVES[1:], leaf_folders)]
+
+    by_name = {spec["name"]: spec for spec in specs}
+    macro_by_name = {spec["name"]: spec for spec in macro_specs}
+    pairs = []
+    for name in ("settling", "noise"):
+        if name not in by_name or f"{name}_macro" not in macro_by_name:
+            raise ReportError(f"the rows {name} and {name}_macro must be in signoff/furdrv.toml and signoff/furdrv_macro.toml")
+        pairs.append((by_name[name], macro_by_name[f"{name}_macro"]))
 
     results = characteristics_table(specs, corners, run, "signoff/furdrv.toml", core_is_drawn(config))
     tables = {
         "characteristics": results,
         "core": core_table(core_specs, core_corners, core_run, "signoff/furdrv_core.toml", core_is_drawn(core_config)),
+        "macro": macro_table(pairs, corners, run, macro_run),
+        "areas": area_table(leaf_runs, macro_run),
+        "pins": pin_table(root / lef),
         "offset": offset_table(run),
         "model": model_table(corners, run),
-        "run": run_table([("signoff/furdrv.toml", run), ("signoff/furdrv_core.toml", core_run)]),
+        "run": run_table([("signoff/furdrv.toml", run), ("signoff/furdrv_core.toml", core_run)] +
+                         [(f"signoff/{cell}.toml", leaf_run) for cell, leaf_run in leaf_runs[1:]] +
+                         [("signoff/furdrv_macro.toml", macro_run)]),
     }
     # fill both before writing either, so a failure leaves neither half-done
-    header = (f"<!-- Generated by make datasheet (python3 -m furdrv.docs datasheet) from {template} and the runs "
-              f"in {run_folder} and {core_folder}. Do not edit by hand; edit {template} instead. -->\n")
+    folders = ", ".join([run_folder, core_folder] + list(leaf_folders) + [macro_folder])
+    header = (f"<!-- Generated by make datasheet (python3 -m furdrv.docs datasheet) from {template}, {lef} and the "
+              f"runs in {folders}. Do not edit by hand; edit {template} instead. -->\n")
     sheet = header + fill_template((root / template).read_text(), tables, template)
     readme_text = fill_readme((root / readme).read_text(), results, readme)
     (root / output).write_text(sheet)
@@ -486,15 +568,21 @@ def main(arguments):
             parser.add_argument("--run", default="build/signoff/furdrv", help="run folder of signoff/furdrv.toml")
             parser.add_argument("--core-run", default="build/signoff/furdrv_core",
                                 help="run folder of signoff/furdrv_core.toml")
+            parser.add_argument("--leaf-runs", nargs=3, default=[f"build/signoff/{cell}" for cell in LEAVES[1:]],
+                                help="run folders of the bias, feedback network and filter configurations")
+            parser.add_argument("--macro-run", default="build/signoff/furdrv_macro",
+                                help="run folder of signoff/furdrv_macro.toml")
+            parser.add_argument("--lef", default="build/lef/furdrv.lef")
             parser.add_argument("--template", default="doc/datasheet.in.md")
             parser.add_argument("--output", default="doc/datasheet.md")
             parser.add_argument("--readme", default="README.md")
             options = parser.parse_args(arguments[1:])
-            write_datasheet(options.run, options.core_run, options.template, options.output, options.readme)
+            write_datasheet(options.run, options.core_run, options.template, options.output, options.readme,
+                            leaf_folders=options.leaf_runs, macro_folder=options.macro_run, lef=options.lef)
         else:
             print("usage: python3 -m furdrv.docs crossings|margins|datasheet", file=sys.stderr)
             return 2
-    except (ReportError, OSError, KeyError, json.JSONDecodeError, tomllib.TOMLDecodeError) as error:
+    except (ReportError, views.ViewError, OSError, KeyError, json.JSONDecodeError, tomllib.TOMLDecodeError) as error:
         print(f"docs: {error}", file=sys.stderr)
         return 1
     return 0

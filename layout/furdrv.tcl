@@ -57,10 +57,12 @@ proc draw_furdrv {} {
         set height($cell) [expr {$y2 - $y1}]
     }
 
-    # rows: pins' band at the bottom, the leaves, the channel, the core
+    # rows: the pins' band at the bottom, the leaves, the channel, the core
     set pin_band 6.0
     set leaf_bottom $pin_band
     set leaf_top [expr {$leaf_bottom + max($height(furdrv_bias), $height(furdrv_fbnet), $height(furdrv_filter))}]
+
+    # leaves hang from the channel, so their risers are short
     set tracks [llength $::channel]
     set channel_bottom [expr {$leaf_top + 2.0}]
     set channel_top [expr {$channel_bottom + $tracks * $::track_pitch + 2.0}]
@@ -75,13 +77,13 @@ proc draw_furdrv {} {
     set axis [expr {([pin_x furdrv_core VIP] + [pin_x furdrv_core VIN]) / 2.0}]
     lassign $bounds(furdrv_fbnet) x1 y1 x2 y2
     set ::at(furdrv_fbnet,x) [expr {$axis - ($x1 + $x2) / 2.0}]
-    set ::at(furdrv_fbnet,y) [expr {$leaf_bottom - $y1}]
+    set ::at(furdrv_fbnet,y) [expr {$leaf_top - $y2}]
     lassign $bounds(furdrv_bias) x1 y1 x2 y2
     set ::at(furdrv_bias,x) [expr {$::at(furdrv_fbnet,x) + [lindex $bounds(furdrv_fbnet) 0] - 6.0 - $x2}]
-    set ::at(furdrv_bias,y) [expr {$leaf_bottom - $y1}]
+    set ::at(furdrv_bias,y) [expr {$leaf_top - $y2}]
     lassign $bounds(furdrv_filter) x1 y1 x2 y2
     set ::at(furdrv_filter,x) [expr {$::at(furdrv_fbnet,x) + [lindex $bounds(furdrv_fbnet) 2] + 6.0 - $x1}]
-    set ::at(furdrv_filter,y) [expr {$leaf_bottom - $y1}]
+    set ::at(furdrv_filter,y) [expr {$leaf_top - $y2}]
     foreach cell {furdrv_core furdrv_bias furdrv_fbnet furdrv_filter} {
         place $cell $::at($cell,x) $::at($cell,y)
     }

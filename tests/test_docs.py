@@ -80,7 +80,8 @@ def test_crossings_refuse_a_garbled_value(tmp_path):
 # datasheet and README from two recorded runs
 
 SHEET = CASES / "datasheet"
-RUNS = ["--run", "runs/furdrv", "--core-run", "runs/furdrv_core"]
+RUNS = ["--run", "runs/furdrv", "--core-run", "runs/furdrv_core", "--leaf-runs", "runs/furdrv_bias",
+        "runs/furdrv_fbnet", "runs/furdrv_filter", "--macro-run", "runs/furdrv_macro", "--lef", "lef/furdrv.lef"]
 
 
 def sheet_case(tmp_path, monkeypatch):
@@ -123,8 +124,26 @@ def test_datasheet_rows_carry_worst_values_and_source(tmp_path, monkeypatch):
     assert "| area of furdrv_core | 72,581 um2 |" in sheet
     assert re.search(r"^\| furdrv \| signoff run signoff/furdrv\.toml \| \d{4}-\d\d-\d\d \| SIGNOFF OPEN \| 1\.6c \|$",
                      sheet, re.M)
+    assert re.search(r"^\| furdrv_macro \| signoff run signoff/furdrv_macro\.toml \| \d{4}-\d\d-\d\d \| SIGNOFF PASS \| 1\.6c \|$",
+                     sheet, re.M)
     assert re.search(r"^\| furdrv_core \| signoff run signoff/furdrv_core\.toml --release \| \d{4}-\d\d-\d\d \| SIGNOFF PASS \| 1\.6c \|$",
                      sheet, re.M)
+
+
+def test_datasheet_macro_areas_and_pins(tmp_path, monkeypatch):
+    root = sheet_case(tmp_path, monkeypatch)
+    assert docs.main(["datasheet"] + RUNS) == 0
+    sheet = (root / "doc" / "datasheet.md").read_text()
+    lines = [line for line in sheet.splitlines() if line.startswith("| settling |")]
+    assert lines == ["| settling | core extracted, the rest schematic | at most 390 uV | 2.089 uV | 28.90 uV |",
+                     "| settling | whole macro extracted | at most 390 uV | 2.301 uV | 31.00 uV |"]
+    assert "| noise | whole macro extracted | at most 150 uV rms | 76.88 uV rms | 78.45 uV rms |" in sheet
+    # 72,581 + 570 + 6,013 + 12,400 = 91,563 um2 of cells in 100,000 um2
+    assert "| furdrv (whole macro) | 100,000 um2 |" in sheet
+    assert row_of(sheet, "utilization") == "| utilization: the four cells' boxes over the macro's | 91.6 % |"
+    assert row_of(sheet, "INP") == "| INP | input | analog | met3 | bottom | 210.60 |"
+    assert row_of(sheet, "TRIM0") == "| TRIM0 | input | signal | met3 | left | 140.60 |"
+    assert "400.00 um wide and 250.00 um tall" in sheet
 
 
 def test_datasheet_offset_and_model_tables(tmp_path, monkeypatch):
@@ -204,8 +223,14 @@ def _replace(path, old, new):
      "no marker for the table run"),
     (lambda root: _replace(root / "README.md", "<!-- table: results -->\n", ""),
      "README.md needs exactly one <!-- table: results -->"),
+    (lambda root: shutil.rmtree(root / "runs" / "furdrv_macro"), "run folder runs/furdrv_macro is missing"),
+    (lambda root: _replace(root / "runs" / "furdrv_fbnet" / "report.json", "furdrv_fbnet.area_um2", "area"),
+     "records no furdrv_fbnet.area_um2"),
+    (lambda root: _replace(root / "lef" / "furdrv.lef", "RECT 0.000 140.000 1.200 141.200", "RECT 5.000 140.000 6.200 141.200"),
+     "the pin TRIM0 is not on the macro's boundary"),
+    (lambda root: _replace(root / "lef" / "furdrv.lef", "END LIBRARY", ""), "no END LIBRARY"),
 ], ids=["run_folder", "values_csv", "not_a_number", "row_not_in_limits", "unknown_marker", "missing_marker",
-        "readme_marker"])
+        "readme_marker", "macro_run", "leaf_area", "pin_off_boundary", "lef_end"])
 def test_datasheet_refuses_bad_inputs(tmp_path, monkeypatch, capsys, change, message):
     root = sheet_case(tmp_path, monkeypatch)
     change(root)

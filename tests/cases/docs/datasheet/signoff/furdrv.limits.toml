@@ -1,4 +1,4 @@
-# written by hand: two corners and five rows of the limits
+# written by hand: two corners and six rows of the limits
 kind = "models"
 
 [[corner]]
@@ -19,6 +19,13 @@ figure = "settle.error_uv"
 max = 390
 unit = "uV"
 about = "differential error at 250 ns (extracted core)"
+
+[[spec]]
+name = "noise"
+figure = "noise.vn_uv"
+max = 150
+unit = "uV rms"
+about = "differential noise on the sampling capacitor (extracted core)"
 
 [[spec]]
 name = "offset_trimmed"

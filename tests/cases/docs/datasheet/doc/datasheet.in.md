@@ -8,6 +8,14 @@ Hand-written text.
 
 <!-- table: core -->
 
+<!-- table: macro -->
+
+<!-- table: areas -->
+
+## Pins
+
+<!-- table: pins -->
+
 ## Offset
 
 <!-- table: offset -->
