@@ -23,7 +23,8 @@ sizer: setup
 	mkdir -p build
 	python3 -m furdrv.sizer | tee build/sizer.txt
 
-# every drawn cell, one script each, or one cell alone with CELL=furdrv_fbnet
+# every drawn cell, one script each, or one cell alone with CELL=furdrv_fbnet;
+# drawing furdrv also writes its LEF into build/lef
 DRAWN := $(filter-out primitives,$(basename $(notdir $(wildcard layout/*.tcl))))
 layout:
 	mkdir -p build/gds
@@ -33,8 +34,9 @@ layout:
 	  test -s build/gds/$$cell.gds || { tail -20 build/gds/$$cell.log; echo "Magic wrote no build/gds/$$cell.gds" >&2; exit 1; }; \
 	done
 
-# the committed picture of the drawn core
+# the committed pictures of the whole macro and of the core
 picture: layout
+	python3 layout/picture.py build/gds/furdrv.gds doc/furdrv.png 1400
 	python3 layout/picture.py build/gds/furdrv_core.gds doc/furdrv_core.png 1400
 
 signoff: setup sizer layout
