@@ -218,6 +218,18 @@ def read_specs(root, config_path):
     return config, corners, specs
 
 
+def extraction(config):
+    """How signoff/furdrv.toml's netlist is made: "extracted cells" where every leaf is drawn,
+    "extracted core" where only the core is, and "" for the schematic."""
+    cells = {cell["name"]: cell for cell in config.get("cell", [])}
+    library = config.get("library", {})
+    drawn = [name for name in LEAVES if "layout" in cells.get(name, {})
+             or (name in library.get("cells", []) and "layout" in library)]
+    if len(drawn) == len(LEAVES):
+        return "extracted cells"
+    return "extracted core" if CORE in drawn else ""
+
+
 def core_is_drawn(config):
     """True where the configuration simulates the core from its layout."""
     cells = {cell["name"]: cell for cell in config.get("cell", [])}
@@ -294,7 +306,7 @@ def characteristics_rows(specs, corners, values, drawn, label="values.csv", limi
         if spec["figure"].startswith("model."):
             source = "model"
         else:
-            source = "extracted core" if drawn else "schematic"
+            source = "extracted core" if drawn is True else (drawn or "schematic")
         rows.append([_parameter(spec), _limit(spec)] + cells + [source])
     return rows
 
@@ -311,6 +323,12 @@ def characteristics_table(specs, corners, run, config_path, drawn, mixed=True):
     table = _table(["parameter", "limit"] + corners + ["source"], rows)
     if not (drawn and mixed):
         return table
+    if drawn == "extracted cells":
+        return table + """
+
+Note that "extracted cells" means each of furdrv_core, furdrv_bias, furdrv_fbnet and furdrv_filter
+from its own extraction, without the wiring between them, which the whole macro's extraction adds.
+signoff's `spec/values.csv` labels such a netlist of parts "schematic"."""
     return table + f"""
 
 Note that "extracted core" means {CORE} from its extraction, with the bias, feedback network and
@@ -534,7 +552,7 @@ def write_datasheet(run_folder, core_folder, template, output, readme, root=".",
             raise ReportError(f"the rows {name} and {name}_macro must be in signoff/furdrv.toml and signoff/furdrv_macro.toml")
         pairs.append((by_name[name], macro_by_name[f"{name}_macro"]))
 
-    results = characteristics_table(specs, corners, run, "signoff/furdrv.toml", core_is_drawn(config))
+    results = characteristics_table(specs, corners, run, "signoff/furdrv.toml", extraction(config))
     tables = {
         "characteristics": results,
         "core": core_table(core_specs, core_corners, core_run, "signoff/furdrv_core.toml", core_is_drawn(core_config)),

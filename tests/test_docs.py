@@ -204,6 +204,18 @@ def test_datasheet_source_is_schematic_without_a_drawn_core():
     assert rows["sndr_model"][-1] == "model"
 
 
+def test_datasheet_source_names_the_drawn_leaves():
+    config, corners, specs = docs.read_specs(SHEET, "signoff/furdrv.toml")
+    assert docs.extraction(config) == "extracted core"
+    config["library"]["layout"] = "build/gds/{cell}.gds"
+    config["library"]["cells"] = ["furdrv_bias", "furdrv_fbnet"]
+    assert docs.extraction(config) == "extracted core"
+    config["library"]["cells"].append("furdrv_filter")
+    assert docs.extraction(config) == "extracted cells"
+    config["cell"][0].pop("layout")
+    assert docs.extraction(config) == ""
+
+
 def _replace(path, old, new):
     text = path.read_text()
     assert old in text

@@ -68,11 +68,27 @@ The trim DAC steers unit currents between the folding nodes. The production rout
 
 ## Layout
 
-The OTA, its CMFB and the trim DAC are drawn as one core by a Magic script that calls the kit's device generators, with a common-centroid cross-quad input pair (1008/0.85 um a side in 72 fingers, sized for trim yield), interdigitated folding sinks and PMOS cascode mirrors with dummies, a common-centroid CMFB error amplifier and the 63 trim units in a common-centroid array with a dummy ring. The bias, feedback network and filter lie outside the drawn core and are simulated as schematic. The core is signed off on its own, with its common-mode margin judged on its extraction, and the area is that of its bounding box.
+The macro is drawn whole: the core (OTA, CMFB and trim DAC) across the top, and below it, from left to right, the bias, the feedback network and the filter, each a cell of its own drawn by its own Magic script from one shared file of drawing primitives. The feedback network sits under the input pair's gates, so that the summing nodes VIP and VIN run a few microns straight up and mirror each other. A channel of metal2 tracks between the core and the row below joins the cells, one track a net, with metal3 risers from the pins. The supplies run on metal4 straps sized to the kit's electromigration figures, and every pin lies on the boundary, signals on metal3 and supplies on metal4. The macro has one VSS, which taps the substrate.
+
+Each cell is signed off on its own (DRC, LVS and one row on that cell alone), and the whole macro again on its own extraction, where the settling and noise rows are held at every corner. The table below gives both extractions side by side: the first is that of signoff/furdrv.toml, which simulates each cell from its own extraction and so leaves out the wiring between the cells, and the second that of the whole macro.
+
+<!-- table: macro -->
+
+The core's own configuration judges its common-mode margin on its extraction:
 
 <!-- table: core -->
 
-![furdrv_core](furdrv_core.png)
+Areas are those of each cell's bounding box, and the utilization is the share of the macro's box that the four cells' boxes cover.
+
+<!-- table: areas -->
+
+![furdrv](furdrv.png)
+
+## Pin placement
+
+Written from the LEF that Magic writes (`lef write -hide`), so that it agrees with the abstract an integrator places. The Verilog stub `verilog/furdrv.v` has the same pins, with VDD and VSS under `USE_POWER_PINS`.
+
+<!-- table: pins -->
 
 ## Model
 
