@@ -19,10 +19,4 @@ xr_fn2 fbn_mid VON VSS sky130_fd_pr__res_high_po w=2.85 l=20.66
 * before the crossover; 2 pF left 63.0 deg and 2.74 pF 67.5 deg of differential margin at ss_hot_rc_low
 xc_fp VIN VOP sky130_fd_pr__cap_mim_m3_1 w=37 l=37 $ 2.74 pF, bottom plate on the output
 xc_fn VIP VON sky130_fd_pr__cap_mim_m3_1 w=37 l=37 $ as xc_fp
-
-* estimated wire loads
-c_wvin VIN VSS 30f $ long run from the array to the pair's gates
-c_wvip VIP VSS 30f
-c_wbot_p VOP VSS 40f $ C_F bottom plates
-c_wbot_n VON VSS 40f
 .ends furdrv_fbnet
