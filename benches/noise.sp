@@ -43,23 +43,9 @@ echo "cm_check_mv = $&cm_check_mv"
 delete all
 noise v(CP,CN) vsp dec 40 1k 100meg 1
 
-* Every res_high_po unit must show up in the summary, or the resistors are silent in this model set.
-let feedback = 0
-foreach unit inp1 inp2 fp1 fp2 inn1 inn2 fn1 fn2
-  let feedback = feedback + onoise_total_r.xdut.xfbnet.xr_{$unit}.rbody^2 + onoise_total_r.xdut.xfbnet.xr_{$unit}.rhead^2
-end
-let filter = 0
-foreach unit fltp fltn
-  let filter = filter + onoise_total_r.xdut.xfilter.xr_{$unit}.rbody^2 + onoise_total_r.xdut.xfilter.xr_{$unit}.rhead^2
-end
-let vn_fbnet_uv = 1e6*sqrt(feedback)
-let vn_filter_uv = 1e6*sqrt(filter)
-echo "vn_fbnet_uv = $&vn_fbnet_uv"
-echo "vn_filter_uv = $&vn_filter_uv"
-if vn_fbnet_uv < 10
-  echo "the feedback resistors give $&vn_fbnet_uv uV rms: res_high_po noise is missing"
-  quit 1
-end
+* every integrated contribution, for the post script's check that the res_high_po units make noise
+set filetype=ascii
+write noise_parts.txt
 
 let vn_uv = 1e6*onoise_total
 echo "vn_uv = $&vn_uv"

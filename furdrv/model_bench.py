@@ -120,19 +120,16 @@ set numdgt=10
 op
 """ + CM_CHECK + """delete all
 noise v(CP,CN) vsp dec 40 1k 100meg 1
-let filter = 0
-foreach unit fltp fltn
-  let filter = filter + onoise_total_r.xdut.xfilter.xr_{$unit}.rbody^2 + onoise_total_r.xdut.xfilter.xr_{$unit}.rhead^2
-end
+set filetype=ascii
+write noise_parts.txt
 let switches = 0
 foreach gate xswp xswn
   let switches = switches + onoise_total.m.xcdac.{$gate}.xmn.msky130_fd_pr__nfet_01v8_lvt^2
   let switches = switches + onoise_total.m.xcdac.{$gate}.xmp.msky130_fd_pr__pfet_01v8_lvt^2
 end
 let noise_total = onoise_total
-let noise_filter = sqrt(filter)
 let noise_switches = sqrt(switches)
-print noise_total noise_filter noise_switches
+print noise_total noise_switches
 setplot noise1
 set wr_singlescale
 set wr_vecnames
@@ -496,6 +493,17 @@ def load_caps(count=10):
     return "\n".join(lines)
 
 
+def filter_noise(folder):
+    """R_FLT's noise on the CDAC, from every res_high_po contribution under the filter's instance;
+    an extracted filter renumbers its devices, so they are found by the instance's path."""
+    parts = post.read_raw_point(folder / "noise_parts.txt")
+    squares = [value ** 2 for name, value in parts.items()
+               if name.startswith("onoise_total_r.xdut.xfilter.") and name.endswith((".rbody", ".rhead"))]
+    if not squares:
+        raise BenchError("noise: no res_high_po contribution under xdut.xfilter, so R_FLT's noise can't be taken out")
+    return math.sqrt(sum(squares))
+
+
 def block_parameters(folder, header, netlist, temperature):
     """Every model parameter from its own block deck at this corner."""
     passives = simulate(folder, "passives", deck("R_FLT, C_FLT, C_DAC and the switch at the corner", header, netlist,
@@ -510,7 +518,7 @@ def block_parameters(folder, header, netlist, temperature):
                                   SLEW_CONTROL))
 
     total = read(noise, "noise_total", "noise")
-    passive = math.hypot(read(noise, "noise_filter", "noise"), read(noise, "noise_switches", "noise"))
+    passive = math.hypot(filter_noise(folder), read(noise, "noise_switches", "noise"))
     if passive >= total:
         raise BenchError(f"noise: the filter and switches give {passive:.4g} V of {total:.4g} V, leaving no amplifier part")
     open_switch = read(passives, "c_switch_open", "passives")

@@ -95,7 +95,55 @@ def stb(folder):
     return {"pm_deg": margin, "f_unity_mhz": f_unity / 1e6, "lead_below_deg": lead}
 
 
-KINDS = {"settle": settle, "thd": thd, "thd_nyquist": thd_nyquist, "function": function, "stb": stb}
+def read_raw_point(path):
+    """Every vector of a one-point ASCII rawfile (ngspice's write with filetype=ascii), by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        start, values = lines.index("Variables:"), lines.index("Values:")
+    except ValueError:
+        raise ValueError(f"{path} has no Variables or Values section") from None
+    names = []
+    for line in lines[start + 1:values]:
+        words = line.split()
+        if len(words) != 3 or words[0] != str(len(names)):
+            raise ValueError(f"{path}: cannot read the variable line {line!r}")
+        names.append(words[1].removeprefix("v(").removesuffix(")"))
+    numbers = " ".join(lines[values + 1:]).split()
+    if len(numbers) != len(names) + 1 or numbers[0] != "0":
+        raise ValueError(f"{path} holds {len(numbers) - 1} values for {len(names)} variables")
+    try:
+        return dict(zip(names, map(float, numbers[1:])))
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+
+
+# A kit whose res_high_po makes no noise would leave the resistors' share far below this.
+RESISTOR_NOISE_FLOOR_UV = 10.0
+
+
+def noise(folder):
+    """The res_high_po units' share of the output noise: all of them, and by block where the
+    netlist keeps the blocks (an extraction of the whole macro is flat)."""
+    parts = read_raw_point(folder / "noise_parts.txt")
+    groups = {"vn_resistors_uv": "", "vn_fbnet_uv": "xdut.xfbnet.", "vn_filter_uv": "xdut.xfilter."}
+    sums = dict.fromkeys(groups, 0.0)
+    for name, value in parts.items():
+        if not name.startswith("onoise_total_r.") or not name.endswith((".rbody", ".rhead")):
+            continue
+        for figure, prefix in groups.items():
+            if name.startswith("onoise_total_r." + prefix):
+                sums[figure] += value ** 2
+    figures = {figure: 1e6 * float(np.sqrt(total)) for figure, total in sums.items()
+               if figure == "vn_resistors_uv" or total > 0}
+    if figures["vn_resistors_uv"] < RESISTOR_NOISE_FLOOR_UV:
+        raise ValueError(f"the res_high_po units give {figures['vn_resistors_uv']:.3g} uV rms: their noise is missing")
+    return figures
+
+
+KINDS = {"settle": settle, "thd": thd, "thd_nyquist": thd_nyquist, "function": function, "stb": stb, "noise": noise}
 
 
 def main(arguments):

@@ -13,6 +13,7 @@ FILES = {
     "thd_nyquist": ["thd.txt"],
     "function": ["function.txt", "resistors.txt"],
     "stb": ["stb.txt"],
+    "noise": ["noise_parts.txt"],
 }
 
 
@@ -48,6 +49,9 @@ def post(kind, folder):
     # 180 - atan(30000) - 30 = 60.002 deg at 30 MHz, read from 20 points a decade; below the
     # crossover the phase above -180 deg is least at the last point, 28.18 MHz: 180 - atan(28184) - atan(0.5425) = 61.52 deg
     ("stb", {"pm_deg": (60.0, 0.02), "f_unity_mhz": (30.0, 0.03), "lead_below_deg": (61.52, 0.01)}),
+    # resistors: sqrt(30^2 + 30^2 + 8^2 + 6^2) = 43.59 uV; feedback 42.43, filter 10 uV; the thermal
+    # part of a unit and the transistor are left out
+    ("noise", {"vn_resistors_uv": (43.589, 0.001), "vn_fbnet_uv": (42.426, 0.001), "vn_filter_uv": (10.0, 0.001)}),
 ])
 def test_good_file(tmp_path, kind, expected):
     code, figures, error = post(kind, stage("good", kind, tmp_path))
@@ -73,7 +77,7 @@ def test_low_frequency_record_read_near_nyquist(tmp_path):
 
 
 GARBLED = [(case, kind) for case in ("missing_column", "text_in_number", "empty") for kind in FILES]
-GARBLED += [("short", "thd"), ("short", "thd_nyquist"), ("short", "function"), ("no_resistors", "function"), ("nothing", "settle")]
+GARBLED += [("quiet", "noise"), ("short", "noise"), ("short", "thd"), ("short", "thd_nyquist"), ("short", "function"), ("no_resistors", "function"), ("nothing", "settle")]
 
 
 @pytest.mark.parametrize("case, kind", GARBLED)
@@ -89,5 +93,5 @@ def test_without_folder_or_kind():
     done = subprocess.run([sys.executable, "-m", "furdrv.post", "settle"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
     assert done.returncode != 0 and "SIGNOFF_DIR" in done.stderr
-    done = subprocess.run([sys.executable, "-m", "furdrv.post", "noise"], cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", "furdrv.post", "ripple"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0 and "usage" in done.stderr

@@ -113,6 +113,26 @@ def main():
     write("short", "function.txt", ["time", "v_in", "v_out"], function_rows()[:15])
     write("no_resistors", "function.txt", ["time", "v_in", "v_out"], function_rows())
 
+    # noise parts as ngspice writes a one-point plot with filetype=ascii: two feedback units of
+    # 30 uV, a filter unit of 10 uV in two parts, and a transistor that is no resistor
+    parts = [("onoise_total", 80e-6), ("onoise_total_r.xdut.xfbnet.x1.x0.rbody", 30e-6),
+             ("onoise_total_r.xdut.xfbnet.x1.x0.rbody_thermal", 30e-6), ("onoise_total_r.xdut.xfbnet.x3.x0.rbody", 30e-6),
+             ("onoise_total_r.xdut.xfilter.x2.x0.rbody", 8e-6), ("onoise_total_r.xdut.xfilter.x2.x0.rhead", 6e-6),
+             ("onoise_total.m.xdut.xcore.x5.msky130_fd_pr__nfet_01v8", 50e-6)]
+    write_text("good", "noise_parts.txt", raw_point(parts))
+    write_text("quiet", "noise_parts.txt", raw_point([(name, value * 1e-3) for name, value in parts]))
+    write_text("text_in_number", "noise_parts.txt", raw_point(parts).replace("3.00000000e-05", "3.0000000Oe-05", 1))
+    write_text("empty", "noise_parts.txt", "")
+    write_text("short", "noise_parts.txt", raw_point(parts).rsplit("\n", 2)[0] + "\n")
+
+
+def raw_point(parts):
+    lines = ["Title: * a noise case", "Plotname: Integrated Noise", "Flags: real",
+             f"No. Variables: {len(parts)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\tv({name})\tvoltage" for index, (name, _) in enumerate(parts)]
+    lines += ["Values:", f" 0\t{parts[0][1]:.8e}"] + [f"\t{value:.8e}" for _, value in parts[1:]]
+    return "\n".join(lines) + "\n"
+
 
 if __name__ == "__main__":
     main()
