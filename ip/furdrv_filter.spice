@@ -25,8 +25,4 @@ xc_fd13 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xc_fd14 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xc_fd15 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xc_fd16 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-
-* estimated wire loads
-c_wvop VOP VSS 30f $ route from the core to the filter
-c_wvon VON VSS 30f
 .ends furdrv_filter
