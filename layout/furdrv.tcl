@@ -1,4 +1,4 @@
-# furdrv: the macro, with the core above a row of the bias, the feedback network and the filter
+# furdrv: the macro, with the core above the feedback network, the filter and the bias
 source [file join [file dirname [info script]] primitives.tcl]
 
 use furdrv_core.tcl
@@ -6,140 +6,202 @@ use furdrv_bias.tcl
 use furdrv_fbnet.tcl
 use furdrv_filter.tcl
 
-# The leaves face the core across a channel of metal2 tracks, one a net, with metal3
-# risers from the pins. Nets listed together share a track, because their spans don't
-# meet. Nets that end on the left edge carry their track there to a metal3 pin.
+# The feedback network and, under it, the filter are centred on the input pair's axis, so
+# the summing nodes run straight up to the pair's gates and the outputs are mirror images.
+# The bias hangs left of them. A channel of metal2 tracks, one a net, joins the cells below
+# the core; nets listed together share a track, because their spans don't meet.
 set ::channel {
-    {CMCY}
-    {VOCM}
-    {TRIM0} {TRIM1} {TRIM2} {TRIM3} {TRIM4} {TRIM5}
-    {VBN}
-    {VCN} {VBP} {VCP}
-    {VDD}
-    {VOP VON}
-    {VIP VIN}
+    {CMCY TRIM5} {VOCM} {TRIM0} {TRIM1} {TRIM2} {TRIM3} {TRIM4}
+    {VBN} {VCN} {VBP} {VCP} {VDD} {VSS} {VON} {VOP}
 }
-set ::track_pitch 2.0
-set ::left_edge_pins {VOCM TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBIAS}
+set ::pitch 2.0
+set ::edge_pins {VOCM TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBIAS}
 
-# macro pins: name, direction and use
+# Supply straps in metal4, 4 um wide: 27 mA at the kit's 6.8 mA/um against the core's
+# 1.2 mA in track and its kick-back peaks, and room for a via3 array where they land.
+set ::strap 4.0
+
+# macro pins: name, use and class
 set ::macro_pins {
-    INP input analog  INN input analog  OUTP output analog  OUTN output analog
-    VOCM input analog  IBIAS input analog
-    TRIM5 input signal  TRIM4 input signal  TRIM3 input signal
-    TRIM2 input signal  TRIM1 input signal  TRIM0 input signal
+    INP analog input  INN analog input  OUTP analog output  OUTN analog output
+    VOCM analog input  IBIAS analog input
+    TRIM5 signal input  TRIM4 signal input  TRIM3 signal input
+    TRIM2 signal input  TRIM1 signal input  TRIM0 signal input
+    VDD power inout  VSS ground inout
 }
 
-# the centre x of a placed cell's pin
-proc pin_x {cell name} {
+proc macro_pin {net} {
+    set entry [lsearch -exact $::macro_pins $net]
+    return [lrange $::macro_pins [expr {$entry + 1}] [expr {$entry + 2}]]
+}
+
+# a placed cell's pin: its rectangle, and its centre in x
+proc pin_box {cell name} {
     lassign [lindex [pin_at $cell $name $::at($cell,x) $::at($cell,y)] 0] layer x1 y1 x2 y2
+    return [list $x1 $y1 $x2 $y2]
+}
+proc pin_x {cell name} {
+    lassign [pin_box $cell $name] x1 y1 x2 y2
     return [expr {($x1 + $x2) / 2.0}]
 }
 
-proc pin_box {cell name} {
-    return [lrange [lindex [pin_at $cell $name $::at($cell,x) $::at($cell,y)] 0] 1 end]
+# metal3 from a pin (or any box) to a metal2 run at y, with vias where they meet
+proc riser {box y} {
+    lassign $box x1 y1 x2 y2
+    rect metal3 $x1 [expr {min($y1, $y - 0.5)}] $x2 [expr {max($y2, $y + 0.5)}]
+    vias via2 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
 }
 
-# a metal3 riser from a pin to a track, with a via array where they meet
-proc riser {box track_y track_half} {
-    lassign $box x1 y1 x2 y2
-    rect metal3 $x1 [expr {min($y1, $track_y - $track_half)}] $x2 [expr {max($y2, $track_y + $track_half)}]
-    vias via2 $x1 [expr {$track_y - $track_half}] $x2 [expr {$track_y + $track_half}]
+# a metal2 run at y from x1 to x2
+proc run {x1 x2 y} {
+    rect metal2 [expr {min($x1, $x2)}] [expr {$y - 0.5}] [expr {max($x1, $x2)}] [expr {$y + 0.5}]
+}
+
+# a strap's landing: metal2 at y, up through metal3 to the metal4 strap centred at x
+proc landing {x y} {
+    set half [expr {$::strap / 2.0}]
+    rect metal2 [expr {$x - $half}] [expr {$y - 0.5}] [expr {$x + $half}] [expr {$y + 0.5}]
+    rect metal3 [expr {$x - $half}] [expr {$y - 0.5}] [expr {$x + $half}] [expr {$y + 0.5}]
+    vias via2 [expr {$x - $half}] [expr {$y - 0.5}] [expr {$x + $half}] [expr {$y + 0.5}]
+    vias via3 [expr {$x - $half}] [expr {$y - 0.5}] [expr {$x + $half}] [expr {$y + 0.5}]
 }
 
 proc draw_furdrv {} {
     foreach cell {furdrv_core furdrv_bias furdrv_fbnet furdrv_filter} {
-        set bounds($cell) [draw $cell]
-    }
-    foreach cell {furdrv_bias furdrv_fbnet furdrv_filter} {
-        lassign $bounds($cell) x1 y1 x2 y2
+        lassign [draw $cell] x1 y1 x2 y2
+        set box($cell) [list $x1 $y1 $x2 $y2]
         set width($cell) [expr {$x2 - $x1}]
         set height($cell) [expr {$y2 - $y1}]
     }
 
-    # rows: the pins' band at the bottom, the leaves, the channel, the core
-    set pin_band 6.0
-    set leaf_bottom $pin_band
-    set leaf_top [expr {$leaf_bottom + max($height(furdrv_bias), $height(furdrv_fbnet), $height(furdrv_filter))}]
+    # rows, from the bottom: the pins' band, the filter, the gap, the feedback network, the channel, the core
+    set band 4.0
+    set gap 8.0
+    set column_top [expr {$band + $height(furdrv_filter) + $gap + $height(furdrv_fbnet)}]
+    set channel_bottom [expr {$column_top + 1.0}]
+    set channel_top [expr {$channel_bottom + [llength $::channel] * $::pitch + 8.0}]
 
-    # leaves hang from the channel, so their risers are short
-    set tracks [llength $::channel]
-    set channel_bottom [expr {$leaf_top + 2.0}]
-    set channel_top [expr {$channel_bottom + $tracks * $::track_pitch + 2.0}]
-
-    # the core, its lower-left corner on the channel's top and 4 um in from the left edge
-    lassign $bounds(furdrv_core) x1 y1 x2 y2
-    set ::at(furdrv_core,x) [expr {4.0 - $x1}]
+    # the core 6 um in from the left edge, whose pins its tracks reach
+    lassign $box(furdrv_core) x1 y1 x2 y2
+    set ::at(furdrv_core,x) [expr {6.0 - $x1}]
     set ::at(furdrv_core,y) [expr {$channel_top - $y1}]
-
-    # The feedback network's axis sits under the pair's gates, so both summing nodes
-    # run straight up; the bias sits left of it, the filter right.
     set axis [expr {([pin_x furdrv_core VIP] + [pin_x furdrv_core VIN]) / 2.0}]
-    lassign $bounds(furdrv_fbnet) x1 y1 x2 y2
-    set ::at(furdrv_fbnet,x) [expr {$axis - ($x1 + $x2) / 2.0}]
-    set ::at(furdrv_fbnet,y) [expr {$leaf_top - $y2}]
-    lassign $bounds(furdrv_bias) x1 y1 x2 y2
-    set ::at(furdrv_bias,x) [expr {$::at(furdrv_fbnet,x) + [lindex $bounds(furdrv_fbnet) 0] - 6.0 - $x2}]
-    set ::at(furdrv_bias,y) [expr {$leaf_top - $y2}]
-    lassign $bounds(furdrv_filter) x1 y1 x2 y2
-    set ::at(furdrv_filter,x) [expr {$::at(furdrv_fbnet,x) + [lindex $bounds(furdrv_fbnet) 2] + 6.0 - $x1}]
-    set ::at(furdrv_filter,y) [expr {$leaf_top - $y2}]
+
+    foreach {cell top} [list furdrv_fbnet $column_top furdrv_filter [expr {$band + $height(furdrv_filter)}]] {
+        lassign $box($cell) x1 y1 x2 y2
+        set ::at($cell,x) [expr {$axis - ($x1 + $x2) / 2.0}]
+        set ::at($cell,y) [expr {$top - $y2}]
+    }
+    set column_left [expr {$axis - max($width(furdrv_fbnet), $width(furdrv_filter)) / 2.0}]
+    set column_right [expr {2 * $axis - $column_left}]
+    set vdd_x [expr {$column_left - 5.0 - $::strap / 2.0}]
+    set vss_x [expr {$column_right + 5.0 + $::strap / 2.0}]
+    lassign $box(furdrv_bias) x1 y1 x2 y2
+    set ::at(furdrv_bias,x) [expr {$vdd_x - $::strap / 2.0 - 6.0 - $x2}]
+    set ::at(furdrv_bias,y) [expr {$column_top - $y2}]
     foreach cell {furdrv_core furdrv_bias furdrv_fbnet furdrv_filter} {
         place $cell $::at($cell,x) $::at($cell,y)
     }
 
-    # pins of each net: those on the core face down, those on the leaves face up
+    # summing nodes: straight up from the network to the pair's gates
+    foreach net {VIP VIN} {
+        lassign [pin_box furdrv_core $net] x1 y1 x2 y2
+        lassign [pin_box furdrv_fbnet $net] x3 y3 x4 y4
+        rect metal3 [expr {min($x1, $x3)}] $y3 [expr {max($x2, $x4)}] $y2
+    }
+
+    # the channel's tracks, the first nearest the core
     set ends(CMCY) {{furdrv_core CMCY} {furdrv_core CMCX}}
     foreach net {VOCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5} { set ends($net) [list [list furdrv_core $net]] }
     set ends(VBN) {{furdrv_core VBN} {furdrv_bias IBIAS}}
     foreach net {VCN VBP VCP} { set ends($net) [list [list furdrv_core $net] [list furdrv_bias $net]] }
     set ends(VDD) {{furdrv_bias VDD}}
-    foreach net {VOP VON} { set ends($net) [list [list furdrv_core $net] [list furdrv_fbnet $net] [list furdrv_filter $net]] }
-    foreach net {VIP VIN} { set ends($net) [list [list furdrv_core $net] [list furdrv_fbnet $net]] }
+    set ends(VSS) {{furdrv_bias VSS}}
+    foreach net {VON VOP} { set ends($net) [list [list furdrv_core $net] [list furdrv_fbnet $net]] }
+    set reach(VDD) $vdd_x
+    set reach(VSS) $vss_x
+    set reach(VON) [expr {$column_left - 2.0}]
+    set reach(VOP) [expr {$column_right + 2.0}]
 
-    # tracks, the first nearest the core
-    set y [expr {$channel_top - 2.0 - $::track_pitch / 2.0}]
+    set y [expr {$channel_top - 4.0 - $::pitch / 2.0}]
     foreach group $::channel {
         foreach net $group {
             set xs {}
             foreach end $ends($net) {
-                lassign [pin_box {*}$end] x1 y1 x2 y2
-                riser [list $x1 $y1 $x2 $y2] $y 0.5
-                lappend xs $x1 $x2
+                set pin [pin_box {*}$end]
+                riser $pin $y
+                lappend xs [lindex $pin 0] [lindex $pin 2]
             }
-            if {$net in $::left_edge_pins || $net eq "VBN"} { lappend xs 0 }
+            if {[info exists reach($net)]} { lappend xs $reach($net) }
+            if {$net in $::edge_pins || $net eq "VBN"} { lappend xs 0 }
             set xs [lsort -real $xs]
-            rect metal2 [lindex $xs 0] [expr {$y - 0.5}] [lindex $xs end] [expr {$y + 0.5}]
+            run [lindex $xs 0] [lindex $xs end] $y
             set track($net) $y
         }
-        set y [expr {$y - $::track_pitch}]
+        set y [expr {$y - $::pitch}]
     }
 
-    # left-edge pins at the tracks' ends
-    foreach net $::left_edge_pins {
-        set source [expr {$net eq "IBIAS" ? "VBN" : $net}]
-        set y $track($source)
-        vias via2 0 [expr {$y - 0.5}] 1.2 [expr {$y + 0.5}]
+    # pins on the left edge at their tracks' ends
+    foreach net $::edge_pins {
+        set y $track([expr {$net eq "IBIAS" ? "VBN" : $net}])
+        riser [list 0 [expr {$y - 0.6}] 1.2 [expr {$y + 0.6}]] $y
         pin $net metal3 0 [expr {$y - 0.6}] 1.2 [expr {$y + 0.6}] {*}[macro_pin $net]
     }
 
-    # bottom-edge pins straight down from the leaves
-    foreach {cell net} {furdrv_fbnet INP furdrv_fbnet INN furdrv_filter OUTP furdrv_filter OUTN} {
-        lassign [pin_box $cell $net] x1 y1 x2 y2
+    # gap levels between the network and the filter, from the bottom: inputs, outputs, ground
+    set filter_top [expr {$band + $height(furdrv_filter)}]
+    set level_in [expr {$filter_top + 1.5}]
+    set level_out [expr {$filter_top + 3.7}]
+    set level_ground [expr {$filter_top + 5.9}]
+
+    # outputs: beside the network down to the gap, and across to the filter
+    foreach net {VON VOP} side {-1 1} {
+        set x [expr {$axis + $side * ($axis - $column_left + 2.0)}]
+        rect metal3 [expr {$x - 0.6}] [expr {$level_out - 0.5}] [expr {$x + 0.6}] [expr {$track($net) + 0.5}]
+        vias via2 [expr {$x - 0.6}] [expr {$track($net) - 0.5}] [expr {$x + 0.6}] [expr {$track($net) + 0.5}]
+        vias via2 [expr {$x - 0.6}] [expr {$level_out - 0.5}] [expr {$x + 0.6}] [expr {$level_out + 0.5}]
+        set pin [pin_box furdrv_filter $net]
+        riser $pin $level_out
+        run $x [expr {$side < 0 ? [lindex $pin 2] : [lindex $pin 0]}] $level_out
+    }
+
+    # inputs: out from under the network, then past the filter to the bottom edge
+    foreach net {INN INP} side {-1 1} {
+        set x [expr {$axis + $side * ($axis - $column_left + 2.0)}]
+        set pin [pin_box furdrv_fbnet $net]
+        riser $pin $level_in
+        run $x [expr {$side < 0 ? [lindex $pin 2] : [lindex $pin 0]}] $level_in
+        rect metal3 [expr {$x - 0.6}] 0 [expr {$x + 0.6}] [expr {$level_in + 0.5}]
+        vias via2 [expr {$x - 0.6}] [expr {$level_in - 0.5}] [expr {$x + 0.6}] [expr {$level_in + 0.5}]
+        pin $net metal3 [expr {$x - 0.6}] 0 [expr {$x + 0.6}] 1.2 {*}[macro_pin $net]
+    }
+
+    # filter outputs straight down
+    foreach net {OUTN OUTP} {
+        lassign [pin_box furdrv_filter $net] x1 y1 x2 y2
         rect metal3 $x1 0 $x2 $y1
         pin $net metal3 $x1 0 $x2 1.2 {*}[macro_pin $net]
     }
 
-    supplies
-}
+    # supplies: the core's straps jog out in the channel and run down beside the column
+    set half [expr {$::strap / 2.0}]
+    foreach net {VDD VSS} x [list $vdd_x $vss_x] {
+        lassign [pin_box furdrv_core $net] x1 y1 x2 y2
+        set jog [expr {$channel_top - 2.0}]
+        rect metal4 $x1 [expr {$jog - $half}] $x2 $y2
+        rect metal4 [expr {min($x1, $x - $half)}] [expr {$jog - $half}] [expr {max($x2, $x + $half)}] [expr {$jog + $half}]
+        rect metal4 [expr {$x - $half}] 0 [expr {$x + $half}] [expr {$jog + $half}]
+        landing $x $track($net)
+        pin $net metal4 [expr {$x - $half}] 0 [expr {$x + $half}] 2.0 {*}[macro_pin $net]
+    }
 
-proc macro_pin {net} {
-    set entry [lsearch -exact $::macro_pins $net]
-    return [list [lindex $::macro_pins [expr {$entry + 2}]] [lindex $::macro_pins [expr {$entry + 1}]]]
-}
-
-# supply straps: placeholder until the core's supply pins are final
-proc supplies {} {
+    # ground: the network's across the gap, the filter's along the bottom
+    set pin [pin_box furdrv_fbnet VSS]
+    riser $pin $level_ground
+    run [lindex $pin 0] $vss_x $level_ground
+    landing $vss_x $level_ground
+    lassign [pin_box furdrv_filter VSS] x1 y1 x2 y2
+    rect metal4 $x1 0 [expr {$vss_x + $half}] $y2
 }
 
 proc views_furdrv {} {

@@ -139,13 +139,13 @@ proc draw_furdrv_bias {} {
     rect metal3 [expr {$x - 0.3}] [expr {$nmos_gate - 0.3}] [expr {$x + 0.3}] $top
     pin IBIAS metal3 [expr {$x - 0.6}] [expr {$top - 1.2}] [expr {$x + 0.6}] $top analog input
 
-    # supplies: the substrate tap to the bottom edge, the well tap to the top
-    set x [expr {$left + 7 * $pitch + 0.5}]
-    vias via1 [expr {$x - 0.6}] 0.2 [expr {$x + 0.6}] 0.61
-    rect metal2 [expr {$x - 0.6}] 0.2 [expr {$x + 0.6}] 0.61
+    # supplies: the substrate tap and the well tap, both up to the top edge
+    set x 0.9
+    via1 $x 0.405
     via2 $x 0.405
-    rect metal3 [expr {$x - 0.6}] -1.5 [expr {$x + 0.6}] 0.7
-    pin VSS metal3 [expr {$x - 0.6}] -1.5 [expr {$x + 0.6}] -0.3 ground inout
+    rect metal3 [expr {$x - 0.6}] 0.105 [expr {$x + 0.6}] $top
+    pin VSS metal3 [expr {$x - 0.6}] [expr {$top - 1.2}] [expr {$x + 0.6}] $top ground inout
+    set x [expr {$left + 7 * $pitch + 0.5}]
     vias via1 [expr {$x - 0.6}] 19.8 [expr {$x + 0.6}] 20.21
     rect metal2 [expr {$x - 0.6}] 19.8 [expr {$x + 0.6}] 20.21
     via2 $x 20.005
