@@ -11,8 +11,7 @@ use furdrv_filter.tcl
 # The bias hangs left of them. A channel of metal2 tracks, one a net, joins the cells below
 # the core; nets listed together share a track, because their spans don't meet.
 set ::channel {
-    {CMCY TRIM5} {VOCM} {TRIM0} {TRIM1} {TRIM2} {TRIM3} {TRIM4}
-    {VBN} {VCN} {VBP} {VCP} {VDD} {VSS} {VON} {VOP}
+    {CMCY TRIM5} {VOCM VSS} {TRIM0 VON} {TRIM1 VOP} {TRIM2 VDD} {TRIM3 VCN} {TRIM4 VBP} {VBN} {VCP}
 }
 set ::pitch 2.0
 set ::edge_pins {VOCM TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBIAS}

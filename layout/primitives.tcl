@@ -94,6 +94,7 @@ proc draw {cell} {
     select top cell
     set bounds {}
     foreach value [box values] { lappend bounds [expr {$value * 0.005}] }
+    set ::bounds($cell) $bounds
     select clear
     set ::cell $outer
     if {$outer ne ""} {
@@ -103,9 +104,11 @@ proc draw {cell} {
     return $bounds
 }
 
-# an instance of a drawn cell with its origin at x y
+# an instance of a drawn cell with its origin at x y; getcell puts the cell's lower-left corner
+# at the box, so the box goes where that corner lands
 proc place {cell x y} {
-    box position [um $x] [um $y]
+    lassign $::bounds($cell) left bottom
+    box position [um [expr {$x + $left}]] [um [expr {$y + $bottom}]]
     getcell $cell
     select clear
 }
