@@ -87,13 +87,24 @@ The sizer (`make sizer`) bounds R_FLT five ways: settling, THD at 109 kHz, THD n
 |---|---|
 | `ip/` | one SPICE subcircuit a block: `furdrv`, `furdrv_core`, `furdrv_ota`, `furdrv_cmfb`, `furdrv_trim`, `furdrv_bias`, `furdrv_fbnet`, `furdrv_filter` |
 | `benches/` | ngspice decks, one per row group, and the bench CDAC |
-| `layout/` | `furdrv_core.tcl`, the Magic script of the drawn core and its three subcells, and the picture script |
+| `layout/` | one Magic script a drawn cell (`furdrv`, `furdrv_core`, `furdrv_ota`, `furdrv_cmfb`, `furdrv_trim`, `furdrv_bias`, `furdrv_fbnet`, `furdrv_filter`), the drawing primitives they share (`primitives.tcl`), and the picture script |
+| `verilog/` | `furdrv.v`, the blackbox stub for a netlist that places the macro |
 | `furdrv/` | sizer, trim search, the model and its bench, measurements, the generators of `doc/crossings.md`, `doc/margins.md`, the datasheet's tables and its plots |
-| `signoff/` | configurations (`furdrv`, `furdrv_core`, `crossings`), the copies of the locked limits, the pending list |
+| `signoff/` | configurations (see below), the copies of the locked limits, the pending list |
 | `doc/` | the datasheet and its template, design review, design notes, crossings and margins tables, the plots and the core's picture |
 | `tests/` | pytest, synthetic cases, planted faults |
 
 ## Sign-off and tests
+
+Each configuration in `signoff/` signs off one thing:
+
+| configuration | signs off |
+|---|---|
+| `furdrv.toml` | every row of the specification (its locked limits) and the project's own rows, at the four corners, with each of the four cells simulated from its own extraction |
+| `furdrv_core.toml` | the drawn core alone: DRC, LVS, the common-mode margin on its extraction, and the planted layout fault |
+| `furdrv_bias.toml`, `furdrv_fbnet.toml`, `furdrv_filter.toml` | each drawn cell alone: DRC, LVS and one row on that cell (the bias units' currents, the feedback ratio's mismatch, the filter's time constant) |
+| `furdrv_macro.toml` | the whole macro drawn and extracted as one cell: DRC, LVS, the LEF against the layout, its area, and the settling and noise rows at the four corners |
+| `crossings.toml` | the crossings of the specification's ranges that the four corners do not reach |
 
 The project needs `signoff`, its sign-off tool, on the PATH, together with ngspice, Magic and the sky130A kit under `$PDK_ROOT`. A run ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also lists each part that is not built yet.
 
@@ -108,8 +119,8 @@ make test       # the tests: sign-off, then pytest, then the pending list
 
 | target | does |
 |---|---|
-| `make layout` | draws the core into `build/gds/furdrv_core.gds`; `CELL=furdrv_ota` (or `furdrv_cmfb`, `furdrv_trim`) draws one subcell alone, with its own port labels |
-| `make picture` | writes `doc/furdrv_core.png` from the GDS |
+| `make layout` | draws every cell into `build/gds/`, and with `furdrv` the LEF into `build/lef/furdrv.lef`; `CELL=furdrv_fbnet` (or any other cell) draws one cell alone, with its own port labels |
+| `make picture` | writes `doc/furdrv.png` and `doc/furdrv_core.png` from the GDS |
 | `make crossings` | runs `signoff/crossings.toml` and writes `doc/crossings.md` |
 | `make margins` | runs the margins bench on the schematic at every corner and crossing and writes `doc/margins.md` |
 | `make datasheet` | fills `doc/datasheet.in.md` into `doc/datasheet.md` and rewrites the results table above, both from the runs of `make signoff` |
