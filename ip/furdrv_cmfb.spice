@@ -11,8 +11,8 @@ xc_sn cms VON sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ as xc_sp
 xm_tail srcs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16 $ 2 NMOS units, 20 uA for the mirror's gm; plain, no room for a cascode at 0.9 V input
 xm_eas drns cms srcs VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32 $ 80 um2 for 0.9 mV of pair offset; lvt keeps the tail saturated at slow_cold
 xm_ear drnr VOCM srcs VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32 $ as xm_eas
-xm_lds drns drns VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 7.5 um2 at 10 uA: mirror pole past 80 MHz, and drns sits near the level that xm_mir needs
-xm_ldr drnr drns VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xm_lds
+xm_lds drns drns VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1.5 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ 7.5 um2 at 10 uA: mirror pole past 80 MHz, and drns sits near the level that xm_mir needs
+xm_ldr drnr drns VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1.5 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ as xm_lds
 
 * PI lag on the high-impedance output: the CM error no longer depends on how well the
 * CMFB current matches what the folding nodes need, only on the error amplifier's offset

@@ -12,7 +12,7 @@ proc draw_furdrv_cmfb {} {
     set tail_x 48.5
     set ea_x 63.22
     set ea_y 9.0
-    set load_x 78.5
+    set load_x 77.1
     set rz_x 91.0
     set bus 137.2
     set band_x 92.945
@@ -110,34 +110,38 @@ proc draw_furdrv_cmfb {} {
     rect metal2 [expr {$x - 0.16}] 0.8 [expr {$x + 0.16}] 4.385
     via1 $x 4.225
 
-    # mirror loads, gates at the bottom, sources up to the lag band's tap
+    # mirror loads in two fingers a side, ABBA, gates at the bottom, sources up to the lag band's tap
     set load_l 1.5
+    set load_pitch 2.35
     set stripe [expr {$load_l / 2 + 0.145}]
-    foreach slot {0 1 2 3} role {dummy lds ldr dummy} {
-        set x [expr {$load_x + 3 * $slot}]
+    foreach slot {0 1 2 3 4 5} role {dummy lds ldr ldr lds dummy} {
+        set x [expr {$load_x + $load_pitch * $slot}]
         if {$role eq "dummy"} {
-            device load_dummy$slot sky130_fd_pr__pfet_01v8_lvt $x 15.8025 w 5 l $load_l nf 1 guard 0 topc 0 botc 1 \
+            device load_dummy$slot sky130_fd_pr__pfet_01v8_lvt $x 14.5525 w 2.5 l $load_l nf 1 guard 0 topc 0 botc 1 \
                 viagate 0 viasrc 0 viadrn 0
             rect li [expr {$x - $stripe - 0.085}] 12.9 [expr {$x + $stripe + 0.085}] 19.2
             continue
         }
-        device xm_$role sky130_fd_pr__pfet_01v8_lvt $x 15.8025 w 5 l $load_l nf 1 guard 0 topc 0 botc 1
-        rect metal1 [expr {$x - $stripe - 0.115}] 18.4 [expr {$x - $stripe + 0.115}] 19.35
+        device xm_${role}$slot sky130_fd_pr__pfet_01v8_lvt $x 14.5525 w 2.5 l $load_l nf 1 guard 0 topc 0 botc 1
+        rect metal1 [expr {$x - $stripe - 0.115}] 15.9 [expr {$x - $stripe + 0.115}] 19.35
+        if {$role eq "lds"} {
+            rect metal1 [expr {$x + $stripe - 0.115}] 12.965 [expr {$x + $stripe + 0.115}] 13.4
+        } else {
+            via1 [expr {$x + $stripe}] 14.0
+            rect metal2 [expr {$x + $stripe - 0.16}] 8.84 [expr {$x + $stripe + 0.16}] 14.16
+        }
     }
-    set lds [expr {$load_x + 3}]
-    set ldr [expr {$load_x + 6}]
-    rect metal1 [expr {$lds - $load_l / 2 + 0.02}] 12.965 [expr {$ldr + $load_l / 2 - 0.02}] 13.195
-    rect metal1 [expr {$lds + $stripe - 0.115}] 12.965 [expr {$lds + $stripe + 0.115}] 13.4
+    set lds [expr {$load_x + $load_pitch}]
+    set last [expr {$load_x + 4 * $load_pitch + $stripe + 0.115}]
+    rect metal1 [expr {$lds - $load_l / 2 + 0.02}] 12.965 $last 13.195
     via1 $lds 13.08
-    via1 [expr {$ldr + $stripe}] 14.0
-    rect nwell [expr {$load_x - 1.7}] 12.4 [expr {$load_x + 10.7}] 18.9
+    rect nwell [expr {$load_x - 1.2}] 12.4 [expr {$load_x + 5 * $load_pitch + 1.2}] 18.9
 
     # drains and sources of the pair
     rect metal2 [expr {$tail_x - 0.16}] 5.84 [expr {$ea_x + 9.32}] 6.16
     rect metal2 [expr {$ea_x - 7.03}] 11.84 [expr {$lds + 0.16}] 12.16
     rect metal2 [expr {$lds - 0.16}] 11.84 [expr {$lds + 0.16}] 13.24
     rect metal2 [expr {$drnr_x - 0.16}] 8.84 [expr {$rz_x + 0.16}] 9.16
-    rect metal2 [expr {$ldr + $stripe - 0.16}] 8.84 [expr {$ldr + $stripe + 0.16}] 14.16
 
     # CMC diode in the free corner left of the sense resistors: sources down to the tap,
     # drains and the gate bar joined in metal2, and CMC over to its pad in metal3

@@ -1,89 +1,139 @@
-# furdrv_core: OTA, CMFB and trim DAC side by side over one routing channel
+# furdrv_core: the CMFB stacked over the trim DAC, the OTA beside them, one routing channel below
 source [file join [file dirname [info script]] primitives.tcl]
 
 use furdrv_trim.tcl
 use furdrv_ota.tcl
 use furdrv_cmfb.tcl
 
-# Port pads of each subcell on its bottom edge: net in the core, and the pad's x range.
-set ::pads(furdrv_trim) {
-    TRIM5 1.48 2.68  TRIM4 17.08 18.28  TRIM3 32.68 33.88  TRIM2 48.28 49.48  TRIM1 63.88 65.08
-    TRIM0 79.48 80.68  VDD 94.98 97.38  VSS 110.58 112.98  VBP 133.28 134.48  VCP 135.28 136.48
-    FOLDP 145.88 147.08  FOLDN 148.88 150.08
-}
-set ::pads(furdrv_ota) {
-    FOLDP 2.24 3.44  FOLDN 5.24 6.44  VBP 10.74 11.94  VCP 27.14 28.34  VIP 48.14 49.34  VIN 51.34 52.54
-    VCN 59.56 60.76  VDD 63.14 65.54  VSS 68.14 70.54  VOP 74.74 75.94  VON 80.48 81.68  CMCX 84.74 85.94
-    VBN 87.74 88.94
-}
-set ::pads(furdrv_cmfb) {
-    VOP 19.395 20.595  VON 30.545 31.745  CMCY 35.700 36.900  VBN 47.255 48.455  VOCM 61.475 62.675
-    VDD 97.800 100.200  VSS 102.000 104.400
-}
-
-# Channel below the subcells: one metal2 track a net, metal3 drops from the pads. Nets whose
-# spans do not overlap share a track. The core's ports are the drops, carried to the bottom edge.
+# Channel tracks in metal2, top first: net and the track's y range. The pairs run on
+# adjacent tracks with a supply track on either side, so both halves see the same neighbours.
 set ::tracks {
-    FOLDP -2.5 -1.5  VOP -2.5 -1.5
-    FOLDN -4.5 -3.5  VON -4.5 -3.5
-    VBP -6.5 -5.5  VBN -6.5 -5.5
-    VCP -8.5 -7.5
-    VDD -12.5 -9.5
-    VSS -16.5 -13.5
+    VDD -2.0 -1.0
+    VOP -3.5 -2.5
+    VON -5.0 -4.0
+    VSS -6.5 -5.5
+    FOLDP -8.0 -7.0
+    FOLDN -9.5 -8.5
+    VDD -11.0 -10.0
+    VBP -12.5 -11.5
+    VCP -14.0 -13.0
+    VBN -15.5 -14.5
 }
 set ::ports {VDD VSS VIP VIN VOP VON VOCM VBN VCN VBP VCP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMCY CMCX}
-set ::channel_bottom -19.0
+set ::channel_bottom -17.0
 set ::cell_gap 4.0
 
+# Each subcell's pads: the pin's name in the cell and its net in the core. The first
+# pad listed of a port's net carries the port.
+set ::pads(furdrv_ota) {
+    VBP VBP VOP VOP VCP VCP FOLDP FOLDP VIP VIP VIN VIN FOLDN FOLDN VCN VCN VON VON CMC CMCX VBN VBN
+}
+set ::pads(furdrv_trim) {
+    TRIM5 TRIM5 TRIM4 TRIM4 TRIM3 TRIM3 TRIM2 TRIM2 TRIM1 TRIM1 TRIM0 TRIM0
+    VDD VDD VSS VSS VBP VBP VCP VCP FOLDP FOLDP FOLDN FOLDN
+}
+set ::pads(furdrv_cmfb) {
+    VOP VOP VON VON CMC CMCY VBN VBN VOCM VOCM VDD VDD VSS VSS
+}
+
 proc draw_furdrv_core {} {
-    # subcells, each in its own cell
-    set left 0.0
-    foreach cell {furdrv_trim furdrv_ota furdrv_cmfb} {
-        lassign [draw $cell] x1 y1 x2 y2
-        set offset($cell) [expr {$left - $x1}]
-        set left [expr {$left + $x2 - $x1 + $::cell_gap}]
-    }
-    foreach cell {furdrv_trim furdrv_ota furdrv_cmfb} {
-        place $cell $offset($cell) 0
+    # trim DAC at the origin, the CMFB over it flush right, the OTA beside both
+    lassign [draw furdrv_trim] x1 y1 x2 y2
+    set dx(furdrv_trim) [expr {-$x1}]
+    set dy(furdrv_trim) [expr {-$y1}]
+    set right [expr {$x2 - $x1}]
+    set top [expr {$y2 - $y1}]
+    lassign [draw furdrv_cmfb] x1 y1 x2 y2
+    set dx(furdrv_cmfb) [expr {$right - $x2}]
+    set dy(furdrv_cmfb) [expr {$top + $::cell_gap - $y1}]
+    lassign [draw furdrv_ota] x1 y1 x2 y2
+    set dx(furdrv_ota) [expr {$right + $::cell_gap - $x1}]
+    set dy(furdrv_ota) [expr {-$y1}]
+    foreach cell {furdrv_trim furdrv_cmfb furdrv_ota} {
+        place $cell $dx($cell) $dy($cell)
     }
 
-    # spans of the nets that have a track
-    foreach cell {furdrv_trim furdrv_ota furdrv_cmfb} {
-        foreach {net x1 x2} $::pads($cell) {
-            set x1 [expr {$x1 + $offset($cell)}]
-            set x2 [expr {$x2 + $offset($cell)}]
-            lappend drops($net) [list $x1 $x2]
+    # pads in core coordinates
+    set drops {}
+    foreach cell {furdrv_ota furdrv_trim furdrv_cmfb} {
+        foreach {name net} $::pads($cell) {
+            lassign [lindex [pin_at $cell $name $dx($cell) $dy($cell)] 0] layer x1 y1 x2 y2
+            lappend drops [list $cell $net $x1 $x2 $y1]
         }
     }
+
+    # Track spans: each net's pads, with both halves of a pair given the same span. Every
+    # track that passes under one of the OTA's output pads runs on under the other, so the
+    # two output drops cross the same tracks.
+    foreach drop $drops {
+        lassign $drop cell net x1 x2
+        if {![info exists span($net)]} { set span($net) [list $x1 $x2] }
+        lassign $span($net) left right
+        set span($net) [list [expr {min($left, $x1)}] [expr {max($right, $x2)}]]
+        if {$cell eq "furdrv_ota"} { set ota($net) [list $x1 $x2] }
+    }
+    foreach strap {VDD VSS} {
+        lassign [lindex [pin_at furdrv_ota $strap $dx(furdrv_ota) $dy(furdrv_ota)] 0] layer x1 y1 x2 y2
+        set supply($strap) [list $x1 $x2 $y2]
+        lassign $span($strap) left right
+        set span($strap) [list [expr {min($left, $x1)}] [expr {max($right, $x2)}]]
+    }
+    foreach {positive negative} {VOP VON FOLDP FOLDN} {
+        lassign $span($positive) a b
+        lassign $span($negative) c d
+        set span($positive) [list [expr {min($a, $c)}] [expr {max($b, $d)}]]
+        set span($negative) $span($positive)
+    }
+    set outer_left [lindex $ota(VOP) 0]
+    set outer_right [lindex $ota(VON) 1]
+    set shield_left [lindex $span(FOLDP) 0]
     foreach {net y1 y2} $::tracks {
-        set xs {}
-        foreach drop $drops($net) { lappend xs {*}$drop }
-        set xs [lsort -real $xs]
-        rect metal2 [lindex $xs 0] $y1 [lindex $xs end] $y2
-        set track($net) [list $y1 $y2]
+        lassign $span($net) left right
+        if {$net eq "VDD" && $y1 < -9} { set left $shield_left }
+        if {$right > $outer_left && $left < $outer_right} { set right [expr {max($right, $outer_right)}] }
+        rect metal2 $left $y1 $right $y2
+        lappend track($net) [list $y1 $y2]
     }
 
-    # drops: to the track, or to the bottom edge where the net is a port
-    foreach net [array names drops] {
-        set port [expr {[lsearch -exact $::ports $net] >= 0}]
-        set first 1
-        foreach drop $drops($net) {
-            lassign $drop x1 x2
-            set bottom [expr {[info exists track($net)] ? [lindex $track($net) 0] : $::channel_bottom}]
-            if {$port && $first} { set bottom $::channel_bottom }
-            rect metal3 $x1 $bottom $x2 0.5
-            if {[info exists track($net)]} {
-                lassign $track($net) y1 y2
-                set middle [expr {($x1 + $x2) / 2.0}]
-                for {set y [expr {$y1 + 0.5}]} {$y < $y2} {set y [expr {$y + 1.0}]} {
-                    via2 [expr {$middle - 0.3}] $y
-                    via2 [expr {$middle + 0.3}] $y
-                }
+    # supply straps: the OTA's metal4 down to the bottom edge, with stacks onto their tracks
+    foreach net {VDD VSS} use {power ground} {
+        lassign $supply($net) x1 x2 top
+        foreach level $track($net) {
+            lassign $level y1 y2
+            rect metal3 [expr {$x1 + 0.2}] $y1 [expr {$x2 - 0.2}] $y2
+            vias via2 [expr {$x1 + 0.2}] $y1 [expr {$x2 - 0.2}] $y2
+            vias via3 [expr {$x1 + 0.2}] $y1 [expr {$x2 - 0.2}] $y2
+        }
+        pin $net metal4 $x1 $::channel_bottom $x2 $top $use inout
+    }
+
+    # drops: to the net's uppermost track, or to the bottom edge where the pad carries the port
+    # The CMFB's pads come down over the trim DAC in metal4 and turn to metal3 below it.
+    set ported {}
+    foreach drop $drops {
+        lassign $drop cell net x1 x2 pad_y
+        set port [expr {$net in $::ports && $net ni $ported && $net ni {VDD VSS}}]
+        if {$port} { lappend ported $net }
+        set top 0.5
+        if {$cell eq "furdrv_cmfb"} {
+            set top -0.1
+            set middle [expr {($x1 + $x2) / 2.0}]
+            rect metal4 $x1 -0.9 $x2 [expr {$pad_y + 1.5}]
+            foreach y [list -0.5 [expr {$pad_y + 0.75}]] {
+                vias via3 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
             }
-            if {$port && $first} {
-                pin $net metal3 $x1 $::channel_bottom $x2 [expr {$::channel_bottom + 1.0}]
-            }
-            set first 0
+            rect metal3 $x1 -0.9 $x2 -0.1
+        }
+        if {$port} {
+            rect metal3 $x1 $::channel_bottom $x2 $top
+            pin $net metal3 $x1 $::channel_bottom $x2 [expr {$::channel_bottom + 1.0}]
+        } else {
+            lassign [lindex $track($net) 0] y1 y2
+            rect metal3 $x1 $y1 $x2 $top
+        }
+        if {[info exists track($net)]} {
+            lassign [lindex $track($net) 0] y1 y2
+            vias via2 $x1 $y1 $x2 $y2
         }
     }
 }

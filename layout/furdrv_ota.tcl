@@ -28,7 +28,6 @@ proc draw_furdrv_ota {} {
     rect metal2 [expr {$mid - 11.9}] [expr {$tail_y + 4.6}] [expr {$mid + 11.9}] [expr {$tail_y + 5.4}]
     rect metal1 [expr {$mid - 11.445}] [expr {$tail_y + 10.205}] [expr {$mid + 11.445}] [expr {$tail_y + 10.435}]
     tap n [expr {$mid - 12.2}] [expr {$tail_y - 0.81}] [expr {$mid + 12.2}] [expr {$tail_y - 0.4}]
-    rect metal1 [expr {$mid + 12.1}] [expr {$tail_y - 0.75}] [expr {$mid + 14.8}] [expr {$tail_y - 0.46}]
     rect nwell [expr {$mid - 12.38}] [expr {$tail_y - 0.99}] [expr {$mid + 12.38}] [expr {$tail_y + 10.5}]
 
     # input pair as a cross-quad, A B over B A, with a dummy finger at each row end
@@ -64,10 +63,23 @@ proc draw_furdrv_ota {} {
             rect metal1 [expr {$mid + ($reach - 0.39) * $side}] [expr {min($edge, $gate) - 0.115}] [expr {$mid + ($reach + 0.115) * $side}] [expr {max($edge, $gate) + 0.115}]
         }
     }
+    # n-tap ring on tail, and a p-tap guard ring outside the well
     set pair_top [expr {$pair_y + $row_pitch + $pair_w}]
-    tap n [expr {$mid - $reach - 0.51}] [expr {$pair_y - 0.81}] [expr {$mid + $reach + 0.51}] [expr {$pair_y - 0.4}]
-    tap n [expr {$mid - $reach - 0.51}] [expr {$pair_top + 0.4}] [expr {$mid + $reach + 0.51}] [expr {$pair_top + 0.81}]
-    rect nwell [expr {$mid - $reach - 0.69}] [expr {$pair_y - 0.99}] [expr {$mid + $reach + 0.69}] [expr {$pair_top + 0.99}]
+    set ring [expr {$reach + 0.9}]
+    tap n [expr {$mid - $ring}] [expr {$pair_y - 0.81}] [expr {$mid + $ring}] [expr {$pair_y - 0.4}]
+    tap n [expr {$mid - $ring}] [expr {$pair_top + 0.4}] [expr {$mid + $ring}] [expr {$pair_top + 0.81}]
+    foreach side {-1 1} {
+        set x [expr {$mid + $ring * $side}]
+        tap n [expr {min($x, $x - 0.41 * $side)}] [expr {$pair_y - 0.81}] [expr {max($x, $x - 0.41 * $side)}] [expr {$pair_top + 0.81}]
+    }
+    rect nwell [expr {$mid - $ring - 0.18}] [expr {$pair_y - 0.99}] [expr {$mid + $ring + 0.18}] [expr {$pair_top + 0.99}]
+    set guard [expr {$ring + 0.6}]
+    tap p [expr {$mid - $guard - 0.41}] [expr {$pair_y - 1.96}] [expr {$mid + $guard + 0.41}] [expr {$pair_y - 1.55}]
+    tap p [expr {$mid - $guard - 0.41}] [expr {$n1 - 0.81}] [expr {$mid + $guard + 0.41}] [expr {$n1 - 0.4}]
+    foreach side {-1 1} {
+        set x [expr {$mid + $guard * $side}]
+        tap p [expr {min($x, $x + 0.41 * $side)}] [expr {$pair_y - 1.96}] [expr {max($x, $x + 0.41 * $side)}] [expr {$n1 - 0.4}]
+    }
 
     # gate crossing, VIP in metal2 and VIN in metal3
     set low [expr {$pair_y + $pair_w + 0.32}]
@@ -111,8 +123,9 @@ proc draw_furdrv_ota {} {
     }
     rect nwell [expr {$mid - 40.19}] [expr {$d1 - 0.99}] [expr {$mid + 40.19}] [expr {$d3 + 21.34}]
 
-    # interdigitated unit rows, P and N alternating, a li-only dummy at each end
-    # Every unit has its source on the side away from the centre line.
+    # unit rows in ABBA order, a li-only dummy at each end
+    # Every unit has its source on the side away from the centre line. A row of odd
+    # count is mirrored about its centre unit, so both halves have their centroid there.
     foreach {tag type w l pitch bottom units first sources drains tracks} [list \
             fix nfet_01v8 10 2.9 3.8 $n1 12 0 {VSS VSS} {FOLDP FOLDN} {FOLDP 1.5 FOLDN 3.5} \
             cm nfet_01v8 8 1.6 2.5 $n2 12 0 {VSS VSS} {FOLDP FOLDN} {FOLDP 1.5 FOLDN 3.5} \
@@ -138,7 +151,9 @@ proc draw_furdrv_ota {} {
             set side [expr {$x > $mid + 0.01 ? 1 : -1}]
             set source [expr {$x + $half * $side}]
             set drain [expr {$x - $half * $side}]
-            set kind [expr {($i - 1 + $first) % 2}]
+            set slot [expr {$i - 1}]
+            if {$units % 2 && $slot > $units / 2} { set slot [expr {$units - 1 - $slot}] }
+            set kind [expr {(($slot + 1) / 2 + $first) % 2}]
             set net [lindex $sources $kind]
             if {$net in {VDD VSS}} {
                 rect metal1 [expr {$source - 0.115}] [expr {$bottom - 0.75}] [expr {$source + 0.115}] $bottom
@@ -156,17 +171,24 @@ proc draw_furdrv_ota {} {
     }
 
     # NMOS cascodes and output drivers, mirrored, outside the outp1 and outn1 risers
+    # Each cascode has a dummy finger at both ends, tied to VSS in li.
     rect metal2 [expr {$mid - 25.4}] [expr {$n2 + 1.25}] [expr {$mid + 25.4}] [expr {$n2 + 1.75}]
     rect metal2 [expr {$mid - 25.4}] [expr {$n2 + 3.25}] [expr {$mid + 25.4}] [expr {$n2 + 3.75}]
     foreach side {-1 1} fold {1.5 3.5} {
-        set x [expr {$mid + 22.6 * $side}]
+        set x [expr {$mid + 22.3 * $side}]
         device nc$side sky130_fd_pr__nfet_01v8 $x [expr {$n2 + 4.845}] w 9.375 l 1 nf 4 guard 0 topc 1 botc 0
+        foreach end {-1 1} {
+            set dummy [expr {$x + 3.85 * $end}]
+            device nc${side}_dummy$end sky130_fd_pr__nfet_01v8 $dummy [expr {$n2 + 4.845}] w 9.375 l 1 nf 1 \
+                guard 0 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0
+            rect li [expr {$dummy - 0.73}] [expr {$n2 - 0.77}] [expr {$dummy + 0.73}] [expr {$n2 + 9.735}]
+        }
         for {set k 0} {$k <= 4} {incr k} {
             via1 [expr {$x + ($k - 2) * 1.29}] [expr {$n2 + ($k % 2 ? 8.5 : $fold)}]
         }
         rect metal2 [expr {$mid + 18.815 * $side}] [expr {$n2 + 8.25}] [expr {$x + 1.45 * $side}] [expr {$n2 + 8.75}]
 
-        set x [expr {$mid + 27.4 * $side}]
+        set x [expr {$mid + 28.2 * $side}]
         device drv$side sky130_fd_pr__nfet_01v8 $x [expr {$n2 + 2.655}] w 5 l 0.5 nf 2 guard 0 topc 1 botc 0
         foreach k {-1 1} {
             rect metal1 [expr {$x + 0.79 * $k - 0.115}] [expr {$n2 - 0.75}] [expr {$x + 0.79 * $k + 0.115}] $n2
@@ -204,7 +226,7 @@ proc draw_furdrv_ota {} {
         }
         rect metal2 [expr {$mid + 38.8 * $side}] [expr {$d1 + 9.52}] [expr {$mid + 39.2 * $side}] [expr {$d3 + 20.52}]
         via1 [expr {$mid + 39 * $side}] [expr {$d3 + 20.32}]
-        rect metal3 [expr {$x - 0.3}] [expr {$side > 0 ? 0 : 5.2}] [expr {$x + 0.3}] [expr {$d3 + 5.3}]
+        rect metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] [expr {$d3 + 5.3}]
     }
     rect metal1 [expr {$mid - 39.16}] [expr {$d3 + 20.205}] [expr {$mid + 39.16}] [expr {$d3 + 20.435}]
 
@@ -239,22 +261,22 @@ proc draw_furdrv_ota {} {
     rect metal2 [expr {$mid - 39.2}] [expr {$tail_y + 10.12}] [expr {$mid - 10.84}] [expr {$tail_y + 10.52}]
     via1 [expr {$mid - 11}] [expr {$tail_y + 10.32}]
 
-    # folding nodes, down to the channel
-    foreach side {-1 1} channel {3.5 4.5} offsets [list {7 23 1.5 1.5} {11.5 18.5 3.5 3.5}] {
+    # folding nodes, down to their pads
+    foreach side {-1 1} offsets [list {7 23 1.5 1.5} {11.5 18.5 3.5 3.5}] {
         set x [expr {$mid + 6.65 * $side}]
-        foreach y [list $channel [expr {$pair_y + [lindex $offsets 0]}] [expr {$pair_y + [lindex $offsets 1]}] \
+        foreach y [list [expr {$pair_y + [lindex $offsets 0]}] [expr {$pair_y + [lindex $offsets 1]}] \
                 [expr {$n1 + [lindex $offsets 2]}] [expr {$n2 + [lindex $offsets 3]}]] {
             via2 $x $y
         }
-        rect metal3 [expr {$x - 0.3}] [expr {$channel - 0.3}] [expr {$x + 0.3}] [expr {$n2 + [lindex $offsets 3] + 0.3}]
+        rect metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] [expr {$n2 + [lindex $offsets 3] + 0.3}]
     }
 
-    # gate buses of the NMOS rows
+    # VCN from the cascodes' gate bar
     set y [expr {$n2 + 9.655}]
     via1 [expr {$mid + 10.42}] $y
-    rect metal2 [expr {$mid + 9.635}] [expr {$y - 0.185}] [expr {$mid + 10.58}] [expr {$y + 0.185}]
-    via2 [expr {$mid + 9.82}] $y
-    rect metal3 [expr {$mid + 9.52}] 0 [expr {$mid + 10.12}] [expr {$y + 0.3}]
+    rect metal2 [expr {$mid + 10.26}] [expr {$y - 0.185}] [expr {$mid + 24.4}] [expr {$y + 0.185}]
+    via2 [expr {$mid + 24.1}] $y
+    rect metal3 [expr {$mid + 23.8}] 0 [expr {$mid + 24.4}] [expr {$y + 0.3}]
 
     # CMC and VBN buses
     # CMC leaves the sinks' gate bar past the end dummy, because the VCN bar runs just above it.
@@ -269,17 +291,25 @@ proc draw_furdrv_ota {} {
         rect metal3 [expr {$mid + $to - 0.3}] 0 [expr {$mid + $to + 0.3}] [expr {$y + 0.3}]
     }
 
-    # supplies
-    foreach x {13.4 18.695} y [list [expr {$d1 - 0.605}] [expr {$n1 - 0.605}]] {
-        via1 [expr {$mid + $x}] $y
-        rect metal2 [expr {$mid + $x - 0.16}] [expr {$y - 0.185}] [expr {$mid + $x + 1.385}] [expr {$y + 0.185}]
-        via2 [expr {$mid + $x + 1.2}] $y
+    # supplies: a metal4 strap each, VDD left of the axis and VSS mirrored to the right
+    # Every rail that feeds a device row gets a metal2 strap with via1 all along it,
+    # and a via2 and via3 stack where the metal4 strap crosses it.
+    foreach net {VDD VSS} side {-1 1} rails [list \
+            [list $tail_y 12.0 12.0 $d1 38.3 38.3 $d2 38.3 38.3 $d3 38.3 38.3] [list $n1 29.8 30.15 $n2 29.8 30.15]] {
+        set x1 [expr {$mid + 10.5 * $side - 2.0}]
+        set x2 [expr {$mid + 10.5 * $side + 2.0}]
+        foreach {rail reach metal1} $rails {
+            set y [expr {$rail - 0.605}]
+            rect metal2 [expr {min($mid - $reach, $x1 + 0.15)}] [expr {$y - 0.23}] [expr {max($mid + $reach, $x2 - 0.15)}] [expr {$y + 0.23}]
+            rect metal1 [expr {$mid - $metal1}] [expr {$y - 0.16}] [expr {$mid + $metal1}] [expr {$y + 0.16}]
+            vias via1 [expr {$mid - $reach}] [expr {$y - 0.23}] [expr {$mid + $reach}] [expr {$y + 0.23}]
+            rect metal3 [expr {$x1 + 0.2}] [expr {$y - 0.3}] [expr {$x2 - 0.2}] [expr {$y + 0.3}]
+            vias via2 [expr {$x1 + 0.2}] [expr {$y - 0.23}] [expr {$x2 - 0.2}] [expr {$y + 0.23}]
+            vias via3 [expr {$x1 + 0.2}] [expr {$y - 0.3}] [expr {$x2 - 0.2}] [expr {$y + 0.3}]
+        }
+        set use [expr {$net eq "VDD" ? "power" : "ground"}]
+        pin $net metal4 $x1 0 $x2 [expr {$y + 0.5}] $use inout
     }
-    via1 [expr {$mid + 13.4}] [expr {$tail_y - 0.605}]
-    rect metal2 [expr {$mid + 13.24}] [expr {$tail_y - 0.79}] [expr {$mid + 14.785}] [expr {$tail_y - 0.42}]
-    via2 [expr {$mid + 14.6}] [expr {$tail_y - 0.605}]
-    rect metal3 [expr {$mid + 12.8}] 0 [expr {$mid + 15.2}] [expr {$d1 - 0.3}]
-    rect metal3 [expr {$mid + 17.8}] 0 [expr {$mid + 20.2}] [expr {$n1 - 0.3}]
 
     # nulling resistors at the outer edges, and the capacitors above, mirrored
     # The inner capacitor of each side is flipped on the right, the outer one on the left,
@@ -315,17 +345,11 @@ proc draw_furdrv_ota {} {
         }
     }
 
-    # pads, and the channel for those away from their nets
-    foreach {name x width} [list FOLDP -47.5 1.2 FOLDN -44.5 1.2 VBP -39 1.2 VCP -22.6 1.2 VIP -1.6 1.2 VIN 1.6 1.2 \
-            VCN 9.82 1.2 VDD 14 2.4 VSS 19 2.4 VOP 25 1.2 VON 30.74 1.2 CMC 35 1.2 VBN 38 1.2] {
+    # signal pads, each under its own riser
+    foreach {name x} {VBP -39 VOP -30.74 VCP -22.6 FOLDP -6.65 VIP -1.6 VIN 1.6 FOLDN 6.65 VCN 24.1 \
+            VON 30.74 CMC 35 VBN 38} {
         set x [expr {$mid + $x}]
-        pin $name metal3 [expr {$x - $width / 2}] 0 [expr {$x + $width / 2}] 1.5
-    }
-    foreach {pad trunk y} {-47.5 -6.65 3.5 -44.5 6.65 4.5 25 -30.74 5.5} {
-        via2 [expr {$mid + $pad}] $y
-        via2 [expr {$mid + $trunk}] $y
-        rect metal2 [expr {$mid + min($pad, $trunk) - 0.2}] [expr {$y - 0.25}] [expr {$mid + max($pad, $trunk) + 0.2}] [expr {$y + 0.25}]
-        rect metal3 [expr {$mid + $pad - 0.6}] 0 [expr {$mid + $pad + 0.6}] [expr {$y + 0.3}]
+        pin $name metal3 [expr {$x - 0.6}] 0 [expr {$x + 0.6}] 1.5
     }
 }
 
