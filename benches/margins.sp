@@ -27,6 +27,7 @@ echo "cm_check_mv = $&cm_check_mv"
 .endc
 
 .include headroom.spice
+.include supply_current.spice
 
 .control
 quit 0

@@ -128,7 +128,7 @@ proc draw_furdrv_ota {} {
     # count is mirrored about its centre unit, so both halves have their centroid there.
     foreach {tag type w l pitch bottom units first sources drains tracks} [list \
             fix nfet_01v8 10 2.9 3.8 $n1 12 0 {VSS VSS} {FOLDP FOLDN} {FOLDP 1.5 FOLDN 3.5} \
-            cm nfet_01v8 8 1.6 2.5 $n2 12 0 {VSS VSS} {FOLDP FOLDN} {FOLDP 1.5 FOLDN 3.5} \
+            cm nfet_01v8 8 1.6 2.5 $n2 12 0 {VSS VSS} {FOLDP FOLDN} {FOLDN 1.5 FOLDP 3.5} \
             pca pfet_01v8 10 1 1.9 $d1 21 0 {ploadp ploadn} {outp1 outn1} {ploadp 1.5 ploadn 3.5 outp1 6 outn1 8} \
             pcb pfet_01v8 10 1 1.9 $d2 21 1 {ploadp ploadn} {outp1 outn1} {ploadp 1.5 ploadn 3.5 outp1 6 outn1 8} \
             pld pfet_01v8 20 2 2.9 $d3 14 0 {VDD VDD} {ploadp ploadn} {ploadp 3 ploadn 6}] {
@@ -174,7 +174,7 @@ proc draw_furdrv_ota {} {
     # Each cascode has a dummy finger at both ends, tied to VSS in li.
     rect metal2 [expr {$mid - 25.4}] [expr {$n2 + 1.25}] [expr {$mid + 25.4}] [expr {$n2 + 1.75}]
     rect metal2 [expr {$mid - 25.4}] [expr {$n2 + 3.25}] [expr {$mid + 25.4}] [expr {$n2 + 3.75}]
-    foreach side {-1 1} fold {1.5 3.5} {
+    foreach side {-1 1} fold {3.5 1.5} {
         set x [expr {$mid + 22.3 * $side}]
         device nc$side sky130_fd_pr__nfet_01v8 $x [expr {$n2 + 4.845}] w 9.375 l 1 nf 4 guard 0 topc 1 botc 0
         foreach end {-1 1} {
@@ -262,7 +262,7 @@ proc draw_furdrv_ota {} {
     via1 [expr {$mid - 11}] [expr {$tail_y + 10.32}]
 
     # folding nodes, down to their pads
-    foreach side {-1 1} offsets [list {7 23 1.5 1.5} {11.5 18.5 3.5 3.5}] {
+    foreach side {-1 1} offsets [list {7 23 1.5 3.5} {11.5 18.5 3.5 1.5}] {
         set x [expr {$mid + 6.65 * $side}]
         foreach y [list [expr {$pair_y + [lindex $offsets 0]}] [expr {$pair_y + [lindex $offsets 1]}] \
                 [expr {$n1 + [lindex $offsets 2]}] [expr {$n2 + [lindex $offsets 3]}]] {
@@ -293,22 +293,25 @@ proc draw_furdrv_ota {} {
 
     # supplies: a metal4 strap each, VDD left of the axis and VSS mirrored to the right
     # Every rail that feeds a device row gets a metal2 strap with via1 all along it,
-    # and a via2 and via3 stack where the metal4 strap crosses it.
+    # and a via2 and via3 stack where the metal4 strap crosses it. The strap on the
+    # drivers' rail is widened over the sinks' sources, because it carries the kick-back.
     foreach net {VDD VSS} side {-1 1} rails [list \
-            [list $tail_y 12.0 12.0 $d1 38.3 38.3 $d2 38.3 38.3 $d3 38.3 38.3] [list $n1 29.8 30.15 $n2 29.8 30.15]] {
+            [list $tail_y 12.0 12.0 0.0 $d1 38.3 38.3 0.0 $d2 38.3 38.3 0.0 $d3 38.3 38.3 0.0] \
+            [list $n1 29.8 30.15 0.0 $n2 29.8 30.15 0.575]] {
         set x1 [expr {$mid + 10.5 * $side - 2.0}]
         set x2 [expr {$mid + 10.5 * $side + 2.0}]
-        foreach {rail reach metal1} $rails {
+        foreach {rail reach metal1 wider} $rails {
             set y [expr {$rail - 0.605}]
-            rect metal2 [expr {min($mid - $reach, $x1 + 0.15)}] [expr {$y - 0.23}] [expr {max($mid + $reach, $x2 - 0.15)}] [expr {$y + 0.23}]
+            set top [expr {$y + 0.23 + $wider}]
+            rect metal2 [expr {min($mid - $reach, $x1 + 0.15)}] [expr {$y - 0.23}] [expr {max($mid + $reach, $x2 - 0.15)}] $top
             rect metal1 [expr {$mid - $metal1}] [expr {$y - 0.16}] [expr {$mid + $metal1}] [expr {$y + 0.16}]
             vias via1 [expr {$mid - $reach}] [expr {$y - 0.23}] [expr {$mid + $reach}] [expr {$y + 0.23}]
-            rect metal3 [expr {$x1 + 0.2}] [expr {$y - 0.3}] [expr {$x2 - 0.2}] [expr {$y + 0.3}]
-            vias via2 [expr {$x1 + 0.2}] [expr {$y - 0.23}] [expr {$x2 - 0.2}] [expr {$y + 0.23}]
-            vias via3 [expr {$x1 + 0.2}] [expr {$y - 0.3}] [expr {$x2 - 0.2}] [expr {$y + 0.3}]
+            rect metal3 [expr {$x1 + 0.2}] [expr {$y - 0.3}] [expr {$x2 - 0.2}] [expr {$top + 0.07}]
+            vias via2 [expr {$x1 + 0.2}] [expr {$y - 0.23}] [expr {$x2 - 0.2}] $top
+            vias via3 [expr {$x1 + 0.2}] [expr {$y - 0.3}] [expr {$x2 - 0.2}] [expr {$top + 0.07}]
         }
         set use [expr {$net eq "VDD" ? "power" : "ground"}]
-        pin $net metal4 $x1 0 $x2 [expr {$y + 0.5}] $use inout
+        pin $net metal4 $x1 0 $x2 [expr {$top + 0.5}] $use inout
     }
 
     # nulling resistors at the outer edges, and the capacitors above, mirrored
