@@ -63,6 +63,7 @@ proc draw_furdrv_ota {} {
             rect metal1 [expr {$mid + ($reach - 0.39) * $side}] [expr {min($edge, $gate) - 0.115}] [expr {$mid + ($reach + 0.115) * $side}] [expr {max($edge, $gate) + 0.115}]
         }
     }
+
     # n-tap ring on tail, and a p-tap guard ring outside the well
     set pair_top [expr {$pair_y + $row_pitch + $pair_w}]
     set ring [expr {$reach + 0.9}]
@@ -126,6 +127,8 @@ proc draw_furdrv_ota {} {
     # unit rows in ABBA order, a li-only dummy at each end
     # Every unit has its source on the side away from the centre line. A row of odd
     # count is mirrored about its centre unit, so both halves have their centroid there.
+    # The CMFB sinks' row swaps its folding tracks, so that each folding net runs once
+    # beside the VSS strap of the rail below it.
     foreach {tag type w l pitch bottom units first sources drains tracks} [list \
             fix nfet_01v8 10 2.9 3.8 $n1 12 0 {VSS VSS} {FOLDP FOLDN} {FOLDP 1.5 FOLDN 3.5} \
             cm nfet_01v8 8 1.6 2.5 $n2 12 0 {VSS VSS} {FOLDP FOLDN} {FOLDN 1.5 FOLDP 3.5} \
@@ -306,9 +309,9 @@ proc draw_furdrv_ota {} {
             rect metal2 [expr {min($mid - $reach, $x1 + 0.15)}] [expr {$y - 0.23}] [expr {max($mid + $reach, $x2 - 0.15)}] $top
             rect metal1 [expr {$mid - $metal1}] [expr {$y - 0.16}] [expr {$mid + $metal1}] [expr {$y + 0.16}]
             vias via1 [expr {$mid - $reach}] [expr {$y - 0.23}] [expr {$mid + $reach}] [expr {$y + 0.23}]
-            rect metal3 [expr {$x1 + 0.2}] [expr {$y - 0.3}] [expr {$x2 - 0.2}] [expr {$top + 0.07}]
+            rect metal3 [expr {$x1 + 0.2}] [expr {$y - 0.3}] [expr {$x2 - 0.2}] [expr {$top + 0.25}]
             vias via2 [expr {$x1 + 0.2}] [expr {$y - 0.23}] [expr {$x2 - 0.2}] $top
-            vias via3 [expr {$x1 + 0.2}] [expr {$y - 0.3}] [expr {$x2 - 0.2}] [expr {$top + 0.07}]
+            vias via3 [expr {$x1 + 0.2}] [expr {$y - 0.3}] [expr {$x2 - 0.2}] [expr {$top + 0.25}]
         }
         set use [expr {$net eq "VDD" ? "power" : "ground"}]
         pin $net metal4 $x1 0 $x2 [expr {$top + 0.5}] $use inout
