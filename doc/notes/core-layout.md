@@ -87,4 +87,6 @@ The design rules and LVS pass (`signoff run signoff/furdrv_core.toml --only drc`
 | stb_dm | pm_differential | 80.74 deg | 80.74 deg |
 | stb_cm | pm_common_mode | 60.17 deg | 60.40 deg |
 
+The whole configuration (`signoff run signoff/furdrv_core.toml`) ends SIGNOFF PASS with zero DRC errors, an LVS match of 203 devices and 19 ports, the planted trim fault caught by LVS, and a common-mode margin on the extracted core of 60.16, 65.41, 62.09 and 57.85 deg at tt, slow_cold, slow_hot and fast_cold (60.4, 65.7, 62.3 and 58.1 deg before).
+
 At the crossing ss_hot_rc_low, `signoff sim signoff/crossings.toml stb_cm --corner ss_hot_rc_low` gave 55.21 deg against 55.42 deg before, which keeps the project's 55 deg there with 0.21 deg to spare.
