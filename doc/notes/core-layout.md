@@ -6,7 +6,7 @@ The bounding box is 262.68 x 185.62 um (48,759 um2), from (0, -17) to (262.68, 1
 
 ## Ports
 
-All coordinates are in um in the core's own frame. Signal ports are 1.2 um of metal3 on the bottom edge. The supply ports are the metal4 straps described in the supply note, and they reach from the bottom edge up to the rails they feed.
+All coordinates are in um in the core's own frame. Signal ports are 1.2 um of metal3 on the bottom edge. The supply ports are the metal4 straps described in the note on the supply wiring of the drawn core, and they reach from the bottom edge up to the rails they feed.
 
 | port | layer | x1 | y1 | x2 | y2 |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ The input pair's n-well, which sits on the tail node, now has an n-tap ring clos
 
 ## Results on the extracted core
 
-The design rules and LVS pass (`signoff run signoff/furdrv_core.toml --only drc`, `signoff extract signoff/furdrv_core.toml furdrv_core`). With the extracted core at tt, `signoff sim signoff/furdrv.toml` gave the figures below, against the side-by-side core's figures in the README.
+The design rules and LVS pass (`signoff run signoff/furdrv_core.toml --only drc`, `signoff extract signoff/furdrv_core.toml furdrv_core`). With the extracted core at tt, `signoff sim signoff/furdrv.toml` gave the figures below, next to the side-by-side core's figures in the Results section of the project's overview.
 
 | bench | row | now | side-by-side core |
 |---|---|---|---|
