@@ -1,6 +1,6 @@
 # Supply wiring of the drawn core
 
-The core takes its supplies on two metal4 straps, 4.0 um wide, that run from the core's bottom edge up over the OTA. VDD is placed 10.5 um left of the OTA's axis and ends on the top PMOS rail, and VSS is its mirror image on the right and ends on the upper NMOS rail. Both straps are the core's VDD and VSS ports, so the top cell continues them in metal4 down to the macro's boundary. Placing them as mirror images keeps the capacitance of each differential net to the supplies balanced (see the note on the layout of the drawn core, section Symmetry).
+The core takes its supplies on two metal4 straps, 4.0 um wide, that run from the core's bottom edge up over the OTA. VDD is placed 10.5 um left of the OTA's axis and ends on the rail of the PMOS loads' row, and VSS is its mirror image on the right and ends on the drivers' rail. Both straps are the core's VDD and VSS ports, so the top cell continues them in metal4 down to the macro's boundary. Placing them as mirror images keeps the capacitance of each differential net to the supplies balanced (see the note on the layout of the drawn core, section Symmetry).
 
 Inside the OTA every rail that feeds a device row carries a metal2 strap, with via1 every 0.64 um along the whole rail, and a via2 and via3 stack where the metal4 strap crosses it. The row currents therefore leave the rail's metal1 within a few microns of the devices. The drivers' rail also carries the CMFB sinks, so its metal2 strap is 1.035 um wide and its stack has a second row of via3. The CMFB and the trim DAC are fed from two metal2 tracks in the routing channel (VDD and VSS, 1.0 um each), which are stacked onto the metal4 straps. The CMFB's own pads come down over the trim DAC in metal4 and turn to metal3 in the channel.
 
