@@ -36,7 +36,7 @@ layout:
 
 # the committed pictures of the whole macro and of the core
 picture: layout
-	python3 layout/picture.py build/gds/furdrv.gds doc/furdrv.png 1400
+	python3 layout/picture.py build/gds/furdrv.gds doc/furdrv.png 1000
 	python3 layout/picture.py build/gds/furdrv_core.gds doc/furdrv_core.png 1400
 
 signoff: setup sizer layout
