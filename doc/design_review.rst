@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, against the specification and the locked limits, by reading and hand calculation. The findings D1 to D9 come from that review and D11 from a second reading of the plan. D10 was found in simulation of the first cut and changes the plan's common-mode feedback. D12 to D17 come from an independent review of that proportional-integral CMFB and of the first cut's benches, read against the drawn core that followed; D18 and D19 are that review's smaller points. R1 to R3 come from a review of the finished design, against figures the sign-off did not see. Figures named "extracted" come from ``signoff run signoff/furdrv.toml``, which simulates the drawn core from its extraction. Each finding is covered by the test or run named in its row. Rows are the specification's limits in ``signoff/furdrv.limits.toml`` and the project's own rows in ``signoff/furdrv.toml``; tests are in ``tests/``.
+The plan was reviewed before any design work, against the specification and the locked limits, by reading and hand calculation. The findings D1 to D9 come from that review and D11 from a second reading of the plan. D10 was found in simulation of the first cut and changes the plan's common-mode feedback. D12 to D17 come from an independent review of that proportional-integral CMFB and of the first cut's benches, read against the drawn core that followed; D18 and D19 are that review's smaller points. R1 to R3 come from a review of the finished design, against figures the sign-off did not see, and L1 to L4 from the same review's reading of the drawn core. Figures named "extracted" come from ``signoff run signoff/furdrv.toml``, which simulates the drawn core from its extraction. Each finding is covered by the test or run named in its row. Rows are the specification's limits in ``signoff/furdrv.limits.toml`` and the project's own rows in ``signoff/furdrv.toml``; tests are in ``tests/``.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,23 @@ The plan was reviewed before any design work, against the specification and the 
      - serious
      - The CMFB sinks went to 48/1.6 um, the fixed sinks to 60/2.9 um and the input pair to 1008/0.85 um; the CMC diode grew to 32/1.6 um to keep the common-mode pole, R_Z to 1.05 kOhm and xr_mirs to 1.37 kOhm. The untrimmed sigma on the extracted core is 1140 uV over the 30 samples, against 1890 uV, with a reach of 7.61 mV, steps of at most 241.7 uV and trimmed offsets of at most 114.0 uV (``signoff sim signoff/furdrv.toml trim --corner tt -j 4``). The attempts are in the design note on trim yield.
      - row offset_untrimmed_sigma (signoff's sigma statistic over the 30 samples), with trim_step, trim_range, offset_trimmed, offset_trimmed_cold and offset_trimmed_hot
+   * - L1
+     - About 0.89 mA entered the OTA's PMOS block through one via1 and a 0.29 um metal1 strip, against 0.29 mA a via1 and 2.8 mA/um of metal1 (technology LEF, Tj = 90 C), and the supply pins sat under the trim DAC, 120 to 130 um of 3 um metal2 from the OTA.
+     - serious
+     - The core's supplies are two 4 um metal4 straps over the OTA's PMOS and NMOS blocks, mirrored about its axis, with metal2 straps and via arrays on every rail; the least margin against the kit's figures is 2.7 times (CMFB sinks and drivers, 887 uA at ff_cold_rc_high). The macro carries the straps on to its bottom edge in metal4 of the same width.
+     - the tables in the design notes on the supply wiring of the drawn core and on the layout of the whole macro; DRC and LVS in ``signoff/furdrv_core.toml`` and ``signoff/furdrv_macro.toml``
+   * - L2
+     - The folding sinks, CMFB sinks, PMOS loads and the CMFB mirror were interdigitated ABAB, so each side's centroid lay one pitch from the other's; the NMOS cascodes had no dummies.
+     - moderate
+     - ABBA rows for both sink groups and the PMOS cascodes (offset 0), the loads as near as their 7 units a side allow (0.41 um), the mirror in two fingers a side (offset 0), dummies at both ends of each NMOS cascode. The cascodes themselves and the CMFB sense resistors stay mirrored, not interleaved; the layout note gives why their share of the offset is small.
+     - the centroid table in the design note on the layout of the drawn core, read by ``layout/centroids.py``; LVS
+   * - L3
+     - VOP's channel track ran beside FOLDN alone: VOP and VON differed by 4.1 % and FOLDP and FOLDN by 3.2 % in extracted capacitance.
+     - moderate
+     - The channel gives each pair adjacent tracks of one span between supply tracks, and a drop that crosses one half crosses the other. In the core's extraction the pairs differ by at most 0.45 %, and in the whole macro's by at most 0.76 % (VOP, VON).
+     - the capacitance tables in the design notes on the layout of the drawn core and of the whole macro
+   * - L4
+     - The input pair's n-well had taps only at its top and bottom and no p-tap ring around it.
+     - moderate
+     - The n-tap ring is closed on four sides and a p-tap ring on VSS surrounds the well.
+     - DRC and LVS of the drawn core in ``signoff/furdrv_core.toml``

@@ -1,0 +1,60 @@
+# Layout of the whole macro
+
+`layout/furdrv.tcl` draws the top cell `furdrv` from the four leaf cells, each drawn by its own script. The core sits across the top. Under it the feedback network and, below that, the filter are centred on the input pair's axis (x = 218.34 um in the macro), and the bias hangs left of them. A channel of metal2 tracks between the core and the leaves joins them, one track a net, with 1.2 um metal3 risers from the pins and a via2 array where each riser meets its track. Nets whose spans don't meet share a track (TRIM5 with CMCY, for example), so nine tracks serve sixteen nets. The macro's lower-left corner is at 0,0.
+
+We put the network and the filter on the pair's axis so that both halves of the circuit are mirror images from the OTA to the pins. VIP and VIN run straight up from the network to the pair's gates, 1.2 um of metal3 each, 0.8 um apart, with no track. VOP and VON leave the core on mirrored tracks, drop to the network's corner pins, and run down beside the network to the filter through a gap of 8 um that also carries the inputs and the network's ground. The only asymmetry is one track pitch (2 um) between the VON and VOP tracks, because their spans overlap.
+
+## Pins
+
+Every pin lies on the boundary. Signals are 1.2 um of metal3, supplies 4 um of metal4. INP, INN, OUTP, OUTN, VDD and VSS are on the bottom edge. TRIM5 to TRIM0, VOCM and IBIAS end their tracks on the left edge, next to the trim DAC. The datasheet's pin table is written from the LEF.
+
+## Supplies
+
+The core's two metal4 straps (described in the note on the supply wiring of the drawn core) come down out of its bottom edge and jog in metal4 across the channel, VDD to the left of the column and VSS to its right, and then run down to the bottom edge. Metal4 is free there, because the channel uses metal2 and metal3 and the filter and network keep their MIM capacitors inside their own boxes. The bias takes VDD and VSS from channel tracks that land on the straps. The network's ground crosses the gap on metal2 to the VSS strap, and the filter's ground pin joins the strap along the bottom edge in metal4. That is the macro's one VSS, and every cell taps the substrate to it.
+
+The worst currents are those of the core (note on the supply wiring of the drawn core, margins deck with the settle kick-back at every corner and crossing) plus the bias, whose three PMOS branches carry one unit each, at most 11.3 uA apiece (bias_units deck at fast_cold), and whose NMOS side also sinks the 10 uA of IBIAS.
+
+| entry | worst current | width or vias | kit limit | margin |
+|---|---|---|---|---|
+| VDD strap and jog, metal4 | 1.20 mA (core at fast_cold, bias) | 4.0 um | 27.2 mA | 22x |
+| VSS strap and jog, metal4 | 1.16 mA (core at ff_cold_rc_high, bias, IBIAS) | 4.0 um | 27.2 mA | 23x |
+| bias VDD and VSS landings | 44 uA | 5 via2 and 5 via3 each | 2.4 mA | 54x |
+| network's ground | no DC current | 5 via2 and 5 via3 | | |
+
+## Symmetry
+
+Total capacitance of each net in the whole macro's extraction (`signoff run signoff/furdrv_macro.toml` of 2026-12-23, sum of every capacitor on the net), with the difference against the mean of the pair:
+
+| pair | fF | difference |
+|---|---|---|
+| VIP, VIN | 299.62, 300.48 | -0.29 % |
+| VOP, VON | 370.33, 373.16 | -0.76 % |
+| FOLDP, FOLDN | 276.13, 275.15 | +0.36 % |
+| outp1, outn1 | 274.08, 274.89 | -0.30 % |
+| OUTP, OUTN | 905.64, 904.63 | +0.11 % |
+| INP, INN | 27.86, 27.49 | +1.35 % |
+
+The four pairs that the core's review named hold within 1 %. INP and INN differ by 0.37 fF, which their 50 Ohm source does not notice.
+
+## Area
+
+| cell | area (um2) |
+|---|---|
+| furdrv_core | 48,759 |
+| furdrv_filter | 15,372 |
+| furdrv_fbnet | 4,440 |
+| furdrv_bias | 533 |
+| furdrv (288.76 x 386.92 um) | 111,724 |
+
+The cells cover 61.9 % of the macro's box. The macro misses its aim of 80,000 um2 by 40 %. Most of the rest is the corner below the bias and left of the filter, about 150 x 210 um, which is empty because we chose mirrored output routes over area: with the filter in that corner VON's route to it would be about 90 um longer than VOP's. The filter's MIM units cannot sit over the core either, because the core's risers and channel use metal3, which is the MIM's bottom plate. The area is printed as the stretch row area_macro and listed in `signoff/pending`.
+
+## Sign-off
+
+`signoff run signoff/furdrv_macro.toml` of 2026-12-23 ended SIGNOFF PASS: zero DRC errors in KLayout's and Magic's decks, an LVS match of the flattened macro against `ip/furdrv.spice` and its blocks, and a LEF check that found the size (288.755 by 386.915 um), 14 pins each on its own net, and no metal outside a PIN or OBS. The settling and noise rows on the whole macro's extraction:
+
+| corner | settling (uV) | noise (uV rms) |
+|---|---|---|
+| tt | 1.040 | 74.93 |
+| slow_cold | 6.903 | 60.91 |
+| slow_hot | 15.06 | 76.62 |
+| fast_cold | 0.0750 | 69.61 |
