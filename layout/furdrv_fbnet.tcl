@@ -9,27 +9,27 @@ proc tie {x1 y1 x2 y2} {
 }
 
 proc draw_furdrv_fbnet {} {
-    set axis 59.36
-    set array_y 17.9
-    set pitch 3.33
-    set head_top [expr {$array_y + 12.35}]
-    set head_bottom [expr {$array_y - 12.35}]
-    # the ring keeps 0.5 um from the array's resistor implant, which ends 16.61 um either side
-    # of the axis and 12.61 um above and below the array's centre
-    set ring 17.11
-    set plate 20.5
-    set height 37.4
+    set axis 73.76
+    set array_y 28.965
+    set pitch 6.21
+    set head_top [expr {$array_y + 23.415}]
+    set head_bottom [expr {$array_y - 23.415}]
+    # the ring keeps 0.5 um from the array's resistor implant, which ends 31.01 um either side
+    # of the axis and 23.675 um above and below the array's centre
+    set ring 31.51
+    set plate 34.9
+    set height 59.53
 
     # Ten units in one generated array, 0 and 9 being dummies. Order D B C A A C B D
     # between them, with A, B = R_IN, R_F of the INP side and C, D = those of the
     # INN side. Every unit has its outer net at the top head and its mid node at the
     # bottom head, so the summing nodes stay in the top wiring.
-    device xr_array sky130_fd_pr__res_high_po_2p85 $axis $array_y w 2.85 l 20.66 nx 10 guard 0
+    device xr_array sky130_fd_pr__res_high_po_5p73 $axis $array_y w 5.73 l 42.79 nx 10 guard 0
     set top_net {VSS VIP VOP VIP INP VIN INN VIN VON VSS}
 
     # top tracks, one level a net, in metal2 but for the summing nodes' shared level in metal3
-    set level {INP 32.2 INN 33.2 VOP 34.2 VON 35.2 VIN 36.2 VIP 36.2}
-    set reach {INP 18.6 INN -18.6 VOP 19.85 VON -19.85}
+    set level {INP 54.33 INN 55.33 VOP 56.33 VON 57.33 VIN 58.33 VIP 58.33}
+    set reach {INP 33.0 INN -33.0 VOP 34.25 VON -34.25}
     for {set unit 1} {$unit <= 8} {incr unit} {
         set x [expr {$axis + ($unit - 4.5) * $pitch}]
         set net [lindex $top_net $unit]
@@ -61,15 +61,15 @@ proc draw_furdrv_fbnet {} {
     foreach side {-1 1} {
         set x1 [expr {$axis + $side * $ring}]
         set x2 [expr {$axis + $side * ($ring + 0.5)}]
-        tap p [expr {min($x1, $x2)}] [expr {$array_y - 13.52}] [expr {max($x1, $x2)}] [expr {$array_y + 13.52}]
+        tap p [expr {min($x1, $x2)}] [expr {$array_y - 24.585}] [expr {max($x1, $x2)}] [expr {$array_y + 24.585}]
     }
-    foreach y1 [list [expr {$array_y + 13.11}] [expr {$array_y - 13.52}]] {
+    foreach y1 [list [expr {$array_y + 24.175}] [expr {$array_y - 24.585}]] {
         tie [expr {$axis - $ring - 0.5}] $y1 [expr {$axis + $ring + 0.5}] [expr {$y1 + 0.41}]
     }
 
     # dummies, both heads onto the side taps
     foreach side {-1 1} {
-        set inner [expr {$axis + $side * 14.5}]
+        set inner [expr {$axis + $side * 27.4}]
         set outer [expr {$axis + $side * ($ring + 0.3)}]
         foreach y [list [expr {$head_top - 1.0}] [expr {$head_bottom + 1.0}]] {
             rect metal1 [expr {min($inner, $outer)}] [expr {$y - 0.8}] [expr {max($inner, $outer)}] [expr {$y + 0.8}]
@@ -81,7 +81,7 @@ proc draw_furdrv_fbnet {} {
     # capacitors. Both DRC decks accept them.
     set half_width 19.43
     foreach side {-1 1} name {n p} {
-        device xc_f$name sky130_fd_pr__cap_mim_m3_1 [expr {$axis + $side * ($plate + $half_width)}] [expr {$height / 2}] \
+        device xc_f$name sky130_fd_pr__cap_mim_m3_1 [expr {$axis + $side * ($plate + $half_width)}] [expr {$height - 18.7}] \
             w 37 l 37 wmax 40 lmax 40
         if {$side < 0} {
             select cell xc_f$name
@@ -93,21 +93,21 @@ proc draw_furdrv_fbnet {} {
     # summing nodes from the pins out to the top plates
     foreach side {-1 1} net {VIP VIN} {
         set inner [expr {$axis + $side * 0.4}]
-        set outer [expr {$axis + $side * 18.8}]
-        rect metal3 [expr {min($inner, $outer)}] 35.9 [expr {max($inner, $outer)}] 36.5
-        via3 [expr {$axis + $side * 18.6}] 36.2
-        set strap [expr {$axis + $side * 21.2}]
-        rect metal4 [expr {min($outer, $strap) - 0.2}] 35.9 [expr {max($outer, $strap) + 0.2}] 36.5
+        set outer [expr {$axis + $side * 33.2}]
+        rect metal3 [expr {min($inner, $outer)}] 58.03 [expr {max($inner, $outer)}] 58.63
+        via3 [expr {$axis + $side * 33.0}] 58.33
+        set strap [expr {$axis + $side * 35.6}]
+        rect metal4 [expr {min($outer, $strap) - 0.2}] 58.03 [expr {max($outer, $strap) + 0.2}] 58.63
         set x1 [expr {$axis + $side * 0.4}]
         set x2 [expr {$axis + $side * 1.6}]
-        pin $net metal3 [expr {min($x1, $x2)}] 35.9 [expr {max($x1, $x2)}] $height analog inout
+        pin $net metal3 [expr {min($x1, $x2)}] 58.03 [expr {max($x1, $x2)}] $height analog inout
     }
 
     # outputs, the tracks onto tabs of the bottom plates and the pins on the outer edges
-    foreach side {-1 1} net {VON VOP} y {35.2 34.2} {
-        set x [expr {$axis + $side * 19.85}]
+    foreach side {-1 1} net {VON VOP} y {57.33 56.33} {
+        set x [expr {$axis + $side * 34.25}]
         set edge [expr {$axis + $side * $plate}]
-        set tab [expr {$axis + $side * 19.5}]
+        set tab [expr {$axis + $side * 33.9}]
         rect metal3 [expr {min($edge, $tab)}] [expr {$y - 0.3}] [expr {max($edge, $tab)}] [expr {$y + 0.3}]
         via2 $x $y
         set x1 [expr {$axis + $side * ($axis - 0.25)}]
@@ -116,15 +116,15 @@ proc draw_furdrv_fbnet {} {
     }
 
     # inputs down outside the ring
-    foreach side {-1 1} net {INN INP} top {33.4 32.4} {
-        set x [expr {$axis + $side * 18.4}]
+    foreach side {-1 1} net {INN INP} top {55.53 54.53} {
+        set x [expr {$axis + $side * 32.8}]
         rect metal2 [expr {$x - 0.2}] 0.55 [expr {$x + 0.2}] $top
         via2 $x 0.75
         pin $net metal3 [expr {$x - 0.6}] 0 [expr {$x + 0.6}] 1.5 analog input
     }
 
     # VSS from the bottom strip
-    set y [expr {$array_y - 13.315}]
+    set y [expr {$array_y - 24.38}]
     rect metal1 [expr {$axis - 1.0}] [expr {$y - 0.185}] [expr {$axis + 1.0}] [expr {$y + 0.185}]
     foreach dx {-0.7 0 0.7} {
         mcon [expr {$axis + $dx}] $y

@@ -55,3 +55,7 @@ Every figure is from the extracted core with the bias, feedback network and filt
 | supply current (mA) | at most 1.5 | 1.171 | | | |
 
 The common-mode margin is also 55.42 deg at the crossing ss_hot_rc_low (`signoff run signoff/crossings.toml` of the same run), where it was 50.74 deg before. The filter's capacitors moved across the pair in the same design, so this run does not separate what the CMC diode won back from what the filter gave. The core's bounding box is 75,813 um2 (`signoff run signoff/furdrv_core.toml`, which passes DRC, LVS and its planted fault).
+
+## After the macro was drawn
+
+Drawing every cell changed the netlist, and with it the mismatch draw of the 30 fixed seeds. With the core, bias, feedback network and filter each from its own extraction, the untrimmed sigma read 2031 uV against the row's 1890 uV (`signoff run signoff/furdrv.toml` in `.ci/run` on a clean clone, 2026-12-23), although every trimmed offset still met its row. The same core with the other three cells as schematic read 1834 uV (`signoff sim signoff/furdrv.toml trim --corner tt --samples 30`), so the 1140 uV above was a kind draw of a circuit whose sigma lies nearer the 1.64 mV of the screening table. The feedback resistors were the largest share after the pair, and the cheapest to shrink, because they are passive and their cell had room. Their units went from 2.85 x 20.66 um to 5.73 x 42.79 um at the same resistance (note on the feedback network's layout). The untrimmed sigma now reads 1688 uV, the worst trimmed offset 115.8 uV, the held codes 149.4 and 107.9 uV, the range 7.610 mV and the step 241.7 uV (`signoff sim signoff/furdrv.toml trim --corner tt --samples 30`, 2026-12-23). The row leaves 12 % over a figure whose 30-sample estimate scatters by about 13 %, so a later change of the netlist can fail it again. The next share to cut is the CMFB sinks' (0.65 mV), which costs common-mode phase at ss_hot_rc_low, where the margin is 55.0 deg.
