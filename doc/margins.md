@@ -12,36 +12,36 @@ over the whole run. The targets are the design's, not rows of the specification.
 
 | device | target | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| tail | at least 100 | 480 | 191 | 383 | 558 |
+| tail | at least 100 | 479 | 190 | 383 | 556 |
 | input pair | at least 100 | 751 | 1011 | 674 | 857 |
 | fixed folding sinks | at least 100 | 127 | 132 | 148 | 106 |
 | CMFB folding sinks | at least 100 | 132 | 144 | 154 | 112 |
-| NMOS cascodes | at least 100 | 462 | 548 | 420 | 513 |
-| PMOS cascodes | at least 100 | 308 | 268 | 122 | 507 |
+| NMOS cascodes | at least 100 | 462 | 548 | 420 | 512 |
+| PMOS cascodes | at least 100 | 309 | 268 | 122 | 507 |
 | PMOS loads | at least 100 | 151 | 133 | 168 | 127 |
-| output loads |  | 328 | 249 | 211 | 450 |
-| CMFB tail |  | 229 | 195 | 216 | 238 |
+| output loads |  | 327 | 249 | 211 | 448 |
+| CMFB tail |  | 228 | 195 | 216 | 238 |
 | lag capacitor overdrive |  | 378 | 319 | 421 | 329 |
-| driver overdrive, VOP side | at least 150 | 411 | 332 | 482 | 336 |
-| driver overdrive, VON side | at least 150 | 242 | 202 | 308 | 171 |
-| driver least current, VOP side (mA) |  | 0.401 | 0.388 | 0.387 | 0.425 |
-| driver least current, VON side (mA) |  | 0.167 | 0.176 | 0.184 | 0.142 |
+| driver overdrive, VOP side | at least 150 | 411 | 332 | 481 | 336 |
+| driver overdrive, VON side | at least 150 | 242 | 202 | 308 | 170 |
+| driver least current, VOP side (mA) |  | 0.401 | 0.387 | 0.386 | 0.424 |
+| driver least current, VON side (mA) |  | 0.167 | 0.176 | 0.185 | 0.142 |
 
 ## Crossings
 
 | device | target | ff_hot | ss_hot_rc_low | ff_cold_rc_high | sf | fs |
 |---|---|---|---|---|---|---|
-| tail | at least 100 | 558 | 385 | 559 | 336 | 628 |
+| tail | at least 100 | 557 | 384 | 558 | 336 | 627 |
 | input pair | at least 100 | 532 | 668 | 864 | 915 | 580 |
 | fixed folding sinks | at least 100 | 111 | 146 | 108 | 111 | 142 |
-| CMFB folding sinks | at least 100 | 110 | 151 | 114 | 112 | 152 |
-| NMOS cascodes | at least 100 | 404 | 380 | 544 | 453 | 469 |
+| CMFB folding sinks | at least 100 | 111 | 151 | 115 | 112 | 152 |
+| NMOS cascodes | at least 100 | 404 | 381 | 544 | 453 | 469 |
 | PMOS cascodes | at least 100 | 186 | 107 | 518 | 331 | 287 |
 | PMOS loads | at least 100 | 156 | 168 | 127 | 152 | 149 |
-| output loads |  | 210 | 207 | 449 | 321 | 328 |
-| CMFB tail |  | 253 | 214 | 238 | 254 | 203 |
+| output loads |  | 210 | 207 | 448 | 320 | 329 |
+| CMFB tail |  | 253 | 214 | 238 | 254 | 202 |
 | lag capacitor overdrive |  | 440 | 391 | 358 | 372 | 391 |
-| driver overdrive, VOP side | at least 150 | 467 | 487 | 331 | 414 | 407 |
+| driver overdrive, VOP side | at least 150 | 466 | 486 | 331 | 414 | 407 |
 | driver overdrive, VON side | at least 150 | 281 | 268 | 202 | 247 | 236 |
-| driver least current, VOP side (mA) |  | 0.392 | 0.395 | 0.413 | 0.408 | 0.393 |
+| driver least current, VOP side (mA) |  | 0.391 | 0.393 | 0.413 | 0.408 | 0.392 |
 | driver least current, VON side (mA) |  | 0.166 | 0.142 | 0.189 | 0.174 | 0.16 |
