@@ -251,3 +251,13 @@ def test_datasheet_refuses_bad_inputs(tmp_path, monkeypatch, capsys, change, mes
     assert message in capsys.readouterr().err
     assert not (root / "doc" / "datasheet.md").exists()
     assert (root / "README.md").read_text() == readme
+
+
+def test_macro_table_names_the_cells_extracted_apart():
+    config, corners, specs = docs.read_specs(SHEET, "signoff/furdrv.toml")
+    macro_config, _, macro_specs = docs.read_specs(SHEET, "signoff/furdrv_macro.toml")
+    run, macro_run = docs.read_run(SHEET / "runs" / "furdrv"), docs.read_run(SHEET / "runs" / "furdrv_macro")
+    pairs = [(next(spec for spec in specs if spec["name"] == "settling"), macro_specs[0])]
+    table = docs.macro_table(pairs, corners, run, macro_run, "extracted cells")
+    assert "| settling | each cell extracted apart | at most 390 uV | 2.089 uV | 28.90 uV |" in table
+    assert "| settling | whole macro extracted | at most 390 uV | 2.301 uV | 31.00 uV |" in table

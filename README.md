@@ -20,45 +20,50 @@ A folded-cascode OTA with an lvt PMOS input pair and Miller-compensated class-A 
 
 ## Results
 
-Every row below is from `signoff run signoff/furdrv.toml` as `make test` runs it in `.ci/run` on a clean clone (run of 2026-12-23, verdict SIGNOFF OPEN: thd_nyquist, thd_nyquist_limit and model_early_100ns are missed and stand in `signoff/pending` with their figures; every other row is met), which simulates the drawn core from its extraction (`build/gds/furdrv_core.gds`, Magic, capacitance only), with the bias, feedback network and filter as schematic. signoff's row texts and `spec/values.csv` label such a mixed netlist "schematic"; the run's `cells.spice` holds Magic's netlist of `furdrv_core`. The model rows come from the discrete-time model, with its parameters from block decks on the same netlist. Rows judged on mismatch give the worst of 30 fixed-seed samples. `make datasheet` writes this table and the datasheet's from that run, so the two agree; the datasheet is `doc/datasheet.md`.
+Every row below is from `signoff run signoff/furdrv.toml` as `make test` runs it in `.ci/run` on a clean clone (run of 2026-12-23, verdict SIGNOFF OPEN: thd_nyquist, thd_nyquist_limit and model_early_100ns are missed and stand in `signoff/pending` with their figures; every other row is met). It simulates each of the four drawn cells (core, bias, feedback network and filter) from its own Magic extraction, capacitance only, without the wiring between them; signoff's `spec/values.csv` labels such a netlist "configured", and the run's `cells.spice` holds the four extracted netlists. The whole macro's extraction, with that wiring, holds the settling and noise rows in `signoff/furdrv_macro.toml` (below). The model rows come from the discrete-time model, with its parameters from block decks on the same netlist. Rows judged on mismatch give the worst of 30 fixed-seed samples. `make datasheet` writes this table and the datasheet's from that run, so the two agree; the datasheet is `doc/datasheet.md`.
 
 <!-- table: results -->
 
 | parameter | limit | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|---|
-| settling: differential error at 250 ns after a full-scale kick-back, against the value at 2 us | at most 390 uV | 0.3301 uV | 2.533 uV | 13.72 uV | 0.06833 uV | extracted core |
-| settling_stretch (stretch): half an LSB | at most 195 uV | 0.3301 uV | 2.533 uV | 13.72 uV | 0.06833 uV | extracted core |
-| offset_trimmed: input-referred offset after the trim search, every mismatch sample | at most 200 uV | 114.0 uV (sample 18) |  |  |  | extracted core |
-| offset_trimmed_cold: input-referred offset with the trimmed code held at -40 C | at most 1500 uV | 201.3 uV (sample 13) |  |  |  | extracted core |
-| offset_trimmed_hot: input-referred offset with the trimmed code held at 85 C | at most 1500 uV | 190.2 uV (sample 18) |  |  |  | extracted core |
-| trim_range: smaller of the two input-referred reaches of the trim DAC from its zero | at least 7 mV | 7.610 mV |  |  |  | extracted core |
-| trim_step: largest input-referred step between adjacent trim codes | at most 250 uV | 241.7 uV |  |  |  | extracted core |
-| thd: 7 periods in 64 samples at 1 MS/s, 1.6 Vpp differential, at the sampled output | at most -76 dBc | -97.87 dBc | -88.08 dBc | -95.04 dBc | -95.46 dBc | extracted core |
-| thd_stretch (stretch): THD at typical on transistors | at most -84 dBc | -97.87 dBc |  |  |  | extracted core |
-| noise: differential noise on the sampling capacitor in track, 1 kHz to 100 MHz, from .noise | at most 150 uV rms | 76.50 uV rms | 61.93 uV rms | 78.04 uV rms | 71.26 uV rms | extracted core |
-| pm_differential: phase margin of the differential loop | at least 60 deg | 80.74 deg | 94.58 deg | 83.07 deg | 79.39 deg | extracted core |
-| pm_common_mode: phase margin of the common-mode loop | at least 45 deg | 60.40 deg | 65.70 deg | 62.30 deg | 58.12 deg | extracted core |
-| startup: output common-mode error 20 us after the supply ramp ends | at most 10 mV | 0.2238 mV | 0.3805 mV | 0.4713 mV | 0.001436 mV | extracted core |
-| function_typical: sampled-record inverting gain against -R_F/(R_IN+R_S), whole circuit | at most 0.5 % | 0.2000 % |  |  |  | extracted core |
-| function: sampled-record inverting gain against -R_F/(R_IN+R_S), whole circuit, every corner | at most 1 % | 0.2000 % | 0.2980 % | 0.3355 % | 0.1122 % | extracted core |
-| supply_current: VDD current in track with the input shorted, from a transient | at most 1.5 mA | 1.171 mA |  |  |  | extracted core |
-| sndr_model: 4096-point record with an ideal 12-bit quantizer and kT/C, parameters from block benches at the same corner | at least 68 dB | 70.57 dB | 69.99 dB | 70.39 dB | 70.76 dB | model |
-| model_agreement: model against transistors: difference of the settling error at 250 ns | at most 100 uV | 0.1899 uV | 4.762 uV | 7.585 uV | 0.06541 uV | model |
-| startup_mismatch_slow_cold: largest output common-mode error over the last 5 us of a 30 us start from both outputs held at VDD, 30 fixed-seed samples | at most 10 mV |  | 3.463 mV (sample 6) |  |  | extracted core |
-| thd_nyquist: 31 periods in 64 samples at 1 MS/s (484 kHz), 1.6 Vpp differential, at the sampled output | at most -80 dBc | -80.64 dBc | -74.60 dBc (missed) | -78.19 dBc (missed) | -80.48 dBc | extracted core |
-| thd_nyquist_limit: the specification's THD limit, held near Nyquist | at most -76 dBc | -80.64 dBc | -74.60 dBc (missed) | -78.19 dBc | -80.48 dBc | extracted core |
-| model_early_25ns: settling error 25 ns after the switches close, against the transistors' settle deck | at most 10 % | 0.7950 % | 0.3854 % | 0.6602 % | 0.9386 % | model |
-| model_early_50ns: settling error 50 ns after the switches close, against the transistors' settle deck | at most 10 % | 0.3621 % | 0.7667 % | 0.5163 % | 2.117 % | model |
-| model_early_100ns: settling error 100 ns after the switches close, against the transistors' settle deck | at most 10 % | 6.881 % | 1.127 % | 1.968 % | 28.41 % (missed) | model |
-| model_thd_nyquist: THD near Nyquist against the transistors' thd_nyquist deck, magnitude of the difference | at most 3 dB | 0.3137 dB | 0.1792 dB | 1.149 dB | 0.3017 dB | model |
-| offset_untrimmed_sigma: sigma of the input-referred offset at mid-scale code over the mismatch samples, a quarter of the trim range | at most 1890 uV | 1140 uV (sigma of 30 samples) |  |  |  | extracted core |
+| settling: differential error at 250 ns after a full-scale kick-back, against the value at 2 us | at most 390 uV | 0.9609 uV | 7.284 uV | 14.08 uV | 0.07770 uV | extracted cells |
+| settling_stretch (stretch): half an LSB | at most 195 uV | 0.9609 uV | 7.284 uV | 14.08 uV | 0.07770 uV | extracted cells |
+| offset_trimmed: input-referred offset after the trim search, every mismatch sample | at most 200 uV | 115.8 uV (sample 17) |  |  |  | extracted cells |
+| offset_trimmed_cold: input-referred offset with the trimmed code held at -40 C | at most 1500 uV | 149.4 uV (sample 18) |  |  |  | extracted cells |
+| offset_trimmed_hot: input-referred offset with the trimmed code held at 85 C | at most 1500 uV | 107.9 uV (sample 29) |  |  |  | extracted cells |
+| trim_range: smaller of the two input-referred reaches of the trim DAC from its zero | at least 7 mV | 7.610 mV |  |  |  | extracted cells |
+| trim_step: largest input-referred step between adjacent trim codes | at most 250 uV | 241.7 uV |  |  |  | extracted cells |
+| thd: 7 periods in 64 samples at 1 MS/s, 1.6 Vpp differential, at the sampled output | at most -76 dBc | -97.78 dBc | -88.09 dBc | -94.97 dBc | -95.38 dBc | extracted cells |
+| thd_stretch (stretch): THD at typical on transistors | at most -84 dBc | -97.78 dBc |  |  |  | extracted cells |
+| noise: differential noise on the sampling capacitor in track, 1 kHz to 100 MHz, from .noise | at most 150 uV rms | 75.01 uV rms | 60.98 uV rms | 76.73 uV rms | 69.65 uV rms | extracted cells |
+| pm_differential: phase margin of the differential loop | at least 60 deg | 81.41 deg | 94.87 deg | 83.56 deg | 80.22 deg | extracted cells |
+| pm_common_mode: phase margin of the common-mode loop | at least 45 deg | 59.97 deg | 65.21 deg | 61.90 deg | 57.66 deg | extracted cells |
+| startup: output common-mode error 20 us after the supply ramp ends | at most 10 mV | 0.3360 mV | 0.4855 mV | 0.5305 mV | 0.1654 mV | extracted cells |
+| function_typical: sampled-record inverting gain against -R_F/(R_IN+R_S), whole circuit | at most 0.5 % | 0.2174 % |  |  |  | extracted cells |
+| function: sampled-record inverting gain against -R_F/(R_IN+R_S), whole circuit, every corner | at most 1 % | 0.2174 % | 0.3220 % | 0.3624 % | 0.1229 % | extracted cells |
+| supply_current: VDD current in track with the input shorted, from a transient | at most 1.5 mA | 1.171 mA |  |  |  | extracted cells |
+| sndr_model: 4096-point record with an ideal 12-bit quantizer and kT/C, parameters from block benches at the same corner | at least 68 dB | 70.77 dB | 70.02 dB | 70.30 dB | 70.80 dB | model |
+| model_agreement: model against transistors: difference of the settling error at 250 ns | at most 100 uV | 0.5418 uV | 5.865 uV | 9.697 uV | 0.07645 uV | model |
+| startup_mismatch_slow_cold: largest output common-mode error over the last 5 us of a 30 us start from both outputs held at VDD, 30 fixed-seed samples | at most 10 mV |  | 4.815 mV (sample 27) |  |  | extracted cells |
+| thd_nyquist: 31 periods in 64 samples at 1 MS/s (484 kHz), 1.6 Vpp differential, at the sampled output | at most -80 dBc | -80.41 dBc | -74.57 dBc (missed) | -78.02 dBc (missed) | -80.39 dBc | extracted cells |
+| thd_nyquist_limit: the specification's THD limit, held near Nyquist | at most -76 dBc | -80.41 dBc | -74.57 dBc (missed) | -78.02 dBc | -80.39 dBc | extracted cells |
+| model_early_25ns: settling error 25 ns after the switches close, against the transistors' settle deck | at most 10 % | 0.7048 % | 0.3446 % | 0.6184 % | 0.8293 % | model |
+| model_early_50ns: settling error 50 ns after the switches close, against the transistors' settle deck | at most 10 % | 0.4642 % | 0.6964 % | 0.4563 % | 0.9924 % | model |
+| model_early_100ns: settling error 100 ns after the switches close, against the transistors' settle deck | at most 10 % | 2.428 % | 1.257 % | 1.996 % | 168.2 % (missed) | model |
+| model_thd_nyquist: THD near Nyquist against the transistors' thd_nyquist deck, magnitude of the difference | at most 3 dB | 0.2767 dB | 0.1591 dB | 1.061 dB | 0.2326 dB | model |
+| offset_untrimmed_sigma: sigma of the input-referred offset at mid-scale code over the mismatch samples, a quarter of the trim range | at most 1890 uV | 1688 uV (sigma of 30 samples) |  |  |  | extracted cells |
 
-Note that "extracted core" means furdrv_core from its extraction, with the bias, feedback network and
-filter as schematic. signoff's `spec/values.csv` labels such a mixed netlist "schematic".
+Note that "extracted cells" means each of furdrv_core, furdrv_bias, furdrv_fbnet and furdrv_filter
+from its own extraction, without the wiring between them, which the whole macro's extraction adds.
+signoff's `spec/values.csv` labels such a netlist of parts "configured".
 
 <!-- end of table: written by make datasheet -->
 
-The drawn core has its own configuration, `signoff/furdrv_core.toml`, which ends SIGNOFF PASS (run of 2026-12-23 in the same `.ci/run`): zero DRC errors in KLayout's and Magic's decks, an LVS match, the planted layout fault caught by LVS, an area of 75,813 um2 for its bounding box, and a common-mode margin on the extracted core of 60.4, 65.7, 62.3 and 58.1 deg at tt, slow_cold, slow_hot and fast_cold. The picture below is `doc/furdrv_core.png` (`make picture`): the trim DAC on the left, the OTA in the middle with its Miller capacitors on top, the CMFB with its lag capacitor on the right, and the wiring channel with the ports along the bottom.
+The whole macro is drawn: the core across the top, and under it the feedback network and the filter centred on the input pair's axis, so that the summing nodes run straight up to the pair's gates and the outputs are mirror images, with the bias beside them. A channel of metal2 tracks joins the cells, the supplies run on 4 um metal4 straps sized to the kit's electromigration figures, and every pin is on the boundary (signals on metal3, supplies on metal4). `signoff/furdrv_macro.toml` signs it off on its own extraction, and each cell has its own configuration; the results are in the datasheet's layout section and the note on the layout of the whole macro. The macro's LEF (`build/lef/furdrv.lef`, Magic's `lef write -hide`) and the stub `verilog/furdrv.v` name the same pins as `ip/furdrv.spice`, which `tests/test_views.py` checks. The picture is `doc/furdrv.png` (`make picture`).
+
+![furdrv](doc/furdrv.png)
+
+The core stacks the CMFB over the trim DAC, with the OTA beside them, over its own routing channel (`doc/furdrv_core.png`). Its repairs after the design review (supply straps, common-centroid rows, a symmetric channel and the pair's guard rings) are in the notes on the core's supply wiring and layout.
 
 ![furdrv_core](doc/furdrv_core.png)
 

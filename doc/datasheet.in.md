@@ -68,7 +68,7 @@ The trim DAC steers unit currents between the folding nodes. The production rout
 
 ## Layout
 
-The macro is drawn whole: the core (OTA, CMFB and trim DAC) across the top, and below it, from left to right, the bias, the feedback network and the filter, each a cell of its own drawn by its own Magic script from one shared file of drawing primitives. The feedback network sits under the input pair's gates, so that the summing nodes VIP and VIN run a few microns straight up and mirror each other. A channel of metal2 tracks between the core and the row below joins the cells, one track a net, with metal3 risers from the pins. The supplies run on metal4 straps sized to the kit's electromigration figures, and every pin lies on the boundary, signals on metal3 and supplies on metal4. The macro has one VSS, which taps the substrate.
+The macro is drawn whole: the core (OTA, CMFB and trim DAC) across the top, the feedback network under the input pair's gates with the filter below it, both centred on the pair's axis, and the bias to their left. Each is a cell of its own, drawn by its own Magic script from one shared file of drawing primitives. The summing nodes VIP and VIN run a few microns straight up from the network to the pair's gates, and the outputs are mirror images from the OTA to the pins. A channel of metal2 tracks between the core and the cells below joins them, one track a net, with metal3 risers from the pins. The supplies run on metal4 straps sized to the kit's electromigration figures, and every pin lies on the boundary, signals on metal3 and supplies on metal4. The macro has one VSS, which taps the substrate.
 
 Each cell is signed off on its own (DRC, LVS and one row on that cell alone), and the whole macro again on its own extraction, where the settling and noise rows are held at every corner. The table below gives both extractions side by side: the first is that of signoff/furdrv.toml, which simulates each cell from its own extraction and so leaves out the wiring between the cells, and the second that of the whole macro.
 

@@ -23,18 +23,18 @@ The worst currents are those of the core (note on the supply wiring of the drawn
 
 ## Symmetry
 
-Total capacitance of each net in the whole macro's extraction (`signoff run signoff/furdrv_macro.toml` of 2026-12-23, sum of every capacitor on the net), with the difference against the mean of the pair:
+Total capacitance of each net in the whole macro's extraction (`signoff run signoff/furdrv_macro.toml` in `.ci/run` on a clean clone, 2026-12-23, sum of every capacitor on the net), with the difference against the mean of the pair:
 
 | pair | fF | difference |
 |---|---|---|
-| VIP, VIN | 299.62, 300.48 | -0.29 % |
-| VOP, VON | 370.33, 373.16 | -0.76 % |
+| VIP, VIN | 302.45, 303.19 | -0.25 % |
+| VOP, VON | 377.27, 380.87 | -0.95 % |
 | FOLDP, FOLDN | 276.13, 275.15 | +0.36 % |
 | outp1, outn1 | 274.08, 274.89 | -0.30 % |
-| OUTP, OUTN | 905.64, 904.63 | +0.11 % |
-| INP, INN | 27.86, 27.49 | +1.35 % |
+| OUTP, OUTN | 905.61, 904.60 | +0.11 % |
+| INP, INN | 32.03, 32.09 | -0.20 % |
 
-The four pairs that the core's review named hold within 1 %. INP and INN differ by 0.37 fF, which their 50 Ohm source does not notice.
+Every pair holds within 1 %. VOP and VON come nearest the limit. Their tracks lie one pitch apart, and VON's runs beside the VSS track over part of its length while VOP's has no supply beside it, which is the likely cause; we did not separate it in the extraction.
 
 ## Area
 
@@ -42,19 +42,19 @@ The four pairs that the core's review named hold within 1 %. INP and INN differ 
 |---|---|
 | furdrv_core | 48,759 |
 | furdrv_filter | 15,372 |
-| furdrv_fbnet | 4,440 |
+| furdrv_fbnet | 8,782 |
 | furdrv_bias | 533 |
-| furdrv (288.76 x 386.92 um) | 111,724 |
+| furdrv (301.10 x 409.05 um) | 123,163 |
 
-The cells cover 61.9 % of the macro's box. The macro misses its aim of 80,000 um2 by 40 %. Most of the rest is the corner below the bias and left of the filter, about 150 x 210 um, which is empty because we chose mirrored output routes over area: with the filter in that corner VON's route to it would be about 90 um longer than VOP's. The filter's MIM units cannot sit over the core either, because the core's risers and channel use metal3, which is the MIM's bottom plate. The area is printed as the stretch row area_macro and listed in `signoff/pending`.
+The cells cover 59.6 % of the macro's box, and the macro misses its aim of 80,000 um2 by 54 %. Most of the rest is the corner below the bias and left of the filter, about 140 x 230 um, which is empty because we chose mirrored output routes over area: with the filter in that corner VON's route to it would be about 90 um longer than VOP's. The filter's MIM units cannot sit over the core either, because the core's risers and channel use metal3, which is the MIM's bottom plate. The feedback network grew from 4,440 to 8,782 um2 when its units went to four times the area for the untrimmed offset (note on the feedback network's layout), which widened the column. The area is printed as the stretch row area_macro and listed in `signoff/pending`.
 
 ## Sign-off
 
-`signoff run signoff/furdrv_macro.toml` of 2026-12-23 ended SIGNOFF PASS: zero DRC errors in KLayout's and Magic's decks, an LVS match of the flattened macro against `ip/furdrv.spice` and its blocks, and a LEF check that found the size (288.755 by 386.915 um), 14 pins each on its own net, and no metal outside a PIN or OBS. The settling and noise rows on the whole macro's extraction:
+`signoff run signoff/furdrv_macro.toml` in `.ci/run` on a clean clone (2026-12-23) ended SIGNOFF PASS: zero DRC errors in KLayout's and Magic's decks, an LVS match of the flattened macro against `ip/furdrv.spice` and its blocks, and a LEF check that found the size (301.1 by 409.045 um), 14 pins each on its own net, and no metal outside a PIN or OBS. The settling and noise rows on the whole macro's extraction, beside those of `signoff run signoff/furdrv.toml` in the same CI run, which simulates each cell from its own extraction without the wiring between them:
 
-| corner | settling (uV) | noise (uV rms) |
-|---|---|---|
-| tt | 1.040 | 74.93 |
-| slow_cold | 6.903 | 60.91 |
-| slow_hot | 15.06 | 76.62 |
-| fast_cold | 0.0750 | 69.61 |
+| corner | settling, macro (uV) | settling, cells apart (uV) | noise, macro (uV rms) | noise, cells apart (uV rms) |
+|---|---|---|---|---|
+| tt | 0.9472 | 0.9609 | 75.03 | 75.01 |
+| slow_cold | 7.352 | 7.284 | 60.99 | 60.98 |
+| slow_hot | 13.95 | 14.08 | 76.75 | 76.73 |
+| fast_cold | 0.06655 | 0.07770 | 69.67 | 69.65 |
