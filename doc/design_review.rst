@@ -30,7 +30,7 @@ The plan was reviewed before any design work, against the specification and the 
    * - D4
      - A ratio mismatch of R_IN and R_F, each carrying 0.2 V, is offset, and 0.69 um wide resistors give about 1.9 mV sigma at the OTA input.
      - serious
-     - Every R_IN and R_F is two interleaved 2.5 kOhm units of res_high_po, 2.85 um wide. The pair is 300 um2 per device.
+     - Every R_IN and R_F is two interleaved 2.5 kOhm units of res_high_po, 2.85 um wide at first and 5.73 by 42.79 um once the macro was drawn (note on the feedback network's layout). The pair is 300 um2 per device.
      - rows offset_trimmed, offset_trimmed_cold, offset_trimmed_hot on 30 samples with resistor mismatch
    * - D5
      - The settling bench read the CDAC at two clock edges, so the 2 us value carried the switch-off pedestal of 0.4 to 8 mV.

@@ -71,7 +71,7 @@ The noise figure is an estimate from .noise with the sampling switches held clos
 
 The model (`furdrv/model.py`) runs a 4096-point record of a sine near Nyquist through the closed loop, the kick-back filter, the sampling switch and an ideal 12-bit quantizer, one 250 ns window at a time, with the CDAC reconnecting at the previous code's voltage. Its bench (`furdrv/model_bench.py`, bench `model`) takes from its own decks at each corner the loop's gain and bandwidth, its closed-loop output impedance (a series R and L with the open loop's R and C, fitted below half the tank's resonance, so a slower loop settles the kick-back more slowly), the output's slew current, the offset, the noise on the CDAC, R_FLT, C_FLT and C_DAC, the switch's resistance and charge against voltage every 50 mV, and the loop's own HD3 near Nyquist from a tone deck. It then runs the transistor settle deck and compares the settling errors at 250 ns (model_agreement) and at 25, 50 and 100 ns (model_early_*), and the transistor thd_nyquist deck against the model's THD on the same record (model_thd_nyquist). The .noise figure holds R_FLT's and the switches' noise only up to 100 MHz, so the model takes both out and adds kT/C of C_DAC, their whole contribution on the sampled node, in their place. The datasheet gives every parameter at each corner. The planted circuit fault draws both R_FLT resistors ten times too long; the model follows it, but its distortion near Nyquist then takes sndr_model below 68 dB.
 
-The crossings of the specification's ranges (`signoff/crossings.toml`, table in `doc/crossings.md`) and the device margins at every corner and crossing (`make margins`, table in `doc/margins.md`) are recorded apart. The design review asks for 55 deg of common-mode margin, 100 mV of saturation margin for every first-stage device and 150 mV of driver overdrive. All three hold at the four corners and at every crossing: the common-mode margin is least at ss_hot_rc_low (55.42 deg, `signoff run signoff/crossings.toml` of 2026-12-23), the saturation margin is least for the fixed folding sinks at fast_cold (106 mV) and the PMOS cascodes at ss_hot_rc_low (107 mV), and the VON driver's overdrive is least at fast_cold (170 mV, `make margins` of 2026-12-23, on the schematic after the core was redrawn).
+The crossings of the specification's ranges (`signoff/crossings.toml`, table in `doc/crossings.md`) and the device margins at every corner and crossing (`make margins`, table in `doc/margins.md`) are recorded apart. The design review asks for 55 deg of common-mode margin, 100 mV of saturation margin for every first-stage device and 150 mV of driver overdrive. All three hold at the four corners and at every crossing: the common-mode margin is least at ss_hot_rc_low (55.01 deg, `signoff run signoff/crossings.toml` of 2026-12-23, with every cell extracted), the saturation margin is least for the fixed folding sinks at fast_cold (106 mV) and the PMOS cascodes at ss_hot_rc_low (107 mV), and the VON driver's overdrive is least at fast_cold (170 mV, `make margins` of 2026-12-23, on the schematic after the core was redrawn).
 
 The sizer (`make sizer`) bounds R_FLT five ways: settling, THD at 109 kHz, THD near Nyquist and, from below, the kick-back current that the output driver can give up and the differential loop's margin at the crossing ss_hot_rc_low. The smallest C_FLT that leaves a window is 32 pF a side, with N_TC = 6.18, a settling limit of 910 Ohm after the slow corner's growth of 1.307, a THD limit of 1858 Ohm, a Nyquist THD limit of 793 Ohm, a kick-back limit of 627 Ohm and a loop limit of 737 Ohm, so R_FLT is 750 Ohm with 58.7 % margin against the settling limit. The two THD fits and the loop fit come from the runs in the design notes on the THD stretch and on THD near Nyquist; the loop fit was made with the 600/0.5 um pair and C_F of 1 pF, before the pair grew for trim yield and C_F with it.
 
@@ -120,7 +120,7 @@ make signoff    # sign-off of the design: signoff run on each configuration in s
 make test       # the tests: sign-off, then pytest, then the pending list
 ```
 
-`.ci/run` installs what it needs and calls `make test`. On this machine's 8 cores it took 3948 s on 2026-12-23, against an aim of 30 minutes: the model bench, which reruns the settle and thd_nyquist decks at each corner, takes about 15 minutes a corner under load, and the planted filter fault reruns it at every corner. The other targets:
+`.ci/run` installs what it needs and calls `make test`. On this machine's 8 cores it took 2040 s on 2026-12-23, against an aim of 30 minutes (1800 s): the model bench, which reruns the settle and thd_nyquist decks at each corner, and the planted filter fault, which reruns the model at every corner, take most of it; the four cells' and the whole macro's configurations add a few minutes. The other targets:
 
 | target | does |
 |---|---|
