@@ -59,4 +59,4 @@ The cells cover 59.6 % of the macro's box, and the macro misses its aim of 80,00
 | slow_hot | 13.95 | 14.08 | 76.75 | 76.73 |
 | fast_cold | 0.06655 | 0.07770 | 69.67 | 69.65 |
 
-With only the core extracted and the other three cells as schematic (a scratch copy of `signoff/furdrv.toml` with those three under `[library]`, `signoff sim ... settle` and `noise` at the four corners, 2026-12-23), the settling reads 0.3277, 2.824, 13.18 and 0.07265 uV and the noise 76.52, 61.96, 78.09 and 71.23 uV rms at tt, slow_cold, slow_hot and fast_cold. Most of the slower settling at slow_cold on the extractions comes from the filter, which extracts 33.7 pF a side against the schematic's 32 pF (note on the filter's layout); the lower noise is probably the same larger C_FLT, which we did not check apart.
+With only the core extracted and the other three cells as schematic (a scratch copy of `signoff/furdrv.toml` with those three under `[library]`, `signoff sim ... settle` and `noise` at the four corners, 2026-12-23), the settling reads 0.3277, 2.824, 13.18 and 0.07265 uV and the noise 76.52, 61.96, 78.09 and 71.23 uV rms at tt, slow_cold, slow_hot and fast_cold. The slower settling at slow_cold on the extractions most likely comes from the filter, which extracts 33.7 pF a side against the schematic's 32 pF (note on the filter's layout); the lower noise is probably the same larger C_FLT, which we did not check apart.
