@@ -220,7 +220,7 @@ def read_specs(root, config_path):
 
 def extraction(config):
     """How signoff/furdrv.toml's netlist is made: "extracted cells" where every leaf is drawn,
-    "extracted core" where only the core is, and "" for the schematic."""
+    "extracted core" where the core is drawn but not every leaf, and "" for the schematic."""
     cells = {cell["name"]: cell for cell in config.get("cell", [])}
     library = config.get("library", {})
     drawn = [name for name in LEAVES if "layout" in cells.get(name, {})
@@ -232,9 +232,7 @@ def extraction(config):
 
 def core_is_drawn(config):
     """True where the configuration simulates the core from its layout."""
-    cells = {cell["name"]: cell for cell in config.get("cell", [])}
-    library = config.get("library", {})
-    return "layout" in cells.get(CORE, {}) or (CORE in library.get("cells", []) and "layout" in library)
+    return extraction(config) != ""
 
 
 def _figure(value):

@@ -494,14 +494,11 @@ def load_caps(count=10):
 
 
 def filter_noise(folder):
-    """R_FLT's noise on the CDAC, from every res_high_po contribution under the filter's instance;
-    an extracted filter renumbers its devices, so they are found by the instance's path."""
-    parts = post.read_raw_point(folder / "noise_parts.txt")
-    squares = [value ** 2 for name, value in parts.items()
-               if name.startswith("onoise_total_r.xdut.xfilter.") and name.endswith((".rbody", ".rhead"))]
-    if not squares:
+    """R_FLT's noise on the CDAC, from every res_high_po contribution under the filter's instance."""
+    total, count = post.resistor_noise(post.read_raw_point(folder / "noise_parts.txt"), "xdut.xfilter.")
+    if not count:
         raise BenchError("noise: no res_high_po contribution under xdut.xfilter, so R_FLT's noise can't be taken out")
-    return math.sqrt(sum(squares))
+    return total
 
 
 def block_parameters(folder, header, netlist, temperature):

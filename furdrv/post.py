@@ -124,20 +124,23 @@ def read_raw_point(path):
 RESISTOR_NOISE_FLOOR_UV = 10.0
 
 
+def resistor_noise(parts, prefix=""):
+    """RSS of the res_high_po units' contributions (V rms) under an instance path, and their count;
+    an extraction renumbers the units, so they are found by the path."""
+    squares = [value ** 2 for name, value in parts.items()
+               if name.startswith("onoise_total_r." + prefix) and name.endswith((".rbody", ".rhead"))]
+    return float(np.sqrt(sum(squares))), len(squares)
+
+
 def noise(folder):
     """The res_high_po units' share of the output noise: all of them, and by block where the
     netlist keeps the blocks (an extraction of the whole macro is flat)."""
     parts = read_raw_point(folder / "noise_parts.txt")
-    groups = {"vn_resistors_uv": "", "vn_fbnet_uv": "xdut.xfbnet.", "vn_filter_uv": "xdut.xfilter."}
-    sums = dict.fromkeys(groups, 0.0)
-    for name, value in parts.items():
-        if not name.startswith("onoise_total_r.") or not name.endswith((".rbody", ".rhead")):
-            continue
-        for figure, prefix in groups.items():
-            if name.startswith("onoise_total_r." + prefix):
-                sums[figure] += value ** 2
-    figures = {figure: 1e6 * float(np.sqrt(total)) for figure, total in sums.items()
-               if figure == "vn_resistors_uv" or total > 0}
+    figures = {}
+    for figure, prefix in (("vn_resistors_uv", ""), ("vn_fbnet_uv", "xdut.xfbnet."), ("vn_filter_uv", "xdut.xfilter.")):
+        total, count = resistor_noise(parts, prefix)
+        if count or not prefix:
+            figures[figure] = 1e6 * total
     if figures["vn_resistors_uv"] < RESISTOR_NOISE_FLOOR_UV:
         raise ValueError(f"the res_high_po units give {figures['vn_resistors_uv']:.3g} uV rms: their noise is missing")
     return figures

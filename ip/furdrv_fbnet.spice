@@ -1,8 +1,8 @@
 * furdrv_fbnet: R_IN and R_F of equal res_high_po units, C_F across each R_F
 .subckt furdrv_fbnet INP INN VIP VIN VOP VON VSS
 
-* one 2.5 kOhm unit everywhere, 5.73 by 42.79 um: four times the 2.85 um unit's area halves the
-* ratio mismatch, which was the largest share of the untrimmed offset after the pair
+* one 2.5 kOhm unit everywhere, 5.73 by 42.79 um: four times the 2.85 um unit's area took the ratio's
+* mismatch to a third, and it was the largest share of the untrimmed offset after the pair
 * INP side: R_IN into VIN, R_F from VIN to VOP
 xr_inp1 INP inp_mid VSS sky130_fd_pr__res_high_po w=5.73 l=42.79 $ unit: 2496 Ohm at tt in an operating point, as the 2.85 by 20.66 um unit was
 xr_inp2 inp_mid VIN VSS sky130_fd_pr__res_high_po w=5.73 l=42.79

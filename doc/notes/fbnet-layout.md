@@ -41,7 +41,7 @@ The function row allows 0.5 % of gain error at typical and the loop takes 0.2 % 
 | gain_ratio_sigma, 30 samples, 2.85 x 20.66 um units | 0.2653 % | 0.2657 % | 0.2643 % | 0.2666 % |
 | gain_ratio_sigma, 30 samples, 5.73 x 42.79 um units | 0.0866 % | from 0.0861 to 0.0874 % at the four corners | | |
 
-The first line is from `signoff run signoff/furdrv_fbnet.toml` and `signoff sim ... fbnet_ratio` of 2026-12-23 on the first cut, which used the 2.85 um units. On that extraction `--samples 300` gave a sigma of 0.213 % for the gain term, and 50 of the 300 samples put it beyond 0.3 %. The ratios' mismatch was also the largest share of the untrimmed offset after the input pair (0.93 mV at INP and INN in the draw of the design note on trim yield), and with every cell extracted the untrimmed sigma read 2031 uV against its row's 1890 uV. The units therefore went to the 5.73 um generator at four times the area, with the length (42.79 um) set for the same 2496 Ohm at tt in an operating point of one unit. The gain term's sigma fell to a third (0.103 % over 300 samples at tt, with one sample of the 300 at 0.34 %, `signoff sim signoff/furdrv_fbnet.toml fbnet_ratio --corner tt --samples 300`), the untrimmed sigma read 1688 uV (`signoff sim signoff/furdrv.toml trim --corner tt --samples 30`, 2026-12-23), and the differential margin at the crossing ss_hot_rc_low read 68.5 deg (`signoff sim signoff/crossings.toml stb_dm`).
+The first line is from `signoff run signoff/furdrv_fbnet.toml` and `signoff sim ... fbnet_ratio` of 2026-12-23 on the first cut, which used the 2.85 um units. The second is from `signoff sim signoff/furdrv_fbnet.toml fbnet_ratio --corner tt,slow_cold,slow_hot,fast_cold` of the same day on the 5.73 um units, and `signoff run signoff/furdrv_fbnet.toml` in the CI run of that day read 0.0866 % at tt. On that extraction `--samples 300` gave a sigma of 0.213 % for the gain term, and 50 of the 300 samples put it beyond 0.3 %. The ratios' mismatch was also the largest share of the untrimmed offset after the input pair (0.93 mV at INP and INN in the draw of the design note on trim yield), and with every cell extracted the untrimmed sigma read 2031 uV against its row's 1890 uV. The units therefore went to the 5.73 um generator at four times the area, with the length (42.79 um) set for the same 2496 Ohm at tt in an operating point of one unit. The gain term's sigma fell to a third (0.103 % over 300 samples at tt, with one sample of the 300 at 0.34 %, `signoff sim signoff/furdrv_fbnet.toml fbnet_ratio --corner tt --samples 300`), the untrimmed sigma read 1688 uV (`signoff sim signoff/furdrv.toml trim --corner tt --samples 30`, 2026-12-23), and the differential margin at the crossing ss_hot_rc_low read 68.5 deg (`signoff sim signoff/crossings.toml stb_dm`).
 
 Note that signoff simulates the kit's combined model set, where res_high_po mismatch is 2.06 %um over the square root of the area. The classic library (`sky130.lib.spice`) has 3.55 %um in its res_high_po and 3.88 %um in its res_high_po_2p85, so a deck that loads the classic library sees about 1.4 times this spread.
 
