@@ -6,7 +6,7 @@ furdrv_bias: unit currents from the bias nets
 vdd VDD 0 {vdd}
 vss VSS 0 0
 ibias VDD IBIAS 10u
-xdut VDD VSS IBIAS VCN VBP VCP furdrv_bias
+xdut VDD VSS IBIAS VCN VBP VCP VDD furdrv_bias
 
 * a PMOS unit of the core (tail, outputs) with its drain at the output common mode
 xmp_unit dp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -21,7 +21,7 @@ rocm vocm_ref VOCM 1k
 ibias VDD IBIAS 10u
 rbias VDD IBIAS 10meg
 
-xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD 0 0 0 0 0 furdrv
+xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD VDD 0 0 0 0 0 furdrv
 
 * 1 MHz sampling clock, track while high (250 ns)
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 249n 1u)

@@ -16,7 +16,7 @@ rocm vocm_ref VOCM 1k
 ibias VDD IBIAS 10u
 rbias VDD IBIAS 10meg
 
-xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD 0 0 0 0 0 furdrv
+xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD VDD 0 0 0 0 0 furdrv
 
 * CDAC precharged to the positive full scale, released 100 ns before t0
 vpre_p pre_p 0 1.3

@@ -20,7 +20,7 @@ ibias VDD IBIAS 10u
 rbias VDD IBIAS 10meg
 
 * mid code 32
-xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD 0 0 0 0 0 furdrv
+xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD VDD 0 0 0 0 0 furdrv
 
 * switches held closed, so the capacitors see the driver in track
 vclk clk 0 {vdd}

@@ -1,22 +1,23 @@
-furdrv start-up: 10 us supply ramp, from zero and from both OTA outputs held at VDD
+furdrv start-up: 10 us supply ramp, from zero, from both OTA outputs held at VDD, and with IBIAS 5 us late
 
 .param vdd=1.8
 .param hold=0
+.param late=0
 .include ../ip/furdrv_core.spice
 .include cdac.spice
 
 * the top cell's blocks, wired here so that the bench can reach the OTA outputs
-xcore VDD 0 VIP VIN VOP VON VOCM IBIAS VCN VBP VCP VDD 0 0 0 0 0 cmc cmc furdrv_core
-xbias VDD 0 IBIAS VCN VBP VCP furdrv_bias
+xcore VDD 0 VIP VIN VOP VON VOCM IBIAS VCN VBP VCP VDD VDD 0 0 0 0 0 cmc cmc furdrv_core
+xbias VDD 0 IBIAS VCN VBP VCP VDD furdrv_bias
 xfbnet INP INN VIP VIN VOP VON 0 furdrv_fbnet
 xfilter VOP VON OUTP OUTN 0 furdrv_filter
 
-* supply ramp; VOCM and IBIAS are there from the start
+* supply ramp; VOCM is there from the start, and IBIAS too unless late=1 holds it off until 5 us after the ramp
 vdd VDD 0 pwl(0 0 10u {vdd})
 vadc vdd_adc 0 {vdd}
 vocm vocm_ref 0 0.9
 rocm vocm_ref VOCM 1k
-ibias VDD IBIAS 10u
+ibias VDD IBIAS pwl(0 {10u*(1-late)} 15u {10u*(1-late)} 15.01u 10u)
 rbias VDD IBIAS 10meg
 
 * input shorted at 0.5 V, 50 Ohm per leg
@@ -81,10 +82,32 @@ if held_high < supply_high - 0.05
   quit 1
 end
 
-* the reset above left the first run's vectors in another plot
-let cm_error_mv = cm_error_high_mv
-if $zero_mv > cm_error_high_mv
+set high_mv = $&cm_error_high_mv
+
+* from zero with IBIAS late
+alterparam hold=0
+alterparam late=1
+reset
+tran 10n 30u uic
+let cm = (v(outp) + v(outn))/2 - v(vocm)
+let cm_late_high = 1e3
+let cm_late_low = 1e3
+meas tran cm_late_high max cm from=25u to=30u
+meas tran cm_late_low min cm from=25u to=30u
+if abs(cm_late_high) > 10 or abs(cm_late_low) > 10
+  echo "the common mode of the start with IBIAS late could not be read"
+  quit 1
+end
+let cm_error_late_mv = 1000*max(abs(cm_late_high), abs(cm_late_low))
+echo "cm_error_late_mv = $&cm_error_late_mv"
+
+* the resets above left the earlier runs' vectors in other plots
+let cm_error_mv = cm_error_late_mv
+if $zero_mv > cm_error_mv
   let cm_error_mv = $zero_mv
+end
+if $high_mv > cm_error_mv
+  let cm_error_mv = $high_mv
 end
 echo "cm_error_mv = $&cm_error_mv"
 quit 0

@@ -21,7 +21,7 @@ vbias_supply bias_supply 0 {vdd}
 ibias bias_supply IBIAS 10u
 rbias bias_supply IBIAS 10meg
 
-xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD 0 0 0 0 0 furdrv
+xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD VDD 0 0 0 0 0 furdrv
 
 * clock held in track
 vclk clk 0 {vdd}

@@ -99,6 +99,46 @@ def settling_deviation(time, v_diff, track, read_after=250e-9, final_after=2e-6)
     return float(np.interp(t_read, time, v_diff) - np.interp(t_final, time, v_diff))
 
 
+def falling_edge(time, control):
+    """First time that control falls through the middle of its swing, interpolated."""
+    time = _real_array("time", time, least=2)
+    control = _real_array("control", control, least=2)
+    _same_length(time=time, control=control)
+    return rising_edge(time, -control)
+
+
+def time_within(time, error, band, start, hold=1e-6):
+    """Time from start until |error| stays within band, to the last crossing, interpolated.
+
+    The record must go on for at least hold past that crossing, so that a late excursion
+    can't fall beyond its end.
+    """
+    time = _real_array("time", time, least=3)
+    error = _real_array("error", error, least=3)
+    _same_length(time=time, error=error)
+    band = _number("band", band, positive=True)
+    start = _number("start", start)
+    hold = _number("hold", hold, positive=True)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase from sample to sample")
+    if not time[0] <= start < time[-1]:
+        raise ValueError(f"start {start:.4g} s lies outside the record ({time[0]:.4g} to {time[-1]:.4g} s)")
+
+    after = time >= start
+    outside = np.flatnonzero(after & (np.abs(error) > band))
+    if outside.size == 0:
+        return 0.0
+    i = outside[-1]
+    if i == time.size - 1:
+        raise ValueError(f"the error is still beyond {band:.3g} at the end of the record")
+    # interpolate where |error| comes back to the band
+    a, b = abs(error[i]), abs(error[i + 1])
+    crossing = time[i] + (a - band) / (a - b) * (time[i + 1] - time[i]) if a != b else time[i + 1]
+    if time[-1] - crossing < hold:
+        raise ValueError(f"the record ends {time[-1] - crossing:.3g} s after the error settles, less than {hold:.3g} s")
+    return float(max(crossing - start, 0.0))
+
+
 # distortion
 
 def thd_dbc(samples, periods, harmonics=range(2, 10)):

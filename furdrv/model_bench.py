@@ -24,7 +24,7 @@ rbias VDD IBIAS 10meg
 
 # furdrv in track, the switches held closed on the CDAC; the input is shorted at DC and driven
 # with 1 V differential for ac and noise, and VOP and VON take 1 A differential for the output impedance
-TRACKING = SUPPLIES + """xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD 0 0 0 0 0 VOP VON furdrv_probed
+TRACKING = SUPPLIES + """xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD VDD 0 0 0 0 0 VOP VON furdrv_probed
 vclk clk 0 {vdd}
 xcdac VDD 0 OUTP OUTN clk CP CN bench_cdac
 
@@ -90,8 +90,8 @@ vsn src_cm srcn pwl(0 -0.4 5n -0.4 6n 0.4)
 rsp srcp INP 50
 rsn srcn INN 50
 
-xcore VDD 0 VIP VIN VOP VON VOCM IBIAS VCN VBP VCP VDD 0 0 0 0 0 cmc cmc furdrv_core
-xbias VDD 0 IBIAS VCN VBP VCP furdrv_bias
+xcore VDD 0 VIP VIN VOP VON VOCM IBIAS VCN VBP VCP VDD VDD 0 0 0 0 0 cmc cmc furdrv_core
+xbias VDD 0 IBIAS VCN VBP VCP VDD furdrv_bias
 xfbnet INP INN VIP VIN VOP VON 0 furdrv_fbnet
 
 * 10 pF per side straight on the outputs, so the step asks far more than the output stage has
@@ -145,7 +145,7 @@ TONE_PERIODS = 4
 
 
 def tone_circuit(r_switch, c_switch):
-    lines = [SUPPLIES.rstrip(), "xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD 0 0 0 0 0 furdrv", ""]
+    lines = [SUPPLIES.rstrip(), "xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD VDD 0 0 0 0 0 furdrv", ""]
     for side in ("p", "n"):
         node, cdac = f"OUT{side.upper()}", f"C{side.upper()}"
         lines += [f"rsw{side} {node} {cdac} {r_switch:.6g}", f"cswf{side} {node} 0 {c_switch / 2:.6g}",

@@ -12,6 +12,8 @@ THD_SAMPLES = 64
 THD_PERIODS = 7
 NYQUIST_PERIODS = 31
 FUNCTION_SAMPLES = 16
+LSB = 390e-6  # V differential, as the specification states it
+CM_BAND = 10e-3  # V about VOCM, for the wake-up
 
 
 def read_wrdata(path, columns, rows=None):
@@ -146,7 +148,34 @@ def noise(folder):
     return figures
 
 
-KINDS = {"settle": settle, "thd": thd, "thd_nyquist": thd_nyquist, "function": function, "stb": stb, "noise": noise}
+def wakeup(folder):
+    """Time from ENA rising until the common mode stays within CM_BAND of VOCM and the
+    differential within one LSB of its value at the end of the record."""
+    data = read_wrdata(folder / "wake.txt", ["time", "v_diff", "v_cm", "ena"])
+    time = data["time"]
+    start = measure.rising_edge(time, data["ena"])
+    common = measure.time_within(time, data["v_cm"], CM_BAND, start)
+    differential = measure.time_within(time, data["v_diff"] - data["v_diff"][-1], LSB, start)
+    return {"wake_us": 1e6 * max(common, differential), "wake_cm_us": 1e6 * common, "wake_dm_us": 1e6 * differential}
+
+
+def overload(folder):
+    """Recovery from the release of an overdriven input: time until the differential stays within
+    one LSB of its value at the end of the record, the common mode's largest excursion after the
+    release, and its largest swing the other way after that peak, which a ringing loop makes large."""
+    data = read_wrdata(folder / "overload.txt", ["time", "v_diff", "v_cm", "drive"])
+    time, v_cm = data["time"], data["v_cm"]
+    release = measure.falling_edge(time, data["drive"])
+    recovery = measure.time_within(time, data["v_diff"] - data["v_diff"][-1], LSB, release)
+    after = np.flatnonzero(time >= release)
+    peak = after[np.argmax(np.abs(v_cm[after]))]
+    rebound = -v_cm[peak:] * np.sign(v_cm[peak])
+    return {"recovery_ns": 1e9 * recovery, "cm_excursion_mv": 1e3 * abs(v_cm[peak]),
+            "cm_rebound_mv": 1e3 * max(float(rebound.max()), 0.0)}
+
+
+KINDS = {"settle": settle, "thd": thd, "thd_nyquist": thd_nyquist, "function": function, "stb": stb, "noise": noise,
+         "wakeup": wakeup, "overload": overload}
 
 
 def main(arguments):

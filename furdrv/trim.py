@@ -39,7 +39,7 @@ def deck_text(header, netlist, root=ROOT):
 .include "{netlist}"
 .include "{root}/ip/furdrv.spice"
 
-xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 furdrv
+xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 furdrv
 
 * supply, shorted input, VOCM and bias
 vdd VDD 0 {{vdd}}

@@ -1,5 +1,5 @@
 * furdrv_cmfb: resistive CM sense, mirror-loaded error amplifier with a PI lag, CMC diode
-.subckt furdrv_cmfb VDD VSS VOP VON VOCM CMC VBN
+.subckt furdrv_cmfb VDD VSS VOP VON VOCM CMC VBN ENA
 
 * output common-mode sense
 xr_sp VOP cms VSS sky130_fd_pr__res_high_po w=0.35 l=59.4 $ 60 kOhm: 120 kOhm across the outputs is a light load
@@ -24,4 +24,10 @@ xm_mir CMC drnr mirs VDD sky130_fd_pr__pfet_01v8_lvt w=33.1 l=1 nf=4 ad=9.599 as
 xr_mirs VDD mirs VSS sky130_fd_pr__res_high_po w=0.69 l=1.8 $ 1.37 kOhm halves xm_mir's gm and drops 88 mV, which puts drnr within 20 mV of drns
 xm_cmc CMC CMC VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1.6 nf=4 ad=9.28 as=9.28 pd=34.3 ps=34.3 $ the sinks' L and density; 0.77 mS against 1.2 pF keeps CMC's pole near 100 MHz
 
+* power-down: CMC low cuts the CMFB share of the sinks, and drnr high holds xm_mir off against it,
+* since with the tail off nothing else sets drnr. The lag starts from VDD at the wake-up.
+xmi_p enb ENA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ local inverter, logic sizes
+xmi_n enb ENA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmo_cmc CMC enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ least width, against nothing once xm_mir is off
+xmo_drnr drnr ENA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ logic size; the error amplifier is off
 .ends furdrv_cmfb

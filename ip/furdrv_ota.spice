@@ -1,5 +1,5 @@
 * furdrv_ota: folded-cascode first stage, Miller-compensated class-A outputs
-.subckt furdrv_ota VDD VSS VIP VIN VOP VON FOLDP FOLDN CMC VBN VCN VBP VCP
+.subckt furdrv_ota VDD VSS VIP VIN VOP VON FOLDP FOLDN CMC VBN VCN VBP VCP ENA
 
 * tail
 xm_tail tail VBP VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=1 nf=18 ad=52.2 as=52.2 pd=190.4 ps=190.4 $ 18 PMOS units, 200 uA; long L keeps it in saturation at 0.3 V
@@ -42,4 +42,11 @@ xc_cn2 outn1 zn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xc_cn3 outn1 zn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xc_cn4 outn1 zn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
+* power-down: the drivers' gates low. With the PMOS sources off as well, VOP and VON are left on the
+* feedback network and follow the inputs through it, which costs no current and keeps them near the
+* common mode for the wake-up.
+xmi_p enb ENA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ local inverter, logic sizes
+xmi_n enb ENA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmo_drvp outp1 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ least width: about 1 fF on the high-impedance node
+xmo_drvn outn1 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xmo_drvp
 .ends furdrv_ota

@@ -184,7 +184,7 @@ def test_deck_includes_both_files_and_the_levels(fake, tmp_path):
     # the core comes from signoff's netlist, extracted or schematic, never from ip/
     assert "furdrv_core.spice" not in deck
     assert f'.include "{ROOT}/ip/furdrv.spice"' in deck
-    assert "xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 furdrv" in deck
+    assert "xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 furdrv" in deck
     log = (tmp_path / "good" / "trim.log").read_text()
     assert log.index("set num_threads=1") < log.index("source ")
 
