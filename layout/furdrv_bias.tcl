@@ -127,17 +127,73 @@ proc draw_furdrv_bias {} {
     via1 [expr {$rcas_x + 0.645}] 12.0
     via2 $vbp 12.0
     rect metal2 [expr {$vbp - 0.16}] 11.84 [expr {$rcas_x + 0.805}] 12.16
-    foreach {net x y} [list VBP $vbp 5.0 VCN $vcn $nmos_gate VCP $vcp 5.0] {
+    foreach {net x y} [list VBP $vbp 5.0 VCN $vcn -1.3 VCP $vcp 5.0] {
         rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] $top
         pin $net metal3 [expr {$x - 0.6}] [expr {$top - 1.2}] [expr {$x + 0.6}] $top analog output
     }
 
-    # IBIAS up to the top edge
+    # IBIAS up to the top edge, and down to its power-down lane
     set x [expr {$left + $pitch}]
     via1 $x $nmos_gate
     via2 $x $nmos_gate
-    rect metal3 [expr {$x - 0.3}] [expr {$nmos_gate - 0.3}] [expr {$x + 0.3}] $top
+    rect metal3 [expr {$x - 0.3}] -0.9 [expr {$x + 0.3}] $top
     pin IBIAS metal3 [expr {$x - 0.6}] [expr {$top - 1.2}] [expr {$x + 0.6}] $top analog input
+
+    # Power-down strip right of the units: the inverter, then the IBIAS and VBP pulls, then
+    # the VCN and VCP pulls. NMOS gates face up, PMOS gates down; ENA joins the inverter's
+    # gates and the PMOS gates in metal1, enb runs in metal2.
+    set columns {26.6 28.4 30.2}
+    set n_row 2.3
+    set p_row 18.6
+    lassign $columns inverter first second
+    device mi_n sky130_fd_pr__nfet_01v8 $inverter $n_row w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
+    device mo_ibias sky130_fd_pr__nfet_01v8 $first [expr {$n_row + 0.3}] w 1 l 0.15 nf 1 guard 0 topc 1 botc 0
+    device mo_vcn sky130_fd_pr__nfet_01v8 $second $n_row w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
+    foreach name {mi_p mo_vbp mo_vcp} x $columns {
+        device $name sky130_fd_pr__pfet_01v8 $x $p_row w 0.84 l 0.15 nf 1 guard 0 topc 0 botc 1
+    }
+    tap p 24.0 0.2 31.1 0.61
+    tap n 23.5 19.8 31.1 20.21
+    rect nwell 24.0 16.9 31.3 20.6
+
+    # sources to the taps
+    foreach x $columns {
+        set stripe [expr {$x - 0.22}]
+        rect metal1 [expr {$stripe - 0.115}] 0.3 [expr {$stripe + 0.115}] [expr {$n_row - 0.2}]
+        rect metal1 [expr {$stripe - 0.115}] [expr {$p_row + 0.4}] [expr {$stripe + 0.115}] 20.1
+    }
+
+    # ENA: the pin, the PMOS gate bar and the inverter's gate join
+    set ena 25.2
+    set bar [expr {$p_row - 0.645}]
+    rect metal1 25.0 [expr {$bar - 0.115}] [expr {$second + 0.145}] [expr {$bar + 0.115}]
+    rect metal1 [expr {$inverter - 0.145}] [expr {$n_row + 0.215}] [expr {$inverter + 0.145}] $bar
+    via1 $ena $bar
+    via2 $ena $bar
+    rect metal3 [expr {$ena - 0.3}] [expr {$bar - 0.3}] [expr {$ena + 0.3}] $top
+    pin ENA metal3 [expr {$ena - 0.6}] [expr {$top - 1.2}] [expr {$ena + 0.6}] $top signal input
+
+    # enb: the inverter's drains, across to the NMOS gates
+    set drain [expr {$inverter + 0.22}]
+    via1 $drain [expr {$n_row - 0.155}]
+    via1 $drain [expr {$p_row + 0.1}]
+    rect metal2 [expr {$drain - 0.16}] [expr {$n_row - 0.315}] [expr {$drain + 0.16}] [expr {$p_row + 0.26}]
+    rect metal2 [expr {$drain - 0.16}] [expr {$n_row + 0.17}] [expr {$second - 0.54}] [expr {$n_row + 0.49}]
+    foreach x [list $first $second] gate [list [expr {$n_row + 0.92}] [expr {$n_row + 0.33}]] {
+        rect metal1 [expr {$x - 0.86}] [expr {$gate - 0.115}] [expr {$x + 0.145}] [expr {$gate + 0.115}]
+        via1 [expr {$x - 0.7}] $gate
+        rect metal2 [expr {$x - 0.86}] [expr {$n_row + 0.17}] [expr {$x - 0.54}] [expr {$gate + 0.16}]
+    }
+
+    # pulls' drains: IBIAS and VCN in lanes below the cell, VBP and VCP in lanes above the well tap
+    foreach x [list $first $second $first $second] y [list [expr {$n_row - 0.18}] [expr {$n_row - 0.2}] [expr {$p_row + 0.3}] [expr {$p_row + 0.3}]] \
+            lane {-0.6 -1.3 21.0 21.6} riser [list [expr {$left + $pitch}] $vcn $vbp $vcp] {
+        set drain [expr {$x + 0.22}]
+        via1 $drain $y
+        rect metal2 [expr {$drain - 0.16}] [expr {min($y, $lane) - 0.16}] [expr {$drain + 0.16}] [expr {max($y, $lane) + 0.16}]
+        rect metal2 [expr {$riser - 0.16}] [expr {$lane - 0.16}] [expr {$drain + 0.16}] [expr {$lane + 0.16}]
+        via2 $riser $lane
+    }
 
     # supplies: the substrate tap and the well tap, both up to the top edge
     set x 0.9
