@@ -10,8 +10,8 @@ furdrv off current at the VDD pin, ENA low, with the IBIAS source off and then s
 vdd VDD 0 {vdd}
 vadc vdd_adc 0 {vdd}
 vbias_supply bias_supply 0 {vdd}
-ibias bias_supply IBIAS {10u*ibias_on}
-rbias bias_supply IBIAS 10meg
+* IBIAS from a source with compliance, whose current fades as the pin nears its rail
+bibias bias_supply IBIAS i={10u*ibias_on}*tanh(v(bias_supply, IBIAS)/0.1)
 
 * inputs at their common mode, VOCM still driven
 vcm src_cm 0 0.5
