@@ -514,6 +514,59 @@ def macro_table(pairs, corners, run, macro_run, drawn="extracted core"):
     return _table(["row", "netlist", "limit"] + corners, rows)
 
 
+def _worst_over(values, spec, where):
+    """The worst value of a row over every corner and sample, with where it was found."""
+    found = [(_number(entry["value"], f"{where} (row {spec['name']} at {entry['where']})"), entry["where"])
+             for entry in values if entry["row"] == spec["name"]]
+    if not found:
+        raise ReportError(f"{where} holds no row {spec['name']}")
+    value, place = min(found, key=lambda item: _margin(item[0], spec))
+    return f"{_figure(value)} {spec.get('unit', '')}".rstrip() + f" ({place})"
+
+
+def modes_table(specs, run):
+    """On and off: the VDD pin's current, the outputs and the wake-up, each the worst over the corners."""
+    by_name = {spec["name"]: spec for spec in specs}
+    missing = [name for name in ("supply_current", "off_current", "off_current_ibias_on", "wake_up") if name not in by_name]
+    if missing:
+        raise ReportError(f"the rows {', '.join(missing)} must be in signoff/furdrv.toml or its limits")
+    where = run["folder"] / "spec" / "values.csv"
+    worst = {name: _worst_over(run["values"], by_name[name], where) for name in by_name
+             if name in ("supply_current", "off_current", "off_current_ibias_on", "wake_up")}
+    rows = [
+        ["on", "high", worst["supply_current"], "driven: common mode at VOCM, the input inverted", "n/a"],
+        ["off", "low", f"{worst['off_current']} with IBIAS off, {worst['off_current_ibias_on']} with it on",
+         "undriven: each follows its input through R_IN + R_F (10 kOhm), so the CDAC sits at the source's common mode",
+         worst["wake_up"]],
+    ]
+    return _table(["mode", "ENA", "VDD pin current", "OUTP, OUTN", "wake-up"], rows)
+
+
+# figures that no row judges, printed by the benches at each corner: bench, log, name, label, unit
+RECOVERY_FIGURES = [
+    ("psrr", "run.log", "psrr_cm_100k_db", "supply rejection to the output common mode, 100 kHz", "dB"),
+    ("psrr", "run.log", "psrr_cm_1m_db", "supply rejection to the output common mode, 1 MHz", "dB"),
+    ("overload", "post.log", "cm_excursion_mv", "overload: largest common-mode excursion after the release", "mV"),
+    ("overload", "post.log", "cm_rebound_mv", "overload: largest common-mode swing the other way after that peak", "mV"),
+    ("startup", "run.log", "cm_error_late_mv", "start-up with IBIAS 5 us after VDD: common-mode error", "mV"),
+]
+
+
+def recovery_table(corners, run):
+    """Each corner's figures of RECOVERY_FIGURES, from the benches' own logs."""
+    rows = []
+    for bench, log_name, name, label, unit in RECOVERY_FIGURES:
+        cells = []
+        for corner in corners:
+            log = run["folder"] / "spec" / bench / corner / log_name
+            figures = read_figures(log)
+            if name not in figures:
+                raise ReportError(f"{log} prints no {name}")
+            cells.append(_figure(figures[name]))
+        rows.append([label, unit] + cells)
+    return _table(["figure", "unit"] + corners, rows)
+
+
 def pin_table(lef):
     """Each pin of the LEF with its direction, use, layer, side and place along that side."""
     size, pins = views.read_lef(lef, MACRO)
@@ -558,6 +611,8 @@ def write_datasheet(run_folder, core_folder, template, output, readme, root=".",
         "macro": macro_table(pairs, corners, run, macro_run, extraction(config)),
         "areas": area_table(leaf_runs, macro_run),
         "pins": pin_table(root / lef),
+        "modes": modes_table(specs, run),
+        "recovery": recovery_table(corners, run),
         "offset": offset_table(run),
         "model": model_table(corners, run),
         "run": run_table([("signoff/furdrv.toml", run), ("signoff/furdrv_core.toml", core_run)] +

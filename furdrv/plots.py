@@ -14,7 +14,7 @@ from matplotlib.figure import Figure
 from matplotlib.ticker import MultipleLocator
 
 from furdrv import measure, model, post
-from furdrv.docs import trim_offsets
+from furdrv.docs import CORNERS, trim_offsets
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "furdrv.limits.toml"
@@ -120,6 +120,39 @@ def settling(run, caption):
     axes.set_ylabel("differential error (uV)")
     axes.grid(True, which="major", color="0.9")
     axes.legend(fontsize=8, loc="upper right")
+    return figure
+
+
+def wakeup(run, caption):
+    """The output common mode and the differential after ENA rises, at every corner."""
+    times = read_values(run, "wake_up")
+    figure, (common, differential) = new_figure("Wake-up from ENA rising, +0.4 V differential input", caption,
+                                                rows=2, sharex=True)
+    span = 0.0
+    for corner in sorted(times, key=lambda name: CORNERS.index(name) if name in CORNERS else len(CORNERS)):
+        path = run / "spec" / "wakeup" / corner / "wake.txt"
+        data = post.read_wrdata(path, ["time", "v_diff", "v_cm", "ena"])
+        try:
+            start = measure.rising_edge(data["time"], data["ena"])
+        except ValueError as problem:
+            raise PlotError(f"{path}: {problem}") from None
+        after_us = (data["time"] - start) * 1e6
+        shown = (after_us >= -0.5) & (after_us <= 2.5 * max(times.values()))
+        span = max(span, after_us[shown].max())
+        label = f"{corner}, {times[corner]:.2f} us"
+        common.plot(after_us[shown], data["v_cm"][shown] * 1e3, label=label)
+        error_uv = (data["v_diff"] - data["v_diff"][-1]) * 1e6
+        differential.plot(after_us[shown], error_uv[shown], label=label)
+    band_mv = post.CM_BAND * 1e3
+    for axes, band, unit in ((common, band_mv, "mV"), (differential, post.LSB * 1e6, "uV")):
+        axes.axhline(band, color="C3", linestyle="--", linewidth=1)
+        axes.axhline(-band, color="C3", linestyle="--", linewidth=1)
+        axes.set_yscale("symlog", linthresh=band)
+        axes.grid(True, which="major", color="0.9")
+    common.set_ylabel("CM - VOCM (mV)")
+    differential.set_ylabel("diff - final (uV)")
+    differential.set_xlabel("time after ENA rises (us)")
+    common.legend(fontsize=7, loc="upper right")
     return figure
 
 
@@ -264,7 +297,7 @@ def model_spectrum(run, caption):
 
 
 PLOTS = {"settling": settling, "thd_spectrum": thd_spectrum, "bode": bode, "offset_histogram": offset_histogram,
-         "model_spectrum": model_spectrum}
+         "model_spectrum": model_spectrum, "wakeup": wakeup}
 
 
 def main(arguments):

@@ -11,10 +11,10 @@ use furdrv_filter.tcl
 # The bias hangs left of them. A channel of metal2 tracks, one a net, joins the cells below
 # the core; nets listed together share a track, because their spans don't meet.
 set ::channel {
-    {CMCY TRIM5} {VOCM VSS} {TRIM0 VON} {TRIM1 VOP} {TRIM2 VDD} {TRIM3 VCN} {TRIM4 VBP} {VBN} {VCP}
+    {CMCY TRIM5} {VOCM VSS} {TRIM0 VON} {TRIM1 VOP} {TRIM2 VDD} {TRIM3 VCN} {TRIM4 VBP} {VBN} {VCP} {ENA}
 }
 set ::pitch 2.0
-set ::edge_pins {VOCM TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBIAS}
+set ::edge_pins {VOCM TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBIAS ENA}
 
 # Supply straps in metal4, 4 um wide: 27 mA at the kit's 6.8 mA/um against the core's
 # 1.2 mA in track and its kick-back peaks, and room for a via3 array where they land.
@@ -23,7 +23,7 @@ set ::strap 4.0
 # macro pins: name, use and class
 set ::macro_pins {
     INP analog input  INN analog input  OUTP analog output  OUTN analog output
-    VOCM analog input  IBIAS analog input
+    VOCM analog input  IBIAS analog input  ENA signal input
     TRIM5 signal input  TRIM4 signal input  TRIM3 signal input
     TRIM2 signal input  TRIM1 signal input  TRIM0 signal input
     VDD power inout  VSS ground inout
@@ -113,7 +113,7 @@ proc draw_furdrv {} {
     set ends(CMCY) {{furdrv_core CMCY} {furdrv_core CMCX}}
     foreach net {VOCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5} { set ends($net) [list [list furdrv_core $net]] }
     set ends(VBN) {{furdrv_core VBN} {furdrv_bias IBIAS}}
-    foreach net {VCN VBP VCP} { set ends($net) [list [list furdrv_core $net] [list furdrv_bias $net]] }
+    foreach net {VCN VBP VCP ENA} { set ends($net) [list [list furdrv_core $net] [list furdrv_bias $net]] }
     set ends(VDD) {{furdrv_bias VDD}}
     set ends(VSS) {{furdrv_bias VSS}}
     foreach net {VON VOP} { set ends($net) [list [list furdrv_core $net] [list furdrv_fbnet $net]] }

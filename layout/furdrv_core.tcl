@@ -18,22 +18,23 @@ set ::tracks {
     VBP -12.5 -11.5
     VCP -14.0 -13.0
     VBN -15.5 -14.5
+    ENA -17.0 -16.0
 }
-set ::ports {VDD VSS VIP VIN VOP VON VOCM VBN VCN VBP VCP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMCY CMCX}
-set ::channel_bottom -17.0
+set ::ports {VDD VSS VIP VIN VOP VON VOCM VBN VCN VBP VCP ENA TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMCY CMCX}
+set ::channel_bottom -18.5
 set ::cell_gap 4.0
 
 # Each subcell's pads: the pin's name in the cell and its net in the core. The first
 # pad listed of a port's net carries the port.
 set ::pads(furdrv_ota) {
-    VBP VBP VOP VOP VCP VCP FOLDP FOLDP VIP VIP VIN VIN FOLDN FOLDN VCN VCN VON VON CMC CMCX VBN VBN
+    VBP VBP VOP VOP VCP VCP FOLDP FOLDP VIP VIP VIN VIN FOLDN FOLDN VCN VCN VON VON CMC CMCX VBN VBN ENA ENA
 }
 set ::pads(furdrv_trim) {
     TRIM5 TRIM5 TRIM4 TRIM4 TRIM3 TRIM3 TRIM2 TRIM2 TRIM1 TRIM1 TRIM0 TRIM0
-    VDD VDD VSS VSS VBP VBP VCP VCP FOLDP FOLDP FOLDN FOLDN
+    VDD VDD VSS VSS VBP VBP VCP VCP FOLDP FOLDP FOLDN FOLDN ENA ENA
 }
 set ::pads(furdrv_cmfb) {
-    VOP VOP VON VON CMC CMCY VBN VBN VOCM VOCM VDD VDD VSS VSS
+    VOP VOP VON VON CMC CMCY VBN VBN VOCM VOCM VDD VDD VSS VSS ENA ENA
 }
 
 proc draw_furdrv_core {} {

@@ -158,15 +158,32 @@ def test_datasheet_offset_and_model_tables(tmp_path, monkeypatch):
     assert row_of(sheet, "difference") == "| difference of the two | uV | 1.617 | 25.08 |"
 
 
+def test_datasheet_modes_and_recovery_tables(tmp_path, monkeypatch):
+    root = sheet_case(tmp_path, monkeypatch)
+    assert docs.main(["datasheet"] + RUNS) == 0
+    sheet = (root / "doc" / "datasheet.md").read_text()
+    assert row_of(sheet, "on ").startswith("| on | high | 1.171 mA (tt) | driven")
+    off = row_of(sheet, "off ")
+    assert off.startswith("| off | low | 1.995 nA (slow_hot) with IBIAS off, 2.002 nA (slow_hot) with it on |")
+    assert off.endswith("| 1.772 us (slow_hot) |")
+    assert row_of(sheet, "supply rejection to the output common mode, 1 MHz") == \
+        "| supply rejection to the output common mode, 1 MHz | dB | 28.38 | 28.10 |"
+    assert row_of(sheet, "start-up with IBIAS") == \
+        "| start-up with IBIAS 5 us after VDD: common-mode error | mV | 0.3371 | 1.250 |"
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda root: _replace(root / "runs" / "furdrv" / "spec" / "model" / "slow_hot" / "command.log",
                            "sndr_db", "sndr"), "prints no sndr_db"),
+    (lambda root: _replace(root / "runs" / "furdrv" / "spec" / "overload" / "slow_hot" / "post.log",
+                           "cm_rebound_mv", "cm_ring_mv"), "prints no cm_rebound_mv"),
+    (lambda root: (root / "runs" / "furdrv" / "spec" / "psrr" / "tt" / "run.log").unlink(), "is missing"),
     (lambda root: (root / "runs" / "furdrv" / "spec" / "model" / "tt" / "command.log").unlink(), "is missing"),
     (lambda root: _replace(root / "runs" / "furdrv" / "spec" / "trim" / "tt_sample_3" / "command.log",
                            "offset_untrimmed_uv", "offset_raw_uv"), "prints no offset_untrimmed_uv"),
     (lambda root: _replace(root / "runs" / "furdrv" / "spec" / "trim" / "tt_sample_2" / "command.log",
                            "= 121.294", "= 121.2q4"), "not a number"),
-], ids=["model_figure", "model_log", "untrimmed", "garbled_trim"])
+], ids=["model_figure", "overload_figure", "psrr_log", "model_log", "untrimmed", "garbled_trim"])
 def test_datasheet_refuses_bad_bench_logs(tmp_path, monkeypatch, capsys, change, message):
     root = sheet_case(tmp_path, monkeypatch)
     change(root)

@@ -348,3 +348,33 @@ def test_stability_rejects_bad_input():
         measure.middlebrook_loop_gain([-1.0], [-1.0])
     with pytest.raises(ValueError):
         measure.middlebrook_loop_gain([], [])
+
+
+# time to stay within a band
+
+def test_time_within_reads_the_last_crossing():
+    time = np.linspace(0, 10e-6, 10001)
+    error = 0.4 * np.exp(-np.maximum(time - 1e-6, 0) / 0.3e-6)
+    # 0.3 ln(40) = 1.1067 us after the start at 1 us
+    assert measure.time_within(time, error, 10e-3, 1e-6) == pytest.approx(1.1067e-6, abs=2e-9)
+    ringing = error * np.cos(2 * np.pi * np.maximum(time - 1e-6, 0) / 1e-6)
+    assert measure.time_within(time, ringing, 10e-3, 1e-6) > measure.time_within(time, np.abs(ringing) * 0.5, 10e-3, 1e-6)
+    assert measure.time_within(time, np.zeros_like(time), 10e-3, 1e-6) == 0.0
+
+
+def test_time_within_refuses_what_it_cannot_judge():
+    time = np.linspace(0, 2e-6, 201)
+    with pytest.raises(ValueError, match="still beyond"):
+        measure.time_within(time, np.ones_like(time), 0.1, 0.5e-6)
+    with pytest.raises(ValueError, match="less than"):
+        measure.time_within(time, np.where(time < 1.5e-6, 1.0, 0.0), 0.1, 0.5e-6)
+    with pytest.raises(ValueError, match="outside the record"):
+        measure.time_within(time, np.zeros_like(time), 0.1, 3e-6)
+    with pytest.raises(ValueError, match="positive"):
+        measure.time_within(time, np.zeros_like(time), 0.0, 0.5e-6)
+
+
+def test_falling_edge():
+    time = np.linspace(0, 4e-6, 4001)
+    drive = np.where((time > 1e-6) & (time < 3e-6), 0.6, 0.0)
+    assert measure.falling_edge(time, drive) == pytest.approx(3e-6, abs=1.1e-9)

@@ -9,7 +9,7 @@ from furdrv import plots
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "plots" / "run"
-NAMES = ["settling", "thd_spectrum", "bode", "offset_histogram", "model_spectrum"]
+NAMES = ["settling", "thd_spectrum", "bode", "offset_histogram", "model_spectrum", "wakeup"]
 PNG = b"\x89PNG\r\n\x1a\n"
 
 
@@ -67,6 +67,7 @@ def check_fails(run, output, capsys, message):
     "spec/stb_cm/tt/stb.txt",
     "spec/trim/tt_sample_3/command.log",
     "spec/model/tt/record.txt",
+    "spec/wakeup/slow_hot/wake.txt",
 ])
 def test_missing_file_fails(tmp_path, capsys, name):
     run = stage(tmp_path)
@@ -83,6 +84,7 @@ def test_missing_file_fails(tmp_path, capsys, name):
     ("spec/trim/tt_sample_2/command.log", replace("offset_untrimmed_uv", "offset_raw_uv"), "offset_untrimmed_uv"),
     ("spec/model/tt/record.txt", drop_last_rows(1), "rows, not 4096"),
     ("spec/model/tt/record.txt", replace("\n2", "\n5000", ), "not a 12-bit code"),
+    ("spec/wakeup/tt/wake.txt", replace("ena", "enable"), "has the columns"),
 ])
 def test_garbled_file_fails(tmp_path, capsys, name, edit, message):
     run = stage(tmp_path)

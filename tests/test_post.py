@@ -14,6 +14,8 @@ FILES = {
     "function": ["function.txt", "resistors.txt"],
     "stb": ["stb.txt"],
     "noise": ["noise_parts.txt"],
+    "wakeup": ["wake.txt"],
+    "overload": ["overload.txt"],
 }
 
 
@@ -52,6 +54,13 @@ def post(kind, folder):
     # resistors: sqrt(30^2 + 30^2 + 8^2 + 6^2) = 43.59 uV; feedback 42.43, filter 10 uV; the thermal
     # part of a unit and the transistor are left out
     ("noise", {"vn_resistors_uv": (43.589, 0.001), "vn_fbnet_uv": (42.426, 0.001), "vn_filter_uv": (10.0, 0.001)}),
+    # from the edge's middle at 1.0005 us: 0.3 ln(40) - 0.0005 = 1.1062 us for the common mode,
+    # 0.2 ln(0.8 / 390e-6) - 0.0005 = 1.5247 us for the differential
+    ("wakeup", {"wake_us": (1.5247, 0.002), "wake_cm_us": (1.1062, 0.002), "wake_dm_us": (1.5247, 0.002)}),
+    # 50 ln(1.2 / 390e-6) = 401.6 ns; the first sample, 0.5 ns after the release, holds
+    # 60 exp(-0.5/20) - 15 exp(-0.5/400) (1 - exp(-0.5/20)) = 58.15 mV; the swing back,
+    # 15 exp(-t/400) (1 - exp(-t/20)) - 60 exp(-t/20), peaks at 11.21 mV near 96 ns
+    ("overload", {"recovery_ns": (401.6, 0.5), "cm_excursion_mv": (58.15, 0.01), "cm_rebound_mv": (11.21, 0.01)}),
 ])
 def test_good_file(tmp_path, kind, expected):
     code, figures, error = post(kind, stage("good", kind, tmp_path))
@@ -76,8 +85,10 @@ def test_low_frequency_record_read_near_nyquist(tmp_path):
     assert code != 0 or figures["thd_dbc"] > 0
 
 
-GARBLED = [(case, kind) for case in ("missing_column", "text_in_number", "empty") for kind in FILES]
-GARBLED += [("quiet", "noise"), ("short", "noise"), ("short", "thd"), ("short", "thd_nyquist"), ("short", "function"), ("no_resistors", "function"), ("nothing", "settle")]
+GARBLED = [(case, kind) for case in ("missing_column", "text_in_number", "empty") for kind in FILES
+           if (CASES / case / FILES[kind][0]).exists()]
+GARBLED += [("settle_late", "wakeup"),
+            ("quiet", "noise"), ("short", "noise"), ("short", "thd"), ("short", "thd_nyquist"), ("short", "function"), ("no_resistors", "function"), ("nothing", "settle")]
 
 
 @pytest.mark.parametrize("case, kind", GARBLED)

@@ -11,6 +11,7 @@ module furdrv (
     output wire OUTN,
     input  wire VOCM,
     input  wire IBIAS,
+    input  wire ENA,
     input  wire TRIM5,
     input  wire TRIM4,
     input  wire TRIM3,

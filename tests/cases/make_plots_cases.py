@@ -64,6 +64,17 @@ def loops(freq):
     return differential, common_mode
 
 
+# wakeup: ENA rises at 1 us; the common mode and the differential settle with 0.3 us and 0.2 us
+def wake_rows(delay):
+    time = np.unique(np.round(np.concatenate([[0, 0.999e-6], np.arange(1e-6, 10e-6 + 1e-12, 20e-9)]), 13))
+    ena = np.clip((time - 1e-6) / 1e-9, 0, 1) * 1.8
+    since = np.maximum(time - 1e-6 - delay, 0)
+    on = time > 1e-6 + delay
+    v_cm = np.where(on, -0.4 * np.exp(-since / 0.3e-6), -0.4)
+    v_diff = np.where(on, -0.4 + 0.8 * np.exp(-since / 0.2e-6), 0.4)
+    return np.column_stack([time, v_diff, v_cm, ena])
+
+
 # model: an ideal 12-bit quantizer on the model's sine, with 100 uV of seeded noise
 def model_codes():
     index = np.arange(4096)
@@ -75,7 +86,8 @@ def model_codes():
 def main():
     write("report.json", json.dumps({"name": "furdrv", "verdict": "OPEN"}) + "\n")
 
-    values = ["row,where,value,unit,netlist", "settling,tt,2.1,uV,schematic", "settling,slow_hot,30.5,uV,schematic"]
+    values = ["row,where,value,unit,netlist", "settling,tt,2.1,uV,schematic", "settling,slow_hot,30.5,uV,schematic",
+              "wake_up,tt,1.9,us,schematic", "wake_up,slow_hot,2.4,us,schematic"]
     offsets = [(-850.0, 12.5), (420.0, 60.1), (1310.0, 95.0), (-95.0, 3.2), (640.0, 41.7)]
     for sample, (untrimmed, trimmed) in enumerate(offsets, start=1):
         values.append(f"offset_trimmed,tt sample {sample},{trimmed},uV,schematic")
@@ -91,6 +103,8 @@ def main():
     header = ["frequency", "t_v", "t_v", "t_i", "t_i"]
     write_table("spec/stb_dm/tt/stb.txt", header, stb_rows(differential, freq))
     write_table("spec/stb_cm/tt/stb.txt", header, stb_rows(common_mode, freq))
+    for corner, delay in (("tt", 0.3e-6), ("slow_hot", 0.8e-6)):
+        write_table(f"spec/wakeup/{corner}/wake.txt", ["time", "v_diff", "v_cm", "ena"], wake_rows(delay))
     write("spec/model/tt/record.txt", "code\n" + "\n".join(str(code) for code in model_codes()) + "\n")
 
 

@@ -74,7 +74,35 @@ def stb_rows():
     return np.column_stack([freq, t_v.real, t_v.imag, t_i.real, t_i.imag])
 
 
+# wake-up: ENA rises at 1 us; the common mode returns from -0.4 V with 0.3 us, the differential
+# from +0.4 V to -0.4 V with 0.2 us
+def wake_rows():
+    time = np.unique(np.round(np.concatenate([[0, 0.5e-6, 1e-6], np.arange(1.001e-6, 10e-6 + 1e-12, 5e-9)]), 13))
+    ena = np.clip((time - 1e-6) / 1e-9, 0, 1) * 1.8
+    since = np.maximum(time - 1e-6, 0)
+    v_cm = -0.4 * np.exp(-since / 0.3e-6)
+    v_diff = -0.4 + 0.8 * np.exp(-since / 0.2e-6)
+    return np.column_stack([time, v_diff, v_cm, ena])
+
+
+# overload: drive from 1 us to 3 us; after its release the differential decays from -1.2 V with
+# 50 ns, and the common mode from -60 mV with 20 ns, then swings back by about 12 mV
+def overload_rows():
+    time = np.unique(np.round(np.concatenate([np.arange(0, 3e-6, 20e-9), np.arange(3e-6, 5e-6 + 1e-12, 1e-9)]), 13))
+    drive = np.clip((time - 1e-6) / 1e-9, 0, 1) * np.clip((3.001e-6 - time) / 1e-9, 0, 1) * 0.6
+    since = np.maximum(time - 3.0005e-6, 0)
+    held = time < 3.0005e-6
+    v_diff = np.where(held, -1.2 * (drive / 0.6), -1.2 * np.exp(-since / 50e-9))
+    v_cm = np.where(held, 0.0, -0.06 * np.exp(-since / 20e-9) + 0.015 * np.exp(-since / 400e-9) * (1 - np.exp(-since / 20e-9)))
+    return np.column_stack([time, v_diff, v_cm, drive])
+
+
 def main():
+    write("good", "wake.txt", ["time", "v_diff", "v_cm", "ena"], wake_rows())
+    write("good", "overload.txt", ["time", "v_diff", "v_cm", "drive"], overload_rows())
+    write("settle_late", "wake.txt", ["time", "v_diff", "v_cm", "ena"], wake_rows()[:300])
+    write("missing_column", "wake.txt", ["time", "v_diff", "v_cm"], wake_rows()[:, :3])
+    write("missing_column", "overload.txt", ["time", "v_diff", "drive"], overload_rows()[:, [0, 1, 3]])
     write("good", "settle.txt", ["time", "v_diff", "track"], settle_rows())
     write("good", "thd.txt", ["time", "v_diff"], thd_rows())
     write("good", "function.txt", ["time", "v_in", "v_out"], function_rows())

@@ -1,4 +1,4 @@
-# written by hand: two corners and six rows of the limits
+# written by hand: two corners and seven rows of the limits
 kind = "models"
 
 [[corner]]
@@ -59,3 +59,10 @@ figure = "model.sndr_db"
 min = 68
 unit = "dB"
 about = "model: SNDR of the discrete-time model"
+
+[[spec]]
+name = "supply_current"
+figure = "supply.idd_ma"
+max = 1.5
+unit = "mA"
+about = "VDD current in track"

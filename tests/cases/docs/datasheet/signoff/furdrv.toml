@@ -1,4 +1,4 @@
-# written by hand: the core from its layout, one row of the configuration's own
+# written by hand: the core from its layout, and rows of the configuration's own
 include = "signoff/furdrv.limits.toml"
 
 [library]
@@ -27,3 +27,24 @@ samples = 3
 statistic = "sigma"
 corners = ["tt"]
 about = "sigma of the untrimmed offset over the mismatch samples"
+
+[[spec]]
+name = "off_current"
+figure = "off_current.off_current_na"
+max = 1000
+unit = "nA"
+about = "VDD pin with ENA low"
+
+[[spec]]
+name = "off_current_ibias_on"
+figure = "off_current.off_current_ibias_on_na"
+max = 1000
+unit = "nA"
+about = "as off_current, with the IBIAS source on"
+
+[[spec]]
+name = "wake_up"
+figure = "wakeup.wake_us"
+max = 10
+unit = "us"
+about = "from ENA rising to a settled output"

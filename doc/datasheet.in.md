@@ -13,6 +13,7 @@ A folded-cascode OTA with an lvt PMOS input pair and Miller-compensated class-A 
 | OUTP, OUTN | output | to the CDAC, through the kick-back filter |
 | VOCM | input | output common mode (0.9 V), a gate input |
 | IBIAS | input | 10 uA sunk into an NMOS diode |
+| ENA | input | 1.8 V CMOS enable, high for on; low turns the macro off |
 | TRIM5..TRIM0 | input | static CMOS trim code, 0 to 63; 32 is mid-scale |
 
 ## Operating conditions
@@ -57,6 +58,26 @@ THD near Nyquist (thd_nyquist: 31 periods in 64 samples at 1 MS/s, 484 kHz, the 
 Both loops are measured by Middlebrook's double injection on the extracted core, the differential one at the OTA's outputs and the common-mode one between the CMFB's output (CMCY) and the folding sinks' gates (CMCX).
 
 ![loop gain](bode.png)
+
+## Power-down
+
+ENA low turns the macro off. Every bias net goes to its off rail (IBIAS and VCN to VSS, VBP and VCP to VDD), the CMFB's share of the folding sinks is cut at CMC and its error amplifier's output is held at VDD, the trim DAC's NAND gates open both steering switches of every bit, and the drivers' gates are pulled to VSS. No DC path from VDD to VSS is left, so the VDD pin draws only leakage. IBIAS is held at VSS too, so a source that is left on is sunk at the pin (its 10 uA is the integrator's, not the VDD pin's), and nothing that it feeds turns on. A TRIM pin left floating draws no current either, because ENA blocks the first gate of each bit.
+
+The outputs are not driven while the macro is off. Each follows its input through R_IN and R_F, so the CDAC sits at the source's common mode without current, and the outputs start near their operating point when ENA rises. Each cell draws its own power-down devices next to what they serve, each with a local inverter where it needs the complement of ENA.
+
+<!-- table: modes -->
+
+The off current is measured with the inputs at their common mode, VOCM driven, and the TRIM pins at half the supply, as a logic domain that is off may leave them. The wake-up is timed from ENA rising until the common mode stays within 10 mV of VOCM and the differential within one LSB of its final value, with +0.4 V differential at the input. The crossings configuration also holds the off current at ff, 1.7 V and 85 C, where the devices leak most.
+
+![wake-up](wakeup.png)
+
+## Supply rejection and recovery
+
+The supply rejection rows take a small ripple on the VDD pin alone (the CDAC's switch drivers and IBIAS keep their own rails) and read it at the differential output on the CDAC, at each corner and on the 30 fixed-seed mismatch samples at tt. Without mismatch the differential rejection is set only by the layout's small asymmetries, so the samples give the figure that matters. The common mode's rejection is not judged. It is printed below for each corner, with the overload's common-mode excursion and the start-up with IBIAS late.
+
+The overload row drives the input to 1.5 times full scale (1.2 V differential) for 2 us and then releases it to zero. The recovery is timed until the differential on the CDAC stays within one LSB of its final value. The common-mode loop's phase lies below -180 deg under its crossover, so the table gives the common mode's largest excursion after the release and its largest swing the other way after that peak, which a ringing loop would make comparable to the excursion. The start-up row's bench also starts with IBIAS arriving 5 us after the supply ramp, and the table gives that start's common-mode error over the last 5 us of 30 us.
+
+<!-- table: recovery -->
 
 ## Offset and trim
 

@@ -16,6 +16,12 @@ Hand-written text.
 
 <!-- table: pins -->
 
+## Power-down
+
+<!-- table: modes -->
+
+<!-- table: recovery -->
+
 ## Offset
 
 <!-- table: offset -->
