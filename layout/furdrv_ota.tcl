@@ -351,6 +351,57 @@ proc draw_furdrv_ota {} {
         }
     }
 
+    # power-down inverter left of the tail, its PMOS in the tail's well
+    set inv_x [expr {$mid - 14.84}]
+    set p_y [expr {$tail_y - 0.605}]
+    set n_y [expr {$p_y + 3.6}]
+    set ena_y [expr {$p_y + 1.9}]
+    set enb_y 4.5
+    device mi_p sky130_fd_pr__pfet_01v8 $inv_x [expr {$p_y + 0.0975}] w 0.84 l 0.15 nf 1 guard 0 topc 1 botc 0
+    device mi_n sky130_fd_pr__nfet_01v8 $inv_x [expr {$n_y - 0.165}] w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1
+    rect nwell [expr {$inv_x - 0.545}] [expr {$p_y - 0.73}] [expr {$mid - 12.3}] [expr {$p_y + 0.92}]
+
+    # sources to the tail's VDD tap and the guard ring, gates and drains joined
+    rect metal1 [expr {$inv_x + 0.105}] [expr {$p_y - 0.115}] [expr {$mid - 12}] [expr {$p_y + 0.115}]
+    rect metal1 [expr {$inv_x + 0.105}] $n_y [expr {$inv_x + 0.335}] [expr {$pair_y - 1.75}]
+    rect metal1 [expr {$inv_x - 0.115}] [expr {$p_y + 0.625}] [expr {$inv_x + 0.115}] [expr {$n_y - 0.37}]
+    foreach y [list $p_y $n_y] {
+        rect metal1 [expr {$inv_x - 1.015}] [expr {$y - 0.115}] [expr {$inv_x - 0.105}] [expr {$y + 0.115}]
+    }
+    rect metal1 [expr {$inv_x - 1.015}] [expr {$enb_y - 0.16}] [expr {$inv_x - 0.785}] [expr {$n_y + 0.115}]
+    via1 [expr {$inv_x - 0.9}] $enb_y
+
+    # ENA from its pad to the inverter's gates
+    set x [expr {$mid - 45.34}]
+    pin ENA metal3 [expr {$x - 0.6}] 0 [expr {$x + 0.6}] 1.5 signal input
+    rect metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] [expr {$ena_y + 0.3}]
+    via2 $x $ena_y
+    rect metal2 [expr {$x - 0.2}] [expr {$ena_y - 0.2}] [expr {$inv_x + 0.16}] [expr {$ena_y + 0.2}]
+    via1 $inv_x $ena_y
+
+    # driver gate pulls outside the NMOS ring, on enb from a track under the pads
+    # The pulls, their drains' metal2 and the enb risers are mirror images about the
+    # axis, so that outp1 and outn1 gain the same capacitance.
+    rect metal2 [expr {$mid - 33.5}] [expr {$enb_y - 0.2}] [expr {$mid + 33.5}] [expr {$enb_y + 0.2}]
+    foreach side {-1 1} {
+        set x [expr {$mid + 32.04 * $side}]
+        set y [expr {$n2 + 5.275}]
+        set riser [expr {$mid + 33.3 * $side}]
+        device mo$side sky130_fd_pr__nfet_01v8 $x [expr {$y + 0.165}] w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
+        set drain [expr {$x - 0.22 * $side}]
+        via1 $drain $y
+        rect metal2 $drain [expr {$y - 0.16}] [expr {$mid + 29.5 * $side}] [expr {$y + 0.16}]
+        set source [expr {$x + 0.22 * $side}]
+        rect metal1 [expr {$source - 0.115}] [expr {$y - 0.7}] [expr {$source + 0.115}] [expr {$y - 0.2}]
+        rect metal1 [expr {$source + 0.115 * $side}] [expr {$y - 0.7}] [expr {$mid + 30 * $side}] [expr {$y - 0.47}]
+        rect metal1 $x [expr {$y + 0.37}] $riser [expr {$y + 0.6}]
+        via1 $riser [expr {$y + 0.485}]
+        rect metal2 [expr {$riser - 0.185}] [expr {$y - 0.5}] [expr {$riser + 0.185}] [expr {$y + 0.485}]
+        via2 $riser [expr {$y - 0.5}]
+        rect metal3 [expr {$riser - 0.3}] [expr {$enb_y - 0.3}] [expr {$riser + 0.3}] [expr {$y - 0.2}]
+        via2 $riser $enb_y
+    }
+
     # signal pads, each under its own riser
     foreach {name x} {VBP -39 VOP -30.74 VCP -22.6 FOLDP -6.65 VIP -1.6 VIN 1.6 FOLDN 6.65 VCN 24.1 \
             VON 30.74 CMC 35 VBN 38} {
