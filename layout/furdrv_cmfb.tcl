@@ -247,6 +247,65 @@ proc draw_furdrv_cmfb {} {
 
     # substrate tap along the bottom
     tap p 0.6 2.3 [expr {$bus - 0.6}] 2.71
+
+    # power-down: inverter and drnr pull-up right of xr_z, CMC pull-down beside the CMC drop
+    set ena_x 71.4
+    set nmos_row 3.6
+    set pmos_row 4.8
+    set gate_row 4.455
+    set enb_y 2.05
+    set pull_up 93.1
+    set inverter 95.1
+    set pull_down 37.6
+    device xmo_drnr sky130_fd_pr__pfet_01v8 $pull_up [expr {$pmos_row + 0.825}] w 0.84 l 0.15 nf 1 guard 0 topc 0 botc 1
+    device xmi_p sky130_fd_pr__pfet_01v8 $inverter [expr {$pmos_row + 0.825}] w 0.84 l 0.15 nf 1 guard 0 topc 0 botc 1
+    device xmi_n sky130_fd_pr__nfet_01v8 $inverter $nmos_row w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
+    device xmo_cmc sky130_fd_pr__nfet_01v8 $pull_down $nmos_row w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
+
+    # ENA along the bottom edge to the gate row
+    set x [expr {($pull_up + $inverter) / 2}]
+    pin ENA metal3 [expr {$ena_x - 0.6}] 0 [expr {$ena_x + 0.6}] 1.5 signal input
+    via2 $ena_x 1.0
+    rect metal2 [expr {$ena_x - 0.16}] 0.84 [expr {$x + 0.16}] 1.16
+    rect metal2 [expr {$x - 0.16}] 0.84 [expr {$x + 0.16}] $gate_row
+    via1 $x $gate_row
+    rect metal1 [expr {$pull_up - 0.145}] [expr {$gate_row - 0.145}] [expr {$inverter + 0.145}] [expr {$gate_row + 0.145}]
+    rect metal1 [expr {$pull_up - 0.145}] $gate_row [expr {$pull_up + 0.145}] [expr {$pmos_row + 0.295}]
+    rect metal1 [expr {$inverter - 0.145}] [expr {$nmos_row + 0.215}] [expr {$inverter + 0.145}] [expr {$pmos_row + 0.295}]
+
+    # sources down to the substrate tap and up to the n-tap
+    foreach x [list [expr {$inverter - 0.22}] [expr {$pull_down + 0.22}]] {
+        rect metal1 [expr {$x - 0.115}] 2.6 [expr {$x + 0.115}] [expr {$nmos_row - 0.3}]
+    }
+    foreach x [list [expr {$pull_up + 0.22}] [expr {$inverter - 0.22}]] {
+        rect metal1 [expr {$x - 0.115}] [expr {$pmos_row + 1.2}] [expr {$x + 0.115}] 6.7
+    }
+
+    # n-tap over to the VDD drop
+    # The well runs up into the flipped lag row's well. Both are on VDD, and a gap
+    # between them would be narrower than the well spacing.
+    tap n [expr {$pull_up - 0.3}] 6.6 [expr {$inverter + 0.9}] 7.01
+    rect metal1 [expr {$inverter + 0.8}] 6.66 98.76 6.95
+    via1 98.6 6.805
+    rect nwell [expr {$band_x - 0.5}] 4.2 [expr {$inverter + 1.1}] 7.8
+
+    # drnr from the pull-up's drain straight to the bottom head of xr_z
+    rect metal1 [expr {$rz_x + 0.2}] [expr {$pmos_row + 0.7}] [expr {$pull_up - 0.105}] [expr {$pmos_row + 1.0}]
+
+    # enb from the inverter's drains along the bottom in metal3 to the CMC pull-down
+    via1 [expr {$inverter + 0.22}] [expr {$nmos_row - 0.155}]
+    via1 [expr {$inverter + 0.22}] [expr {$pmos_row + 0.92}]
+    rect metal2 [expr {$inverter + 0.06}] [expr {$enb_y - 0.2}] [expr {$inverter + 0.38}] [expr {$pmos_row + 1.08}]
+    via2 [expr {$inverter + 0.22}] $enb_y
+    rect metal3 [expr {$pull_down + 0.515}] [expr {$enb_y - 0.2}] [expr {$inverter + 0.405}] [expr {$enb_y + 0.2}]
+    via2 [expr {$pull_down + 0.7}] $enb_y
+    rect metal2 [expr {$pull_down + 0.54}] [expr {$enb_y - 0.2}] [expr {$pull_down + 0.86}] [expr {$nmos_row + 0.49}]
+    via1 [expr {$pull_down + 0.7}] [expr {$nmos_row + 0.33}]
+    rect metal1 [expr {$pull_down - 0.145}] [expr {$nmos_row + 0.215}] [expr {$pull_down + 0.86}] [expr {$nmos_row + 0.445}]
+
+    # CMC pull-down's drain to the CMC drop
+    via1 [expr {$pull_down - 0.22}] [expr {$nmos_row - 0.155}]
+    rect metal2 [expr {$mir_x - 3.2}] [expr {$nmos_row - 0.315}] [expr {$pull_down - 0.06}] [expr {$nmos_row + 0.005}]
 }
 
 main furdrv_cmfb
