@@ -10,9 +10,12 @@ proc draw_furdrv_trim {} {
     set ring_right [expr {$left + 9 * $pitch + 16.34}]
     set ring_bottom [expr {$bottom - 1.605}]
     set ring_top [expr {$bottom + 9 * $row_pitch + 1.605}]
-    set nmos_row 3.6
+    # The NMOS gate contacts fall on enable_row and the PMOS ones on gate_row.
+    set nmos_row 3.705
     set pmos_row 4.8
-    set gate_row 4.455
+    set enable_row 4.245
+    set gate_row 4.98
+    set enable 88.0
     set vbp [expr {$left + 8 * $pitch + 8.0}]
     set vcp [expr {$left + 8 * $pitch + 10.0}]
     set foldp [expr {$left + 9 * $pitch + 5.0}]
@@ -88,47 +91,64 @@ proc draw_furdrv_trim {} {
     tap n [expr {$ring_right - 0.41}] $ring_bottom $ring_right $ring_top
     rect nwell [expr {$ring_left - 0.18}] [expr {$ring_bottom - 0.18}] [expr {$ring_right + 0.18}] [expr {$ring_top + 0.18}]
 
-    # inverters and steering pair of each bit, below its trunk
+    # NAND gates and steering pair of each bit, below its trunk
     # Every PMOS box stands on pmos_row, so the gate bars line up at any width.
+    # A gate has its ENA pair on the left and its input pair 1 um to the right. The inner
+    # stripes carry VDD and the stack node, so the output is both outer PMOS stripes, joined
+    # over the top, and the right NMOS stripe.
     foreach bit {5 4 3 2 1 0} width {4 2 1 0.5 0.42 0.42} {
         set x [expr {$left + (5 - $bit) * $pitch}]
         set trunk [expr {$x + 6.5}]
-        set inv1 [expr {$x + 1.7}]
-        set inv2 [expr {$x + 3.4}]
+        set first [expr {$x + 1.35}]
+        set second [expr {$x + 3.35}]
         set pos [expr {$x + 5.5}]
         set neg [expr {$x + 7.5}]
-        foreach stage {1 2} at [list $inv1 $inv2] {
-            device ip${bit}_$stage sky130_fd_pr__pfet_01v8 $at [expr {$pmos_row + 0.825}] \
-                w 0.84 l 0.15 nf 1 guard 0 topc 0 botc 1
-            device in${bit}_$stage sky130_fd_pr__nfet_01v8 $at $nmos_row \
-                w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
-            rect metal1 [expr {$at - 0.145}] [expr {$nmos_row + 0.215}] [expr {$at + 0.145}] [expr {$pmos_row + 0.295}]
-            rect metal1 [expr {$at - 0.86}] [expr {$gate_row - 0.145}] [expr {$at + 0.145}] [expr {$gate_row + 0.145}]
-            via1 [expr {$at - 0.7}] $gate_row
-            via1 [expr {$at + 0.22}] [expr {$nmos_row - 0.155}]
-            via1 [expr {$at + 0.22}] [expr {$pmos_row + 0.92}]
-            rect metal2 [expr {$at + 0.06}] [expr {$nmos_row - 0.315}] [expr {$at + 0.38}] [expr {$pmos_row + 1.08}]
-            rect li [expr {$at - 0.305}] [expr {$pmos_row + 1.3}] [expr {$at - 0.135}] 11.3
-            rect metal1 [expr {$at - 0.335}] 2.7 [expr {$at - 0.105}] [expr {$nmos_row - 0.3}]
+        foreach stage {1 2} at [list $first $second] {
+            set input [expr {$at + 1.0}]
+            set out [expr {$input + 0.22}]
+            device mep${bit}_$stage sky130_fd_pr__pfet_01v8 $at [expr {$pmos_row + 0.825}] \
+                w 0.84 l 0.15 nf 1 guard 0 topc 0 botc 1 viagate 0
+            device mip${bit}_$stage sky130_fd_pr__pfet_01v8 $input [expr {$pmos_row + 0.825}] \
+                w 0.84 l 0.15 nf 1 guard 0 topc 0 botc 1 viagate 0
+            device men${bit}_$stage sky130_fd_pr__nfet_01v8 $at $nmos_row \
+                w 0.84 l 0.15 nf 1 guard 0 topc 1 botc 0
+            device min${bit}_$stage sky130_fd_pr__nfet_01v8 $input $nmos_row \
+                w 0.84 l 0.15 nf 1 guard 0 topc 1 botc 0 viagate 0
+
+            # gates joined in li, with the ENA NMOS contact on the bus
+            foreach gate [list $at $input] {
+                rect li [expr {$gate - 0.085}] [expr {$enable_row - 0.085}] [expr {$gate + 0.085}] [expr {$gate_row + 0.085}]
+            }
+            mcon $input $gate_row
+
+            # stack node, VDD and VSS
+            rect li [expr {$at + 0.3}] [expr {$nmos_row - 0.595}] [expr {$at + 0.7}] [expr {$nmos_row + 0.285}]
+            rect li [expr {$at + 0.3}] [expr {$pmos_row + 0.48}] [expr {$at + 0.7}] [expr {$pmos_row + 1.36}]
+            rect li [expr {$at + 0.415}] [expr {$pmos_row + 1.36}] [expr {$at + 0.585}] 11.3
+            rect metal1 [expr {$at - 0.335}] 2.7 [expr {$at - 0.105}] [expr {$nmos_row - 0.575}]
+
+            # output
+            foreach stripe [list [expr {$at - 0.22}] $out] {
+                rect metal1 [expr {$stripe - 0.115}] [expr {$pmos_row + 1.34}] [expr {$stripe + 0.115}] [expr {$pmos_row + 1.8}]
+            }
+            rect metal1 [expr {$at - 0.335}] [expr {$pmos_row + 1.5}] [expr {$out + 0.115}] [expr {$pmos_row + 1.8}]
+            via1 $out [expr {$nmos_row - 0.155}]
+            via1 $out [expr {$pmos_row + 0.92}]
+            rect metal2 [expr {$out - 0.16}] [expr {$nmos_row - 0.315}] [expr {$out + 0.16}] [expr {$pmos_row + 1.08}]
         }
         device msp$bit sky130_fd_pr__pfet_01v8_lvt $pos [expr {$pmos_row + ($width + 0.81) / 2}] \
             w $width l 0.35 nf 1 guard 0 topc 0 botc 1
         device msn$bit sky130_fd_pr__pfet_01v8_lvt $neg [expr {$pmos_row + ($width + 0.81) / 2}] \
             w $width l 0.35 nf 1 guard 0 topc 0 botc 1
 
-        # bitb to the second inverter, and under it in li to the FOLDP switch
-        rect metal2 [expr {$inv1 + 0.06}] [expr {$gate_row - 0.16}] [expr {$inv2 - 0.54}] [expr {$gate_row + 0.16}]
-        mcon [expr {$inv2 - 0.45}] $gate_row
-        rect li [expr {$inv2 - 0.535}] [expr {$gate_row - 0.085}] [expr {$pos - 0.465}] [expr {$gate_row + 0.085}]
-        mcon [expr {$pos - 0.55}] $gate_row
-        rect metal1 [expr {$pos - 0.695}] $gate_row [expr {$pos - 0.405}] [expr {$pmos_row + 0.295}]
-        rect metal1 [expr {$pos - 0.695}] [expr {$pmos_row + 0.065}] $pos [expr {$pmos_row + 0.295}]
+        # bitb to the second gate and the FOLDP switch, in metal1 under the second output
+        rect metal2 [expr {$first + 1.06}] [expr {$gate_row - 0.16}] [expr {$first + 1.71}] [expr {$gate_row + 0.16}]
+        via1 [expr {$first + 1.55}] $gate_row
+        rect metal1 [expr {$first + 1.39}] [expr {$gate_row - 0.16}] $pos [expr {$gate_row + 0.16}]
 
         # bit to the FOLDN switch
-        rect metal2 [expr {$inv2 + 0.06}] [expr {$gate_row - 0.16}] [expr {$neg - 0.44}] [expr {$gate_row + 0.16}]
-        via1 [expr {$neg - 0.6}] $gate_row
-        rect metal1 [expr {$neg - 0.745}] [expr {$gate_row - 0.145}] [expr {$neg - 0.455}] [expr {$pmos_row + 0.295}]
-        rect metal1 [expr {$neg - 0.745}] [expr {$pmos_row + 0.065}] $neg [expr {$pmos_row + 0.295}]
+        rect metal2 [expr {$second + 1.06}] [expr {$gate_row - 0.16}] $neg [expr {$gate_row + 0.16}]
+        via1 $neg $gate_row
 
         # cascode node from the trunk, drains to the FOLDP and FOLDN buses
         rect metal1 [expr {$pos + 0.205}] [expr {$pmos_row + 0.55}] [expr {$neg - 0.205}] [expr {$pmos_row + 0.87}]
@@ -139,17 +159,28 @@ proc draw_furdrv_trim {} {
         via1 [expr {$neg + 0.32}] 10.45
         rect metal2 [expr {$neg + 0.16}] [expr {$pmos_row + 0.55}] [expr {$neg + 0.48}] 10.61
 
-        # TRIM pad
-        set pad [expr {$inv1 - 0.7}]
+        # TRIM pad to the first gate
+        set pad [expr {$x + 1.0}]
         pin TRIM$bit metal3 [expr {$pad - 0.6}] 0 [expr {$pad + 0.6}] 1.5
         via2 $pad 1.0
         rect metal2 [expr {$pad - 0.2}] 0.8 [expr {$pad + 0.2}] [expr {$gate_row + 0.16}]
+        via1 $pad $gate_row
+        rect metal1 $pad [expr {$gate_row - 0.145}] [expr {$first + 1.0}] [expr {$gate_row + 0.145}]
     }
+
+    # ENA pad and bus
+    # Metal3 and metal4 must stay clear above the pads from x = 38 to 125 um, where the
+    # CMFB's pads come down over this cell in metal4, so the bus runs in metal1 under the gates.
+    pin ENA metal3 [expr {$enable - 0.6}] 0 [expr {$enable + 0.6}] 1.5 signal input
+    via2 $enable 1.0
+    rect metal2 [expr {$enable - 0.2}] 0.8 [expr {$enable + 0.2}] [expr {$enable_row + 0.16}]
+    via1 $enable $enable_row
+    rect metal1 [expr {$left + 1.2}] [expr {$enable_row - 0.115}] $enable [expr {$enable_row + 0.115}]
 
     # logic taps, well and buses
     tap p [expr {$left + 0.3}] 2.45 [expr {$vss + 1.5}] 2.86
     tap n [expr {$left + 0.3}] 11.095 [expr {$vdd + 1.5}] 11.505
-    rect nwell [expr {$left + 0.12}] 4.2 [expr {$vdd + 1.68}] 11.7
+    rect nwell [expr {$left + 0.12}] 4.35 [expr {$vdd + 1.68}] 11.7
     rect metal1 [expr {$left + 5.0}] 9.6 [expr {$foldp + 0.2}] 9.9
     rect metal1 [expr {$left + 7.6}] 10.3 [expr {$foldn + 0.2}] 10.6
 
