@@ -142,3 +142,5 @@ The plan was reviewed before any design work, against the specification and the 
      - moderate
      - The n-tap ring is closed on four sides and a p-tap ring on VSS surrounds the well.
      - DRC and LVS of the drawn core in ``signoff/furdrv_core.toml``
+
+Two of the smaller points of the same review are now covered. The supply rejection is measured at the differential output on the CDAC, at each corner and on the 30 mismatch samples at tt (rows psrr_100k, psrr_1m, psrr_100k_mismatch and psrr_1m_mismatch), and the start-up bench also starts with IBIAS arriving 5 us after the supply ramp, which the startup row's figure includes (``cm_error_late_mv`` in its log).
