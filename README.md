@@ -74,7 +74,7 @@ The model (`furdrv/model.py`) runs a 4096-point record of a sine near Nyquist th
 
 The crossings of the specification's ranges (`signoff/crossings.toml`, table in `doc/crossings.md`) and the device margins at every corner and crossing (`make margins`, table in `doc/margins.md`) are recorded apart. The design review asks for 55 deg of common-mode margin, 100 mV of saturation margin for every first-stage device and 150 mV of driver overdrive. All three hold at the four corners and at every crossing: the common-mode margin is least at ss_hot_rc_low (55.01 deg, `signoff run signoff/crossings.toml` of 2026-12-23, with every cell extracted), the saturation margin is least for the fixed folding sinks at fast_cold (106 mV) and the PMOS cascodes at ss_hot_rc_low (107 mV), and the VON driver's overdrive is least at fast_cold (170 mV, `make margins` of 2026-12-23, on the schematic after the core was redrawn).
 
-ENA low turns the macro off: the bias nets go to their off rails, the CMFB and the trim DAC are cut, and the drivers' gates are pulled low, so the VDD pin draws only leakage while the outputs follow the inputs through the feedback resistors. The project's rows hold the off current at the VDD pin to 1 uA at every corner (and at the crossing ff_hot, where the devices leak most), with the IBIAS source off and still on, and the wake-up from ENA to a settled output to 10 us. The supply rejection at 100 kHz and 1 MHz is held to 60 and 40 dB at the differential output, at each corner and on the 30 mismatch samples at tt, and the recovery from an input at 1.5 times full scale to 1 us. The start-up bench also starts with IBIAS 5 us late. The datasheet's power-down section gives the modes, the wake-up plot and the common-mode figures that no row judges. The planted power-down fault leaves the pull on IBIAS out of the bias cell, which the off current with IBIAS on catches.
+ENA low turns the macro off: the bias nets go to their off rails, the CMFB and the trim DAC are cut, and the drivers' gates are pulled low, so the VDD pin draws only leakage while the outputs follow the inputs through the feedback resistors. The project's rows hold the off current at the VDD pin to 1 uA at every corner (and at the crossing ff_hot, where the devices leak most), with the IBIAS source off and still on, and the wake-up from ENA to a settled output to 10 us. The supply rejection at 100 kHz and 1 MHz is held to 60 and 40 dB at the differential output, at each corner and on the 30 mismatch samples at tt, and the recovery from an input at 1.5 times full scale to 1 us. The start-up bench also starts with IBIAS 5 us late. The datasheet's power-down section gives the modes, the wake-up plot and the common-mode figures that no row judges. The planted power-down fault leaves the pull on IBIAS out of the bias cell, which the off current with IBIAS on catches; it is planted in the crossings configuration, whose off-current rows rerun in seconds.
 
 The sizer (`make sizer`) bounds R_FLT five ways: settling, THD at 109 kHz, THD near Nyquist and, from below, the kick-back current that the output driver can give up and the differential loop's margin at the crossing ss_hot_rc_low. The smallest C_FLT that leaves a window is 32 pF a side, with N_TC = 6.18, a settling limit of 910 Ohm after the slow corner's growth of 1.307, a THD limit of 1858 Ohm, a Nyquist THD limit of 793 Ohm, a kick-back limit of 627 Ohm and a loop limit of 737 Ohm, so R_FLT is 750 Ohm with 58.7 % margin against the settling limit. The two THD fits and the loop fit come from the runs in the design notes on the THD stretch and on THD near Nyquist; the loop fit was made with the 600/0.5 um pair and C_F of 1 pF, before the pair grew for trim yield and C_F with it.
 
@@ -113,7 +113,7 @@ Each configuration in `signoff/` signs off one thing:
 | `furdrv_core.toml` | the drawn core alone: DRC, LVS, the common-mode margin on its extraction, and the planted layout fault |
 | `furdrv_bias.toml`, `furdrv_fbnet.toml`, `furdrv_filter.toml` | each drawn cell alone: DRC, LVS and one row on that cell (the bias units' currents, the feedback ratio's mismatch, the filter's time constant) |
 | `furdrv_macro.toml` | the whole macro drawn and extracted as one cell: DRC, LVS, the LEF against the layout, its area, and the settling and noise rows at the four corners |
-| `crossings.toml` | the crossings of the specification's ranges that the four corners do not reach |
+| `crossings.toml` | the crossings of the specification's ranges that the four corners do not reach, with the off current at each, and the planted power-down fault |
 
 The project needs `signoff`, its sign-off tool, on the PATH, together with ngspice, Magic and the sky130A kit under `$PDK_ROOT`. A run ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also lists each part that is not built yet.
 
