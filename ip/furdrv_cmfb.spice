@@ -27,7 +27,7 @@ xm_cmc CMC CMC VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1.6 nf=4 ad=9.28 as=9.28 p
 * power-down: CMC low cuts the CMFB share of the sinks, and drnr high holds xm_mir off against it,
 * since with the tail off nothing else sets drnr. The lag starts from VDD at the wake-up.
 xmi_p enb ENA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ local inverter, logic sizes
-xmi_n enb ENA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmi_n enb ENA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half the PMOS width: a static enable needs no balanced edges
 xmo_cmc CMC enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ least width, against nothing once xm_mir is off
 xmo_drnr drnr ENA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ logic size; the error amplifier is off
 .ends furdrv_cmfb
