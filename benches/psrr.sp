@@ -42,10 +42,10 @@ let psrr_dm_100k_db = -1e3
 let psrr_dm_1m_db = -1e3
 let psrr_cm_100k_db = -1e3
 let psrr_cm_1m_db = -1e3
-meas ac psrr_dm_100k_db find dm at=100k
-meas ac psrr_dm_1m_db find dm at=1meg
-meas ac psrr_cm_100k_db find cm at=100k
-meas ac psrr_cm_1m_db find cm at=1meg
+meas ac psrr_dm_100k_db find dm at=100k > /dev/null
+meas ac psrr_dm_1m_db find dm at=1meg > /dev/null
+meas ac psrr_cm_100k_db find cm at=100k > /dev/null
+meas ac psrr_cm_1m_db find cm at=1meg > /dev/null
 if psrr_dm_100k_db < -100 or psrr_dm_1m_db < -100 or psrr_cm_100k_db < -100 or psrr_cm_1m_db < -100
   echo "the supply rejection could not be read"
   quit 1
