@@ -21,38 +21,50 @@ A folded-cascode OTA with an lvt PMOS input pair and Miller-compensated class-A 
 
 ## Results
 
-Every row below is from `signoff run signoff/furdrv.toml` as `make test` runs it in `.ci/run` on a clean clone (run of 2026-12-23, verdict SIGNOFF OPEN: thd_nyquist, thd_nyquist_limit and model_early_100ns are missed and stand in `signoff/pending` with their figures; every other row is met). It simulates each of the four drawn cells (core, bias, feedback network and filter) from its own Magic extraction, capacitance only, without the wiring between them; signoff's `spec/values.csv` labels such a netlist "configured", and the run's `cells.spice` holds the four extracted netlists. The whole macro's extraction, with that wiring, holds the settling and noise rows in `signoff/furdrv_macro.toml` (below). The model rows come from the discrete-time model, with its parameters from block decks on the same netlist. Rows judged on mismatch give the worst of 30 fixed-seed samples. `make datasheet` writes this table and the datasheet's from that run, so the two agree; the datasheet is `doc/datasheet.md`.
+Every row below is from `signoff run signoff/furdrv.toml` as `make test` runs it in `.ci/run` on a clean clone (run of 2026-12-24, verdict SIGNOFF OPEN: thd_nyquist, thd_nyquist_limit and model_early_100ns are missed and stand in `signoff/pending` with their figures; every other row is met). It simulates each of the four drawn cells (core, bias, feedback network and filter) from its own Magic extraction, capacitance only, without the wiring between them; signoff's `spec/values.csv` labels such a netlist "configured", and the run's `cells.spice` holds the four extracted netlists. The whole macro's extraction, with that wiring, holds the settling and noise rows in `signoff/furdrv_macro.toml` (below). The model rows come from the discrete-time model, with its parameters from block decks on the same netlist. Rows judged on mismatch give the worst of 30 fixed-seed samples. `make datasheet` writes this table and the datasheet's from that run, so the two agree; the datasheet is `doc/datasheet.md`.
 
 <!-- table: results -->
 
 | parameter | limit | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|---|
-| settling: differential error at 250 ns after a full-scale kick-back, against the value at 2 us | at most 390 uV | 0.9609 uV | 7.284 uV | 14.08 uV | 0.07770 uV | extracted cells |
-| settling_stretch (stretch): half an LSB | at most 195 uV | 0.9609 uV | 7.284 uV | 14.08 uV | 0.07770 uV | extracted cells |
-| offset_trimmed: input-referred offset after the trim search, every mismatch sample | at most 200 uV | 115.8 uV (sample 17) |  |  |  | extracted cells |
-| offset_trimmed_cold: input-referred offset with the trimmed code held at -40 C | at most 1500 uV | 149.4 uV (sample 18) |  |  |  | extracted cells |
-| offset_trimmed_hot: input-referred offset with the trimmed code held at 85 C | at most 1500 uV | 107.9 uV (sample 29) |  |  |  | extracted cells |
+| settling: differential error at 250 ns after a full-scale kick-back, against the value at 2 us | at most 390 uV | 0.9579 uV | 7.288 uV | 14.06 uV | 0.07829 uV | extracted cells |
+| settling_stretch (stretch): half an LSB | at most 195 uV | 0.9579 uV | 7.288 uV | 14.06 uV | 0.07829 uV | extracted cells |
+| offset_trimmed: input-referred offset after the trim search, every mismatch sample | at most 200 uV | 116.6 uV (sample 30) |  |  |  | extracted cells |
+| offset_trimmed_cold: input-referred offset with the trimmed code held at -40 C | at most 1500 uV | 187.6 uV (sample 30) |  |  |  | extracted cells |
+| offset_trimmed_hot: input-referred offset with the trimmed code held at 85 C | at most 1500 uV | 128.8 uV (sample 13) |  |  |  | extracted cells |
 | trim_range: smaller of the two input-referred reaches of the trim DAC from its zero | at least 7 mV | 7.610 mV |  |  |  | extracted cells |
 | trim_step: largest input-referred step between adjacent trim codes | at most 250 uV | 241.7 uV |  |  |  | extracted cells |
-| thd: 7 periods in 64 samples at 1 MS/s, 1.6 Vpp differential, at the sampled output | at most -76 dBc | -97.78 dBc | -88.09 dBc | -94.97 dBc | -95.38 dBc | extracted cells |
-| thd_stretch (stretch): THD at typical on transistors | at most -84 dBc | -97.78 dBc |  |  |  | extracted cells |
-| noise: differential noise on the sampling capacitor in track, 1 kHz to 100 MHz, from .noise | at most 150 uV rms | 75.01 uV rms | 60.98 uV rms | 76.73 uV rms | 69.65 uV rms | extracted cells |
-| pm_differential: phase margin of the differential loop | at least 60 deg | 81.41 deg | 94.87 deg | 83.56 deg | 80.22 deg | extracted cells |
-| pm_common_mode: phase margin of the common-mode loop | at least 45 deg | 59.97 deg | 65.21 deg | 61.90 deg | 57.66 deg | extracted cells |
-| startup: output common-mode error 20 us after the supply ramp ends | at most 10 mV | 0.3360 mV | 0.4855 mV | 0.5305 mV | 0.1654 mV | extracted cells |
+| thd: 7 periods in 64 samples at 1 MS/s, 1.6 Vpp differential, at the sampled output | at most -76 dBc | -97.84 dBc | -88.09 dBc | -94.98 dBc | -95.39 dBc | extracted cells |
+| thd_stretch (stretch): THD at typical on transistors | at most -84 dBc | -97.84 dBc |  |  |  | extracted cells |
+| noise: differential noise on the sampling capacitor in track, 1 kHz to 100 MHz, from .noise | at most 150 uV rms | 75.02 uV rms | 60.98 uV rms | 76.74 uV rms | 69.65 uV rms | extracted cells |
+| pm_differential: phase margin of the differential loop | at least 60 deg | 81.38 deg | 94.85 deg | 83.54 deg | 80.20 deg | extracted cells |
+| pm_common_mode: phase margin of the common-mode loop | at least 45 deg | 59.97 deg | 65.20 deg | 61.89 deg | 57.66 deg | extracted cells |
+| startup: output common-mode error 20 us after the supply ramp ends | at most 10 mV | 0.3361 mV | 0.4854 mV | 0.5314 mV | 0.1651 mV | extracted cells |
 | function_typical: sampled-record inverting gain against -R_F/(R_IN+R_S), whole circuit | at most 0.5 % | 0.2174 % |  |  |  | extracted cells |
 | function: sampled-record inverting gain against -R_F/(R_IN+R_S), whole circuit, every corner | at most 1 % | 0.2174 % | 0.3220 % | 0.3624 % | 0.1229 % | extracted cells |
 | supply_current: VDD current in track with the input shorted, from a transient | at most 1.5 mA | 1.171 mA |  |  |  | extracted cells |
-| sndr_model: 4096-point record with an ideal 12-bit quantizer and kT/C, parameters from block benches at the same corner | at least 68 dB | 70.77 dB | 70.02 dB | 70.30 dB | 70.80 dB | model |
-| model_agreement: model against transistors: difference of the settling error at 250 ns | at most 100 uV | 0.5418 uV | 5.865 uV | 9.697 uV | 0.07645 uV | model |
-| startup_mismatch_slow_cold: largest output common-mode error over the last 5 us of a 30 us start from both outputs held at VDD, 30 fixed-seed samples | at most 10 mV |  | 4.815 mV (sample 27) |  |  | extracted cells |
-| thd_nyquist: 31 periods in 64 samples at 1 MS/s (484 kHz), 1.6 Vpp differential, at the sampled output | at most -80 dBc | -80.41 dBc | -74.57 dBc (missed) | -78.02 dBc (missed) | -80.39 dBc | extracted cells |
-| thd_nyquist_limit: the specification's THD limit, held near Nyquist | at most -76 dBc | -80.41 dBc | -74.57 dBc (missed) | -78.02 dBc | -80.39 dBc | extracted cells |
-| model_early_25ns: settling error 25 ns after the switches close, against the transistors' settle deck | at most 10 % | 0.7048 % | 0.3446 % | 0.6184 % | 0.8293 % | model |
-| model_early_50ns: settling error 50 ns after the switches close, against the transistors' settle deck | at most 10 % | 0.4642 % | 0.6964 % | 0.4563 % | 0.9924 % | model |
-| model_early_100ns: settling error 100 ns after the switches close, against the transistors' settle deck | at most 10 % | 2.428 % | 1.257 % | 1.996 % | 168.2 % (missed) | model |
-| model_thd_nyquist: THD near Nyquist against the transistors' thd_nyquist deck, magnitude of the difference | at most 3 dB | 0.2767 dB | 0.1591 dB | 1.061 dB | 0.2326 dB | model |
-| offset_untrimmed_sigma: sigma of the input-referred offset at mid-scale code over the mismatch samples, a quarter of the trim range | at most 1890 uV | 1688 uV (sigma of 30 samples) |  |  |  | extracted cells |
+| sndr_model: 4096-point record with an ideal 12-bit quantizer and kT/C, parameters from block benches at the same corner | at least 68 dB | 70.76 dB | 70.03 dB | 70.33 dB | 70.81 dB | model |
+| model_agreement: model against transistors: difference of the settling error at 250 ns | at most 100 uV | 0.5395 uV | 5.861 uV | 9.683 uV | 0.07704 uV | model |
+| startup_mismatch_slow_cold: largest output common-mode error over the last 5 us of a 30 us start from both outputs held at VDD, 30 fixed-seed samples | at most 10 mV |  | 3.197 mV (sample 21) |  |  | extracted cells |
+| thd_nyquist: 31 periods in 64 samples at 1 MS/s (484 kHz), 1.6 Vpp differential, at the sampled output | at most -80 dBc | -80.40 dBc | -74.55 dBc (missed) | -78.08 dBc (missed) | -80.30 dBc | extracted cells |
+| thd_nyquist_limit: the specification's THD limit, held near Nyquist | at most -76 dBc | -80.40 dBc | -74.55 dBc (missed) | -78.08 dBc | -80.30 dBc | extracted cells |
+| model_early_25ns: settling error 25 ns after the switches close, against the transistors' settle deck | at most 10 % | 0.7051 % | 0.3447 % | 0.6185 % | 0.8297 % | model |
+| model_early_50ns: settling error 50 ns after the switches close, against the transistors' settle deck | at most 10 % | 0.4636 % | 0.6965 % | 0.4565 % | 0.9982 % | model |
+| model_early_100ns: settling error 100 ns after the switches close, against the transistors' settle deck | at most 10 % | 2.436 % | 1.256 % | 1.993 % | 167.6 % (missed) | model |
+| model_thd_nyquist: THD near Nyquist against the transistors' thd_nyquist deck, magnitude of the difference | at most 3 dB | 0.2950 dB | 0.1774 dB | 0.9964 dB | 0.3257 dB | model |
+| off_current: VDD pin with ENA low, the inputs at their common mode, the IBIAS source off and the TRIM pins at half the supply | at most 1000 nA | 0.4364 nA | 0.2598 nA | 1.286 nA | 0.3095 nA | extracted cells |
+| off_current_ibias_on: as off_current, with the IBIAS source still on | at most 1000 nA | 0.4373 nA | 0.2598 nA | 1.292 nA | 0.3096 nA | extracted cells |
+| off_current_aim (stretch): the aim for off_current | at most 100 nA | 0.4364 nA |  |  |  | extracted cells |
+| off_current_ibias_on_aim (stretch): the aim for off_current_ibias_on | at most 100 nA | 0.4373 nA |  |  |  | extracted cells |
+| wake_up: from ENA rising until the output common mode stays within 10 mV of VOCM and the differential within one LSB of its final value, +0.4 V differential input | at most 10 us | 1.756 us | 1.812 us | 1.926 us | 1.552 us | extracted cells |
+| wake_up_aim (stretch): the aim for wake_up | at most 5 us | 1.756 us | 1.812 us | 1.926 us | 1.552 us | extracted cells |
+| psrr_100k: VDD ripple at 100 kHz to the differential output on the CDAC | at least 60 dB | 94.93 dB | 94.26 dB | 94.99 dB | 95.71 dB | extracted cells |
+| psrr_1m: VDD ripple at 1 MHz to the differential output on the CDAC | at least 40 dB | 75.73 dB | 77.05 dB | 75.80 dB | 76.55 dB | extracted cells |
+| psrr_100k_mismatch: as psrr_100k, every one of 30 fixed-seed mismatch samples | at least 60 dB | 77.48 dB (sample 1) |  |  |  | extracted cells |
+| psrr_1m_mismatch: as psrr_1m, every one of 30 fixed-seed mismatch samples | at least 40 dB | 70.33 dB (sample 10) |  |  |  | extracted cells |
+| overload_recovery: from the release until the differential on the CDAC stays within one LSB of its final value | at most 1000 ns | 206.0 ns | 261.7 ns | 233.4 ns | 165.1 ns | extracted cells |
+| overload_recovery_aim (stretch): the aim for overload_recovery | at most 250 ns | 206.0 ns | 261.7 ns (missed) | 233.4 ns | 165.1 ns | extracted cells |
+| offset_untrimmed_sigma: sigma of the input-referred offset at mid-scale code over the mismatch samples, a quarter of the trim range | at most 1890 uV | 1542 uV (sigma of 30 samples) |  |  |  | extracted cells |
 
 Note that "extracted cells" means each of furdrv_core, furdrv_bias, furdrv_fbnet and furdrv_filter
 from its own extraction, without the wiring between them, which the whole macro's extraction adds.
@@ -124,7 +136,7 @@ make signoff    # sign-off of the design: signoff run on each configuration in s
 make test       # the tests: sign-off, then pytest, then the pending list
 ```
 
-`.ci/run` installs what it needs and calls `make test`. On this machine's 8 cores it took 2040 s on 2026-12-23, against an aim of 30 minutes (1800 s): the model bench, which reruns the settle and thd_nyquist decks at each corner, and the planted filter fault, which reruns the model at every corner, take most of it; the four cells' and the whole macro's configurations add a few minutes. The other targets:
+`.ci/run` installs what it needs and calls `make test`. On this machine's 8 cores it took 2897 s on 2026-12-24, against an aim of 30 minutes (1800 s), which it misses: the model bench, which reruns the settle and thd_nyquist decks at each corner, the planted filter fault, which reruns the model at every corner, and the trim search and start-up on 30 mismatch samples (three starts each, one with IBIAS late) take most of it; the four cells' and the whole macro's configurations add a few minutes. The other targets:
 
 | target | does |
 |---|---|

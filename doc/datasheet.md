@@ -14,6 +14,7 @@ A folded-cascode OTA with an lvt PMOS input pair and Miller-compensated class-A 
 | OUTP, OUTN | output | to the CDAC, through the kick-back filter |
 | VOCM | input | output common mode (0.9 V), a gate input |
 | IBIAS | input | 10 uA sunk into an NMOS diode |
+| ENA | input | 1.8 V CMOS enable, high for on; low turns the macro off |
 | TRIM5..TRIM0 | input | static CMOS trim code, 0 to 63; 32 is mid-scale |
 
 ## Operating conditions
@@ -39,32 +40,44 @@ Each corner column gives the worst value at that corner. Rows judged on mismatch
 
 | parameter | limit | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|---|
-| settling: differential error at 250 ns after a full-scale kick-back, against the value at 2 us | at most 390 uV | 0.9609 uV | 7.284 uV | 14.08 uV | 0.07770 uV | extracted cells |
-| settling_stretch (stretch): half an LSB | at most 195 uV | 0.9609 uV | 7.284 uV | 14.08 uV | 0.07770 uV | extracted cells |
-| offset_trimmed: input-referred offset after the trim search, every mismatch sample | at most 200 uV | 115.8 uV (sample 17) |  |  |  | extracted cells |
-| offset_trimmed_cold: input-referred offset with the trimmed code held at -40 C | at most 1500 uV | 149.4 uV (sample 18) |  |  |  | extracted cells |
-| offset_trimmed_hot: input-referred offset with the trimmed code held at 85 C | at most 1500 uV | 107.9 uV (sample 29) |  |  |  | extracted cells |
+| settling: differential error at 250 ns after a full-scale kick-back, against the value at 2 us | at most 390 uV | 0.9579 uV | 7.288 uV | 14.06 uV | 0.07829 uV | extracted cells |
+| settling_stretch (stretch): half an LSB | at most 195 uV | 0.9579 uV | 7.288 uV | 14.06 uV | 0.07829 uV | extracted cells |
+| offset_trimmed: input-referred offset after the trim search, every mismatch sample | at most 200 uV | 116.6 uV (sample 30) |  |  |  | extracted cells |
+| offset_trimmed_cold: input-referred offset with the trimmed code held at -40 C | at most 1500 uV | 187.6 uV (sample 30) |  |  |  | extracted cells |
+| offset_trimmed_hot: input-referred offset with the trimmed code held at 85 C | at most 1500 uV | 128.8 uV (sample 13) |  |  |  | extracted cells |
 | trim_range: smaller of the two input-referred reaches of the trim DAC from its zero | at least 7 mV | 7.610 mV |  |  |  | extracted cells |
 | trim_step: largest input-referred step between adjacent trim codes | at most 250 uV | 241.7 uV |  |  |  | extracted cells |
-| thd: 7 periods in 64 samples at 1 MS/s, 1.6 Vpp differential, at the sampled output | at most -76 dBc | -97.78 dBc | -88.09 dBc | -94.97 dBc | -95.38 dBc | extracted cells |
-| thd_stretch (stretch): THD at typical on transistors | at most -84 dBc | -97.78 dBc |  |  |  | extracted cells |
-| noise: differential noise on the sampling capacitor in track, 1 kHz to 100 MHz, from .noise | at most 150 uV rms | 75.01 uV rms | 60.98 uV rms | 76.73 uV rms | 69.65 uV rms | extracted cells |
-| pm_differential: phase margin of the differential loop | at least 60 deg | 81.41 deg | 94.87 deg | 83.56 deg | 80.22 deg | extracted cells |
-| pm_common_mode: phase margin of the common-mode loop | at least 45 deg | 59.97 deg | 65.21 deg | 61.90 deg | 57.66 deg | extracted cells |
-| startup: output common-mode error 20 us after the supply ramp ends | at most 10 mV | 0.3360 mV | 0.4855 mV | 0.5305 mV | 0.1654 mV | extracted cells |
+| thd: 7 periods in 64 samples at 1 MS/s, 1.6 Vpp differential, at the sampled output | at most -76 dBc | -97.84 dBc | -88.09 dBc | -94.98 dBc | -95.39 dBc | extracted cells |
+| thd_stretch (stretch): THD at typical on transistors | at most -84 dBc | -97.84 dBc |  |  |  | extracted cells |
+| noise: differential noise on the sampling capacitor in track, 1 kHz to 100 MHz, from .noise | at most 150 uV rms | 75.02 uV rms | 60.98 uV rms | 76.74 uV rms | 69.65 uV rms | extracted cells |
+| pm_differential: phase margin of the differential loop | at least 60 deg | 81.38 deg | 94.85 deg | 83.54 deg | 80.20 deg | extracted cells |
+| pm_common_mode: phase margin of the common-mode loop | at least 45 deg | 59.97 deg | 65.20 deg | 61.89 deg | 57.66 deg | extracted cells |
+| startup: output common-mode error 20 us after the supply ramp ends | at most 10 mV | 0.3361 mV | 0.4854 mV | 0.5314 mV | 0.1651 mV | extracted cells |
 | function_typical: sampled-record inverting gain against -R_F/(R_IN+R_S), whole circuit | at most 0.5 % | 0.2174 % |  |  |  | extracted cells |
 | function: sampled-record inverting gain against -R_F/(R_IN+R_S), whole circuit, every corner | at most 1 % | 0.2174 % | 0.3220 % | 0.3624 % | 0.1229 % | extracted cells |
 | supply_current: VDD current in track with the input shorted, from a transient | at most 1.5 mA | 1.171 mA |  |  |  | extracted cells |
-| sndr_model: 4096-point record with an ideal 12-bit quantizer and kT/C, parameters from block benches at the same corner | at least 68 dB | 70.77 dB | 70.02 dB | 70.30 dB | 70.80 dB | model |
-| model_agreement: model against transistors: difference of the settling error at 250 ns | at most 100 uV | 0.5418 uV | 5.865 uV | 9.697 uV | 0.07645 uV | model |
-| startup_mismatch_slow_cold: largest output common-mode error over the last 5 us of a 30 us start from both outputs held at VDD, 30 fixed-seed samples | at most 10 mV |  | 4.815 mV (sample 27) |  |  | extracted cells |
-| thd_nyquist: 31 periods in 64 samples at 1 MS/s (484 kHz), 1.6 Vpp differential, at the sampled output | at most -80 dBc | -80.41 dBc | -74.57 dBc (missed) | -78.02 dBc (missed) | -80.39 dBc | extracted cells |
-| thd_nyquist_limit: the specification's THD limit, held near Nyquist | at most -76 dBc | -80.41 dBc | -74.57 dBc (missed) | -78.02 dBc | -80.39 dBc | extracted cells |
-| model_early_25ns: settling error 25 ns after the switches close, against the transistors' settle deck | at most 10 % | 0.7048 % | 0.3446 % | 0.6184 % | 0.8293 % | model |
-| model_early_50ns: settling error 50 ns after the switches close, against the transistors' settle deck | at most 10 % | 0.4642 % | 0.6964 % | 0.4563 % | 0.9924 % | model |
-| model_early_100ns: settling error 100 ns after the switches close, against the transistors' settle deck | at most 10 % | 2.428 % | 1.257 % | 1.996 % | 168.2 % (missed) | model |
-| model_thd_nyquist: THD near Nyquist against the transistors' thd_nyquist deck, magnitude of the difference | at most 3 dB | 0.2767 dB | 0.1591 dB | 1.061 dB | 0.2326 dB | model |
-| offset_untrimmed_sigma: sigma of the input-referred offset at mid-scale code over the mismatch samples, a quarter of the trim range | at most 1890 uV | 1688 uV (sigma of 30 samples) |  |  |  | extracted cells |
+| sndr_model: 4096-point record with an ideal 12-bit quantizer and kT/C, parameters from block benches at the same corner | at least 68 dB | 70.76 dB | 70.03 dB | 70.33 dB | 70.81 dB | model |
+| model_agreement: model against transistors: difference of the settling error at 250 ns | at most 100 uV | 0.5395 uV | 5.861 uV | 9.683 uV | 0.07704 uV | model |
+| startup_mismatch_slow_cold: largest output common-mode error over the last 5 us of a 30 us start from both outputs held at VDD, 30 fixed-seed samples | at most 10 mV |  | 3.197 mV (sample 21) |  |  | extracted cells |
+| thd_nyquist: 31 periods in 64 samples at 1 MS/s (484 kHz), 1.6 Vpp differential, at the sampled output | at most -80 dBc | -80.40 dBc | -74.55 dBc (missed) | -78.08 dBc (missed) | -80.30 dBc | extracted cells |
+| thd_nyquist_limit: the specification's THD limit, held near Nyquist | at most -76 dBc | -80.40 dBc | -74.55 dBc (missed) | -78.08 dBc | -80.30 dBc | extracted cells |
+| model_early_25ns: settling error 25 ns after the switches close, against the transistors' settle deck | at most 10 % | 0.7051 % | 0.3447 % | 0.6185 % | 0.8297 % | model |
+| model_early_50ns: settling error 50 ns after the switches close, against the transistors' settle deck | at most 10 % | 0.4636 % | 0.6965 % | 0.4565 % | 0.9982 % | model |
+| model_early_100ns: settling error 100 ns after the switches close, against the transistors' settle deck | at most 10 % | 2.436 % | 1.256 % | 1.993 % | 167.6 % (missed) | model |
+| model_thd_nyquist: THD near Nyquist against the transistors' thd_nyquist deck, magnitude of the difference | at most 3 dB | 0.2950 dB | 0.1774 dB | 0.9964 dB | 0.3257 dB | model |
+| off_current: VDD pin with ENA low, the inputs at their common mode, the IBIAS source off and the TRIM pins at half the supply | at most 1000 nA | 0.4364 nA | 0.2598 nA | 1.286 nA | 0.3095 nA | extracted cells |
+| off_current_ibias_on: as off_current, with the IBIAS source still on | at most 1000 nA | 0.4373 nA | 0.2598 nA | 1.292 nA | 0.3096 nA | extracted cells |
+| off_current_aim (stretch): the aim for off_current | at most 100 nA | 0.4364 nA |  |  |  | extracted cells |
+| off_current_ibias_on_aim (stretch): the aim for off_current_ibias_on | at most 100 nA | 0.4373 nA |  |  |  | extracted cells |
+| wake_up: from ENA rising until the output common mode stays within 10 mV of VOCM and the differential within one LSB of its final value, +0.4 V differential input | at most 10 us | 1.756 us | 1.812 us | 1.926 us | 1.552 us | extracted cells |
+| wake_up_aim (stretch): the aim for wake_up | at most 5 us | 1.756 us | 1.812 us | 1.926 us | 1.552 us | extracted cells |
+| psrr_100k: VDD ripple at 100 kHz to the differential output on the CDAC | at least 60 dB | 94.93 dB | 94.26 dB | 94.99 dB | 95.71 dB | extracted cells |
+| psrr_1m: VDD ripple at 1 MHz to the differential output on the CDAC | at least 40 dB | 75.73 dB | 77.05 dB | 75.80 dB | 76.55 dB | extracted cells |
+| psrr_100k_mismatch: as psrr_100k, every one of 30 fixed-seed mismatch samples | at least 60 dB | 77.48 dB (sample 1) |  |  |  | extracted cells |
+| psrr_1m_mismatch: as psrr_1m, every one of 30 fixed-seed mismatch samples | at least 40 dB | 70.33 dB (sample 10) |  |  |  | extracted cells |
+| overload_recovery: from the release until the differential on the CDAC stays within one LSB of its final value | at most 1000 ns | 206.0 ns | 261.7 ns | 233.4 ns | 165.1 ns | extracted cells |
+| overload_recovery_aim (stretch): the aim for overload_recovery | at most 250 ns | 206.0 ns | 261.7 ns (missed) | 233.4 ns | 165.1 ns | extracted cells |
+| offset_untrimmed_sigma: sigma of the input-referred offset at mid-scale code over the mismatch samples, a quarter of the trim range | at most 1890 uV | 1542 uV (sigma of 30 samples) |  |  |  | extracted cells |
 
 Note that "extracted cells" means each of furdrv_core, furdrv_bias, furdrv_fbnet and furdrv_filter
 from its own extraction, without the wiring between them, which the whole macro's extraction adds.
@@ -90,14 +103,43 @@ Both loops are measured by Middlebrook's double injection on the extracted core,
 
 ![loop gain](bode.png)
 
+## Power-down
+
+ENA low turns the macro off. Every bias net goes to its off rail (IBIAS and VCN to VSS, VBP and VCP to VDD), the CMFB's share of the folding sinks is cut at CMC and its error amplifier's output is held at VDD, the trim DAC's NAND gates open both steering switches of every bit, and the drivers' gates are pulled to VSS. No DC path from VDD to VSS is left, so the VDD pin draws only leakage. IBIAS is held at VSS too, so a source that is left on is sunk at the pin (its 10 uA is the integrator's, not the VDD pin's), and nothing that it feeds turns on. A TRIM pin left floating draws no current either, because ENA blocks the first gate of each bit.
+
+The outputs are not driven while the macro is off. Each follows its input through R_IN and R_F, so the CDAC sits at the source's common mode without current, and the outputs start near their operating point when ENA rises. Each cell draws its own power-down devices next to what they serve, each with a local inverter where it needs the complement of ENA.
+
+| mode | ENA | VDD pin current | OUTP, OUTN | wake-up |
+|---|---|---|---|---|
+| on | high | 1.171 mA (tt) | driven: common mode at VOCM, the input inverted | n/a |
+| off | low | 1.286 nA (slow_hot) with IBIAS off, 1.292 nA (slow_hot) with it on | undriven: each follows its input through R_IN + R_F (10 kOhm), so the CDAC sits at the source's common mode | 1.926 us (slow_hot) |
+
+The off current is measured with the inputs at their common mode, VOCM driven, and the TRIM pins at half the supply, as a logic domain that is off may leave them. The wake-up is timed from ENA rising until the common mode stays within 10 mV of VOCM and the differential within one LSB of its final value, with +0.4 V differential at the input. The crossings configuration also holds the off current at ff, 1.7 V and 85 C, where the devices leak most.
+
+![wake-up](wakeup.png)
+
+## Supply rejection and recovery
+
+The supply rejection rows take a small ripple on the VDD pin alone (the CDAC's switch drivers and IBIAS keep their own rails) and read it at the differential output on the CDAC, at each corner and on the 30 fixed-seed mismatch samples at tt. Without mismatch the differential rejection is set only by the layout's small asymmetries, so the samples give the figure that matters. The common mode's rejection is not judged. It is printed below for each corner, with the overload's common-mode excursion and the start-up with IBIAS late.
+
+The overload row drives the input to 1.5 times full scale (1.2 V differential) for 2 us and then releases it to zero. The recovery is timed until the differential on the CDAC stays within one LSB of its final value. The common-mode loop's phase lies below -180 deg under its crossover, so the table gives the common mode's largest excursion after the release and its largest swing the other way after that peak, which a ringing loop would make comparable to the excursion. The start-up row's bench also starts with IBIAS arriving 5 us after the supply ramp, and the table gives that start's common-mode error over the last 5 us of 30 us.
+
+| figure | unit | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| supply rejection to the output common mode, 100 kHz | dB | 42.48 | 41.44 | 41.81 | 43.29 |
+| supply rejection to the output common mode, 1 MHz | dB | 23.47 | 23.08 | 22.39 | 24.43 |
+| overload: largest common-mode excursion after the release | mV | 75.22 | 60.34 | 65.24 | 76.91 |
+| overload: largest common-mode swing the other way after that peak | mV | 23.67 | 7.544 | 21.22 | 10.55 |
+| start-up with IBIAS 5 us after VDD: common-mode error | mV | 0.3361 | 0.4854 | 0.5314 | 0.1651 |
+
 ## Offset and trim
 
 The trim DAC steers unit currents between the folding nodes. The production routine measures the output with the input shorted, searches the code by successive approximation at tt, 27 C and 1.8 V, and keeps the better neighbour. The same code is then held while the sample is simulated at -40 and 85 C. The table gives the input-referred offset of the 30 fixed-seed mismatch samples at the mid-scale code, before the search, and with the code that the search found. The project row offset_untrimmed_sigma holds the sigma of the offsets before the search to a quarter of the trim's 7.56 mV reach (1890 uV), so that a die beyond the reach lies past four sigma. The input pair (1008/0.85 um), the folding sinks (CMFB share 48/1.6 um, fixed share 60/2.9 um) and the CMC diode were sized for it; the design note on trim yield gives each group's share.
 
 | offset at INP, INN (uV) | samples | mean | sigma | largest magnitude |
 |---|---|---|---|---|
-| before trim, mid-scale code | 30 | -105.9 | 1688 | 3925 (sample 28) |
-| after trim | 30 | 66.93 | 34.23 | 115.8 (sample 17) |
+| before trim, mid-scale code | 30 | 164.9 | 1542 | 3842 (sample 22) |
+| after trim | 30 | 47.66 | 37.29 | 116.6 (sample 30) |
 
 ![offset histogram](offset_histogram.png)
 
@@ -109,31 +151,31 @@ Each cell is signed off on its own (DRC, LVS and one row on that cell alone), an
 
 | row | netlist | limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| settling | each cell extracted apart | at most 390 uV | 0.9609 uV | 7.284 uV | 14.08 uV | 0.07770 uV |
-| settling | whole macro extracted | at most 390 uV | 0.9472 uV | 7.352 uV | 13.95 uV | 0.06655 uV |
-| noise | each cell extracted apart | at most 150 uV rms | 75.01 uV rms | 60.98 uV rms | 76.73 uV rms | 69.65 uV rms |
-| noise | whole macro extracted | at most 150 uV rms | 75.03 uV rms | 60.99 uV rms | 76.75 uV rms | 69.67 uV rms |
+| settling | each cell extracted apart | at most 390 uV | 0.9579 uV | 7.288 uV | 14.06 uV | 0.07829 uV |
+| settling | whole macro extracted | at most 390 uV | 0.9437 uV | 7.358 uV | 13.93 uV | 0.06672 uV |
+| noise | each cell extracted apart | at most 150 uV rms | 75.02 uV rms | 60.98 uV rms | 76.74 uV rms | 69.65 uV rms |
+| noise | whole macro extracted | at most 150 uV rms | 75.04 uV rms | 61.00 uV rms | 76.76 uV rms | 69.68 uV rms |
 
 The core's own configuration judges its common-mode margin on its extraction:
 
 | parameter | limit | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|---|
-| pm_common_mode_core: common-mode loop phase margin of the extracted core, loaded by the feedback network, filter and CDAC | at least 45 deg | 60.25 deg | 65.48 deg | 62.16 deg | 57.94 deg | extracted core |
+| pm_common_mode_core: common-mode loop phase margin of the extracted core, loaded by the feedback network, filter and CDAC | at least 45 deg | 60.25 deg | 65.47 deg | 62.16 deg | 57.94 deg | extracted core |
 
 | figure | value |
 |---|---|
 | verdict | SIGNOFF PASS |
-| area of furdrv_core | 48,759 um2 |
+| area of furdrv_core | 49,153 um2 |
 
 Areas are those of each cell's bounding box, and the utilization is the share of the macro's box that the four cells' boxes cover.
 
 | cell | area |
 |---|---|
-| furdrv_core | 48,759 um2 |
-| furdrv_bias | 533 um2 |
+| furdrv_core | 49,153 um2 |
+| furdrv_bias | 732 um2 |
 | furdrv_fbnet | 8,782 um2 |
 | furdrv_filter | 15,372 um2 |
-| furdrv (whole macro) | 123,163 um2 |
+| furdrv (whole macro) | 124,217 um2 |
 | utilization: the four cells' boxes over the macro's | 59.6 % |
 
 ![furdrv](furdrv.png)
@@ -150,16 +192,17 @@ Written from the LEF that Magic writes (`lef write -hide`), so that it agrees wi
 | VSS | inout | ground | met4 | bottom | 258.97 |
 | OUTP | output | analog | met3 | bottom | 273.34 |
 | INP | input | analog | met3 | bottom | 294.10 |
-| IBIAS | input | analog | met3 | left | 204.43 |
-| TRIM4 | input | signal | met3 | left | 206.43 |
-| TRIM3 | input | signal | met3 | left | 208.43 |
-| TRIM2 | input | signal | met3 | left | 210.43 |
-| TRIM1 | input | signal | met3 | left | 212.43 |
-| TRIM0 | input | signal | met3 | left | 214.43 |
-| VOCM | input | analog | met3 | left | 216.43 |
-| TRIM5 | input | signal | met3 | left | 218.43 |
+| ENA | input | signal | met3 | left | 202.43 |
+| IBIAS | input | analog | met3 | left | 206.43 |
+| TRIM4 | input | signal | met3 | left | 208.43 |
+| TRIM3 | input | signal | met3 | left | 210.43 |
+| TRIM2 | input | signal | met3 | left | 212.43 |
+| TRIM1 | input | signal | met3 | left | 214.43 |
+| TRIM0 | input | signal | met3 | left | 216.43 |
+| VOCM | input | analog | met3 | left | 218.43 |
+| TRIM5 | input | signal | met3 | left | 220.43 |
 
-The macro is 301.10 um wide and 409.05 um tall, with its origin at the lower-left corner.
+The macro is 301.10 um wide and 412.55 um tall, with its origin at the lower-left corner.
 
 ## Model
 
@@ -172,31 +215,31 @@ The same model runs the settle deck's full-scale kick-back, and the bench compar
 | figure | unit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
 | closed-loop DC gain | V/V | 0.9900 | 0.9910 | 0.9915 | 0.9880 |
-| closed-loop bandwidth, unloaded | MHz | 10.24 | 8.055 | 7.811 | 13.93 |
+| closed-loop bandwidth, unloaded | MHz | 10.24 | 8.056 | 7.812 | 13.93 |
 | closed-loop output impedance: series R | Ohm | 0.2568 | 0.1913 | 0.3051 | 0.2084 |
-| closed-loop output impedance: series L | uH | 3.879 | 3.212 | 5.504 | 2.403 |
-| slew current, sourcing side | uA | 155.0 | 160.5 | 152.6 | 158.3 |
+| closed-loop output impedance: series L | uH | 3.880 | 3.213 | 5.505 | 2.403 |
+| slew current, sourcing side | uA | 154.9 | 160.5 | 152.5 | 158.3 |
 | output offset, trim at mid-scale | uV | -119.6 | -124.7 | -110.5 | -110.4 |
-| noise on the CDAC, .noise to 100 MHz | uV rms | 75.01 | 60.98 | 76.73 | 69.65 |
+| noise on the CDAC, .noise to 100 MHz | uV rms | 75.02 | 60.98 | 76.74 | 69.65 |
 | of which R_FLT and the switches | uV rms | 16.39 | 17.40 | 19.57 | 14.19 |
-| amplifier noise | uV rms | 73.20 | 58.45 | 74.20 | 68.19 |
+| amplifier noise | uV rms | 73.21 | 58.45 | 74.20 | 68.19 |
 | kT/C of C_DAC | uV rms | 62.78 | 52.26 | 64.71 | 58.88 |
-| noise on each held sample | uV rms | 96.44 | 78.40 | 98.45 | 90.09 |
+| noise on each held sample | uV rms | 96.44 | 78.40 | 98.45 | 90.10 |
 | R_FLT | Ohm | 750.3 | 828.9 | 873.6 | 629.1 |
 | C_FLT with the switch's near side | pF | 33.81 | 37.80 | 37.81 | 30.04 |
 | C_DAC with the switch's far side | pF | 2.103 | 2.358 | 2.362 | 1.857 |
 | switch on-resistance at the common mode | Ohm | 26.99 | 95.19 | 58.22 | 13.30 |
-| driver's own HD3 near Nyquist, tone deck | dBc | -81.77 | -86.40 | -76.59 | -86.19 |
-| SNDR, 4096 points | dB | 70.77 | 70.02 | 70.30 | 70.80 |
-| settling error at 250 ns, model | uV | 0.4191 | 13.15 | 4.381 | 0.001257 |
-| settling error at 250 ns, transistors | uV | 0.9609 | 7.284 | 14.08 | 0.07770 |
-| difference of the two | uV | 0.5418 | 5.865 | 9.697 | 0.07645 |
-| settling error 25 ns after closing, model against transistors | % | 0.7048 | 0.3446 | 0.6184 | 0.8293 |
-| the same, 50 ns | % | 0.4642 | 0.6964 | 0.4563 | 0.9924 |
-| the same, 100 ns | % | 2.428 | 1.257 | 1.996 | 168.2 |
+| driver's own HD3 near Nyquist, tone deck | dBc | -81.77 | -86.40 | -76.58 | -86.19 |
+| SNDR, 4096 points | dB | 70.76 | 70.03 | 70.33 | 70.81 |
+| settling error at 250 ns, model | uV | 0.4184 | 13.15 | 4.380 | 0.001256 |
+| settling error at 250 ns, transistors | uV | 0.9579 | 7.288 | 14.06 | 0.07829 |
+| difference of the two | uV | 0.5395 | 5.861 | 9.683 | 0.07704 |
+| settling error 25 ns after closing, model against transistors | % | 0.7051 | 0.3447 | 0.6185 | 0.8297 |
+| the same, 50 ns | % | 0.4636 | 0.6965 | 0.4565 | 0.9982 |
+| the same, 100 ns | % | 2.436 | 1.256 | 1.993 | 167.6 |
 | THD near Nyquist, model | dBc | -80.69 | -74.73 | -79.08 | -80.62 |
-| THD near Nyquist, transistors | dBc | -80.41 | -74.57 | -78.02 | -80.39 |
-| THD difference, model against transistors | dB | 0.2767 | 0.1591 | 1.061 | 0.2326 |
+| THD near Nyquist, transistors | dBc | -80.40 | -74.55 | -78.08 | -80.30 |
+| THD difference, model against transistors | dB | 0.2950 | 0.1774 | 0.9964 | 0.3257 |
 
 ![model spectrum](model_spectrum.png)
 
@@ -206,9 +249,9 @@ Every table above is written by `make datasheet` from these runs, and every plot
 
 | run | command | date | verdict | signoff version |
 |---|---|---|---|---|
-| furdrv | signoff run signoff/furdrv.toml | 2026-12-23 | SIGNOFF OPEN | 1.6c |
-| furdrv_core | signoff run signoff/furdrv_core.toml | 2026-12-23 | SIGNOFF PASS | 1.6c |
-| furdrv_bias | signoff run signoff/furdrv_bias.toml | 2026-12-23 | SIGNOFF PASS | 1.6c |
-| furdrv_fbnet | signoff run signoff/furdrv_fbnet.toml | 2026-12-23 | SIGNOFF PASS | 1.6c |
-| furdrv_filter | signoff run signoff/furdrv_filter.toml | 2026-12-23 | SIGNOFF PASS | 1.6c |
-| furdrv_macro | signoff run signoff/furdrv_macro.toml | 2026-12-23 | SIGNOFF PASS | 1.6c |
+| furdrv | signoff run signoff/furdrv.toml | 2026-12-24 | SIGNOFF OPEN | 1.6c |
+| furdrv_core | signoff run signoff/furdrv_core.toml | 2026-12-24 | SIGNOFF PASS | 1.6c |
+| furdrv_bias | signoff run signoff/furdrv_bias.toml | 2026-12-24 | SIGNOFF PASS | 1.6c |
+| furdrv_fbnet | signoff run signoff/furdrv_fbnet.toml | 2026-12-24 | SIGNOFF PASS | 1.6c |
+| furdrv_filter | signoff run signoff/furdrv_filter.toml | 2026-12-24 | SIGNOFF PASS | 1.6c |
+| furdrv_macro | signoff run signoff/furdrv_macro.toml | 2026-12-24 | SIGNOFF PASS | 1.6c |
