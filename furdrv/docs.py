@@ -527,12 +527,12 @@ def _worst_over(values, spec, where):
 def modes_table(specs, run):
     """On and off: the VDD pin's current, the outputs and the wake-up, each the worst over the corners."""
     by_name = {spec["name"]: spec for spec in specs}
-    missing = [name for name in ("supply_current", "off_current", "off_current_ibias_on", "wake_up") if name not in by_name]
+    names = ("supply_current", "off_current", "off_current_ibias_on", "wake_up")
+    missing = [name for name in names if name not in by_name]
     if missing:
         raise ReportError(f"the rows {', '.join(missing)} must be in signoff/furdrv.toml or its limits")
     where = run["folder"] / "spec" / "values.csv"
-    worst = {name: _worst_over(run["values"], by_name[name], where) for name in by_name
-             if name in ("supply_current", "off_current", "off_current_ibias_on", "wake_up")}
+    worst = {name: _worst_over(run["values"], by_name[name], where) for name in names}
     rows = [
         ["on", "high", worst["supply_current"], "driven: common mode at VOCM, the input inverted", "n/a"],
         ["off", "low", f"{worst['off_current']} with IBIAS off, {worst['off_current_ibias_on']} with it on",
