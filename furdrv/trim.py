@@ -63,6 +63,10 @@ xcsn2 OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * temperature probe: a res_high_po with 1 V across it, apart from the circuit
 vprobe probe 0 1
 xrprobe probe 0 0 sky130_fd_pr__res_high_po w=2.85 l=20.66
+
+* KLU solves each operating point of the extracted cells in less than half the time; this deck runs
+* no .noise, which KLU breaks
+.option klu
 .end
 """
 
@@ -261,12 +265,19 @@ def run(folder, header, netlist, vdd, temp, nominal, command=None, read_limit=RE
         simulator.ask("set num_threads=1", "set numdgt=10", f"source {deck}")
         bench = Bench(simulator, vdd)
 
+        # Each operating point of the extracted cells takes seconds, so no code is solved twice.
         code, measured = search(bench.offset)
-        figures = {"offset_uv": abs(measured[code]) * 1e6, "offset_untrimmed_uv": bench.offset(MID_SCALE) * 1e6}
+
+        def offset(code):
+            if code not in measured:
+                measured[code] = bench.offset(code)
+            return measured[code]
+
+        figures = {"offset_uv": abs(measured[code]) * 1e6, "offset_untrimmed_uv": offset(MID_SCALE) * 1e6}
         resistance = bench.probe_resistance()
 
         if nominal:
-            reach, step = sweep_figures([bench.offset(c) for c in range(CODES)])
+            reach, step = sweep_figures([offset(c) for c in range(CODES)])
             figures |= {"range_mv": reach * 1e3, "step_uv": step * 1e6}
 
         for name, held_temp in (("offset_cold_uv", COLD), ("offset_hot_uv", HOT)):

@@ -171,6 +171,13 @@ def test_run_on_a_fake_simulator(fake):
     assert figures["step_uv"] == pytest.approx(238.7, abs=0.01)
 
 
+def test_no_code_is_solved_twice(fake, tmp_path):
+    # the sweep reuses the search's codes: 64 codes at 27 C, then the held code at -40 and 85 C
+    fake("good")
+    log = (tmp_path / "good" / "trim.log").read_text().splitlines()
+    assert sum(line == ">>> op" for line in log) == 64 + 2
+
+
 def test_mismatch_sample_skips_the_sweep(fake):
     figures = fake("good", nominal=False)
     assert set(figures) == {"offset_uv", "offset_untrimmed_uv", "offset_cold_uv", "offset_hot_uv", "code"}
@@ -185,6 +192,8 @@ def test_deck_includes_both_files_and_the_levels(fake, tmp_path):
     assert "furdrv_core.spice" not in deck
     assert f'.include "{ROOT}/ip/furdrv.spice"' in deck
     assert "xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 furdrv" in deck
+    assert ".option klu" in deck.splitlines()
+    assert not any(line.startswith(".noise") for line in deck.splitlines())
     log = (tmp_path / "good" / "trim.log").read_text()
     assert log.index("set num_threads=1") < log.index("source ")
 
