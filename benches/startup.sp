@@ -7,8 +7,8 @@ furdrv start-up: 10 us supply ramp, from zero, from both OTA outputs held at VDD
 .include cdac.spice
 
 * the top cell's blocks, wired here so that the bench can reach the OTA outputs
-xcore VDD 0 VIP VIN VOP VON VOCM IBIAS VCN VBP VCP VDD VDD 0 0 0 0 0 cmc cmc furdrv_core
-xbias VDD 0 IBIAS VCN VBP VCP VDD furdrv_bias
+xcore VDD 0 VIP VIN VOP VON VOCM IBIAS VCN VBP VCP VBT VDD VDD 0 0 0 0 0 cmc cmc furdrv_core
+xbias VDD 0 IBIAS VCN VBP VCP VDD VOCM VBT furdrv_bias
 xfbnet INP INN VIP VIN VOP VON 0 furdrv_fbnet
 xfilter VOP VON OUTP OUTN 0 furdrv_filter
 

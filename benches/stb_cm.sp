@@ -10,8 +10,8 @@ furdrv common-mode loop gain by Middlebrook injection at CMC
 
 * furdrv with both breaks brought out: CMCY and CMCX, and the OTA outputs ahead of their loads
 .subckt furdrv_broken VDD VSS INP INN OUTP OUTN VOCM IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMCY CMCX COREP COREN LOADP LOADN
-xcore VDD VSS VIP VIN COREP COREN VOCM IBIAS VCN VBP VCP VDD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMCY CMCX furdrv_core
-xbias VDD VSS IBIAS VCN VBP VCP VDD furdrv_bias
+xcore VDD VSS VIP VIN COREP COREN VOCM IBIAS VCN VBP VCP VBT VDD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMCY CMCX furdrv_core
+xbias VDD VSS IBIAS VCN VBP VCP VDD VOCM VBT furdrv_bias
 xfbnet INP INN VIP VIN LOADP LOADN VSS furdrv_fbnet
 xfilter LOADP LOADN OUTP OUTN VSS furdrv_filter
 .ends furdrv_broken

@@ -6,8 +6,8 @@ furdrv differential loop gain by Middlebrook injection at the OTA outputs
 
 * furdrv with the OTA outputs brought out on both sides of the break
 .subckt furdrv_broken VDD VSS INP INN OUTP OUTN VOCM IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COREP COREN LOADP LOADN
-xcore VDD VSS VIP VIN COREP COREN VOCM IBIAS VCN VBP VCP VDD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmc cmc furdrv_core
-xbias VDD VSS IBIAS VCN VBP VCP VDD furdrv_bias
+xcore VDD VSS VIP VIN COREP COREN VOCM IBIAS VCN VBP VCP VBT VDD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmc cmc furdrv_core
+xbias VDD VSS IBIAS VCN VBP VCP VDD VOCM VBT furdrv_bias
 xfbnet INP INN VIP VIN LOADP LOADN VSS furdrv_fbnet
 xfilter LOADP LOADN OUTP OUTN VSS furdrv_filter
 .ends furdrv_broken

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, against the specification and the locked limits, by reading and hand calculation. The findings D1 to D9 come from that review and D11 from a second reading of the plan. D10 was found in simulation of the first cut and changes the plan's common-mode feedback. D12 to D17 come from an independent review of that proportional-integral CMFB and of the first cut's benches, read against the drawn core that followed; D18 and D19 are that review's smaller points. R1 to R3 come from a review of the finished design, against figures the sign-off did not see, and L1 to L4 from the same review's reading of the drawn core. Figures named "extracted" come from ``signoff run signoff/furdrv.toml``, which simulates the drawn core from its extraction. Each finding is covered by the test or run named in its row. Rows are the specification's limits in ``signoff/furdrv.limits.toml`` and the project's own rows in ``signoff/furdrv.toml``; tests are in ``tests/``.
+The plan was reviewed before any design work, against the specification and the locked limits, by reading and hand calculation. The findings D1 to D9 come from that review and D11 from a second reading of the plan. D10 was found in simulation of the first cut and changes the plan's common-mode feedback. D12 to D17 come from an independent review of that proportional-integral CMFB and of the first cut's benches, read against the drawn core that followed; D18 and D19 are that review's smaller points. R1 to R3 come from a review of the finished design, against figures the sign-off did not see, and L1 to L4 from the same review's reading of the drawn core. R4 came from the sign-off once it judged the trim at every corner. Figures named "extracted" come from ``signoff run signoff/furdrv.toml``, which simulates the drawn core from its extraction. Each finding is covered by the test or run named in its row. Rows are the specification's limits in ``signoff/furdrv.limits.toml`` and the project's own rows in ``signoff/furdrv.toml``; tests are in ``tests/``.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,11 @@ The plan was reviewed before any design work, against the specification and the 
      - serious
      - The CMFB sinks went to 48/1.6 um, the fixed sinks to 60/2.9 um and the input pair to 1008/0.85 um; the CMC diode grew to 32/1.6 um to keep the common-mode pole, R_Z to 1.05 kOhm and xr_mirs to 1.37 kOhm. The untrimmed sigma on the extracted core is 1140 uV over the 30 samples, against 1890 uV, with a reach of 7.61 mV, steps of at most 241.7 uV and trimmed offsets of at most 114.0 uV (``signoff sim signoff/furdrv.toml trim --corner tt -j 4``). The attempts are in the design note on trim yield.
      - row offset_untrimmed_sigma (signoff's sigma statistic over the 30 samples), with trim_step, trim_range, offset_trimmed, offset_trimmed_cold and offset_trimmed_hot
+   * - R4
+     - Judged at every corner, the trim step spread 223 to 260 uV.
+     - serious
+     - Units copy a replica pair across 41.9 mV of VOCM; design note on the trim step over the corners.
+     - trim_step, trim_range at every corner and crossing
    * - L1
      - About 0.89 mA entered the OTA's PMOS block through one via1 and a 0.29 um metal1 strip, against 0.29 mA a via1 and 2.8 mA/um of metal1 (technology LEF, Tj = 90 C), and the supply pins sat under the trim DAC, 120 to 130 um of 3 um metal2 from the OTA.
      - serious

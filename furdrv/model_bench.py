@@ -90,8 +90,8 @@ vsn src_cm srcn pwl(0 -0.4 5n -0.4 6n 0.4)
 rsp srcp INP 50
 rsn srcn INN 50
 
-xcore VDD 0 VIP VIN VOP VON VOCM IBIAS VCN VBP VCP VDD VDD 0 0 0 0 0 cmc cmc furdrv_core
-xbias VDD 0 IBIAS VCN VBP VCP VDD furdrv_bias
+xcore VDD 0 VIP VIN VOP VON VOCM IBIAS VCN VBP VCP VBT VDD VDD 0 0 0 0 0 cmc cmc furdrv_core
+xbias VDD 0 IBIAS VCN VBP VCP VDD VOCM VBT furdrv_bias
 xfbnet INP INN VIP VIN VOP VON 0 furdrv_fbnet
 
 * 10 pF per side straight on the outputs, so the step asks far more than the output stage has

@@ -11,7 +11,7 @@ use furdrv_filter.tcl
 # The bias hangs left of them. A channel of metal2 tracks, one a net, joins the cells below
 # the core; nets listed together share a track, because their spans don't meet.
 set ::channel {
-    {CMCY TRIM5} {VOCM VSS} {TRIM0 VON} {TRIM1 VOP} {TRIM2 VDD} {TRIM3 VCN} {TRIM4 VBP} {VBN} {VCP} {ENA}
+    {CMCY TRIM5} {VOCM VSS} {TRIM0 VON} {TRIM1 VOP} {TRIM2 VDD} {TRIM3 VCN} {TRIM4 VBP} {VBN} {VCP} {VBT} {ENA}
 }
 set ::pitch 2.0
 set ::edge_pins {VOCM TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBIAS ENA}
@@ -93,10 +93,12 @@ proc draw_furdrv {} {
     }
     set column_left [expr {$axis - max($width(furdrv_fbnet), $width(furdrv_filter)) / 2.0}]
     set column_right [expr {2 * $axis - $column_left}]
-    set vdd_x [expr {$column_left - 5.0 - $::strap / 2.0}]
+    # The VDD strap stands 9 um left of the column, so that its landing clears the core's VBT riser,
+    # and the bias 2 um left of the strap, where its VOCM riser clears the core's TRIM2.
+    set vdd_x [expr {$column_left - 9.0 - $::strap / 2.0}]
     set vss_x [expr {$column_right + 5.0 + $::strap / 2.0}]
     lassign $box(furdrv_bias) x1 y1 x2 y2
-    set ::at(furdrv_bias,x) [expr {$vdd_x - $::strap / 2.0 - 6.0 - $x2}]
+    set ::at(furdrv_bias,x) [expr {$column_left - 11.0 - $::strap - $x2}]
     set ::at(furdrv_bias,y) [expr {$column_top - $y2}]
     foreach cell {furdrv_core furdrv_bias furdrv_fbnet furdrv_filter} {
         place $cell $::at($cell,x) $::at($cell,y)
@@ -111,9 +113,9 @@ proc draw_furdrv {} {
 
     # the channel's tracks, the first nearest the core
     set ends(CMCY) {{furdrv_core CMCY} {furdrv_core CMCX}}
-    foreach net {VOCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5} { set ends($net) [list [list furdrv_core $net]] }
+    foreach net {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5} { set ends($net) [list [list furdrv_core $net]] }
     set ends(VBN) {{furdrv_core VBN} {furdrv_bias IBIAS}}
-    foreach net {VCN VBP VCP ENA} { set ends($net) [list [list furdrv_core $net] [list furdrv_bias $net]] }
+    foreach net {VOCM VCN VBP VCP VBT ENA} { set ends($net) [list [list furdrv_core $net] [list furdrv_bias $net]] }
     set ends(VDD) {{furdrv_bias VDD}}
     set ends(VSS) {{furdrv_bias VSS}}
     foreach net {VON VOP} { set ends($net) [list [list furdrv_core $net] [list furdrv_fbnet $net]] }
@@ -122,18 +124,40 @@ proc draw_furdrv {} {
     set reach(VON) [expr {$column_left - 2.0}]
     set reach(VOP) [expr {$column_right + 2.0}]
 
+    # Nets that share a track must not meet along it, and no two nets' risers may meet.
+    set risers {}
     set y [expr {$channel_top - 4.0 - $::pitch / 2.0}]
     foreach group $::channel {
+        set taken {}
         foreach net $group {
             set xs {}
             foreach end $ends($net) {
                 set pin [pin_box {*}$end]
+                lassign $pin x1 y1 x2 y2
+                set reach_y1 [expr {min($y1, $y - 0.5) - 0.3}]
+                set reach_y2 [expr {max($y2, $y + 0.5) + 0.3}]
+                foreach other $risers {
+                    lassign $other other_net ox1 oy1 ox2 oy2
+                    if {$other_net ne $net && $x1 - 0.3 < $ox2 && $ox1 < $x2 + 0.3 && $reach_y1 < $oy2 && $oy1 < $reach_y2} {
+                        error "the risers of $other_net and $net meet"
+                    }
+                }
+                lappend risers [list $net $x1 [expr {min($y1, $y - 0.5)}] $x2 [expr {max($y2, $y + 0.5)}]]
                 riser $pin $y
-                lappend xs [lindex $pin 0] [lindex $pin 2]
+                lappend xs $x1 $x2
             }
             if {[info exists reach($net)]} { lappend xs $reach($net) }
             if {$net in $::edge_pins || $net eq "VBN"} { lappend xs 0 }
             set xs [lsort -real $xs]
+            set left [expr {[lindex $xs 0] - 1.0}]
+            set right [expr {[lindex $xs end] + 1.0}]
+            foreach span $taken {
+                lassign $span other other_left other_right
+                if {$left < $other_right && $other_left < $right} {
+                    error "nets $other and $net share a track but their spans meet"
+                }
+            }
+            lappend taken [list $net $left $right]
             run [lindex $xs 0] [lindex $xs end] $y
             set track($net) $y
         }

@@ -1,4 +1,4 @@
-# furdrv_bias: the NMOS and PMOS references, drawn in the core's unit sizes
+# furdrv_bias: the NMOS and PMOS references, drawn in the core's unit sizes, and the trim reference
 source [file join [file dirname [info script]] primitives.tcl]
 
 proc draw_furdrv_bias {} {
@@ -207,6 +207,354 @@ proc draw_furdrv_bias {} {
     via2 $x 20.005
     rect metal3 [expr {$x - 0.6}] 19.7 [expr {$x + 0.6}] $top
     pin VDD metal3 [expr {$x - 0.6}] [expr {$top - 1.2}] [expr {$x + 0.6}] $top power inout
+
+    trim_reference $top
+}
+
+# n-tap strip contacted to li only, so that metal1 can cross it
+proc li_tap {x1 y1 x2 y2} {
+    rect nsd $x1 $y1 $x2 $y2
+    rect nsc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect li [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
+}
+
+# trim reference, left of and under the units
+proc trim_reference {top} {
+    set left_end -83.7
+    set vss_x 0.9
+    set vbt_x -2.5
+    set vss_taps {}
+
+    # VSS riser carried down past the units
+    rect metal3 [expr {$vss_x - 0.6}] -70.11 [expr {$vss_x + 0.6}] 0.105
+
+    # Divider, units 0 and 44 dummies
+    # VOCM enters unit 1 at the top, so both taps are top joins and dv_bottom leaves
+    # unit 43 at the bottom.
+    set div_x -22.9
+    set div_y 8.07
+    set div_pitch 0.83
+    device xr_dv sky130_fd_pr__res_high_po_0p35 $div_x $div_y w 0.35 l 22.3 nx 45 guard 0
+    set head_top [expr {$div_y + 13.2}]
+    set head_bottom [expr {$div_y - 13.2}]
+    for {set unit 1} {$unit < 43} {incr unit} {
+        set x [expr {$div_x + ($unit - 22) * $div_pitch}]
+        set y [expr {$unit % 2 ? $head_bottom : $head_top - 0.4}]
+        rect metal1 [expr {$x - 0.125}] $y [expr {$x + $div_pitch + 0.125}] [expr {$y + 0.4}]
+    }
+
+    # substrate strip under the divider, both heads of each dummy onto it
+    set guard_y -6.395
+    tap p $left_end [expr {$guard_y - 0.205}] 1.6 [expr {$guard_y + 0.205}]
+    lappend vss_taps $guard_y
+    foreach unit {0 44} {
+        set x [expr {$div_x + ($unit - 22) * $div_pitch}]
+        rect metal1 [expr {$x - 0.125}] [expr {$guard_y - 0.1}] [expr {$x + 0.125}] $head_top
+    }
+
+    # VOCM pin over unit 1
+    set tap_y [expr {$head_top - 0.2}]
+    set x [expr {$div_x - 21 * $div_pitch}]
+    via1 $x $tap_y
+    via2 $x $tap_y
+    rect metal3 [expr {$x - 0.3}] [expr {$tap_y - 0.3}] [expr {$x + 0.3}] $top
+    pin VOCM metal3 [expr {$x - 0.6}] [expr {$top - 1.2}] [expr {$x + 0.6}] $top analog input
+
+    # Replica pair: two rows of 34 fingers, A B B A in each, a dummy finger at both ends
+    # Fingers of 33.2 um would leave their middle more than 15 um from any n-tap (LU.3),
+    # so each device is 32 fingers of 16.6 um, half in each row, with taps on both sides.
+    # The lower row has its gates on top and the upper row below, around an li-only tap.
+    set pair_x -43.8
+    set pitch 2.29
+    set pair_w 16.6
+    set well_top -7.0
+    set row1_top [expr {$well_top - 0.99}]
+    set row1 [expr {$row1_top - $pair_w}]
+    set row0_top [expr {$row1 - 1.98}]
+    set row0 [expr {$row0_top - $pair_w}]
+    device xmr_row0 sky130_fd_pr__pfet_01v8_lvt $pair_x [expr {$row0 + $pair_w / 2 + 0.095}] \
+        w $pair_w l 2 nf 34 guard 0 topc 1 botc 0
+    device xmr_row1 sky130_fd_pr__pfet_01v8_lvt $pair_x [expr {$row1 + $pair_w / 2 - 0.095}] \
+        w $pair_w l 2 nf 34 guard 0 topc 0 botc 1
+    set low_pad [expr {$row0_top + 0.32}]
+    set high_pad [expr {$row1 - 0.32}]
+    foreach bottom [list $row0 $row1] pad [list $low_pad $high_pad] edge [list $row0_top $row1] \
+            tracks {{rtail 2.0 rda 6.0 rdb 10.0 rtail 14.0} {rtail 2.6 rdb 6.6 rda 10.6 rtail 14.6}} {
+        for {set k 0} {$k <= 34} {incr k} {
+            set x [expr {$pair_x + ($k - 17) * $pitch}]
+            if {$k % 2 || $k % 34 == 0} {
+                foreach {net offset} $tracks {
+                    if {$net eq "rtail"} { via1 $x [expr {$bottom + $offset}] }
+                }
+            } else {
+                set net [expr {$k <= 8 || $k >= 26 ? "rda" : "rdb"}]
+                via1 $x [expr {$bottom + [dict get $tracks $net]}]
+            }
+        }
+        foreach {net offset} $tracks {
+            set y [expr {$bottom + $offset}]
+            set reach [expr {$net eq "rtail" ? 39.83 : 39.33}]
+            rect metal2 [expr {$pair_x - $reach}] [expr {$y - 0.4}] [expr {$pair_x + $reach}] [expr {$y + 0.4}]
+            if {$net eq "rtail"} {
+                via1 [expr {$pair_x - 39.625}] $y
+                via1 [expr {$pair_x + 39.625}] $y
+            }
+        }
+
+        # gate bars of A, B and A, and each dummy's gate to its outer stripe
+        foreach {first last} {1 9 9 25 25 33} {
+            rect metal1 [expr {$pair_x + ($first - 17) * $pitch + 0.165}] [expr {$pad - 0.115}] \
+                [expr {$pair_x + ($last - 17) * $pitch - 0.165}] [expr {$pad + 0.115}]
+        }
+        foreach side {-1 1} {
+            set x [expr {$pair_x + 17 * $pitch * $side}]
+            rect metal1 [expr {min($x + 0.115 * $side, $x - 0.39 * $side)}] [expr {min($edge, $pad) - 0.115}] \
+                [expr {max($x + 0.115 * $side, $x - 0.39 * $side)}] [expr {max($edge, $pad) + 0.115}]
+        }
+    }
+
+    # gate jumpers across the middle tap, and A's halves joined over the B bar
+    foreach finger {4 17 29} {
+        set x [expr {$pair_x + ($finger - 16.5) * $pitch}]
+        rect metal1 [expr {$x - 0.2}] [expr {$low_pad - 0.115}] [expr {$x + 0.2}] [expr {$high_pad + 0.115}]
+    }
+    set a_left [expr {$pair_x - 12.5 * $pitch}]
+    set a_right [expr {$pair_x + 12.5 * $pitch}]
+    via1 $a_left $low_pad
+    via1 $a_right $low_pad
+    rect metal2 [expr {$a_left - 0.16}] [expr {$low_pad - 0.16}] [expr {$a_right + 0.16}] [expr {$low_pad + 0.16}]
+
+    # n-tap ring and well on rtail
+    set ring_bottom [expr {$row0 - 0.81}]
+    tap n [expr {$pair_x - 39.83}] [expr {$well_top - 0.59}] [expr {$pair_x + 39.83}] [expr {$well_top - 0.18}]
+    tap n [expr {$pair_x - 39.83}] $ring_bottom [expr {$pair_x + 39.83}] [expr {$row0 - 0.4}]
+    foreach side {-1 1} {
+        set x1 [expr {$pair_x + 39.42 * $side}]
+        set x2 [expr {$pair_x + 39.83 * $side}]
+        tap n [expr {min($x1, $x2)}] $ring_bottom [expr {max($x1, $x2)}] [expr {$well_top - 0.18}]
+    }
+    li_tap [expr {$pair_x - 39.83}] [expr {$row0_top + 0.785}] [expr {$pair_x + 39.83}] [expr {$row0_top + 1.195}]
+    rect nwell [expr {$pair_x - 40.01}] [expr {$row0 - 0.99}] [expr {$pair_x + 40.01}] $well_top
+
+    # tap_high down to the B bar, tap_low to A's run
+    foreach unit {8 10} pad [list $high_pad $low_pad] {
+        set x [expr {$div_x + ($unit - 21.5) * $div_pitch}]
+        via1 $x $tap_y
+        via2 $x $tap_y
+        rect metal3 [expr {$x - 0.3}] [expr {$pad - 0.3}] [expr {$x + 0.3}] [expr {$tap_y + 0.3}]
+        if {$unit == 8} { via1 $x $pad }
+        via2 $x $pad
+    }
+
+    # Mirror load: 2/8 fingers, gates on top, dummy fingers at the row ends on VSS
+    # A row's gate net has the upper track and its other drains the lower one. db and ca
+    # alternate by drain stripes, and co's two fingers sit at the centre of the do rows.
+    set mirror_x -42.0
+    set mirror_pitch 8.29
+    set mirror_top -47.7
+    set row_pitch 3.6
+    set rda_x [expr {$pair_x - 0.5 * $pitch}]
+    set rdb_x [expr {$pair_x - 1.5 * $pitch}]
+    set vss_top -44.665
+    tap p $left_end [expr {$vss_top - 0.205}] 1.6 [expr {$vss_top + 0.205}]
+    lappend vss_taps $vss_top
+    set rows {
+        rdb {rdb rda rda rdb}
+        rdb {rda rdb rdb rda}
+        rdb {rdb rda rda rdb}
+        rdb {rda rdb rdb rda}
+        rda {rda rda rda rda}
+        rda {rda VBT rda}
+        rda {rda rda rda rda}
+    }
+    set row 0
+    foreach {gate drains} $rows {
+        set y [expr {$mirror_top - $row * $row_pitch}]
+        set half [expr {[llength $drains] + 1}]
+        set nf [expr {2 * $half}]
+        set other [lsearch -inline -not $drains $gate]
+        set tracks [list $gate [expr {$y + 1.45}] $other [expr {$y + 0.55}]]
+        device xmn_row$row sky130_fd_pr__nfet_01v8 $mirror_x [expr {$y + 1.155}] w 2 l 8 nf $nf guard 0 topc 1 botc 0
+        for {set k 0} {$k <= $nf} {incr k} {
+            set x [expr {$mirror_x + ($k - $half) * $mirror_pitch}]
+            if {$k % 2 || $k % $nf == 0} {
+                rect metal1 [expr {$x - 0.115}] [expr {$y - 0.75}] [expr {$x + 0.115}] $y
+            } else {
+                via1 $x [dict get $tracks [lindex $drains [expr {$k / 2 - 1}]]]
+            }
+        }
+        set first [expr {$mirror_x + (2 - $half) * $mirror_pitch}]
+        set last [expr {$mirror_x + ($half - 2) * $mirror_pitch}]
+        rect metal2 [expr {$first - 0.2}] [expr {$y + 1.25}] [expr {$last + 0.2}] [expr {$y + 1.65}]
+        if {$other eq "rda"} {
+            rect metal2 [expr {$first - 0.2}] [expr {$y + 0.35}] [expr {$last + 0.2}] [expr {$y + 0.75}]
+        } elseif {$other eq "VBT"} {
+            rect metal2 [expr {$mirror_x - 0.2}] [expr {$y + 0.35}] [expr {$vbt_x + 0.2}] [expr {$y + 0.75}]
+            via2 $vbt_x [expr {$y + 0.55}]
+            set vbt_bottom [expr {$y + 0.25}]
+        }
+
+        # gate bar up to the upper track, and the dummies' gates to their outer stripes
+        rect metal1 [expr {$mirror_x + (1 - $half) * $mirror_pitch + 0.165}] [expr {$y + 2.16}] \
+            [expr {$mirror_x + ($half - 1) * $mirror_pitch - 0.165}] [expr {$y + 2.39}]
+        set x [expr {$mirror_x + (2.5 - $half) * $mirror_pitch}]
+        via1 $x [expr {$y + 2.275}]
+        rect metal2 [expr {$x - 0.16}] [expr {$y + 1.45}] [expr {$x + 0.16}] [expr {$y + 2.435}]
+        foreach side {-1 1} {
+            set x [expr {$mirror_x + $half * $mirror_pitch * $side}]
+            rect metal1 [expr {min($x + 0.115 * $side, $x - 0.39 * $side)}] [expr {$y + 1.885}] \
+                [expr {max($x + 0.115 * $side, $x - 0.39 * $side)}] [expr {$y + 2.39}]
+        }
+        tap p $left_end [expr {$y - 0.81}] 1.6 [expr {$y - 0.4}]
+        lappend vss_taps [expr {$y - 0.605}]
+
+        via2 $rda_x [dict get $tracks rda]
+        if {$gate eq "rdb"} {
+            via2 $rdb_x [expr {$y + 1.45}]
+            set rdb_bottom [expr {$y + 1.15}]
+        }
+        set rda_bottom [expr {[dict get $tracks rda] - 0.3}]
+        incr row
+    }
+
+    # rda and rdb down from the pair
+    foreach y [list [expr {$row1 + 10.6}] [expr {$row0 + 6.0}]] { via2 $rda_x $y }
+    foreach y [list [expr {$row1 + 6.6}] [expr {$row0 + 10.0}]] { via2 $rdb_x $y }
+    rect metal3 [expr {$rda_x - 0.3}] $rda_bottom [expr {$rda_x + 0.3}] [expr {$row1 + 10.9}]
+    rect metal3 [expr {$rdb_x - 0.3}] $rdb_bottom [expr {$rdb_x + 0.3}] [expr {$row1 + 6.9}]
+
+    # VBT up between the pair and the units
+    rect metal3 [expr {$vbt_x - 0.3}] $vbt_bottom [expr {$vbt_x + 0.3}] $top
+    pin VBT metal3 [expr {$vbt_x - 0.6}] [expr {$top - 1.2}] [expr {$vbt_x + 0.6}] $top analog output
+
+    # Replica tail: 10/1 fingers, the outer two dummies, gates at the bottom
+    set tail_x 9.3
+    set tail_bottom -15.2
+    set tail_top [expr {$tail_bottom + 10}]
+    set tail_tap -4.595
+    set rtail_y [expr {$row1 + 14.6}]
+    device xmr_tail sky130_fd_pr__pfet_01v8 $tail_x [expr {$tail_bottom + 4.905}] w 10 l 1 nf 6 guard 0 topc 0 botc 1
+    for {set k 0} {$k <= 6} {incr k} {
+        set x [expr {$tail_x + ($k - 3) * 1.29}]
+        if {$k == 2 || $k == 4} {
+            via1 $x $rtail_y
+        } else {
+            rect metal1 [expr {$x - 0.115}] $tail_top [expr {$x + 0.115}] [expr {$tail_tap + 0.145}]
+        }
+    }
+    set pad [expr {$tail_bottom - 0.32}]
+    rect metal1 [expr {$tail_x - 2 * 1.29 + 0.165}] [expr {$pad - 0.115}] [expr {$tail_x + 2 * 1.29 - 0.165}] [expr {$pad + 0.115}]
+    foreach side {-1 1} {
+        set x [expr {$tail_x + 3 * 1.29 * $side}]
+        rect metal1 [expr {min($x + 0.115 * $side, $x - 0.39 * $side)}] [expr {$pad - 0.115}] \
+            [expr {max($x + 0.115 * $side, $x - 0.39 * $side)}] [expr {$tail_bottom + 0.115}]
+    }
+    tap n 3.95 [expr {$tail_tap - 0.205}] 14.3 [expr {$tail_tap + 0.205}]
+    rect nwell 3.755 -16.0 14.0 -2.34
+
+    # rtail over to the pair's upper track, VBP down from its riser
+    rect metal2 [expr {$pair_x + 39.625}] [expr {$rtail_y - 0.4}] [expr {$tail_x + 1.45}] [expr {$rtail_y + 0.4}]
+    set vbp 8.645
+    via1 $vbp $pad
+    via2 $vbp $pad
+    rect metal3 [expr {$vbp - 0.3}] [expr {$pad - 0.3}] [expr {$vbp + 0.3}] 4.7
+
+    # Pulls left of the tail: xmo_div on dv_bottom, xmo_vbt on VBT, gates on an ENA run
+    set ena_y -2.2
+    set div_pull 2.5
+    set vbt_pull 4.4
+    device xmo_div sky130_fd_pr__nfet_01v8 $div_pull [expr {$ena_y - 1.12}] w 2 l 0.5 nf 1 guard 0 topc 1 botc 0
+    device xmo_vbt sky130_fd_pr__pfet_01v8 $vbt_pull [expr {$ena_y - 0.645}] w 0.84 l 0.15 nf 1 guard 0 topc 1 botc 0
+    rect metal3 24.9 [expr {$ena_y - 0.3}] 25.5 17.655
+    via2 25.2 $ena_y
+    rect metal2 [expr {$div_pull - 0.16}] [expr {$ena_y - 0.16}] 25.385 [expr {$ena_y + 0.16}]
+    via1 $div_pull $ena_y
+    via1 $vbt_pull $ena_y
+
+    # xmo_div: source to the VSS riser, drain to the divider's foot
+    set source [expr {$div_pull - 0.395}]
+    rect metal1 [expr {$vss_x - 0.16}] -4.16 [expr {$source + 0.115}] -3.84
+    via1 $vss_x -4.0
+    via2 $vss_x -4.0
+    set x [expr {$div_x + 21 * $div_pitch}]
+    set drain [expr {$div_pull + 0.395}]
+    via1 $x -3.4
+    via1 $drain -3.4
+    rect metal2 [expr {$x - 0.16}] -3.56 [expr {$drain + 0.16}] -3.24
+
+    # xmo_vbt: source down to the tail's tap, drain over to the VBT riser
+    set source [expr {$vbt_pull - 0.22}]
+    set drain [expr {$vbt_pull + 0.22}]
+    rect metal1 [expr {$source - 0.115}] [expr {$tail_tap + 0.145}] [expr {$source + 0.115}] [expr {$ena_y - 1.16}]
+    via1 $drain -2.8
+    rect metal2 [expr {$vbt_x - 0.16}] -2.96 [expr {$drain + 0.16}] -2.64
+    via2 $vbt_x -2.8
+
+    # DAC reference cells: a column of the trim DAC's unit cells, a dummy at each end
+    # Each cell's VBT gate bar runs on to its drain. tsrc, VBT and VCP are joined down
+    # the column in metal2.
+    set cell_x 14.78
+    set cell_bottom -51.955
+    set cell_pitch 2.8
+    set ring_left [expr {$cell_x - 0.9}]
+    set ring_right [expr {$cell_x + 16.34}]
+    set ring_bottom [expr {$cell_bottom - 1.605}]
+    set ring_top [expr {$cell_bottom + 17 * $cell_pitch + 1.605}]
+    for {set row 0} {$row < 18} {incr row} {
+        set y [expr {$cell_bottom + $row * $cell_pitch}]
+        set contacts {}
+        if {$row % 17 == 0} { set contacts {viagate 0 viasrc 0 viadrn 0} }
+        device ref_src$row sky130_fd_pr__pfet_01v8 [expr {$cell_x + 6.77}] [expr {$y - 0.095}] \
+            w 0.5 l 12.6 nf 1 guard 0 topc 0 botc 1 {*}$contacts
+        device ref_cas$row sky130_fd_pr__pfet_01v8 [expr {$cell_x + 14.47}] [expr {$y + 0.095}] \
+            w 0.5 l 1 nf 1 guard 0 topc 1 botc 0 {*}$contacts
+        if {$row % 17 == 0} {
+            rect li [expr {$cell_x + 0.24}] [expr {$y - 0.655}] [expr {$cell_x + 15.2}] [expr {$y + 1.4}]
+            continue
+        }
+        rect li [expr {$cell_x + 0.24}] [expr {$y + 0.27}] [expr {$cell_x + 0.41}] [expr {$y + 1.4}]
+        rect li [expr {$cell_x + 13.13}] [expr {$y - 0.085}] [expr {$cell_x + 13.91}] [expr {$y + 0.085}]
+        rect metal1 [expr {$cell_x + 0.49}] [expr {$y - 0.685}] [expr {$cell_x + 15.23}] [expr {$y - 0.455}]
+        rect metal1 [expr {$cell_x + 15.0}] [expr {$y - 0.685}] [expr {$cell_x + 15.23}] [expr {$y - 0.2}]
+        rect metal1 [expr {$cell_x + 0.49}] [expr {$y + 0.455}] [expr {$cell_x + 14.95}] [expr {$y + 0.685}]
+        via1 [expr {$cell_x + 2.865}] [expr {$y + 0.57}]
+        via1 [expr {$cell_x + 5.0}] [expr {$y - 0.57}]
+        via1 [expr {$cell_x + 13.825}] $y
+    }
+    set first [expr {$cell_bottom + $cell_pitch}]
+    set last [expr {$cell_bottom + 16 * $cell_pitch}]
+
+    # VCP up its riser, tsrc, and VBT out under the column to the VBT riser
+    set x [expr {$cell_x + 2.865}]
+    rect metal2 [expr {$x - 0.16}] [expr {$first + 0.41}] [expr {$x + 0.16}] [expr {$last + 1.6}]
+    via2 $x [expr {$last + 1.4}]
+    rect metal3 [expr {$x - 0.3}] [expr {$last + 1.1}] [expr {$x + 0.3}] 4.7
+    set x [expr {$cell_x + 13.825}]
+    rect metal2 [expr {$x - 0.16}] [expr {$first - 0.16}] [expr {$x + 0.16}] [expr {$last + 0.16}]
+    set x [expr {$cell_x + 5.0}]
+    set y [expr {$ring_bottom - 0.94}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$last - 0.41}]
+    rect metal2 [expr {$vbt_x - 0.16}] [expr {$y - 0.16}] $x [expr {$y + 0.16}]
+    via2 $vbt_x $y
+
+    # n-tap ring and well, from the VDD riser
+    for {set row -1} {$row < 18} {incr row} {
+        set y [expr {$cell_bottom + $row * $cell_pitch + 1.4}]
+        tap n $ring_left [expr {$y - 0.205}] $ring_right [expr {$y + 0.205}]
+    }
+    tap n $ring_left $ring_bottom [expr {$ring_left + 0.41}] $ring_top
+    tap n [expr {$ring_right - 0.41}] $ring_bottom $ring_right $ring_top
+    rect nwell [expr {$ring_left - 0.18}] [expr {$ring_bottom - 0.18}] [expr {$ring_right + 0.18}] [expr {$ring_top + 0.18}]
+    set y [expr {$ring_top - 0.205}]
+    via1 23.5 $y
+    via2 23.5 $y
+    rect metal3 22.9 [expr {$y - 0.3}] 24.1 19.7
+
+    # the reference's substrate taps onto the VSS riser
+    foreach y $vss_taps {
+        via1 $vss_x $y
+        via2 $vss_x $y
+    }
 }
 
 main furdrv_bias

@@ -16,7 +16,7 @@ proc draw_furdrv_trim {} {
     set enable_row 4.245
     set gate_row 4.98
     set enable 88.0
-    set vbp [expr {$left + 8 * $pitch + 8.0}]
+    set vbt [expr {$left + 8 * $pitch + 8.0}]
     set vcp [expr {$left + 8 * $pitch + 10.0}]
     set foldp [expr {$left + 9 * $pitch + 5.0}]
     set foldn [expr {$left + 9 * $pitch + 8.0}]
@@ -39,7 +39,7 @@ proc draw_furdrv_trim {} {
     # unit array with its dummy ring
     # The source's diffusion sits 0.095 above the centre of its generated box and the
     # cascode's 0.095 below, so both diffusions are centred on the row's y.
-    # Dummies get li-only contacts, so that the VBP and VCP bars can pass over them.
+    # Dummies get li-only contacts, so that the VBT and VCP bars can pass over them.
     for {set row 0} {$row < 10} {incr row} {
         set y [expr {$bottom + $row * $row_pitch}]
         for {set col 0} {$col < 10} {incr col} {
@@ -73,12 +73,12 @@ proc draw_furdrv_trim {} {
         }
     }
 
-    # VBP and VCP bars
+    # VBT and VCP bars
     for {set row 1} {$row < 9} {incr row} {
         set y [expr {$bottom + $row * $row_pitch}]
         rect metal1 [expr {$left + $pitch + 0.49}] [expr {$y - 0.685}] [expr {$left + 8 * $pitch + 13.05}] [expr {$y - 0.455}]
         rect metal1 [expr {$left + $pitch + 0.49}] [expr {$y + 0.455}] [expr {$left + 8 * $pitch + 14.95}] [expr {$y + 0.685}]
-        via1 $vbp [expr {$y - 0.57}]
+        via1 $vbt [expr {$y - 0.57}]
         via1 $vcp [expr {$y + 0.57}]
     }
 
@@ -195,7 +195,7 @@ proc draw_furdrv_trim {} {
     via1 $vdd [expr {$ring_bottom + 0.205}]
     rect metal2 [expr {$vss - 0.7}] 0.8 [expr {$vss + 0.7}] 2.86
     via1 $vss 2.655
-    foreach name {VBP VCP FOLDP FOLDN} x [list $vbp $vcp $foldp $foldn] \
+    foreach name {VBT VCP FOLDP FOLDN} x [list $vbt $vcp $foldp $foldn] \
             end [list [expr {$bottom + 8 * $row_pitch - 0.41}] [expr {$bottom + 8 * $row_pitch + 0.73}] 9.75 10.45] {
         pin $name metal3 [expr {$x - 0.6}] 0 [expr {$x + 0.6}] 1.5
         via2 $x 1.0

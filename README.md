@@ -2,7 +2,7 @@
 
 furdrv is a hard macro for SKY130 (sky130A): a fully differential, offset-trimmed driver for the 2 pF-per-side sampling CDAC of a 12-bit, 1 MS/s SAR ADC. It takes a differential input at 0.5 V common mode, inverts it with a gain of one, moves the common mode to VOCM (0.9 V) and settles the CDAC's full-scale kick-back to one LSB (390 uV differential) within the 250 ns sampling window, from 1.7 to 1.9 V and -40 to 85 C.
 
-A folded-cascode OTA with an lvt PMOS input pair and Miller-compensated class-A outputs closes the loop through equal res_high_po resistors. A differential RC filter between the OTA and the CDAC absorbs the charge that the CDAC returns when it reconnects, so the OTA only refills the filter capacitor through R_FLT. The filter is R_FLT of 750 Ohm a side with 16 pF of MIM capacitors across the pair, so each side sees 32 pF against a differential kick-back and the common-mode loop sees none of it; it is sized by `furdrv/sizer.py`. The OTA, its CMFB and the trim DAC are drawn as one core by a Magic script that calls the kit's device generators. A 6-bit current trim steers unit currents between the folding nodes, and its search runs as a command bench.
+A folded-cascode OTA with an lvt PMOS input pair and Miller-compensated class-A outputs closes the loop through equal res_high_po resistors. A differential RC filter between the OTA and the CDAC absorbs the charge that the CDAC returns when it reconnects, so the OTA only refills the filter capacitor through R_FLT. The filter is R_FLT of 750 Ohm a side with 16 pF of MIM capacitors across the pair, so each side sees 32 pF against a differential kick-back and the common-mode loop sees none of it; it is sized by `furdrv/sizer.py`. The OTA, its CMFB and the trim DAC are drawn as one core by a Magic script that calls the kit's device generators. A 6-bit current trim steers unit currents between the folding nodes, and its search runs as a command bench. Its unit current comes from a scaled copy of the input pair across a fixed fraction of VOCM, so a code moves the input-referred offset by the same voltage at every corner.
 
 ```
                   +------------- R_F -------------+
@@ -15,7 +15,7 @@ A folded-cascode OTA with an lvt PMOS input pair and Miller-compensated class-A 
                   |                               |
                   +------------- R_F -------------+
 
- IBIAS -> furdrv_bias -> bias nets      VOCM -> CMFB      TRIM5..TRIM0 -> trim DAC
+ IBIAS -> furdrv_bias -> bias nets      VOCM -> CMFB, trim reference      TRIM5..TRIM0 -> trim DAC
  ENA -> power-down devices in the bias, OTA, CMFB and trim DAC
 ```
 
@@ -97,7 +97,7 @@ The sizer (`make sizer`) bounds R_FLT five ways: settling, THD at 109 kHz, THD n
 | VDD, VSS | supply | 1.7 to 1.9 V |
 | INP, INN | input | differential input, 0.5 V common mode |
 | OUTP, OUTN | output | to the CDAC, through the kick-back filter |
-| VOCM | input | output common mode (0.9 V), a gate input |
+| VOCM | input | output common mode (0.9 V); 0.93 uA into the trim reference's divider while ENA is high |
 | IBIAS | input | 10 uA sunk into an NMOS diode |
 | TRIM5..TRIM0 | input | static CMOS trim code, 0 to 63 |
 | ENA | input | 1.8 V CMOS enable, high for on |

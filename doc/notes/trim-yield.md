@@ -1,6 +1,6 @@
 # Trim yield and the untrimmed offset
 
-The trim DAC moves the input-referred offset by at most 250 uV a code, so its 63 codes reach about 7.6 mV either side of mid-scale. A die whose untrimmed offset lies beyond that cannot be trimmed to 200 uV. To keep such dies rare, the untrimmed sigma at INP and INN must stay at or below a quarter of the reach, which the project row offset_untrimmed_sigma holds at 1890 uV over the 30 fixed-seed samples at tt. Before this change the extracted core read 2.53 mV in one draw and 3.07 mV in the draw before it (see the note on the untrimmed offset beyond the trim's reach).
+The trim DAC moves the input-referred offset by at most 250 uV a code, so its 63 codes reach about 7.5 mV either side of mid-scale (7.49 mV at tt since the trim reference of the note on the trim step over the corners). A die whose untrimmed offset lies beyond that cannot be trimmed to 200 uV. To keep such dies rare, the untrimmed sigma at INP and INN must stay at or below a quarter of the reach, which the project row offset_untrimmed_sigma holds at 1870 uV over the 30 fixed-seed samples at tt (1890 uV while the reach at tt was 7.61 mV). Before this change the extracted core read 2.53 mV in one draw and 3.07 mV in the draw before it (see the note on the untrimmed offset beyond the trim's reach).
 
 ## Where the spread comes from
 
