@@ -32,7 +32,7 @@ The source has 50 Ohm per leg, and IBIAS comes from a 10 uA current source. The 
 
 ## Load
 
-Every figure was measured with the bench CDAC on OUTP and OUTN: 2 pF of cap_mim_m3_1 per side behind a transmission-gate sampling switch (nfet_01v8_lvt of 80/0.15 um and pfet_01v8_lvt of 160/0.35 um, at most 104.7 Ohm from 0.5 to 1.3 V, at slow_cold near 0.94 V, in a DC sweep of the switch alone with 10 uA through it at the four corners, run of 2026-12-23), clocked at 1 MS/s with a 250 ns sampling window. The switch is part of the measured load. Its channel charge follows the signal, and its tracking current across R_FLT and across its own signal-dependent on-resistance sets most of the HD3 in the THD figures, so a different switch gives a different THD. Near Nyquist at slow_cold the switch alone costs about 11 dB: the sampled output reads -74.55 dBc with the bench switch and -85.77 dBc with a linear 100 Ohm switch in its place, while the OTA's outputs read -85.70 dBc (scratch copies of the thd_nyquist deck, described in the design note on THD near Nyquist). For the settling figure, the CDAC is precharged to the positive full scale (1.3 V and 0.5 V) while the outputs sit at the negative full scale, and the switches close once. The trim search connects the 2 pF per side directly. The filter (R_FLT of 750 Ohm per side, res_high_po of 2.85 by 5.33 um, and 16 cap_mim_m3_1 units of 22.21 um square across OUTP and OUTN with alternating plates, none to VSS) is part of the macro. Its capacitors lie across the pair, so the common-mode loop sees only R_FLT and the CDAC, while each side sees 32 pF against a differential kick-back. A CDAC that returned a common-mode step would find no capacitor to share it with.
+Every figure was measured with the bench CDAC on OUTP and OUTN: 2 pF of cap_mim_m3_1 per side behind a transmission-gate sampling switch (nfet_01v8_lvt of 80/0.15 um and pfet_01v8_lvt of 160/0.35 um, at most 104.7 Ohm from 0.5 to 1.3 V, at slow_cold near 0.94 V, in a DC sweep of the switch alone with 10 uA through it at the four corners, run of 2026-12-23), clocked at 1 MS/s with a 250 ns sampling window. The switch is part of the measured load. THD is read on the CDAC 0.5 ns, and the sampled gain 1 ns, before its switches start to open, so the bench switch's own pedestal is not counted. A sampler adds its own charge injection on top, and with a transmission gate like the bench's it depends on the signal. Its channel charge follows the signal, and its tracking current across R_FLT and across its own signal-dependent on-resistance sets most of the HD3 in the THD figures, so a different switch gives a different THD. Near Nyquist at slow_cold the switch alone costs about 11 dB: the sampled output reads -74.55 dBc with the bench switch and -85.77 dBc with a linear 100 Ohm switch in its place, while the OTA's outputs read -85.70 dBc (scratch copies of the thd_nyquist deck, described in the design note on THD near Nyquist). For the settling figure, the CDAC is precharged to the positive full scale (1.3 V and 0.5 V) while the outputs sit at the negative full scale, and the switches close once. The trim search connects the 2 pF per side directly. The filter (R_FLT of 750 Ohm per side, res_high_po of 2.85 by 5.33 um, and 16 cap_mim_m3_1 units of 22.21 um square across OUTP and OUTN with alternating plates, none to VSS) is part of the macro. Its capacitors lie across the pair, so the common-mode loop sees only R_FLT and the CDAC, while each side sees 32 pF against a differential kick-back. A CDAC that returned a common-mode step would find no capacitor to share it with.
 
 ## Electrical characteristics
 
