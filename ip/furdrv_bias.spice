@@ -161,6 +161,9 @@ xmp_tc15 VBT VCP tsrc VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd
 xmp_t16 tsrc VBT VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=12.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmp_tc16 VBT VCP tsrc VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* gate load on VBP, which the common-mode loop's margin needs (1.1 to 1.4 deg less without it)
+xmp_vbpcap VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=15.75 nf=2 ad=7.31 as=7.31 pd=26.36 ps=26.36 $ 397 um2 of gate, what the trim DAC's 63 units would put there
+
 * power-down: ENA low takes every bias net to its off rail. IBIAS goes to VSS with them,
 * so a source that still drives it is sunk at the pin and nothing it feeds turns on.
 xmi_p enb ENA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ local inverter, logic sizes

@@ -11,7 +11,7 @@ use furdrv_filter.tcl
 # The bias hangs left of them. A channel of metal2 tracks, one a net, joins the cells below
 # the core; nets listed together share a track, because their spans don't meet.
 set ::channel {
-    {CMCY TRIM5} {VOCM VSS} {TRIM0 VON} {TRIM1 VOP} {TRIM2 VDD} {TRIM3 VCN} {TRIM4 VBP} {VBN} {VCP} {VBT} {ENA}
+    {VBT} {CMCY TRIM5} {VOCM VSS} {TRIM0 VON} {TRIM1 VOP} {TRIM2 VDD} {TRIM3 VCN} {TRIM4 VBP} {VBN} {VCP} {ENA}
 }
 set ::pitch 2.0
 set ::edge_pins {VOCM TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBIAS ENA}
@@ -93,10 +93,11 @@ proc draw_furdrv {} {
     }
     set column_left [expr {$axis - max($width(furdrv_fbnet), $width(furdrv_filter)) / 2.0}]
     set column_right [expr {2 * $axis - $column_left}]
-    # The VDD strap stands 9 um left of the column, so that its landing clears the core's VBT riser,
-    # and the bias 2 um left of the strap, where its VOCM riser clears the core's TRIM2.
+    # The straps stand 9 um beside the column, so that the VDD landing clears the core's VBT riser
+    # and both sides' risers see the same strap, and the bias 2 um left of the VDD strap, where its
+    # VOCM riser clears the core's TRIM2.
     set vdd_x [expr {$column_left - 9.0 - $::strap / 2.0}]
-    set vss_x [expr {$column_right + 5.0 + $::strap / 2.0}]
+    set vss_x [expr {$column_right + 9.0 + $::strap / 2.0}]
     lassign $box(furdrv_bias) x1 y1 x2 y2
     set ::at(furdrv_bias,x) [expr {$column_left - 11.0 - $::strap - $x2}]
     set ::at(furdrv_bias,y) [expr {$column_top - $y2}]

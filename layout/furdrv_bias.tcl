@@ -209,6 +209,36 @@ proc draw_furdrv_bias {} {
     pin VDD metal3 [expr {$x - 0.6}] [expr {$top - 1.2}] [expr {$x + 0.6}] $top power inout
 
     trim_reference $top
+    vbp_capacitor $vbp $pmos_gate
+}
+
+# VBP's gate capacitor, in the corner above the replica pair
+# Its gate bar sits on the units' PMOS gate line so that VBP runs straight across in metal2.
+# VDD comes in along the divider's foot from the tail's well tap.
+proc vbp_capacitor {vbp gate} {
+    set length 15.75
+    set x -61.2
+    set y [expr {$gate - 6.44}]
+    set stripes [list [expr {$x - $length - 0.29}] $x [expr {$x + $length + 0.29}]]
+    device xmp_vbpcap sky130_fd_pr__pfet_01v8 $x $y w 12.6 l $length nf 2 topc 1 botc 0
+
+    # gate bars joined, over to the VBP riser
+    set reach [expr {$length + 0.125}]
+    rect metal1 [expr {$x - $reach}] [expr {$gate - 0.16}] [expr {$x + $reach}] [expr {$gate + 0.16}]
+    vias via1 [expr {$x - $reach}] [expr {$gate - 0.16}] [expr {$x + $reach}] [expr {$gate + 0.16}]
+    rect metal2 [expr {$x - $reach}] [expr {$gate - 0.16}] $vbp [expr {$gate + 0.16}]
+
+    # stripes and tap ring onto a VDD bar below the well
+    set bar -4.595
+    set reach [expr {$length + 0.405}]
+    foreach stripe $stripes {
+        rect li [expr {$stripe - 0.085}] [expr {$y - 6.9}] [expr {$stripe + 0.085}] [expr {$y - 6.45}]
+        rect metal1 [expr {$stripe - 0.115}] [expr {$bar - 0.245}] [expr {$stripe + 0.115}] [expr {$y - 6.45}]
+    }
+    rect metal1 [expr {$x - $reach}] [expr {$bar - 0.245}] [expr {$x + $reach}] [expr {$bar + 0.245}]
+    vias via1 [expr {$x - $reach}] [expr {$bar - 0.16}] [expr {$x + $reach}] [expr {$bar + 0.16}]
+    via1 4.4 $bar
+    rect metal2 [expr {$x - $reach}] [expr {$bar - 0.16}] 4.56 [expr {$bar + 0.16}]
 }
 
 # n-tap strip contacted to li only, so that metal1 can cross it

@@ -32,6 +32,10 @@ The trim reference sits in `furdrv_bias`. A divider of 43 units of 22.5 kOhm fro
 
 On the cells' extractions (`signoff sim signoff/furdrv.toml trim --corner tt,slow_cold,slow_hot,fast_cold --samples 0`) the step reads 237.78, 234.20, 238.07 and 234.47 uV and the reach 7.486, 7.372, 7.496 and 7.381 mV at tt, slow_cold, slow_hot and fast_cold. At the crossings (`signoff sim signoff/crossings.toml trim`) the step reads 236.87, 237.58, 234.92, 238.13 and 236.68 uV and the reach 7.458, 7.481, 7.395, 7.497 and 7.452 mV at ff_hot, ss_hot_rc_low, ff_cold_rc_high, sf and fs. With the code held, the nominal run's offset moves by less than 2 uV between -40 and 85 C. On the 30 fixed-seed samples at tt (`signoff sim signoff/furdrv.toml trim --corner tt --samples 30`) the worst trimmed offset reads 113.2 uV, 152.0 and 144.1 uV with the code held at -40 and 85 C, and the untrimmed sigma 1436 uV. The listed misses did not move by a tenth: thd_nyquist reads -74.71 dBc at slow_cold and -78.08 dBc at slow_hot (`signoff sim signoff/furdrv.toml thd_nyquist`), model_early_100ns 164.3 % at fast_cold (`signoff sim signoff/furdrv.toml model`). The supply current rises by the replica's 44 uA to 1.216 mA at tt (schematic). The project row offset_untrimmed_sigma follows the reach at tt down to 1870 uV.
 
+## What else moved
+
+In the sign-off run of `.ci/run` (2026-12-24, every cell extracted) the supply current reads 1.216 mA at tt (1.171 before). The wake-up takes 2.54, 3.09, 2.80 and 2.24 us at tt, slow_cold, slow_hot and fast_cold (1.76 to 1.93 us before), because VBT starts at VDD and the 1.6 uA from xmn_co charges the gates of the 63 units and the 16 reference cells. Without more, the common-mode margin fell by 1.1 to 1.4 deg at every corner and crossing, to 58.77, 64.13, 60.72 and 56.42 deg at the corners and 53.67 deg at ss_hot_rc_low, below the design review's 55 deg (that run). The units' gates, about 400 um2, had loaded VBP. A scratch copy with a 25.2/12.6 um PMOS capacitor from VBP to VDD gave the margin back on the schematic (63.14 deg at tt and 60.90 at fast_cold, against 62.50 and 60.19 without it and 63.09 and 60.82 before the change, `signoff sim signoff/furdrv.toml stb_cm --schematic`). Drawn at 318 um2 in the bias cell it gave 54.89 deg at ss_hot_rc_low on the extractions; at the units' 397 um2 (xmp_vbpcap, 25.2/15.75 um) it gives 55.12 deg there, 59.06 deg at ff_hot and 57.82 deg at fast_cold (`signoff sim signoff/crossings.toml stb_cm` and `signoff sim signoff/furdrv.toml stb_cm`), against 55.01, 58.98 and 57.66 deg before the change.
+
 ## The bench's run time
 
 Every operating point of the extracted cells fails direct Newton iteration and dynamic gmin stepping and is found by true gmin stepping, 9 to 27 s each depending on the machine's load. The trim bench now loads KLU, which halved that in a scratch run with the same result to 1e-11 V, solves no code twice (the sweep reuses the search's codes, 66 operating points in a nominal run), and may take 60 minutes. A DC sweep of the code was no faster, because each of its points fell back to gmin stepping too.
