@@ -9,7 +9,7 @@ CELL ?=
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup sizer layout picture signoff crossings margins datasheet plots test pytest sim pending
+.PHONY: setup sizer layout picture signoff crossings margins trim-sweep datasheet plots test pytest sim pending
 
 setup: $(PYTHON_VENV)/.done
 
@@ -54,6 +54,20 @@ margins: setup
 	for corner in ff_hot ss_hot_rc_low ff_cold_rc_high sf fs; do \
 	  signoff sim signoff/crossings.toml margins --schematic --corner $$corner --out build/margins/$$corner || exit 1; done
 	python3 -m furdrv.docs margins
+
+# all 64 trim codes on the extracted cells at every corner and crossing, where the sign-off measures
+# each kind of step once; 66 operating points a corner, 17 minutes for nine runs side by side on 8 cores (2026-12-25)
+trim-sweep: setup layout
+	rm -rf build/trim-sweep
+	pids=""; \
+	for corner in tt slow_cold slow_hot fast_cold; do \
+	  FURDRV_TRIM_CODES=all signoff sim signoff/furdrv.toml trim --corner $$corner --samples 0 --out build/trim-sweep/$$corner & \
+	  pids="$$pids $$!"; done; \
+	for corner in ff_hot ss_hot_rc_low ff_cold_rc_high sf fs; do \
+	  FURDRV_TRIM_CODES=all signoff sim signoff/crossings.toml trim --corner $$corner --samples 0 --out build/trim-sweep/$$corner & \
+	  pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+	python3 -m furdrv.docs trim-sweep
 
 # the datasheet and README's results from the recorded runs of make signoff; it runs nothing
 datasheet:

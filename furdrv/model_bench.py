@@ -321,15 +321,20 @@ def probed_furdrv(root=ROOT):
     return "\n".join(probed + [".ends furdrv_probed", ""])
 
 
-def simulate(folder, name, text):
-    """Run one deck in batch and return what it printed as name = value, each once."""
+def start(folder, name, text):
+    """Start one deck in batch, its output going to NAME.log."""
     path = folder / f"{name}.sp"
     path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+    with open(folder / f"{name}.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(folder, name, process):
+    """Wait for a deck that start() began and return what it printed as name = value, each once."""
+    returncode = process.wait()
+    output = (folder / f"{name}.log").read_text(errors="replace")
+    if returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {returncode}, see {name}.log")
     faults = [line.strip() for line in output.splitlines() if FAULT.search(line)]
     if faults:
         raise BenchError(f"{name}: ngspice printed '{faults[0]}'")
@@ -340,6 +345,11 @@ def simulate(folder, name, text):
             key, text = match.groups()
             figures.setdefault(key, []).append(text)
     return figures
+
+
+def simulate(folder, name, text):
+    """Run one deck in batch and return what it printed as name = value, each once."""
+    return finish(folder, name, start(folder, name, text))
 
 
 def read(figures, name, deck):
@@ -577,6 +587,17 @@ def early_figures(model_errors, transistor_errors):
 
 
 def run(folder, header, netlist, temperature):
+    # the thd_nyquist deck, the longest, needs nothing from the others, so it runs beside them
+    nyquist = start(folder, "thd_nyquist", bench_deck("thd_nyquist", header, netlist))
+    try:
+        return compare(folder, header, netlist, temperature, nyquist)
+    finally:
+        if nyquist.poll() is None:
+            nyquist.kill()
+            nyquist.wait()
+
+
+def compare(folder, header, netlist, temperature, nyquist):
     parameters, extra = block_parameters(folder, header, netlist, temperature)
 
     # kick-back, on the settle deck's own CDAC and precharge
@@ -587,7 +608,7 @@ def run(folder, header, netlist, temperature):
     model_errors = model.kickback(parameters, times, extra["precharge"], extra["c_fixture"])
 
     # THD near Nyquist
-    simulate(folder, "thd_nyquist", bench_deck("thd_nyquist", header, netlist))
+    finish(folder, "thd_nyquist", nyquist)
     transistor_thd = post.thd_nyquist(folder)["thd_dbc"]
     held = model.thd_record(parameters)
     np.savetxt(folder / "thd_model.txt", held, fmt="%.9e", header="v_diff", comments="")

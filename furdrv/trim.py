@@ -15,12 +15,18 @@ ROOT = Path(__file__).resolve().parents[1]
 BITS = 6
 CODES = 2**BITS
 MID_SCALE = CODES // 2  # the code of every other bench, untrimmed
+# A step from code 2**k - 1 to 2**k clears k low bits and sets bit k, and every other step between
+# adjacent codes clears and sets the same bits with some higher bits held. The units' currents add,
+# so a nominal run measures each of these six kinds of step once, at the carry into each bit, with
+# both ends for the reach: 12 codes. FURDRV_TRIM_CODES=all sweeps all 64 (make trim-sweep).
+STEP_CODES = tuple(sorted({code for bit in range(BITS) for code in (2**bit - 1, 2**bit)} | {CODES - 1}))
 R_IN = R_F = 5e3
 R_SOURCE = 50.0
 CM_TOLERANCE = 10e-3  # V, output common mode against the VOCM pin
 COLD, HOT = -40.0, 85.0
 PROBE_LEAST_CHANGE = 0.005  # res_high_po rises about 3 % from 27 C to 85 C and falls as much at -40 C
 READ_LIMIT = 20000  # lines read for one request before ngspice counts as hung
+GMIN_STEPS = SOURCE_STEPS = 1  # ngspice's defaults: dynamic gmin stepping, then true gmin, then source stepping
 
 FAULT = re.compile(r"^\s*(error|fatal)\b|\berror:|no such command|not available|simulation\(s\) aborted|"
                    r"iteration limit|timestep too small|unable to open|could not find|can't find|"
@@ -65,8 +71,10 @@ vprobe probe 0 1
 xrprobe probe 0 0 sky130_fd_pr__res_high_po w=2.85 l=20.66
 
 * KLU solves each operating point of the extracted cells in less than half the time; this deck runs
-* no .noise, which KLU breaks
-.option klu
+* no .noise, which KLU breaks. Newton's method from zero fails on these cells, and ngspice's ramp of
+* the sources in time (transient op) finds the point in half the iterations of its gmin stepping, so
+* gmin and source stepping are left out unless the ramp fails (Bench.solve).
+.option klu gminsteps=0 srcsteps=0
 .end
 """
 
@@ -179,10 +187,19 @@ class Bench:
     def set_temperature(self, temp):
         self.simulator.ask(f"option temp = {temp:g}")
 
+    def solve(self):
+        """The operating point by transient op; if that fails, once more with ngspice's gmin and source stepping."""
+        try:
+            self.simulator.ask("op")
+        except TrimError:
+            self.simulator.ask(f"option gminsteps={GMIN_STEPS} srcsteps={SOURCE_STEPS}")
+            self.simulator.ask("op")
+            self.simulator.ask("option gminsteps=0 srcsteps=0")
+
     def offset(self, code):
         """Input-referred offset at INP, INN in volts, after checking the output common mode."""
         self.set_code(code)
-        self.simulator.ask("op")
+        self.solve()
         read = self.simulator.values("v(outp)", "v(outn)", "v(vocm)")
         common_mode = (read["v(outp)"] + read["v(outn)"]) / 2
         if abs(common_mode - read["v(vocm)"]) > CM_TOLERANCE:
@@ -227,13 +244,26 @@ def search(offset_at):
 
 
 def sweep_figures(offsets):
-    """Range in volts from the DAC's zero to the nearer end, and the largest step between codes."""
-    if len(offsets) != CODES or not all(math.isfinite(value) for value in offsets):
-        raise TrimError(f"the sweep needs {CODES} finite offsets")
-    zero = (offsets[CODES // 2 - 1] + offsets[CODES // 2]) / 2
-    reach = min(abs(offsets[0] - zero), abs(offsets[-1] - zero))
-    step = max(abs(after - before) for before, after in zip(offsets, offsets[1:]))
-    return reach, step
+    """Range in volts from the DAC's zero to the nearer end, the largest step between adjacent codes
+    among those measured, and how many such steps there were; offsets maps code to volts."""
+    missing = [code for code in STEP_CODES if code not in offsets]
+    if missing:
+        raise TrimError(f"the sweep needs codes {', '.join(map(str, missing))}")
+    if not all(0 <= code < CODES and math.isfinite(value) for code, value in offsets.items()):
+        raise TrimError(f"the sweep needs finite offsets at codes 0 to {CODES - 1}")
+    zero = (offsets[MID_SCALE - 1] + offsets[MID_SCALE]) / 2
+    reach = min(abs(offsets[0] - zero), abs(offsets[CODES - 1] - zero))
+    steps = [abs(offsets[code + 1] - offsets[code]) for code in sorted(offsets) if code + 1 in offsets]
+    return reach, max(steps), len(steps)
+
+
+def sweep_codes(setting):
+    """The codes of a nominal run: STEP_CODES, or all of them with FURDRV_TRIM_CODES=all."""
+    if setting in ("", None):
+        return STEP_CODES
+    if setting == "all":
+        return tuple(range(CODES))
+    raise TrimError(f"FURDRV_TRIM_CODES is {setting!r}; it may only be 'all' or unset")
 
 
 def _environment():
@@ -253,10 +283,10 @@ def _environment():
     if not (math.isfinite(vdd) and vdd > 0 and math.isfinite(temp)):
         raise TrimError("SIGNOFF_VDD must be positive and SIGNOFF_TEMP finite")
     nominal = os.environ.get("SIGNOFF_SEED", "") == ""
-    return folder, header, netlist, vdd, temp, nominal
+    return folder, header, netlist, vdd, temp, nominal, sweep_codes(os.environ.get("FURDRV_TRIM_CODES"))
 
 
-def run(folder, header, netlist, vdd, temp, nominal, command=None, read_limit=READ_LIMIT):
+def run(folder, header, netlist, vdd, temp, nominal, codes=STEP_CODES, command=None, read_limit=READ_LIMIT):
     deck = folder / "trim.sp"
     deck.write_text(deck_text(header, netlist))
     simulator = Ngspice(folder / "trim.log", command, read_limit)
@@ -277,8 +307,8 @@ def run(folder, header, netlist, vdd, temp, nominal, command=None, read_limit=RE
         resistance = bench.probe_resistance()
 
         if nominal:
-            reach, step = sweep_figures([offset(c) for c in range(CODES)])
-            figures |= {"range_mv": reach * 1e3, "step_uv": step * 1e6}
+            reach, step, steps = sweep_figures({c: offset(c) for c in codes})
+            figures |= {"range_mv": reach * 1e3, "step_uv": step * 1e6, "steps_measured": steps}
 
         for name, held_temp in (("offset_cold_uv", COLD), ("offset_hot_uv", HOT)):
             bench.set_temperature(held_temp)
@@ -302,10 +332,11 @@ def main():
     except (TrimError, ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    for name in ("offset_uv", "offset_untrimmed_uv", "offset_cold_uv", "offset_hot_uv", "code", "range_mv", "step_uv"):
+    for name in ("offset_uv", "offset_untrimmed_uv", "offset_cold_uv", "offset_hot_uv", "code", "range_mv", "step_uv",
+                 "steps_measured"):
         if name in figures:
             value = figures[name]
-            print(f"{name} = {value}" if name == "code" else f"{name} = {value:.6g}")
+            print(f"{name} = {value}" if name in ("code", "steps_measured") else f"{name} = {value:.6g}")
     return 0
 
 

@@ -9,6 +9,7 @@ import pytest
 
 from furdrv import docs
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "docs"
 
 
@@ -278,3 +279,42 @@ def test_macro_table_names_the_cells_extracted_apart():
     table = docs.macro_table(pairs, corners, run, macro_run, "extracted cells")
     assert "| settling | each cell extracted apart | at most 390 uV | 2.089 uV | 28.90 uV |" in table
     assert "| settling | whole macro extracted | at most 390 uV | 2.301 uV | 31.00 uV |" in table
+
+
+# the full trim sweep
+
+def write_sweep(folder, corner, text):
+    log = folder / corner / "spec" / "trim" / corner / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(text)
+
+
+SWEEP = "offset_uv = 118.8\ncode = 31\nrange_mv = 7.486\nstep_uv = 237.8\nsteps_measured = 63\n"
+
+
+def test_trim_sweep_table_judges_each_corner(tmp_path):
+    for corner in docs.CORNERS + docs.CROSSINGS:
+        write_sweep(tmp_path, corner, SWEEP.replace("237.8", "253.0") if corner == "slow_cold" else SWEEP)
+    output = tmp_path / "trim-sweep.md"
+    docs.write_trim_sweep(tmp_path, ROOT / "signoff" / "furdrv.limits.toml", output)
+    lines = output.read_text().splitlines()
+    assert "| tt | 237.8 | 7.49 | 63 | met |" in lines
+    assert "| slow_cold | 253.0 | 7.49 | 63 | missed |" in lines
+    assert sum(line.startswith("| ") and line.endswith(" |") for line in lines) == 1 + 9  # header and 9 runs
+
+
+@pytest.mark.parametrize("text, message", [
+    (SWEEP.replace("steps_measured = 63", "steps_measured = 7"), "7 steps, not 63"),
+    (SWEEP.replace("step_uv = 237.8\n", ""), "printed no step_uv"),
+])
+def test_trim_sweep_refuses_a_short_sweep(tmp_path, text, message):
+    for corner in docs.CORNERS + docs.CROSSINGS:
+        write_sweep(tmp_path, corner, text)
+    with pytest.raises(docs.ReportError, match=message):
+        docs.write_trim_sweep(tmp_path, ROOT / "signoff" / "furdrv.limits.toml", tmp_path / "out.md")
+
+
+def test_trim_sweep_refuses_a_missing_corner(tmp_path):
+    write_sweep(tmp_path, "tt", SWEEP)
+    with pytest.raises(docs.ReportError, match="missing"):
+        docs.write_trim_sweep(tmp_path, ROOT / "signoff" / "furdrv.limits.toml", tmp_path / "out.md")

@@ -186,6 +186,7 @@ FAKE = """#!/bin/sh
 case "$(cat "$2")" in
   *dies*) echo "doAnalyses: Too many iterations without convergence"; exit 1 ;;
   *aborted*) echo "tran simulation(s) aborted"; exit 0 ;;
+  *slow*) exec sleep 30 ;;
   *) echo "r_filter = 1.8267e+03"; exit 0 ;;
 esac
 """
@@ -214,6 +215,33 @@ def test_simulate_reads_what_the_deck_printed(fake_ngspice):
 def test_simulate_refuses_a_failed_run(fake_ngspice, deck, message):
     with pytest.raises(model_bench.BenchError, match=message):
         model_bench.simulate(fake_ngspice, "slew", deck)
+
+
+def test_a_deck_started_beside_others_is_read_when_it_ends(fake_ngspice):
+    first = model_bench.start(fake_ngspice, "thd_nyquist", "* thd\n")
+    assert model_bench.read(model_bench.simulate(fake_ngspice, "passives", "* passives\n"), "r_filter", "passives") \
+        == pytest.approx(1826.7)
+    assert model_bench.read(model_bench.finish(fake_ngspice, "thd_nyquist", first), "r_filter", "thd_nyquist") \
+        == pytest.approx(1826.7)
+
+
+def test_a_failed_block_deck_stops_the_thd_nyquist_deck(fake_ngspice, monkeypatch):
+    started = []
+    real_start = model_bench.start
+
+    def start(folder, name, text):
+        started.append(real_start(folder, name, "* slow\n"))
+        return started[-1]
+
+    def fail(*arguments):
+        raise model_bench.BenchError("loop: the closed-loop gain never falls 3 dB inside the sweep")
+
+    monkeypatch.setattr(model_bench, "start", start)
+    monkeypatch.setattr(model_bench, "bench_deck", lambda bench, header, netlist: "")
+    monkeypatch.setattr(model_bench, "block_parameters", fail)
+    with pytest.raises(model_bench.BenchError, match="never falls"):
+        model_bench.run(fake_ngspice, "header.spice", "cells.spice", 27.0)
+    assert len(started) == 1 and started[0].poll() is not None
 
 
 # settle deck's record

@@ -52,28 +52,58 @@ def test_search_rejects_a_dead_trim_or_a_bad_reading():
 
 
 def test_sweep_figures_both_orders():
-    # 31.5 units to code 0 and 40 units to code 63; the largest step, 2 units, sits at 62 to 63
+    # 31.5 units to code 0 and 40 units to code 63; the largest step, 9.5 units, sits at 62 to 63
     units = [c - 31.5 for c in range(63)] + [31.5 + 8.5]
     offsets = [STEP * unit for unit in units]
-    reach, step = trim.sweep_figures(offsets)
+    reach, step, steps = trim.sweep_figures(dict(enumerate(offsets)))
     assert reach == pytest.approx(31.5 * STEP)
     assert step == pytest.approx(9.5 * STEP)
+    assert steps == 63
 
     # mirrored: the short reach and the big step are now at the other end
-    reach, step = trim.sweep_figures([-value for value in reversed(offsets)])
+    reach, step, _ = trim.sweep_figures(dict(enumerate(-value for value in reversed(offsets))))
     assert reach == pytest.approx(31.5 * STEP)
     assert step == pytest.approx(9.5 * STEP)
 
     # the zero lies midway between 31 and 32, not at code 31
     shifted = [value + 0.5 * STEP for value in offsets]
-    assert trim.sweep_figures(shifted)[0] == pytest.approx(31.5 * STEP)
+    assert trim.sweep_figures(dict(enumerate(shifted)))[0] == pytest.approx(31.5 * STEP)
+
+
+def test_step_codes_hold_each_carry_once():
+    # six kinds of step, one carry into each bit (2 to 3 is a second step of bit 0), and both ends
+    pairs = [(c, c + 1) for c in trim.STEP_CODES if c + 1 in trim.STEP_CODES]
+    assert pairs == [(0, 1), (1, 2), (2, 3), (3, 4), (7, 8), (15, 16), (31, 32)]
+    assert {0, 31, 32, 63} <= set(trim.STEP_CODES) and len(trim.STEP_CODES) == 12
+
+
+def test_step_codes_find_a_carry_step():
+    # a binary DAC whose bit 5 is 2 % heavy: the step from 31 to 32 is 1 + 0.02 x 32 = 1.64 units
+    def offset(code):
+        return STEP * (code + 0.02 * 32 * (code >> 5) - 31.5)
+
+    reach, step, steps = trim.sweep_figures({c: offset(c) for c in trim.STEP_CODES})
+    assert steps == 7
+    assert step == pytest.approx(1.64 * STEP)
+    assert trim.sweep_figures({c: offset(c) for c in range(64)})[1] == pytest.approx(step)
+    # the zero sits midway between 31 (-0.5 units) and 32 (1.14 units), 31.82 units from either end
+    assert reach == pytest.approx(31.82 * STEP)
 
 
 def test_sweep_figures_reject_bad_input():
-    with pytest.raises(trim.TrimError):
-        trim.sweep_figures([0.0] * 63)
-    with pytest.raises(trim.TrimError):
-        trim.sweep_figures([0.0] * 63 + [float("inf")])
+    with pytest.raises(trim.TrimError, match="needs codes 63"):
+        trim.sweep_figures({c: 0.0 for c in range(63)})
+    with pytest.raises(trim.TrimError, match="finite"):
+        trim.sweep_figures({c: 0.0 for c in range(63)} | {63: float("inf")})
+    with pytest.raises(trim.TrimError, match="finite"):
+        trim.sweep_figures({c: 0.0 for c in range(64)} | {64: 0.0})
+
+
+def test_sweep_codes_setting():
+    assert trim.sweep_codes(None) == trim.sweep_codes("") == trim.STEP_CODES
+    assert trim.sweep_codes("all") == tuple(range(64))
+    with pytest.raises(trim.TrimError, match="only be 'all'"):
+        trim.sweep_codes("nokit")
 
 
 # the routine against a fake ngspice on a pipe
@@ -86,6 +116,7 @@ mode = sys.argv[1]
 bits = [0] * 6
 temp = 27.0
 count = 0
+stepping = False  # gmin and source stepping, off in the deck
 
 
 def offset():
@@ -123,9 +154,13 @@ for line in sys.stdin:
         bits[int(command[11])] = 1 if float(command.split("=")[1]) > 0 else 0
     elif command.startswith("option temp"):
         temp = float(command.split("=")[1])
+    elif command.startswith("option gminsteps"):
+        stepping = command != "option gminsteps=0 srcsteps=0"
     elif command == "op":
         print(f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000")
-        if mode == "error":
+        if mode == "error" or (mode == "ramp_fails" and not stepping and bits[5]):
+            print("Note: Transient op started")
+            print("Warning: Transient op failed")
             print("Error: no convergence in op")
     elif command.startswith("print "):
         for name in command.split()[1:]:
@@ -146,11 +181,11 @@ def fake(tmp_path):
     header.write_text("* header\n")
     netlist.write_text("* cells\n")
 
-    def run(mode, nominal=True, read_limit=trim.READ_LIMIT):
+    def run(mode, nominal=True, read_limit=trim.READ_LIMIT, codes=trim.STEP_CODES):
         folder = tmp_path / mode
         folder.mkdir()
         command = [sys.executable, str(script), mode]
-        return trim.run(folder, header, netlist, 1.8, 27.0, nominal, command, read_limit)
+        return trim.run(folder, header, netlist, 1.8, 27.0, nominal, codes, command, read_limit)
 
     return run
 
@@ -172,10 +207,29 @@ def test_run_on_a_fake_simulator(fake):
 
 
 def test_no_code_is_solved_twice(fake, tmp_path):
-    # the sweep reuses the search's codes: 64 codes at 27 C, then the held code at -40 and 85 C
-    fake("good")
+    # the search (0, 63, 32, 48, 40, 36, 38, 39 and the neighbour 41) and the step codes share
+    # 0, 32 and 63: 18 codes at 27 C, then the held code at -40 and 85 C
+    figures = fake("good")
+    log = (tmp_path / "good" / "trim.log").read_text().splitlines()
+    assert sum(line == ">>> op" for line in log) == 18 + 2
+    assert figures["steps_measured"] == 7
+
+
+def test_all_codes_on_request(fake, tmp_path):
+    figures = fake("good", codes=tuple(range(64)))
     log = (tmp_path / "good" / "trim.log").read_text().splitlines()
     assert sum(line == ">>> op" for line in log) == 64 + 2
+    assert figures["steps_measured"] == 63
+    assert figures["step_uv"] == pytest.approx(238.7, abs=0.01)
+
+
+def test_a_failed_ramp_falls_back_to_stepping(fake, tmp_path):
+    # the fake's transient op fails wherever bit 5 is set; gmin stepping then finds the same point
+    assert fake("ramp_fails") == fake("good")
+    log = (tmp_path / "ramp_fails" / "trim.log").read_text().splitlines()
+    retries = sum(line == ">>> option gminsteps=1 srcsteps=1" for line in log)
+    assert retries > 0 and retries == sum(line == ">>> option gminsteps=0 srcsteps=0" for line in log)
+    assert sum(line == ">>> op" for line in log) == 18 + 2 + retries
 
 
 def test_mismatch_sample_skips_the_sweep(fake):
@@ -192,7 +246,7 @@ def test_deck_includes_both_files_and_the_levels(fake, tmp_path):
     assert "furdrv_core.spice" not in deck
     assert f'.include "{ROOT}/ip/furdrv.spice"' in deck
     assert "xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 furdrv" in deck
-    assert ".option klu" in deck.splitlines()
+    assert ".option klu gminsteps=0 srcsteps=0" in deck.splitlines()
     assert not any(line.startswith(".noise") for line in deck.splitlines())
     log = (tmp_path / "good" / "trim.log").read_text()
     assert log.index("set num_threads=1") < log.index("source ")
