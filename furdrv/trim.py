@@ -38,6 +38,10 @@ class TrimError(RuntimeError):
     pass
 
 
+class ReportedError(TrimError):
+    """ngspice answered, with an error among its lines."""
+
+
 def deck_text(header, netlist, root=ROOT):
     trims = "\n".join(f"vtrim{bit} TRIM{bit} 0 0" for bit in reversed(range(BITS)))
     return f"""* furdrv trim search
@@ -73,7 +77,7 @@ xrprobe probe 0 0 sky130_fd_pr__res_high_po w=2.85 l=20.66
 * KLU solves each operating point of the extracted cells in less than half the time; this deck runs
 * no .noise, which KLU breaks. Newton's method from zero fails on these cells, and ngspice's ramp of
 * the sources in time (transient op) finds the point in half the iterations of its gmin stepping, so
-* gmin and source stepping are left out unless the ramp fails (Bench.solve).
+* gmin and source stepping are left out until the ramp fails (Bench.solve).
 .option klu gminsteps=0 srcsteps=0
 .end
 """
@@ -125,7 +129,7 @@ class Ngspice:
 
         faults = [line.strip() for line in lines if FAULT.search(line)]
         if faults:
-            raise TrimError(f"ngspice: {faults[0]}")
+            raise ReportedError(f"ngspice: {faults[0]}")
         return lines
 
     def values(self, *names):
@@ -174,6 +178,7 @@ class Bench:
         self.simulator = simulator
         self.vdd = vdd
         self.bits = None
+        self.stepping = False  # gmin and source stepping, left out of the deck
 
     def set_code(self, code):
         if not (isinstance(code, int) and 0 <= code < CODES):
@@ -188,13 +193,17 @@ class Bench:
         self.simulator.ask(f"option temp = {temp:g}")
 
     def solve(self):
-        """The operating point by transient op; if that fails, once more with ngspice's gmin and source stepping."""
+        """The operating point by transient op. Where that fails (minutes, on the ff corners), the point is
+        solved again with ngspice's gmin and source stepping, which the rest of the run then keeps."""
+        if self.stepping:
+            self.simulator.ask("op")
+            return
         try:
             self.simulator.ask("op")
-        except TrimError:
+        except ReportedError:
             self.simulator.ask(f"option gminsteps={GMIN_STEPS} srcsteps={SOURCE_STEPS}")
+            self.stepping = True
             self.simulator.ask("op")
-            self.simulator.ask("option gminsteps=0 srcsteps=0")
 
     def offset(self, code):
         """Input-referred offset at INP, INN in volts, after checking the output common mode."""

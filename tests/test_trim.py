@@ -224,12 +224,13 @@ def test_all_codes_on_request(fake, tmp_path):
 
 
 def test_a_failed_ramp_falls_back_to_stepping(fake, tmp_path):
-    # the fake's transient op fails wherever bit 5 is set; gmin stepping then finds the same point
+    # the fake's transient op fails wherever bit 5 is set; gmin stepping then finds the same point,
+    # and the run keeps it, so only the first failure costs a second try
     assert fake("ramp_fails") == fake("good")
     log = (tmp_path / "ramp_fails" / "trim.log").read_text().splitlines()
-    retries = sum(line == ">>> option gminsteps=1 srcsteps=1" for line in log)
-    assert retries > 0 and retries == sum(line == ">>> option gminsteps=0 srcsteps=0" for line in log)
-    assert sum(line == ">>> op" for line in log) == 18 + 2 + retries
+    assert sum(line == ">>> option gminsteps=1 srcsteps=1" for line in log) == 1
+    assert not any(line == ">>> option gminsteps=0 srcsteps=0" for line in log)
+    assert sum(line == ">>> op" for line in log) == 18 + 2 + 1
 
 
 def test_mismatch_sample_skips_the_sweep(fake):

@@ -110,9 +110,9 @@ The sizer (`make sizer`) bounds R_FLT five ways: settling, THD at 109 kHz, THD n
 | `benches/` | ngspice decks, one per row group, and the bench CDAC |
 | `layout/` | one Magic script a drawn cell (`furdrv`, `furdrv_core`, `furdrv_ota`, `furdrv_cmfb`, `furdrv_trim`, `furdrv_bias`, `furdrv_fbnet`, `furdrv_filter`), the drawing primitives they share (`primitives.tcl`), and the picture script |
 | `verilog/` | `furdrv.v`, the blackbox stub for a netlist that places the macro |
-| `furdrv/` | sizer, trim search, the model and its bench, measurements, the generators of `doc/crossings.md`, `doc/margins.md`, the datasheet's tables and its plots |
+| `furdrv/` | sizer, trim search, the model and its bench, measurements, the generators of `doc/crossings.md`, `doc/margins.md`, `doc/trim-sweep.md`, the datasheet's tables and its plots |
 | `signoff/` | configurations (see below), the copies of the locked limits, the pending list |
-| `doc/` | the datasheet and its template, design review, design notes, crossings and margins tables, the plots and the core's picture |
+| `doc/` | the datasheet and its template, design review, design notes, the crossings, margins and trim sweep tables, the plots and the core's picture |
 | `tests/` | pytest, synthetic cases, planted faults |
 
 ## Sign-off and tests
