@@ -26,7 +26,6 @@ CM_TOLERANCE = 10e-3  # V, output common mode against the VOCM pin
 COLD, HOT = -40.0, 85.0
 PROBE_LEAST_CHANGE = 0.005  # res_high_po rises about 3 % from 27 C to 85 C and falls as much at -40 C
 READ_LIMIT = 20000  # lines read for one request before ngspice counts as hung
-GMIN_STEPS = SOURCE_STEPS = 1  # ngspice's defaults: dynamic gmin stepping, then true gmin, then source stepping
 
 FAULT = re.compile(r"^\s*(error|fatal)\b|\berror:|no such command|not available|simulation\(s\) aborted|"
                    r"iteration limit|timestep too small|unable to open|could not find|can't find|"
@@ -36,10 +35,6 @@ PROMPT = re.compile(r"^ngspice \d+ ->")
 
 class TrimError(RuntimeError):
     pass
-
-
-class ReportedError(TrimError):
-    """ngspice answered, with an error among its lines."""
 
 
 def deck_text(header, netlist, root=ROOT):
@@ -75,10 +70,8 @@ vprobe probe 0 1
 xrprobe probe 0 0 sky130_fd_pr__res_high_po w=2.85 l=20.66
 
 * KLU solves each operating point of the extracted cells in less than half the time; this deck runs
-* no .noise, which KLU breaks. Newton's method from zero fails on these cells, and ngspice's ramp of
-* the sources in time (transient op) finds the point in half the iterations of its gmin stepping, so
-* gmin and source stepping are left out until the ramp fails (Bench.solve).
-.option klu gminsteps=0 srcsteps=0
+* no .noise, which KLU breaks
+.option klu
 .end
 """
 
@@ -129,7 +122,7 @@ class Ngspice:
 
         faults = [line.strip() for line in lines if FAULT.search(line)]
         if faults:
-            raise ReportedError(f"ngspice: {faults[0]}")
+            raise TrimError(f"ngspice: {faults[0]}")
         return lines
 
     def values(self, *names):
@@ -178,7 +171,6 @@ class Bench:
         self.simulator = simulator
         self.vdd = vdd
         self.bits = None
-        self.stepping = False  # gmin and source stepping, left out of the deck
 
     def set_code(self, code):
         if not (isinstance(code, int) and 0 <= code < CODES):
@@ -192,23 +184,10 @@ class Bench:
     def set_temperature(self, temp):
         self.simulator.ask(f"option temp = {temp:g}")
 
-    def solve(self):
-        """The operating point by transient op. Where that fails (minutes, on the ff corners), the point is
-        solved again with ngspice's gmin and source stepping, which the rest of the run then keeps."""
-        if self.stepping:
-            self.simulator.ask("op")
-            return
-        try:
-            self.simulator.ask("op")
-        except ReportedError:
-            self.simulator.ask(f"option gminsteps={GMIN_STEPS} srcsteps={SOURCE_STEPS}")
-            self.stepping = True
-            self.simulator.ask("op")
-
     def offset(self, code):
         """Input-referred offset at INP, INN in volts, after checking the output common mode."""
         self.set_code(code)
-        self.solve()
+        self.simulator.ask("op")
         read = self.simulator.values("v(outp)", "v(outn)", "v(vocm)")
         common_mode = (read["v(outp)"] + read["v(outn)"]) / 2
         if abs(common_mode - read["v(vocm)"]) > CM_TOLERANCE:

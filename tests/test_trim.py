@@ -116,7 +116,6 @@ mode = sys.argv[1]
 bits = [0] * 6
 temp = 27.0
 count = 0
-stepping = False  # gmin and source stepping, off in the deck
 
 
 def offset():
@@ -154,13 +153,9 @@ for line in sys.stdin:
         bits[int(command[11])] = 1 if float(command.split("=")[1]) > 0 else 0
     elif command.startswith("option temp"):
         temp = float(command.split("=")[1])
-    elif command.startswith("option gminsteps"):
-        stepping = command != "option gminsteps=0 srcsteps=0"
     elif command == "op":
         print(f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000")
-        if mode == "error" or (mode == "ramp_fails" and not stepping and bits[5]):
-            print("Note: Transient op started")
-            print("Warning: Transient op failed")
+        if mode == "error":
             print("Error: no convergence in op")
     elif command.startswith("print "):
         for name in command.split()[1:]:
@@ -223,16 +218,6 @@ def test_all_codes_on_request(fake, tmp_path):
     assert figures["step_uv"] == pytest.approx(238.7, abs=0.01)
 
 
-def test_a_failed_ramp_falls_back_to_stepping(fake, tmp_path):
-    # the fake's transient op fails wherever bit 5 is set; gmin stepping then finds the same point,
-    # and the run keeps it, so only the first failure costs a second try
-    assert fake("ramp_fails") == fake("good")
-    log = (tmp_path / "ramp_fails" / "trim.log").read_text().splitlines()
-    assert sum(line == ">>> option gminsteps=1 srcsteps=1" for line in log) == 1
-    assert not any(line == ">>> option gminsteps=0 srcsteps=0" for line in log)
-    assert sum(line == ">>> op" for line in log) == 18 + 2 + 1
-
-
 def test_mismatch_sample_skips_the_sweep(fake):
     figures = fake("good", nominal=False)
     assert set(figures) == {"offset_uv", "offset_untrimmed_uv", "offset_cold_uv", "offset_hot_uv", "code"}
@@ -247,7 +232,7 @@ def test_deck_includes_both_files_and_the_levels(fake, tmp_path):
     assert "furdrv_core.spice" not in deck
     assert f'.include "{ROOT}/ip/furdrv.spice"' in deck
     assert "xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 furdrv" in deck
-    assert ".option klu gminsteps=0 srcsteps=0" in deck.splitlines()
+    assert ".option klu" in deck.splitlines()
     assert not any(line.startswith(".noise") for line in deck.splitlines())
     log = (tmp_path / "good" / "trim.log").read_text()
     assert log.index("set num_threads=1") < log.index("source ")

@@ -40,4 +40,4 @@ In the sign-off run of `.ci/run` (2026-12-24, every cell extracted) the supply c
 
 Every operating point of the extracted cells fails direct Newton iteration and dynamic gmin stepping and is found by true gmin stepping, 9 to 27 s each depending on the machine's load. Newton's method also fails from a converged point: a DC sweep of the input by 0.1 mV, or of the code, fell back to gmin stepping at every point, on the schematic as on the extraction and before the trim reference was added, and neither a larger gmin, reltol at 1e-3 nor the bias or CMC held by sources changed that (scratch decks). We did not find the cause.
 
-With the first sweep of all 64 codes at each corner and crossing, CI took 8341 s on this machine, past the 7200 s in which CI must finish. The bench now loads KLU, which halved the time of a point in a scratch run with the same result to 1e-11 V, and solves no code twice. It finds each point by ngspice's transient op, with gmin and source stepping only if that fails: three points of a tt mismatch sample took 3372 iterations against 7219 with ngspice's default order, and their outputs agree within 1.4 nV (scratch run). A nominal run measures each kind of step between adjacent codes once, at the carry into each bit, and both ends, about 20 points with the search. `make trim-sweep` sweeps all 64 codes at every corner and crossing (table in `doc/trim-sweep.md`).
+With the first sweep of all 64 codes at each corner and crossing, CI took 8341 s on this machine, past the 7200 s in which CI must finish. The bench now loads KLU, which halved the time of a point in a scratch run with the same result to 1e-11 V, and solves no code twice. We tried ngspice's transient op in place of its gmin stepping: three points of a tt mismatch sample took 3372 iterations against 7219, and their outputs agree within 1.4 nV (scratch run). But the ramp fails at some points after minutes: three times in the nominal run at ff_cold_rc_high, once at ff_hot, and once in each of 6 of the first 16 tt mismatch samples (CI run of 2026-12-25 at the commit that tried it, with gmin stepping kept for the rest of a run after the first failure). A failed sample took 7 to 10 minutes against 2 to 3, so the bench went back to ngspice's default order. Where both found a point, they agree within 0.4 uV input-referred on a step (237.22 against 236.87 uV at ff_hot). A nominal run measures each kind of step between adjacent codes once, at the carry into each bit, and both ends, about 20 points with the search. `make trim-sweep` sweeps all 64 codes at every corner and crossing (table in `doc/trim-sweep.md`).
