@@ -42,9 +42,9 @@ picture: layout
 signoff: setup sizer layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# the crossings' run is also part of make signoff; this writes its table
+# the crossings of the specification's ranges, outside CI; this writes their table
 crossings: setup layout
-	signoff run signoff/crossings.toml
+	signoff run sweeps/crossings.toml
 	python3 -m furdrv.docs crossings
 
 # device margins on the schematic at every corner and crossing
@@ -52,7 +52,7 @@ margins: setup
 	for corner in tt slow_cold slow_hot fast_cold; do \
 	  signoff sim signoff/furdrv.toml margins --schematic --corner $$corner --out build/margins/$$corner || exit 1; done
 	for corner in ff_hot ss_hot_rc_low ff_cold_rc_high sf fs; do \
-	  signoff sim signoff/crossings.toml margins --schematic --corner $$corner --out build/margins/$$corner || exit 1; done
+	  signoff sim sweeps/crossings.toml margins --schematic --corner $$corner --out build/margins/$$corner || exit 1; done
 	python3 -m furdrv.docs margins
 
 # all 64 trim codes on the extracted cells at every corner and crossing, where the sign-off measures
@@ -64,7 +64,7 @@ trim-sweep: setup layout
 	  FURDRV_TRIM_CODES=all signoff sim signoff/furdrv.toml trim --corner $$corner --samples 0 --out build/trim-sweep/$$corner & \
 	  pids="$$pids $$!"; done; \
 	for corner in ff_hot ss_hot_rc_low ff_cold_rc_high sf fs; do \
-	  FURDRV_TRIM_CODES=all signoff sim signoff/crossings.toml trim --corner $$corner --samples 0 --out build/trim-sweep/$$corner & \
+	  FURDRV_TRIM_CODES=all signoff sim sweeps/crossings.toml trim --corner $$corner --samples 0 --out build/trim-sweep/$$corner & \
 	  pids="$$pids $$!"; done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 	python3 -m furdrv.docs trim-sweep

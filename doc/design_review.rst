@@ -56,7 +56,7 @@ The plan was reviewed before any design work, against the specification and the 
      - At ss with res and cap low an output at 1.3 V feeds 140 uA into the feedback path and 75 uA into the kick-back, almost cutting off a 250 uA class-A stage.
      - moderate
      - Each output load is 33 PMOS units (about 370 uA at tt). The sense resistors are 60 kOhm.
-     - settle and thd at the crossing ss_hot_rc_low in ``signoff/crossings.toml`` (met on the extracted core); the driver's least current there in ``doc/margins.md``
+     - settle and thd at the crossing ss_hot_rc_low in ``sweeps/crossings.toml`` (met on the extracted core); the driver's least current there in ``doc/margins.md``
    * - D10
      - The plan's CMFB has a loop transconductance near 0.9 mS, so any mismatch between its balanced current and what the folding nodes need stays as CM error. Over 30 mismatch samples the first cut spread from -21 to +12 mV, and 15 samples failed the 10 mV check.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before any design work, against the specification and the 
      - The common-mode margin was 48.6 deg at tt and 46.9 at fast_cold against 45, and about 9 deg of its excess phase came from the error amplifier's mirror pole near 30 MHz (loads 7.5/3 um at 5 uA). A smaller mirror gained the phase but raised the worst start-from-VDD CM error on 30 samples at slow_cold from 5.41 to 7.68 mV.
      - serious
      - The amplifier runs at 20 uA with 5/1.5 um loads, which moves the mirror pole past 80 MHz. R_Z is 4 kOhm and the lag 75 pF (PI zero near 0.5 MHz), because the loop's phase peaks at its crossover and a lower zero lifts the peak. Schematic: 58.7 to 64.7 deg; extracted: 55.7 to 62.0 deg, above the 55 deg target at every corner (design note on the mirror pole, with the scratch runs that chose the change). The systematic CM error is 0.1 to 0.6 mV and startup_mismatch_slow_cold 2.63 mV extracted. At the crossing ss_hot_rc_low the extracted margin is 50.7 deg, the loop's thinnest case and under the target.
-     - pm_common_mode at every corner and ``signoff/crossings.toml`` pm_common_mode at every crossing, on the extracted core; pm_common_mode_core in ``signoff/furdrv_core.toml``; startup_mismatch_slow_cold
+     - pm_common_mode at every corner and ``sweeps/crossings.toml`` pm_common_mode at every crossing, on the extracted core; pm_common_mode_core in ``signoff/furdrv_core.toml``; startup_mismatch_slow_cold
    * - D13
      - The lag capacitor was an nfet_01v8 of 600/4 um with its gate on lag, 7 mV above threshold at slow_cold, where its capacitance fell to 15.3 pF against 17.8 at tt.
      - serious
@@ -140,7 +140,7 @@ The plan was reviewed before any design work, against the specification and the 
    * - L3
      - VOP's channel track ran beside FOLDN alone: VOP and VON differed by 4.1 % and FOLDP and FOLDN by 3.2 % in extracted capacitance.
      - moderate
-     - The channel gives each pair adjacent tracks of one span between supply tracks, and a drop that crosses one half crosses the other. In the core's extraction the pairs differ by at most 0.45 %, and in the whole macro's by at most 0.76 % (VOP, VON).
+     - The channel gives each pair adjacent tracks of one span between supply tracks, and a drop that crosses one half crosses the other. In the core's extraction the pairs differ by at most 0.45 %. In the whole macro's, every pair but VOP and VON holds within 0.52 %; VOP and VON differ by 1.18 % since the trim reference's VBT track joined the channel, which is listed in ``signoff/pending``.
      - the capacitance tables in the design notes on the layout of the drawn core and of the whole macro
    * - L4
      - The input pair's n-well had taps only at its top and bottom and no p-tap ring around it.

@@ -673,7 +673,7 @@ def write_datasheet(run_folder, core_folder, template, output, readme, root=".",
 def main(arguments):
     try:
         if arguments == ["crossings"]:
-            write_crossings("signoff/crossings.toml", "build/signoff/crossings", "doc/crossings.md")
+            write_crossings("sweeps/crossings.toml", "build/signoff/crossings", "doc/crossings.md")
         elif arguments == ["margins"]:
             write_margins("build/margins", "doc/margins.md")
         elif arguments == ["trim-sweep"]:

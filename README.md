@@ -84,9 +84,9 @@ The noise figure is an estimate from .noise with the sampling switches held clos
 
 The model (`furdrv/model.py`) runs a 4096-point record of a sine near Nyquist through the closed loop, the kick-back filter, the sampling switch and an ideal 12-bit quantizer, one 250 ns window at a time, with the CDAC reconnecting at the previous code's voltage. Its bench (`furdrv/model_bench.py`, bench `model`) takes from its own decks at each corner the loop's gain and bandwidth, its closed-loop output impedance (a series R and L with the open loop's R and C, fitted below half the tank's resonance, so a slower loop settles the kick-back more slowly), the output's slew current, the offset, the noise on the CDAC, R_FLT, C_FLT and C_DAC, the switch's resistance and charge against voltage every 50 mV, and the loop's own HD3 near Nyquist from a tone deck. It then runs the transistor settle deck and compares the settling errors at 250 ns (model_agreement) and at 25, 50 and 100 ns (model_early_*), and the transistor thd_nyquist deck against the model's THD on the same record (model_thd_nyquist). The .noise figure holds R_FLT's and the switches' noise only up to 100 MHz, so the model takes both out and adds kT/C of C_DAC, their whole contribution on the sampled node, in their place. The datasheet gives every parameter at each corner. The planted circuit fault draws both R_FLT resistors ten times too long; the model follows it, but its distortion near Nyquist then takes sndr_model below 68 dB.
 
-The crossings of the specification's ranges (`signoff/crossings.toml`, table in `doc/crossings.md`) and the device margins at every corner and crossing (`make margins`, table in `doc/margins.md`) are recorded apart. The design review asks for 55 deg of common-mode margin, 100 mV of saturation margin for every first-stage device and 150 mV of driver overdrive. All three hold at the four corners and at every crossing: the common-mode margin is least at ss_hot_rc_low (55.01 deg, `signoff run signoff/crossings.toml` of 2026-12-23, with every cell extracted), the saturation margin is least for the fixed folding sinks at fast_cold (106 mV) and the PMOS cascodes at ss_hot_rc_low (107 mV), and the VON driver's overdrive is least at fast_cold (170 mV, `make margins` of 2026-12-23, on the schematic after the core was redrawn).
+The crossings of the specification's ranges (`sweeps/crossings.toml`, table in `doc/crossings.md`) and the device margins at every corner and crossing (`make margins`, table in `doc/margins.md`) are recorded apart. The design review asks for 55 deg of common-mode margin, 100 mV of saturation margin for every first-stage device and 150 mV of driver overdrive. All three hold at the four corners and at every crossing: the common-mode margin is least at ss_hot_rc_low (55.12 deg, `signoff run signoff/crossings.toml` of 2026-12-25, before the configuration moved to `sweeps/`, with every cell extracted), the saturation margin is least for the fixed folding sinks at fast_cold (106 mV) and the PMOS cascodes at ss_hot_rc_low (107 mV), and the VON driver's overdrive is least at fast_cold (170 mV, `make margins` of 2026-12-23, on the schematic after the core was redrawn).
 
-ENA low turns the macro off: the bias nets go to their off rails, the CMFB and the trim DAC are cut, and the drivers' gates are pulled low, so the VDD pin draws only leakage while the outputs follow the inputs through the feedback resistors. The project's rows hold the off current at the VDD pin to 1 uA at every corner (and at the crossing ff_hot, where the devices leak most), with the IBIAS source off and still on, and the wake-up from ENA to a settled output to 10 us. The supply rejection at 100 kHz and 1 MHz is held to 60 and 40 dB at the differential output, at each corner and on the 30 mismatch samples at tt, and the recovery from an input at 1.5 times full scale to 1 us. The start-up bench also starts with IBIAS 5 us late. The datasheet's power-down section gives the modes, the wake-up plot and the common-mode figures that no row judges. The planted power-down fault leaves the pull on IBIAS out of the bias cell, which the off current with IBIAS on catches; it is planted in the crossings configuration, whose off-current rows rerun in seconds.
+ENA low turns the macro off: the bias nets go to their off rails, the CMFB and the trim DAC are cut, and the drivers' gates are pulled low, so the VDD pin draws only leakage while the outputs follow the inputs through the feedback resistors. The project's rows hold the off current at the VDD pin to 1 uA at every corner (and at the crossing ff_hot, where the devices leak most), with the IBIAS source off and still on, and the wake-up from ENA to a settled output to 10 us. The supply rejection at 100 kHz and 1 MHz is held to 60 and 40 dB at the differential output, at each corner and on the 30 mismatch samples at tt, and the recovery from an input at 1.5 times full scale to 1 us. The start-up bench also starts with IBIAS 5 us late. The datasheet's power-down section gives the modes, the wake-up plot and the common-mode figures that no row judges. The planted power-down fault leaves the pull on IBIAS out of the bias cell, which the off current with IBIAS on catches; it is planted in the crossings configuration, which runs outside CI, and its off-current rows rerun in seconds.
 
 The sizer (`make sizer`) bounds R_FLT five ways: settling, THD at 109 kHz, THD near Nyquist and, from below, the kick-back current that the output driver can give up and the differential loop's margin at the crossing ss_hot_rc_low. The smallest C_FLT that leaves a window is 32 pF a side, with N_TC = 6.18, a settling limit of 910 Ohm after the slow corner's growth of 1.307, a THD limit of 1858 Ohm, a Nyquist THD limit of 793 Ohm, a kick-back limit of 627 Ohm and a loop limit of 737 Ohm, so R_FLT is 750 Ohm with 58.7 % margin against the settling limit. The two THD fits and the loop fit come from the runs in the design notes on the THD stretch and on THD near Nyquist; the loop fit was made with the 600/0.5 um pair and C_F of 1 pF, before the pair grew for trim yield and C_F with it.
 
@@ -125,7 +125,8 @@ Each configuration in `signoff/` signs off one thing:
 | `furdrv_core.toml` | the drawn core alone: DRC, LVS, the common-mode margin on its extraction, and the planted layout fault |
 | `furdrv_bias.toml`, `furdrv_fbnet.toml`, `furdrv_filter.toml` | each drawn cell alone: DRC, LVS and one row on that cell (the bias units' currents, the feedback ratio's mismatch, the filter's time constant) |
 | `furdrv_macro.toml` | the whole macro drawn and extracted as one cell: DRC, LVS, the LEF against the layout, its area, and the settling and noise rows at the four corners |
-| `crossings.toml` | the crossings of the specification's ranges that the four corners do not reach, with the off current at each, and the planted power-down fault |
+
+`sweeps/crossings.toml` runs outside CI (`make crossings`): the crossings of the specification's ranges that the four corners do not reach, the shortest bench of each loop and bias path at each, the off current and the trim DAC's range and step, and the planted power-down fault. Its table is `doc/crossings.md`.
 
 The project needs `signoff`, its sign-off tool, on the PATH, together with ngspice, Magic and the sky130A kit under `$PDK_ROOT`. A run ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also lists each part that is not built yet.
 
@@ -136,13 +137,13 @@ make signoff    # sign-off of the design: signoff run on each configuration in s
 make test       # the tests: sign-off, then pytest, then the pending list
 ```
 
-`.ci/run` installs what it needs and calls `make test`. On this machine's 8 cores it took 2897 s on 2026-12-24, against an aim of 30 minutes (1800 s), which it misses: the model bench, which reruns the settle and thd_nyquist decks at each corner, the planted filter fault, which reruns the model at every corner, and the trim search and start-up on 30 mismatch samples (three starts each, one with IBIAS late) take most of it; the four cells' and the whole macro's configurations add a few minutes. The other targets:
+`.ci/run` installs what it needs and calls `make test`. It misses its aim of 30 minutes (1800 s) by far. With the trim rows at every corner and crossing and all 64 codes in every nominal trim run, it took 8341 s on this machine's 8 cores on 2026-12-24. The trim bench now measures each kind of step once, and the crossings run outside CI. In the last run of `.ci/run` that we timed (2026-12-25, with the crossings still in CI and a trim bench that tried ngspice's transient op first, since taken back), the crossings took 1205 s and the 30 tt mismatch samples of the trim search alone 26 minutes of the furdrv configuration on all 8 cores. Every operating point of the extracted cells needs gmin stepping, 15 to 30 s each, so the trim search on 30 mismatch samples and the trim runs at each corner take the largest share, then the model bench, which reruns the settle and thd_nyquist decks at each corner, the planted filter fault, which reruns the model at every corner, and the start-up on 30 mismatch samples (three starts each, one with IBIAS late). The present commit's CI time has not been measured. The other targets:
 
 | target | does |
 |---|---|
 | `make layout` | draws every cell into `build/gds/`, and with `furdrv` the LEF into `build/lef/furdrv.lef`; `CELL=furdrv_fbnet` (or any other cell) draws one cell alone, with its own port labels |
 | `make picture` | writes `doc/furdrv.png` and `doc/furdrv_core.png` from the GDS |
-| `make crossings` | runs `signoff/crossings.toml` and writes `doc/crossings.md` |
+| `make crossings` | runs `sweeps/crossings.toml` and writes `doc/crossings.md` (about 22 minutes) |
 | `make margins` | runs the margins bench on the schematic at every corner and crossing and writes `doc/margins.md` |
 | `make trim-sweep` | sweeps all 64 trim codes on the extracted cells at every corner and crossing (17 minutes, nine runs side by side on 8 cores, 2026-12-25) and writes `doc/trim-sweep.md`; the sign-off's trim bench measures each kind of step between adjacent codes once |
 | `make datasheet` | fills `doc/datasheet.in.md` into `doc/datasheet.md` and rewrites the results table above, both from the runs of `make signoff` |

@@ -11,44 +11,56 @@ these runs, and "schematic" where any of them is schematic.
 
 | bench | crossing | figure | limit | result | netlist | run |
 |---|---|---|---|---|---|---|
-| settle | ff_hot | 0.9059 uV | at most 390 uV | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| settle | ss_hot_rc_low | 0.3243 uV | at most 390 uV | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| settle | ff_cold_rc_high | 14.41 uV | at most 390 uV | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| settle | sf | 1.074 uV | at most 390 uV | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| settle | fs | 0.8388 uV | at most 390 uV | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| stb_dm | ff_hot | 77.18 deg | at least 60 deg | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| stb_dm | ss_hot_rc_low | 68.46 deg | at least 60 deg | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| stb_dm | ff_cold_rc_high | 96.9 deg | at least 60 deg | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| stb_dm | sf | 82.18 deg | at least 60 deg | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| stb_dm | fs | 80.22 deg | at least 60 deg | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| stb_cm | ff_hot | 58.98 deg | at least 45 deg | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| stb_cm | ss_hot_rc_low | 55.01 deg | at least 45 deg | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| stb_cm | ff_cold_rc_high | 66.08 deg | at least 45 deg | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| stb_cm | sf | 59.96 deg | at least 45 deg | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| stb_cm | fs | 60 deg | at least 45 deg | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| startup | ff_hot | 0.4032 mV | at most 10 mV | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| startup | ss_hot_rc_low | 0.1729 mV | at most 10 mV | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| startup | ff_cold_rc_high | 0.5073 mV | at most 10 mV | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| startup | sf | 0.5506 mV | at most 10 mV | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| startup | fs | 0.1122 mV | at most 10 mV | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| thd | ss_hot_rc_low | -97.45 dBc | at most -76 dBc | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| off_current | ff_hot | 37.66 nA | at most 1000 nA | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| off_current | ss_hot_rc_low | 1.286 nA | at most 1000 nA | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| off_current | ff_cold_rc_high | 0.3095 nA | at most 1000 nA | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| off_current | sf | 0.3142 nA | at most 1000 nA | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| off_current | fs | 8.34 nA | at most 1000 nA | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| off_current | ff_hot | 37.67 nA | at most 1000 nA | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| off_current | ss_hot_rc_low | 1.292 nA | at most 1000 nA | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| off_current | ff_cold_rc_high | 0.3095 nA | at most 1000 nA | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| off_current | sf | 0.3158 nA | at most 1000 nA | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
-| off_current | fs | 8.341 nA | at most 1000 nA | met | configured | signoff run signoff/crossings.toml of 2026-12-24, verdict PASS |
+| trim | ff_hot | 7.458 mV | at least 7 mV | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| trim | ss_hot_rc_low | 7.481 mV | at least 7 mV | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| trim | ff_cold_rc_high | 7.395 mV | at least 7 mV | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| trim | sf | 7.497 mV | at least 7 mV | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| trim | fs | 7.452 mV | at least 7 mV | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| trim | ff_hot | 237.2 uV | at most 250 uV | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| trim | ss_hot_rc_low | 238 uV | at most 250 uV | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| trim | ff_cold_rc_high | 234.9 uV | at most 250 uV | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| trim | sf | 238.1 uV | at most 250 uV | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| trim | fs | 236.7 uV | at most 250 uV | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| settle | ff_hot | 0.906 uV | at most 390 uV | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| settle | ss_hot_rc_low | 0.328 uV | at most 390 uV | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| settle | ff_cold_rc_high | 14.41 uV | at most 390 uV | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| settle | sf | 1.08 uV | at most 390 uV | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| settle | fs | 0.8435 uV | at most 390 uV | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| stb_dm | ff_hot | 77.19 deg | at least 60 deg | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| stb_dm | ss_hot_rc_low | 68.46 deg | at least 60 deg | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| stb_dm | ff_cold_rc_high | 96.9 deg | at least 60 deg | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| stb_dm | sf | 82.18 deg | at least 60 deg | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| stb_dm | fs | 80.23 deg | at least 60 deg | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| stb_cm | ff_hot | 59.06 deg | at least 45 deg | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| stb_cm | ss_hot_rc_low | 55.12 deg | at least 45 deg | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| stb_cm | ff_cold_rc_high | 66.25 deg | at least 45 deg | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| stb_cm | sf | 60.1 deg | at least 45 deg | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| stb_cm | fs | 60.09 deg | at least 45 deg | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| startup | ff_hot | 0.394 mV | at most 10 mV | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| startup | ss_hot_rc_low | 0.1783 mV | at most 10 mV | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| startup | ff_cold_rc_high | 0.5124 mV | at most 10 mV | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| startup | sf | 0.5546 mV | at most 10 mV | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| startup | fs | 0.1041 mV | at most 10 mV | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| thd | ss_hot_rc_low | -97.29 dBc | at most -76 dBc | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| off_current | ff_hot | 37.68 nA | at most 1000 nA | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| off_current | ss_hot_rc_low | 1.299 nA | at most 1000 nA | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| off_current | ff_cold_rc_high | 0.3216 nA | at most 1000 nA | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| off_current | sf | 0.3248 nA | at most 1000 nA | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| off_current | fs | 8.35 nA | at most 1000 nA | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| off_current | ff_hot | 37.69 nA | at most 1000 nA | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| off_current | ss_hot_rc_low | 1.306 nA | at most 1000 nA | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| off_current | ff_cold_rc_high | 0.3216 nA | at most 1000 nA | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| off_current | sf | 0.3266 nA | at most 1000 nA | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
+| off_current | fs | 8.351 nA | at most 1000 nA | met | configured | signoff run signoff/crossings.toml of 2026-12-25, verdict PASS |
 
 What signoff printed for each row:
 
-- settling: 14.4089 uV (at most 390) at ff_cold_rc_high; 5 values from 0.32426 to 14.409
-- pm_differential: 68.4595 deg (at least 60) at ss_hot_rc_low; 5 values from 68.46 to 96.899
-- pm_common_mode: 55.0146 deg (at least 45) at ss_hot_rc_low; 5 values from 55.015 to 66.083
-- startup: 0.550619 mV (at most 10) at sf; 5 values from 0.11224 to 0.55062
-- thd: -97.4537 dBc (at most -76) at ss_hot_rc_low
-- off_current: 37.6622 nA (at most 1000) at ff_hot; 5 values from 0.30949 to 37.662
-- off_current_ibias_on: 37.6723 nA (at most 1000) at ff_hot; 5 values from 0.30954 to 37.672
+- trim_range: 7.39493 mV (at least 7) at ff_cold_rc_high; 5 values from 7.3949 to 7.4973
+- trim_step: 238.134 uV (at most 250) at sf; 5 values from 234.92 to 238.13
+- settling: 14.4059 uV (at most 390) at ff_cold_rc_high; 5 values from 0.32802 to 14.406
+- pm_differential: 68.458 deg (at least 60) at ss_hot_rc_low; 5 values from 68.458 to 96.898
+- pm_common_mode: 55.1161 deg (at least 45) at ss_hot_rc_low; 5 values from 55.116 to 66.254
+- startup: 0.554572 mV (at most 10) at sf; 5 values from 0.10411 to 0.55457
+- thd: -97.2919 dBc (at most -76) at ss_hot_rc_low
+- off_current: 37.678 nA (at most 1000) at ff_hot; 5 values from 0.32157 to 37.678
+- off_current_ibias_on: 37.688 nA (at most 1000) at ff_hot; 5 values from 0.3216 to 37.688
