@@ -30,7 +30,7 @@ One code moves one unit current I_U from one folding node to the other, which is
 
 The trim reference sits in `furdrv_bias`. A divider of 43 units of 22.5 kOhm from VOCM puts tap_high and tap_low 41.9 mV apart about 0.71 V. The replica pair (pfet_01v8_lvt, 531.2/2 um a device) runs on four PMOS units of the tail's kind, 2/9 of the input pair's tail, at the pair's current per square. A mirror of 2/8 um NMOS sub-units keeps the difference of its drain currents, about 15 uA at tt, and a tenth of it flows out of 16 copies of the DAC's unit cell, whose gate VBT replaces VBP on the DAC's units. ENA low pulls VBT to VDD and opens the divider at its foot. The layout is in the note on the trim reference's layout.
 
-On the cells' extractions (`signoff sim signoff/furdrv.toml trim --corner tt,slow_cold,slow_hot,fast_cold --samples 0`) the step reads 237.78, 234.20, 238.07 and 234.47 uV and the reach 7.486, 7.372, 7.496 and 7.381 mV at tt, slow_cold, slow_hot and fast_cold. At the crossings (`signoff sim signoff/crossings.toml trim`) the step reads 236.87, 237.58, 234.92, 238.13 and 236.68 uV and the reach 7.458, 7.481, 7.395, 7.497 and 7.452 mV at ff_hot, ss_hot_rc_low, ff_cold_rc_high, sf and fs. With the code held, the nominal run's offset moves by less than 2 uV between -40 and 85 C. On the 30 fixed-seed samples at tt (`signoff sim signoff/furdrv.toml trim --corner tt --samples 30`) the worst trimmed offset reads 113.2 uV, 152.0 and 144.1 uV with the code held at -40 and 85 C, and the untrimmed sigma 1436 uV. The listed misses did not move by a tenth: thd_nyquist reads -74.71 dBc at slow_cold and -78.08 dBc at slow_hot (`signoff sim signoff/furdrv.toml thd_nyquist`), model_early_100ns 164.3 % at fast_cold (`signoff sim signoff/furdrv.toml model`). The supply current rises by the replica's 44 uA to 1.216 mA at tt (schematic). The project row offset_untrimmed_sigma follows the reach at tt down to 1870 uV.
+On the cells' extractions (`signoff sim signoff/furdrv.toml trim --corner tt,slow_cold,slow_hot,fast_cold --samples 0`) the step reads 237.78, 234.20, 238.07 and 234.47 uV and the reach 7.486, 7.372, 7.496 and 7.381 mV at tt, slow_cold, slow_hot and fast_cold. At the crossings (`signoff sim signoff/crossings.toml trim`) the step reads 236.87, 237.58, 234.92, 238.13 and 236.68 uV and the reach 7.458, 7.481, 7.395, 7.497 and 7.452 mV at ff_hot, ss_hot_rc_low, ff_cold_rc_high, sf and fs. With the code held, the nominal run's offset moves by less than 2 uV between -40 and 85 C. On the 30 fixed-seed samples at tt (`signoff sim signoff/furdrv.toml trim --corner tt --samples 30`) the worst trimmed offset reads 113.2 uV, 152.0 and 144.1 uV with the code held at -40 and 85 C, and the untrimmed sigma 1436 uV. The VBP capacitor of the next section adds a device, which shifts the fixed-seed mismatch draws of the devices after it: the same run then read 118.6 uV, 144.6 and 135.3 uV, and 1580 uV (2026-12-25). The listed misses did not move by a tenth: thd_nyquist reads -74.71 dBc at slow_cold and -78.08 dBc at slow_hot (`signoff sim signoff/furdrv.toml thd_nyquist`), model_early_100ns 164.3 % at fast_cold (`signoff sim signoff/furdrv.toml model`). The supply current rises by the replica's 44 uA to 1.216 mA at tt (schematic). The project row offset_untrimmed_sigma follows the reach at tt down to 1870 uV.
 
 ## What else moved
 
