@@ -21,7 +21,7 @@ A folded-cascode OTA with an lvt PMOS input pair and Miller-compensated class-A 
 
 ## Results
 
-Every row below is from `signoff run signoff/furdrv.toml` as `make test` runs it in `.ci/run` on a clean clone (run of 2026-12-24, verdict SIGNOFF OPEN: thd_nyquist, thd_nyquist_limit and model_early_100ns are missed and stand in `signoff/pending` with their figures; every other row is met). It simulates each of the four drawn cells (core, bias, feedback network and filter) from its own Magic extraction, capacitance only, without the wiring between them; signoff's `spec/values.csv` labels such a netlist "configured", and the run's `cells.spice` holds the four extracted netlists. The whole macro's extraction, with that wiring, holds the settling and noise rows in `signoff/furdrv_macro.toml` (below). The model rows come from the discrete-time model, with its parameters from block decks on the same netlist. Rows judged on mismatch give the worst of 30 fixed-seed samples. THD and the sampled gain are read on the CDAC before its switches start to open (0.5 ns before for THD, 1 ns for the gain), so the bench switch's own pedestal is not counted. A sampler adds its own charge injection on top, and with a transmission gate like the bench's it depends on the signal. `make datasheet` writes this table and the datasheet's from that run, so the two agree; the datasheet is `doc/datasheet.md`.
+Every row below is from `signoff run signoff/furdrv.toml` as `make test` runs it in `.ci/run` on a clean clone (run of 2026-12-24, verdict SIGNOFF OPEN: thd_nyquist, thd_nyquist_limit and model_early_100ns are missed and stand in `signoff/pending` with their figures; every other row is met). That run predates the trim reference in the bias cell, and this table and the datasheet's have not been written again since: the trim rows of the present design read as in `doc/trim-sweep.md`, with no mismatch, and the macro is now 305.1 by 414.545 um (note on the layout of the whole macro). It simulates each of the four drawn cells (core, bias, feedback network and filter) from its own Magic extraction, capacitance only, without the wiring between them; signoff's `spec/values.csv` labels such a netlist "configured", and the run's `cells.spice` holds the four extracted netlists. The whole macro's extraction, with that wiring, holds the settling and noise rows in `signoff/furdrv_macro.toml` (below). The model rows come from the discrete-time model, with its parameters from block decks on the same netlist. Rows judged on mismatch give the worst of 30 fixed-seed samples. THD and the sampled gain are read on the CDAC before its switches start to open (0.5 ns before for THD, 1 ns for the gain), so the bench switch's own pedestal is not counted. A sampler adds its own charge injection on top, and with a transmission gate like the bench's it depends on the signal. `make datasheet` writes this table and the datasheet's from that run, so the two agree; the datasheet is `doc/datasheet.md`.
 
 <!-- table: results -->
 

@@ -12,7 +12,7 @@ A folded-cascode OTA with an lvt PMOS input pair and Miller-compensated class-A 
 | VDD, VSS | supply | 1.7 to 1.9 V |
 | INP, INN | input | differential input, 0.5 V common mode, 1.6 V differential full scale |
 | OUTP, OUTN | output | to the CDAC, through the kick-back filter |
-| VOCM | input | output common mode (0.9 V), a gate input |
+| VOCM | input | output common mode (0.9 V); it also feeds the trim reference's 968 kOhm divider, 0.93 uA while ENA is high |
 | IBIAS | input | 10 uA sunk into an NMOS diode |
 | ENA | input | 1.8 V CMOS enable, high for on; low turns the macro off |
 | TRIM5..TRIM0 | input | static CMOS trim code, 0 to 63; 32 is mid-scale |
@@ -105,7 +105,7 @@ Both loops are measured by Middlebrook's double injection on the extracted core,
 
 ## Power-down
 
-ENA low turns the macro off. Every bias net goes to its off rail (IBIAS and VCN to VSS, VBP and VCP to VDD), the CMFB's share of the folding sinks is cut at CMC and its error amplifier's output is held at VDD, the trim DAC's NAND gates open both steering switches of every bit, and the drivers' gates are pulled to VSS. No DC path from VDD to VSS is left, so the VDD pin draws only leakage. IBIAS is held at VSS too, so a source that is left on is sunk at the pin (its 10 uA is the integrator's, not the VDD pin's), and nothing that it feeds turns on. A TRIM pin left floating draws no current either, because ENA blocks the first gate of each bit.
+ENA low turns the macro off. Every bias net goes to its off rail (IBIAS and VCN to VSS, VBP, VCP and VBT to VDD), the trim reference's divider is opened at its foot, the CMFB's share of the folding sinks is cut at CMC and its error amplifier's output is held at VDD, the trim DAC's NAND gates open both steering switches of every bit, and the drivers' gates are pulled to VSS. No DC path from VDD to VSS is left, so the VDD pin draws only leakage, and VOCM draws nothing. IBIAS is held at VSS too, so a source that is left on is sunk at the pin (its 10 uA is the integrator's, not the VDD pin's), and nothing that it feeds turns on. A TRIM pin left floating draws no current either, because ENA blocks the first gate of each bit.
 
 The outputs are not driven while the macro is off. Each follows its input through R_IN and R_F, so the CDAC sits at the source's common mode without current, and the outputs start near their operating point when ENA rises. Each cell draws its own power-down devices next to what they serve, each with a local inverter where it needs the complement of ENA.
 
@@ -134,7 +134,7 @@ The overload row drives the input to 1.5 times full scale (1.2 V differential) f
 
 ## Offset and trim
 
-The trim DAC steers unit currents between the folding nodes. The production routine measures the output with the input shorted, searches the code by successive approximation at tt, 27 C and 1.8 V, and keeps the better neighbour. The same code is then held while the sample is simulated at -40 and 85 C. The table gives the input-referred offset of the 30 fixed-seed mismatch samples at the mid-scale code, before the search, and with the code that the search found. The project row offset_untrimmed_sigma holds the sigma of the offsets before the search to a quarter of the trim's 7.56 mV reach (1890 uV), so that a die beyond the reach lies past four sigma. The input pair (1008/0.85 um), the folding sinks (CMFB share 48/1.6 um, fixed share 60/2.9 um) and the CMC diode were sized for it; the design note on trim yield gives each group's share.
+The trim DAC steers unit currents between the folding nodes. Its unit current is set in the bias cell by a scaled copy of the input pair (the same current per square, on 2/9 of its tail current) whose gates sit 41.9 mV apart on a resistor divider from VOCM. The difference of the copy's drain currents is that voltage times the pair's gm, and each unit carries 1/160 of it, so one code moves the input-referred offset by a fixed fraction of VOCM at every corner and temperature, instead of by a current over gm1, which drifts with the pair's gm/ID. The trim rows hold the range and the step at the four corners and at the crossings. The trim bench measures each kind of step between adjacent codes once, at the carry into each bit (codes 0 to 4, 7 and 8, 15 and 16, 31 and 32), because every other step clears and sets the same bits with some higher bits held, and takes the reach from codes 0 and 63 to the zero between 31 and 32. `make trim-sweep` sweeps all 64 codes at every corner and crossing, and its figures are in `doc/trim-sweep.md`. A die's own step still moves with the mismatch of the copy and its mirrors, by 1.75 % (one sigma of 60 fixed-seed samples at tt, scratch operating points of the trim deck on the schematic). The production routine measures the output with the input shorted, searches the code by successive approximation at tt, 27 C and 1.8 V, and keeps the better neighbour. The same code is then held while the sample is simulated at -40 and 85 C. The table gives the input-referred offset of the 30 fixed-seed mismatch samples at the mid-scale code, before the search, and with the code that the search found. The project row offset_untrimmed_sigma holds the sigma of the offsets before the search to a quarter of the trim's reach at tt (1870 uV, against a reach of 7.49 mV), so that a die beyond the reach lies past four sigma. The input pair (1008/0.85 um), the folding sinks (CMFB share 48/1.6 um, fixed share 60/2.9 um) and the CMC diode were sized for it; the design note on trim yield gives each group's share.
 
 | offset at INP, INN (uV) | samples | mean | sigma | largest magnitude |
 |---|---|---|---|---|
