@@ -137,7 +137,7 @@ make signoff    # sign-off of the design: signoff run on each configuration in s
 make test       # the tests: sign-off, then pytest, then the pending list
 ```
 
-`.ci/run` installs what it needs and calls `make test`. It misses its aim of 30 minutes (1800 s) by far. With the trim rows at every corner and crossing and all 64 codes in every nominal trim run, it took 8341 s on this machine's 8 cores on 2026-12-24. The trim bench now measures each kind of step once, and the crossings run outside CI. In the last run of `.ci/run` that we timed (2026-12-25, with the crossings still in CI and a trim bench that tried ngspice's transient op first, since taken back), the crossings took 1205 s and the 30 tt mismatch samples of the trim search alone 26 minutes of the furdrv configuration on all 8 cores. Every operating point of the extracted cells needs gmin stepping, 15 to 30 s each, so the trim search on 30 mismatch samples and the trim runs at each corner take the largest share, then the model bench, which reruns the settle and thd_nyquist decks at each corner (17 to 18 minutes at tt and slow_cold in that run, with the thd_nyquist deck beside the block decks), the planted filter fault, which reruns the model at every corner, and the start-up on 30 mismatch samples (three starts each, one with IBIAS late). The present commit's CI time has not been measured. The other targets:
+`.ci/run` installs what it needs and calls `make test`. It misses its aim of 30 minutes (1800 s) by far. With the trim rows at every corner and crossing and all 64 codes in every nominal trim run, it took 8341 s on this machine's 8 cores on 2026-12-24. The trim bench now measures each kind of step once, and the crossings run outside CI. In the last run of `.ci/run` that we timed (2026-12-25, with the crossings still in CI and a trim bench that tried ngspice's transient op first, since taken back), the crossings took 1205 s and the 30 tt mismatch samples of the trim search alone 26 minutes of the furdrv configuration on all 8 cores. Every operating point of the extracted cells needs gmin stepping, 15 to 30 s each, so the trim search on 30 mismatch samples and the trim runs at each corner take the largest share, then the model bench, which reruns the settle and thd_nyquist decks at each corner (17 to 18 minutes at tt and slow_cold in that run, with the thd_nyquist deck beside the block decks), the planted filter fault, which reruns the model at every corner, and the start-up on 30 mismatch samples (three starts each, one with IBIAS late). The present commit's CI time has not been measured. That run's furdrv configuration alone took over two hours, so we expect it near 8,000 s, over the 7200 s in which CI must finish. The other targets:
 
 | target | does |
 |---|---|
