@@ -58,7 +58,7 @@ wrdata resistors.txt r_in r_f r_source
 
 save OUTP OUTN VOCM CP CN srcp srcn
 * 8 warm-up samples are simulated and not kept
-tran 2n 24.3u 8u 2n
+tran 2n 24.3u 8u 10n
 
 * sample 1 ns before the clock falls, as the ADC does
 let v_out_all = v(cp) - v(cn)

@@ -38,8 +38,9 @@ xholdn VON hold_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 nf=60 ad=1
 set num_threads=1
 save OUTP OUTN VOP VON VOCM VDD
 
-* from zero: uic starts every node at 0 V
-tran 10n 30u uic
+* from zero: uic starts every node at 0 V. Steps may grow to 50 ns, because the figure is a level over
+* the last 5 us and the truncation error still shortens them wherever the start moves.
+tran 10n 30u 0 50n uic
 * largest deviation over the last 5 us, so that slow ringing is not read at a zero crossing
 let cm = (v(outp) + v(outn))/2 - v(vocm)
 * a failed meas keeps its marker, which is checked below
@@ -58,7 +59,7 @@ set zero_mv = $&cm_error_zero_mv
 * from the outputs held at VDD through the ramp
 alterparam hold=1
 reset
-tran 10n 30u uic
+tran 10n 30u 0 50n uic
 let cm = (v(outp) + v(outn))/2 - v(vocm)
 let cm_held_high = 1e3
 let cm_held_low = 1e3
@@ -88,7 +89,7 @@ set high_mv = $&cm_error_high_mv
 alterparam hold=0
 alterparam late=1
 reset
-tran 10n 30u uic
+tran 10n 30u 0 50n uic
 let cm = (v(outp) + v(outn))/2 - v(vocm)
 let cm_late_high = 1e3
 let cm_late_low = 1e3

@@ -342,7 +342,8 @@ def characteristics_rows(specs, corners, values, drawn, label="values.csv", limi
             if _margin(value, spec) < 0:
                 text += " (missed)"
             cells.append(text)
-        if spec["figure"].startswith("model."):
+        # the model bench also prints the figures of the transistor decks it runs beside the model
+        if spec["figure"].startswith("model.") and not spec["figure"].startswith("model.transistor_"):
             source = "model"
         else:
             source = "extracted core" if drawn is True else (drawn or "schematic")

@@ -37,8 +37,12 @@ class TrimError(RuntimeError):
     pass
 
 
-def deck_text(header, netlist, root=ROOT):
+def deck_text(header, netlist, root=ROOT, nodesets=None):
     trims = "\n".join(f"vtrim{bit} TRIM{bit} 0 0" for bit in reversed(range(BITS)))
+    seeds = ""
+    if nodesets:
+        seeds = "\n* the first operating point's node voltages, trim nets left out\n" + "\n".join(
+            f".nodeset v({name})={value:.10g}" for name, value in sorted(nodesets.items())) + "\n"
     return f"""* furdrv trim search
 .include "{header}"
 .include "{netlist}"
@@ -70,9 +74,10 @@ vprobe probe 0 1
 xrprobe probe 0 0 sky130_fd_pr__res_high_po w=2.85 l=20.66
 
 * KLU solves each operating point of the extracted cells in less than half the time; this deck runs
-* no .noise, which KLU breaks
-.option klu
-.end
+* no .noise, which KLU breaks. Newton's method stops once no node moves by more than reltol of its
+* voltage, and at the sign-off's 1e-4 a code's output stopped 3 uV short in a scratch run.
+.option klu reltol=1e-6
+{seeds}.end
 """
 
 
@@ -167,10 +172,12 @@ class Ngspice:
 class Bench:
     """The trim bench in one ngspice process: codes by alter, temperature by option temp."""
 
-    def __init__(self, simulator, vdd):
+    def __init__(self, simulator, vdd, seeded_deck=None):
         self.simulator = simulator
         self.vdd = vdd
         self.bits = None
+        self.temperature = None
+        self.seeded_deck = seeded_deck
 
     def set_code(self, code):
         if not (isinstance(code, int) and 0 <= code < CODES):
@@ -183,12 +190,45 @@ class Bench:
 
     def set_temperature(self, temp):
         self.simulator.ask(f"option temp = {temp:g}")
+        self.temperature = temp
+
+    def node_voltages(self):
+        """Every node voltage of the last operating point, without branches, device internals or trim nets."""
+        voltages = {}
+        for line in self.simulator.ask("print all"):
+            name, equals, value = line.partition(" = ")
+            name = name.strip()
+            if not equals or "#" in name or name.startswith(("m.", "@")) or "trim" in name.lower():
+                continue
+            try:
+                voltages[name] = float(value)
+            except ValueError:
+                raise TrimError(f"ngspice printed {name} = {value.strip()!r}, which is not a number") from None
+        if not voltages:
+            raise TrimError("ngspice printed no node voltages")
+        return voltages
+
+    def seed(self):
+        """Load the deck again with the last operating point as nodesets.
+
+        From ngspice's own first guess Newton's method fails on these cells, and each point needs gmin
+        stepping (15 to 30 s). From a nearby point it converges in 15 to 30 iterations. A new code moves
+        the trim nets by the whole supply, so they are left to Newton's method."""
+        header, netlist, path = self.seeded_deck
+        path.write_text(deck_text(header, netlist, nodesets=self.node_voltages()))
+        self.simulator.ask("remcirc", f"source {path}")
+        self.bits = [0] * BITS
+        if self.temperature is not None:
+            self.set_temperature(self.temperature)
+        self.seeded_deck = None
 
     def offset(self, code):
         """Input-referred offset at INP, INN in volts, after checking the output common mode."""
         self.set_code(code)
         self.simulator.ask("op")
         read = self.simulator.values("v(outp)", "v(outn)", "v(vocm)")
+        if self.seeded_deck:
+            self.seed()
         common_mode = (read["v(outp)"] + read["v(outn)"]) / 2
         if abs(common_mode - read["v(vocm)"]) > CM_TOLERANCE:
             raise TrimError(f"at code {code} the output common mode is {common_mode:.4f} V against VOCM at "
@@ -203,7 +243,8 @@ class Bench:
 
 
 def search(offset_at):
-    """Best code for a monotonic offset(code): successive approximation, then both neighbours."""
+    """Best code for a monotonic offset(code): a guess from the slope between codes 0 and 32, then a walk
+    to the two codes that straddle the zero."""
     measured = {}
 
     def offset(code):
@@ -214,20 +255,28 @@ def search(offset_at):
             measured[code] = value
         return measured[code]
 
-    # which way the code moves the offset, from both ends
-    slope = offset(CODES - 1) - offset(0)
+    # slope over the lower half, whose codes the sweep measures anyway
+    slope = (offset(MID_SCALE) - offset(0)) / MID_SCALE
     if slope == 0:
-        raise TrimError("the offset is the same at codes 0 and 63, so the trim does not act")
+        raise TrimError(f"the offset is the same at codes 0 and {MID_SCALE}, so the trim does not act")
     rising = slope > 0
+    guess = min(max(round(MID_SCALE - offset(MID_SCALE) / slope), 0), CODES - 1)
 
-    code = 0
-    for bit in reversed(range(BITS)):
-        trial = code | 1 << bit
-        if (offset(trial) < 0) == rising:
-            code = trial
+    def wants_higher(code):
+        return (offset(code) < 0) == rising
 
-    candidates = [c for c in (code - 1, code, code + 1) if 0 <= c < CODES]
-    best = min(candidates, key=lambda c: abs(offset(c)))
+    # Each operating point takes seconds, so the guess saves most of them. The walk still ends on the
+    # zero's two neighbours wherever the steps are uneven.
+    code = guess
+    if wants_higher(code):
+        while code + 1 < CODES and wants_higher(code + 1):
+            code += 1
+        candidates = [code, code + 1]
+    else:
+        while code > 0 and not wants_higher(code - 1):
+            code -= 1
+        candidates = [code - 1, code]
+    best = min((c for c in candidates if 0 <= c < CODES), key=lambda c: abs(offset(c)))
     return best, measured
 
 
@@ -281,7 +330,7 @@ def run(folder, header, netlist, vdd, temp, nominal, codes=STEP_CODES, command=N
     try:
         # num_threads is read when the circuit is loaded, so it is set before source.
         simulator.ask("set num_threads=1", "set numdgt=10", f"source {deck}")
-        bench = Bench(simulator, vdd)
+        bench = Bench(simulator, vdd, (header, netlist, folder / "trim_seeded.sp"))
 
         # Each operating point of the extracted cells takes seconds, so no code is solved twice.
         code, measured = search(bench.offset)

@@ -318,3 +318,12 @@ def test_trim_sweep_refuses_a_missing_corner(tmp_path):
     write_sweep(tmp_path, "tt", SWEEP)
     with pytest.raises(docs.ReportError, match="missing"):
         docs.write_trim_sweep(tmp_path, ROOT / "signoff" / "furdrv.limits.toml", tmp_path / "out.md")
+
+
+def test_transistor_figures_of_the_model_bench_keep_their_netlist():
+    specs = [{"name": "thd_nyquist", "figure": "model.transistor_thd_nyquist_dbc", "max": -80, "unit": "dBc"},
+             {"name": "model_thd_nyquist", "figure": "model.thd_difference_db", "max": 3, "unit": "dB"}]
+    values = [{"row": "thd_nyquist", "where": "tt", "value": "-80.46", "unit": "dBc"},
+              {"row": "model_thd_nyquist", "where": "tt", "value": "0.25", "unit": "dB"}]
+    rows = docs.characteristics_rows(specs, ["tt"], values, True)
+    assert [row[-1] for row in rows] == ["extracted core", "model"]

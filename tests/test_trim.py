@@ -28,7 +28,7 @@ def test_search_finds_the_least_offset(slope, zero, best):
 
     code, measured = trim.search(offset)
     assert code == best
-    assert len(measured) <= 11
+    assert len(measured) <= 4
     assert abs(measured[code]) == min(abs(offset(c)) for c in range(64))
 
 
@@ -40,6 +40,17 @@ def test_search_on_a_bowed_curve():
 
     code, _ = trim.search(offset)
     assert code == min(range(64), key=lambda c: abs(offset(c)))
+
+
+def test_search_walks_from_a_poor_guess():
+    # steps of 1.5 units above code 31 put the guess at 49, five codes past the zero
+    def offset(code):
+        units = code if code < 32 else 31 + 1.5 * (code - 31)
+        return STEP * (units - 50.0)
+
+    code, measured = trim.search(offset)
+    assert code == min(range(64), key=lambda c: abs(offset(c))) == 44
+    assert sorted(measured) == [0, 32, *range(43, 50)]
 
 
 def test_search_rejects_a_dead_trim_or_a_bad_reading():
@@ -153,6 +164,15 @@ for line in sys.stdin:
         bits[int(command[11])] = 1 if float(command.split("=")[1]) > 0 else 0
     elif command.startswith("option temp"):
         temp = float(command.split("=")[1])
+    elif command.startswith("source "):
+        # a new circuit starts from the deck: every trim input at 0 V and the header's temperature
+        bits = [0] * 6
+        temp = 27.0
+    elif command == "print all":
+        for name in ("inp", "outp", "outn", "vocm", "xdut.xcore.foldp", "xdut.xcore.xtrim_bit0", "trim5"):
+            print(f"{name} = {answer('v(outp)') if name == 'outp' else '8.0000000000e-01'}")
+        print("m.xdut.xcore.x0.msky130_fd_pr__pfet_01v8#body = 1.8000000000e+00")
+        print("vprobe#branch = -4.0000000000e-04")
     elif command == "op":
         print(f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000")
         if mode == "error":
@@ -202,12 +222,25 @@ def test_run_on_a_fake_simulator(fake):
 
 
 def test_no_code_is_solved_twice(fake, tmp_path):
-    # the search (0, 63, 32, 48, 40, 36, 38, 39 and the neighbour 41) and the step codes share
-    # 0, 32 and 63: 18 codes at 27 C, then the held code at -40 and 85 C
+    # the search (0, 32, the guess 40 and its neighbour 41) and the step codes share 0 and 32:
+    # 14 codes at 27 C, then the held code at -40 and 85 C
     figures = fake("good")
     log = (tmp_path / "good" / "trim.log").read_text().splitlines()
-    assert sum(line == ">>> op" for line in log) == 18 + 2
+    assert sum(line == ">>> op" for line in log) == 14 + 2
     assert figures["steps_measured"] == 7
+
+
+def test_later_points_start_from_the_first(fake, tmp_path):
+    # the first point is solved from ngspice's own guess, then the deck is loaded again with its
+    # node voltages as nodesets, the trim nets and device internals left out
+    fake("good")
+    log = (tmp_path / "good" / "trim.log").read_text().splitlines()
+    assert sum(line == ">>> print all" for line in log) == 1
+    assert sum(line.startswith(">>> source ") for line in log) == 2
+    seeded = (tmp_path / "good" / "trim_seeded.sp").read_text()
+    assert ".nodeset v(xdut.xcore.foldp)=0.8" in seeded and ".nodeset v(vocm)=0.8" in seeded
+    assert "trim_bit" not in seeded.lower().split("* trim code")[0] and ".nodeset v(trim5)" not in seeded
+    assert "#" not in "".join(line for line in seeded.splitlines() if line.startswith(".nodeset"))
 
 
 def test_all_codes_on_request(fake, tmp_path):
@@ -232,7 +265,7 @@ def test_deck_includes_both_files_and_the_levels(fake, tmp_path):
     assert "furdrv_core.spice" not in deck
     assert f'.include "{ROOT}/ip/furdrv.spice"' in deck
     assert "xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS VDD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 furdrv" in deck
-    assert ".option klu" in deck.splitlines()
+    assert ".option klu reltol=1e-6" in deck.splitlines()
     assert not any(line.startswith(".noise") for line in deck.splitlines())
     log = (tmp_path / "good" / "trim.log").read_text()
     assert log.index("set num_threads=1") < log.index("source ")

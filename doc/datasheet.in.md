@@ -53,7 +53,7 @@ The plot shows the kick-back at the worst corner of the settling row.
 
 ![THD spectrum](thd_spectrum.png)
 
-THD near Nyquist (thd_nyquist: 31 periods in 64 samples at 1 MS/s, 484 kHz, the same record otherwise) is a project row at -80 dBc beside the specification's -76 dBc. At the slow corners the bench switch's own on-resistance, which varies with the signal while it carries the CDAC's tracking current, sets most of it (see Load); those corners are listed in `signoff/pending` with their figures.
+THD near Nyquist (thd_nyquist: 31 periods in 64 samples at 1 MS/s, 484 kHz, the same record otherwise) is a project row at -80 dBc beside the specification's -76 dBc. Both rows read the thd_nyquist deck that the model bench runs at each corner for its own comparison. At the slow corners the bench switch's own on-resistance, which varies with the signal while it carries the CDAC's tracking current, sets most of it (see Load); those corners are listed in `signoff/pending` with their figures.
 
 Both loops are measured by Middlebrook's double injection on the extracted core, the differential one at the OTA's outputs and the common-mode one between the CMFB's output (CMCY) and the folding sinks' gates (CMCX).
 
@@ -81,7 +81,7 @@ The overload row drives the input to 1.5 times full scale (1.2 V differential) f
 
 ## Offset and trim
 
-The trim DAC steers unit currents between the folding nodes. Its unit current is set in the bias cell by a scaled copy of the input pair (the same current per square, on 2/9 of its tail current) whose gates sit 41.9 mV apart on a resistor divider from VOCM. The difference of the copy's drain currents is that voltage times the pair's gm, and each unit carries 1/160 of it, so one code moves the input-referred offset by a fixed fraction of VOCM at every corner and temperature, instead of by a current over gm1, which drifts with the pair's gm/ID. The trim rows hold the range and the step at the four corners and at the crossings. The trim bench measures each kind of step between adjacent codes once, at the carry into each bit (codes 0 to 4, 7 and 8, 15 and 16, 31 and 32), because every other step clears and sets the same bits with some higher bits held, and takes the reach from codes 0 and 63 to the zero between 31 and 32. `make trim-sweep` sweeps all 64 codes at every corner and crossing, and its figures are in `doc/trim-sweep.md`. A die's own step still moves with the mismatch of the copy and its mirrors, by 1.75 % (one sigma of 60 fixed-seed samples at tt, scratch operating points of the trim deck on the schematic). The production routine measures the output with the input shorted, searches the code by successive approximation at tt, 27 C and 1.8 V, and keeps the better neighbour. The same code is then held while the sample is simulated at -40 and 85 C. The table gives the input-referred offset of the 30 fixed-seed mismatch samples at the mid-scale code, before the search, and with the code that the search found. The project row offset_untrimmed_sigma holds the sigma of the offsets before the search to a quarter of the trim's reach at tt (1870 uV, against a reach of 7.49 mV), so that a die beyond the reach lies past four sigma. The input pair (1008/0.85 um), the folding sinks (CMFB share 48/1.6 um, fixed share 60/2.9 um) and the CMC diode were sized for it; the design note on trim yield gives each group's share.
+The trim DAC steers unit currents between the folding nodes. Its unit current is set in the bias cell by a scaled copy of the input pair (the same current per square, on 2/9 of its tail current) whose gates sit 41.9 mV apart on a resistor divider from VOCM. The difference of the copy's drain currents is that voltage times the pair's gm, and each unit carries 1/160 of it, so one code moves the input-referred offset by a fixed fraction of VOCM at every corner and temperature, instead of by a current over gm1, which drifts with the pair's gm/ID. The trim rows hold the range and the step at the four corners and at the crossings. The trim bench measures each kind of step between adjacent codes once, at the carry into each bit (codes 0 to 4, 7 and 8, 15 and 16, 31 and 32), because every other step clears and sets the same bits with some higher bits held, and takes the reach from codes 0 and 63 to the zero between 31 and 32. `make trim-sweep` sweeps all 64 codes at every corner and crossing, and its figures are in `doc/trim-sweep.md`. A die's own step still moves with the mismatch of the copy and its mirrors, by 1.75 % (one sigma of 60 fixed-seed samples at tt, scratch operating points of the trim deck on the schematic). The production routine measures the output with the input shorted at tt, 27 C and 1.8 V. It reads codes 0 and 32, guesses the code where the line through them crosses zero, and steps from there to the two codes on either side of the zero, keeping the better one, which takes four operating points on most dies. The same code is then held while the sample is simulated at -40 and 85 C. The table gives the input-referred offset of the 30 fixed-seed mismatch samples at the mid-scale code, before the search, and with the code that the search found. The project row offset_untrimmed_sigma holds the sigma of the offsets before the search to a quarter of the trim's reach at tt (1870 uV, against a reach of 7.49 mV), so that a die beyond the reach lies past four sigma. The input pair (1008/0.85 um), the folding sinks (CMFB share 48/1.6 um, fixed share 60/2.9 um) and the CMC diode were sized for it; the design note on trim yield gives each group's share.
 
 <!-- table: offset -->
 
