@@ -10,7 +10,7 @@ CI must finish within 7200 s. The run at the commit that swept all 64 trim codes
 
 ## Fixes
 
-- The trim bench solves its first point with gmin stepping, loads its deck again with that point's node voltages as nodesets (the trim nets left out, because a new code moves them by the whole supply) and solves every later point from there. It also sets reltol to 1e-6, because at the sign-off's 1e-4 a point solved this way stopped 3 uV short of the gmin-stepping answer at its output (scratch operating points of the trim deck at ff_hot), while at 1e-6 the two agree within 1 nV. The search reads codes 0 and 32, guesses the zero from the line through them and steps to the two codes on either side of it, which is four points on most dies instead of about ten. On the 30 fixed-seed samples at tt (`signoff sim signoff/furdrv.toml trim --corner tt`) a sample takes 35 to 60 s instead of 2 to 5 minutes. Every figure is within 0.15 uV of the CI run of 2026-12-25, and every sample keeps its code.
+- The trim bench solves its first point with gmin stepping, loads its deck again with that point's node voltages as nodesets (the trim nets left out, because a new code moves them by the whole supply) and solves every later point from there. It also sets reltol to 1e-6, because at the sign-off's 1e-4 a point solved this way stopped 3 uV short of the gmin-stepping answer at its output (scratch operating points of the trim deck at ff_hot), while at 1e-6 the two agree within 1 nV. The search reads codes 0 and 32, guesses the zero from the line through them and steps to the two codes on either side of it, which is four points on most dies instead of about ten. On the 30 fixed-seed samples at tt (`signoff sim signoff/furdrv.toml trim --corner tt`) a sample takes 26 to 62 s, against 101 to 589 s in that CI run, whose bench still tried ngspice's transient op first. Every figure is within 0.15 uV of the CI run of 2026-12-25, and every sample keeps its code.
 - The rows thd_nyquist and thd_nyquist_limit read the model bench's run of the deck. Both runs gave the same figure to the last printed digit at all four corners in that CI run (-80.4623, -74.6767, -78.1518 and -80.4254 dBc).
 - The start-up deck allows 50 ns steps. Over the 31 runs at slow_cold its figures moved by at most 1.2 uV (worst sample 3.11713 mV against 3.11655 mV), and a run took 176 s instead of 270 s on a loaded machine (`signoff sim signoff/furdrv.toml startup --corner slow_cold`).
 - The gain deck allows 10 ns steps, as the THD record does (design note on the time step of the THD decks). At tt the gain error read 0.21743 % against 0.21741 %, in 469 s instead of 696 s (`signoff sim signoff/furdrv.toml function --corner tt --samples 0`).
