@@ -75,7 +75,7 @@ The plan was reviewed before any design work, against the specification and the 
    * - D13
      - The lag capacitor was an nfet_01v8 of 600/4 um with its gate on lag, 7 mV above threshold at slow_cold, where its capacitance fell to 15.3 pF against 17.8 at tt.
      - serious
-     - The lag capacitor is a pfet_01v8_lvt with source, drain and well on VDD, now 2500/4 um. Its least overdrive over the kick-back is 0.27 V or more at every corner and crossing (``make margins``).
+     - The lag capacitor is a pfet_01v8_lvt with source, drain and well on VDD, now 100 fingers of 10/10 um. Its least overdrive over the kick-back is 0.27 V or more at every corner and crossing (``make margins``).
      - the lag's overdrive in ``doc/margins.md``; stb_cm and startup at every corner and crossing
    * - D14
      - The folding sinks kept 84 mV at fast_cold and the PMOS cascodes 87 mV in the kick-back at slow_hot. Printing every first-stage device added the PMOS loads, at 58 mV at fast_cold.

@@ -31,6 +31,8 @@ FAULT = re.compile(r"^\s*(error|fatal)\b|\berror:|no such command|not available|
                    r"iteration limit|timestep too small|unable to open|could not find|can't find|"
                    r"undefined (parameter|subcircuit)|unknown (subckt|device|model)", re.I)
 PROMPT = re.compile(r"^ngspice \d+ ->")
+STEPPED = re.compile(r"gmin stepping|source stepping|transient op", re.I)
+LOGIC_NET = re.compile(r"(?:^|[._])(bitb?)(\d)$")  # the DAC's bit and inverted-bit nets, as in ip/furdrv_trim.spice
 
 
 class TrimError(RuntimeError):
@@ -170,7 +172,14 @@ class Ngspice:
 
 
 class Bench:
-    """The trim bench in one ngspice process: codes by alter, temperature by option temp."""
+    """The trim bench in one ngspice process: codes by alter, temperature by option temp.
+
+    From ngspice's own first guess Newton's method fails on these cells, and each point needs gmin
+    stepping (15 to 30 s). From a nearby point it converges in 7 to 30 iterations, so after the first
+    point the deck is loaded again with that point's node voltages as nodesets. A new code moves the
+    trim logic by the whole supply, so its nets are left out and codes are set by alter. Where a point
+    still needs gmin stepping (at fast_cold, say), every later code is loaded afresh from the last
+    point, with the logic nets at that code's levels."""
 
     def __init__(self, simulator, vdd, seeded_deck=None):
         self.simulator = simulator
@@ -178,6 +187,8 @@ class Bench:
         self.bits = None
         self.temperature = None
         self.seeded_deck = seeded_deck
+        self.voltages = None
+        self.reload = False
 
     def set_code(self, code):
         if not (isinstance(code, int) and 0 <= code < CODES):
@@ -193,12 +204,12 @@ class Bench:
         self.temperature = temp
 
     def node_voltages(self):
-        """Every node voltage of the last operating point, without branches, device internals or trim nets."""
+        """Every node voltage of the last operating point, without branches or device internals."""
         voltages = {}
         for line in self.simulator.ask("print all"):
             name, equals, value = line.partition(" = ")
             name = name.strip()
-            if not equals or "#" in name or name.startswith(("m.", "@")) or "trim" in name.lower():
+            if not equals or "#" in name or name.startswith(("m.", "@")):
                 continue
             try:
                 voltages[name] = float(value)
@@ -208,27 +219,42 @@ class Bench:
             raise TrimError("ngspice printed no node voltages")
         return voltages
 
-    def seed(self):
-        """Load the deck again with the last operating point as nodesets.
-
-        From ngspice's own first guess Newton's method fails on these cells, and each point needs gmin
-        stepping (15 to 30 s). From a nearby point it converges in 15 to 30 iterations. A new code moves
-        the trim nets by the whole supply, so they are left to Newton's method."""
+    def load(self, code=None):
+        """Load the deck again with the last point's node voltages as nodesets: without the trim nets, or
+        with all of them and the logic at the levels of code."""
+        nodesets = {}
+        for name, value in self.voltages.items():
+            lower = name.lower()
+            if code is None:
+                if "trim" not in lower:
+                    nodesets[name] = value
+                continue
+            logic = LOGIC_NET.search(lower)
+            if logic:
+                high = (code >> int(logic.group(2))) & 1
+                value = self.vdd * (high if logic.group(1) == "bit" else 1 - high)
+            nodesets[name] = value
         header, netlist, path = self.seeded_deck
-        path.write_text(deck_text(header, netlist, nodesets=self.node_voltages()))
+        path.write_text(deck_text(header, netlist, nodesets=nodesets))
         self.simulator.ask("remcirc", f"source {path}")
         self.bits = [0] * BITS
         if self.temperature is not None:
             self.set_temperature(self.temperature)
-        self.seeded_deck = None
 
     def offset(self, code):
         """Input-referred offset at INP, INN in volts, after checking the output common mode."""
+        if self.reload and self.bits != [(code >> bit) & 1 for bit in range(BITS)]:
+            self.load(code)
         self.set_code(code)
-        self.simulator.ask("op")
+        stepped = any(STEPPED.search(line) for line in self.simulator.ask("op"))
         read = self.simulator.values("v(outp)", "v(outn)", "v(vocm)")
         if self.seeded_deck:
-            self.seed()
+            if self.voltages is None:
+                self.voltages = self.node_voltages()
+                self.load()
+            elif stepped or self.reload:
+                self.reload = True
+                self.voltages = self.node_voltages()
         common_mode = (read["v(outp)"] + read["v(outn)"]) / 2
         if abs(common_mode - read["v(vocm)"]) > CM_TOLERANCE:
             raise TrimError(f"at code {code} the output common mode is {common_mode:.4f} V against VOCM at "

@@ -17,7 +17,7 @@ xm_ldr drnr drns VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1.5 nf=2 ad=1.45 as=1
 * PI lag on the high-impedance output: the CM error no longer depends on how well the
 * CMFB current matches what the folding nodes need, only on the error amplifier's offset
 xr_z drnr lag VSS sky130_fd_pr__res_high_po w=0.69 l=7.6 $ 4 kOhm sets the gain at the CM crossover (about 8 MHz)
-xm_lag VDD lag VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2500 l=4 nf=250 ad=725 as=725 pd=2645 ps=2645 $ 75 pF of gate to VDD, at least 0.27 V past threshold at every corner and crossing: PI zero near 0.5 MHz; drawn under and above the MIM capacitors
+xm_lag VDD lag VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1000 l=10 nf=100 ad=290 as=290 pd=1058 ps=1058 $ 75 pF of gate to VDD, at least 0.27 V past threshold at every corner and crossing: PI zero near 0.5 MHz; drawn under and above the MIM capacitors in 10 um fingers to keep the extracted device count low
 
 * CMC drive: degenerated PMOS into the CMC diode
 xm_mir CMC drnr mirs VDD sky130_fd_pr__pfet_01v8_lvt w=33.1 l=1 nf=4 ad=9.599 as=9.599 pd=35.42 ps=35.42 $ about 64 uA, set by the loop

@@ -197,28 +197,28 @@ proc draw_furdrv_cmfb {} {
     rect metal3 [expr {$rz_x - 0.2}] 17.3 [expr {$bus + 0.2}] 17.7
     via2 $bus 17.5
 
-    # lag capacitor: eight rows of 30 fingers under, beside and above the MIM capacitors
+    # lag capacitor: eight rows of 12 fingers under, beside and above the MIM capacitors
     # Source and drain stripes run down into the tap strip below their row; the
     # gate bars run right to the lag bus.
     set rows 8
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$lag_y + $row * 11.6}]
-        device xm_lag$row sky130_fd_pr__pfet_01v8_lvt 66.495 [expr {$y + 0.0975}] w 10 l 4 nf 30 guard 0 topc 1 botc 0
-        for {set stripe 0} {$stripe <= 30} {incr stripe} {
-            set x [expr {2.145 + $stripe * 4.29}]
+        device xm_lag$row sky130_fd_pr__pfet_01v8_lvt 66.495 [expr {$y + 0.0975}] w 10 l 10 nf 12 guard 0 topc 1 botc 0
+        for {set stripe 0} {$stripe <= 12} {incr stripe} {
+            set x [expr {4.755 + $stripe * 10.29}]
             rect metal1 [expr {$x - 0.115}] [expr {$y - 5.7}] [expr {$x + 0.115}] [expr {$y - 4.9}]
         }
         rect metal1 2.31 [expr {$y + 5.205}] [expr {$bus + 0.16}] [expr {$y + 5.435}]
         via1 $bus [expr {$y + 5.32}]
     }
 
-    # the last 10 fingers in the free corner of the amplifier band
+    # the last 4 fingers in the free corner of the amplifier band
     # This row is flipped, with its gate bar at the bottom and its stripes up
     # into the first tap strip, which is its only tap.
     set y [expr {$lag_y - 11.6}]
-    device xm_lag$rows sky130_fd_pr__pfet_01v8_lvt [expr {$band_x + 21.45}] [expr {$y - 0.0975}] w 10 l 4 nf 10 guard 0 topc 0 botc 1
-    for {set stripe 0} {$stripe <= 10} {incr stripe} {
-        set x [expr {$band_x + $stripe * 4.29}]
+    device xm_lag$rows sky130_fd_pr__pfet_01v8_lvt [expr {$band_x + 20.58}] [expr {$y - 0.0975}] w 10 l 10 nf 4 guard 0 topc 0 botc 1
+    for {set stripe 0} {$stripe <= 4} {incr stripe} {
+        set x [expr {$band_x + $stripe * 10.29}]
         rect metal1 [expr {$x - 0.115}] [expr {$y + 4.9}] [expr {$x + 0.115}] [expr {$y + 6.0}]
     }
     rect metal1 [expr {$band_x + 0.165}] [expr {$y - 5.435}] [expr {$bus + 0.16}] [expr {$y - 5.205}]

@@ -175,6 +175,8 @@ for line in sys.stdin:
         print("vprobe#branch = -4.0000000000e-04")
     elif command == "op":
         print(f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000")
+        if mode == "stepping":
+            print("Note: True gmin stepping completed")
         if mode == "error":
             print("Error: no convergence in op")
     elif command.startswith("print "):
@@ -241,6 +243,19 @@ def test_later_points_start_from_the_first(fake, tmp_path):
     assert ".nodeset v(xdut.xcore.foldp)=0.8" in seeded and ".nodeset v(vocm)=0.8" in seeded
     assert "trim_bit" not in seeded.lower().split("* trim code")[0] and ".nodeset v(trim5)" not in seeded
     assert "#" not in "".join(line for line in seeded.splitlines() if line.startswith(".nodeset"))
+
+
+def test_points_that_need_stepping_load_each_code_afresh(fake, tmp_path):
+    # once a point falls back to gmin stepping, each new code is loaded with the last point's voltages
+    # and the DAC's logic nets at that code's levels; the figures do not change
+    figures = fake("stepping")
+    assert figures["code"] == 40 and figures["offset_uv"] == pytest.approx(71.61, abs=0.01)
+    log = (tmp_path / "stepping" / "trim.log").read_text().splitlines()
+    ops = sum(line == ">>> op" for line in log)
+    assert sum(line.startswith(">>> source ") for line in log) == 1 + 1 + (14 - 1)
+    assert ops == 14 + 2
+    seeded = (tmp_path / "stepping" / "trim_seeded.sp").read_text()
+    assert ".nodeset v(xdut.xcore.xtrim_bit0)=0" in seeded or ".nodeset v(xdut.xcore.xtrim_bit0)=1.8" in seeded
 
 
 def test_all_codes_on_request(fake, tmp_path):
