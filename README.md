@@ -21,50 +21,50 @@ A folded-cascode OTA with an lvt PMOS input pair and Miller-compensated class-A 
 
 ## Results
 
-Every row below is from `signoff run signoff/furdrv.toml` as `make test` runs it in `.ci/run` on a clean clone (run of 2026-12-24, verdict SIGNOFF OPEN: thd_nyquist, thd_nyquist_limit and model_early_100ns are missed and stand in `signoff/pending` with their figures; every other row is met). That run predates the trim reference in the bias cell, and this table and the datasheet's have not been written again since: the trim rows of the present design read as in `doc/trim-sweep.md`, with no mismatch, and the macro is now 305.1 by 414.545 um (note on the layout of the whole macro). It simulates each of the four drawn cells (core, bias, feedback network and filter) from its own Magic extraction, capacitance only, without the wiring between them; signoff's `spec/values.csv` labels such a netlist "configured", and the run's `cells.spice` holds the four extracted netlists. The whole macro's extraction, with that wiring, holds the settling and noise rows in `signoff/furdrv_macro.toml` (below). The model rows come from the discrete-time model, with its parameters from block decks on the same netlist. Rows judged on mismatch give the worst of 30 fixed-seed samples. THD and the sampled gain are read on the CDAC before its switches start to open (0.5 ns before for THD, 1 ns for the gain), so the bench switch's own pedestal is not counted. A sampler adds its own charge injection on top, and with a transmission gate like the bench's it depends on the signal. `make datasheet` writes this table and the datasheet's from that run, so the two agree; the datasheet is `doc/datasheet.md`.
+Every row below is from `signoff run signoff/furdrv.toml` as `make test` runs it in `.ci/run` on a clean clone (run of 2026-12-25, verdict SIGNOFF OPEN: thd_nyquist, thd_nyquist_limit and model_early_100ns are missed and stand in `signoff/pending` with their figures; every other row is met). The macro is 305.1 by 414.545 um (note on the layout of the whole macro). It simulates each of the four drawn cells (core, bias, feedback network and filter) from its own Magic extraction, capacitance only, without the wiring between them; signoff's `spec/values.csv` labels such a netlist "configured", and the run's `cells.spice` holds the four extracted netlists. The whole macro's extraction, with that wiring, holds the settling and noise rows in `signoff/furdrv_macro.toml` (below). The model rows come from the discrete-time model, with its parameters from block decks on the same netlist. Rows judged on mismatch give the worst of 30 fixed-seed samples. THD and the sampled gain are read on the CDAC before its switches start to open (0.5 ns before for THD, 1 ns for the gain), so the bench switch's own pedestal is not counted. A sampler adds its own charge injection on top, and with a transmission gate like the bench's it depends on the signal. `make datasheet` writes this table and the datasheet's from that run, so the two agree; the datasheet is `doc/datasheet.md`.
 
 <!-- table: results -->
 
 | parameter | limit | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|---|
-| settling: differential error at 250 ns after a full-scale kick-back, against the value at 2 us | at most 390 uV | 0.9579 uV | 7.288 uV | 14.06 uV | 0.07829 uV | extracted cells |
-| settling_stretch (stretch): half an LSB | at most 195 uV | 0.9579 uV | 7.288 uV | 14.06 uV | 0.07829 uV | extracted cells |
-| offset_trimmed: input-referred offset after the trim search, every mismatch sample | at most 200 uV | 116.6 uV (sample 30) |  |  |  | extracted cells |
-| offset_trimmed_cold: input-referred offset with the trimmed code held at -40 C | at most 1500 uV | 187.6 uV (sample 30) |  |  |  | extracted cells |
-| offset_trimmed_hot: input-referred offset with the trimmed code held at 85 C | at most 1500 uV | 128.8 uV (sample 13) |  |  |  | extracted cells |
-| trim_range: smaller of the two input-referred reaches of the trim DAC from its zero | at least 7 mV | 7.610 mV |  |  |  | extracted cells |
-| trim_step: largest input-referred step between adjacent trim codes | at most 250 uV | 241.7 uV |  |  |  | extracted cells |
-| thd: 7 periods in 64 samples at 1 MS/s, 1.6 Vpp differential, at the sampled output | at most -76 dBc | -97.84 dBc | -88.09 dBc | -94.98 dBc | -95.39 dBc | extracted cells |
-| thd_stretch (stretch): THD at typical on transistors | at most -84 dBc | -97.84 dBc |  |  |  | extracted cells |
-| noise: differential noise on the sampling capacitor in track, 1 kHz to 100 MHz, from .noise | at most 150 uV rms | 75.02 uV rms | 60.98 uV rms | 76.74 uV rms | 69.65 uV rms | extracted cells |
-| pm_differential: phase margin of the differential loop | at least 60 deg | 81.38 deg | 94.85 deg | 83.54 deg | 80.20 deg | extracted cells |
-| pm_common_mode: phase margin of the common-mode loop | at least 45 deg | 59.97 deg | 65.20 deg | 61.89 deg | 57.66 deg | extracted cells |
-| startup: output common-mode error 20 us after the supply ramp ends | at most 10 mV | 0.3361 mV | 0.4854 mV | 0.5314 mV | 0.1651 mV | extracted cells |
+| settling: differential error at 250 ns after a full-scale kick-back, against the value at 2 us | at most 390 uV | 0.9641 uV | 7.261 uV | 14.12 uV | 0.08039 uV | extracted cells |
+| settling_stretch (stretch): half an LSB | at most 195 uV | 0.9641 uV | 7.261 uV | 14.12 uV | 0.08039 uV | extracted cells |
+| offset_trimmed: input-referred offset after the trim search, every mismatch sample | at most 200 uV | 115.3 uV (sample 25) |  |  |  | extracted cells |
+| offset_trimmed_cold: input-referred offset with the trimmed code held at -40 C | at most 1500 uV | 128.6 uV (sample 19) |  |  |  | extracted cells |
+| offset_trimmed_hot: input-referred offset with the trimmed code held at 85 C | at most 1500 uV | 141.3 uV (sample 28) |  |  |  | extracted cells |
+| trim_range: smaller of the two input-referred reaches of the trim DAC from its zero, every corner | at least 7 mV | 7.486 mV | 7.372 mV | 7.496 mV | 7.381 mV | extracted cells |
+| trim_step: largest input-referred step between adjacent trim codes, every corner | at most 250 uV | 237.8 uV | 234.2 uV | 238.1 uV | 234.5 uV | extracted cells |
+| thd: 7 periods in 64 samples at 1 MS/s, 1.6 Vpp differential, at the sampled output | at most -76 dBc | -97.81 dBc | -88.21 dBc | -94.95 dBc | -95.41 dBc | extracted cells |
+| thd_stretch (stretch): THD at typical on transistors | at most -84 dBc | -97.81 dBc |  |  |  | extracted cells |
+| noise: differential noise on the sampling capacitor in track, 1 kHz to 100 MHz, from .noise | at most 150 uV rms | 75.01 uV rms | 60.95 uV rms | 76.75 uV rms | 69.67 uV rms | extracted cells |
+| pm_differential: phase margin of the differential loop | at least 60 deg | 81.39 deg | 94.86 deg | 83.54 deg | 80.20 deg | extracted cells |
+| pm_common_mode: phase margin of the common-mode loop | at least 45 deg | 60.05 deg | 65.29 deg | 61.95 deg | 57.77 deg | extracted cells |
+| startup: output common-mode error 20 us after the supply ramp ends | at most 10 mV | 0.3355 mV | 0.4778 mV | 0.5374 mV | 0.1707 mV | extracted cells |
 | function_typical: sampled-record inverting gain against -R_F/(R_IN+R_S), whole circuit | at most 0.5 % | 0.2174 % |  |  |  | extracted cells |
 | function: sampled-record inverting gain against -R_F/(R_IN+R_S), whole circuit, every corner | at most 1 % | 0.2174 % | 0.3220 % | 0.3624 % | 0.1229 % | extracted cells |
-| supply_current: VDD current in track with the input shorted, from a transient | at most 1.5 mA | 1.171 mA |  |  |  | extracted cells |
-| sndr_model: 4096-point record with an ideal 12-bit quantizer and kT/C, parameters from block benches at the same corner | at least 68 dB | 70.76 dB | 70.03 dB | 70.33 dB | 70.81 dB | model |
-| model_agreement: model against transistors: difference of the settling error at 250 ns | at most 100 uV | 0.5395 uV | 5.861 uV | 9.683 uV | 0.07704 uV | model |
-| startup_mismatch_slow_cold: largest output common-mode error over the last 5 us of a 30 us start from both outputs held at VDD, 30 fixed-seed samples | at most 10 mV |  | 3.197 mV (sample 21) |  |  | extracted cells |
-| thd_nyquist: 31 periods in 64 samples at 1 MS/s (484 kHz), 1.6 Vpp differential, at the sampled output | at most -80 dBc | -80.40 dBc | -74.55 dBc (missed) | -78.08 dBc (missed) | -80.30 dBc | extracted cells |
-| thd_nyquist_limit: the specification's THD limit, held near Nyquist | at most -76 dBc | -80.40 dBc | -74.55 dBc (missed) | -78.08 dBc | -80.30 dBc | extracted cells |
-| model_early_25ns: settling error 25 ns after the switches close, against the transistors' settle deck | at most 10 % | 0.7051 % | 0.3447 % | 0.6185 % | 0.8297 % | model |
-| model_early_50ns: settling error 50 ns after the switches close, against the transistors' settle deck | at most 10 % | 0.4636 % | 0.6965 % | 0.4565 % | 0.9982 % | model |
-| model_early_100ns: settling error 100 ns after the switches close, against the transistors' settle deck | at most 10 % | 2.436 % | 1.256 % | 1.993 % | 167.6 % (missed) | model |
-| model_thd_nyquist: THD near Nyquist against the transistors' thd_nyquist deck, magnitude of the difference | at most 3 dB | 0.2950 dB | 0.1774 dB | 0.9964 dB | 0.3257 dB | model |
-| off_current: VDD pin with ENA low, the inputs at their common mode, the IBIAS source off and the TRIM pins at half the supply | at most 1000 nA | 0.4364 nA | 0.2598 nA | 1.286 nA | 0.3095 nA | extracted cells |
-| off_current_ibias_on: as off_current, with the IBIAS source still on | at most 1000 nA | 0.4373 nA | 0.2598 nA | 1.292 nA | 0.3096 nA | extracted cells |
-| off_current_aim (stretch): the aim for off_current | at most 100 nA | 0.4364 nA |  |  |  | extracted cells |
-| off_current_ibias_on_aim (stretch): the aim for off_current_ibias_on | at most 100 nA | 0.4373 nA |  |  |  | extracted cells |
-| wake_up: from ENA rising until the output common mode stays within 10 mV of VOCM and the differential within one LSB of its final value, +0.4 V differential input | at most 10 us | 1.756 us | 1.812 us | 1.926 us | 1.552 us | extracted cells |
-| wake_up_aim (stretch): the aim for wake_up | at most 5 us | 1.756 us | 1.812 us | 1.926 us | 1.552 us | extracted cells |
-| psrr_100k: VDD ripple at 100 kHz to the differential output on the CDAC | at least 60 dB | 94.93 dB | 94.26 dB | 94.99 dB | 95.71 dB | extracted cells |
-| psrr_1m: VDD ripple at 1 MHz to the differential output on the CDAC | at least 40 dB | 75.73 dB | 77.05 dB | 75.80 dB | 76.55 dB | extracted cells |
-| psrr_100k_mismatch: as psrr_100k, every one of 30 fixed-seed mismatch samples | at least 60 dB | 77.48 dB (sample 1) |  |  |  | extracted cells |
-| psrr_1m_mismatch: as psrr_1m, every one of 30 fixed-seed mismatch samples | at least 40 dB | 70.33 dB (sample 10) |  |  |  | extracted cells |
-| overload_recovery: from the release until the differential on the CDAC stays within one LSB of its final value | at most 1000 ns | 206.0 ns | 261.7 ns | 233.4 ns | 165.1 ns | extracted cells |
-| overload_recovery_aim (stretch): the aim for overload_recovery | at most 250 ns | 206.0 ns | 261.7 ns (missed) | 233.4 ns | 165.1 ns | extracted cells |
-| offset_untrimmed_sigma: sigma of the input-referred offset at mid-scale code over the mismatch samples, a quarter of the trim range | at most 1890 uV | 1542 uV (sigma of 30 samples) |  |  |  | extracted cells |
+| supply_current: VDD current in track with the input shorted, from a transient | at most 1.5 mA | 1.216 mA |  |  |  | extracted cells |
+| sndr_model: 4096-point record with an ideal 12-bit quantizer and kT/C, parameters from block benches at the same corner | at least 68 dB | 70.78 dB | 69.97 dB | 70.32 dB | 70.80 dB | model |
+| model_agreement: model against transistors: difference of the settling error at 250 ns | at most 100 uV | 0.5455 uV | 5.893 uV | 9.729 uV | 0.07914 uV | model |
+| startup_mismatch_slow_cold: largest output common-mode error over the last 5 us of a 30 us start from both outputs held at VDD, 30 fixed-seed samples | at most 10 mV |  | 5.149 mV (sample 21) |  |  | extracted cells |
+| thd_nyquist: 31 periods in 64 samples at 1 MS/s (484 kHz), 1.6 Vpp differential, at the sampled output | at most -80 dBc | -80.41 dBc | -74.68 dBc (missed) | -78.10 dBc (missed) | -80.41 dBc | extracted cells |
+| thd_nyquist_limit: the specification's THD limit, held near Nyquist | at most -76 dBc | -80.41 dBc | -74.68 dBc (missed) | -78.10 dBc | -80.41 dBc | extracted cells |
+| model_early_25ns: settling error 25 ns after the switches close, against the transistors' settle deck | at most 10 % | 0.6939 % | 0.3349 % | 0.6086 % | 0.8152 % | model |
+| model_early_50ns: settling error 50 ns after the switches close, against the transistors' settle deck | at most 10 % | 0.4594 % | 0.6903 % | 0.4504 % | 0.9974 % | model |
+| model_early_100ns: settling error 100 ns after the switches close, against the transistors' settle deck | at most 10 % | 2.395 % | 1.253 % | 1.994 % | 161.8 % (missed) | model |
+| model_thd_nyquist: THD near Nyquist against the transistors' thd_nyquist deck, magnitude of the difference | at most 3 dB | 0.3082 dB | 0.05757 dB | 1.003 dB | 0.2323 dB | model |
+| off_current: VDD pin with ENA low, the inputs at their common mode, the IBIAS source off and the TRIM pins at half the supply | at most 1000 nA | 0.4505 nA | 0.2674 nA | 1.297 nA | 0.3197 nA | extracted cells |
+| off_current_ibias_on: as off_current, with the IBIAS source still on | at most 1000 nA | 0.4515 nA | 0.2674 nA | 1.303 nA | 0.3197 nA | extracted cells |
+| off_current_aim (stretch): the aim for off_current | at most 100 nA | 0.4505 nA |  |  |  | extracted cells |
+| off_current_ibias_on_aim (stretch): the aim for off_current_ibias_on | at most 100 nA | 0.4515 nA |  |  |  | extracted cells |
+| wake_up: from ENA rising until the output common mode stays within 10 mV of VOCM and the differential within one LSB of its final value, +0.4 V differential input | at most 10 us | 2.550 us | 3.096 us | 2.802 us | 2.249 us | extracted cells |
+| wake_up_aim (stretch): the aim for wake_up | at most 5 us | 2.550 us | 3.096 us | 2.802 us | 2.249 us | extracted cells |
+| psrr_100k: VDD ripple at 100 kHz to the differential output on the CDAC | at least 60 dB | 95.20 dB | 95.51 dB | 95.14 dB | 96.02 dB | extracted cells |
+| psrr_1m: VDD ripple at 1 MHz to the differential output on the CDAC | at least 40 dB | 75.62 dB | 76.82 dB | 75.67 dB | 76.39 dB | extracted cells |
+| psrr_100k_mismatch: as psrr_100k, every one of 30 fixed-seed mismatch samples | at least 60 dB | 79.18 dB (sample 22) |  |  |  | extracted cells |
+| psrr_1m_mismatch: as psrr_1m, every one of 30 fixed-seed mismatch samples | at least 40 dB | 69.41 dB (sample 14) |  |  |  | extracted cells |
+| overload_recovery: from the release until the differential on the CDAC stays within one LSB of its final value | at most 1000 ns | 207.3 ns | 261.3 ns | 232.5 ns | 164.8 ns | extracted cells |
+| overload_recovery_aim (stretch): the aim for overload_recovery | at most 250 ns | 207.3 ns | 261.3 ns (missed) | 232.5 ns | 164.8 ns | extracted cells |
+| offset_untrimmed_sigma: sigma of the input-referred offset at mid-scale code over the mismatch samples, a quarter of the trim range | at most 1870 uV | 1421 uV (sigma of 30 samples) |  |  |  | extracted cells |
 
 Note that "extracted cells" means each of furdrv_core, furdrv_bias, furdrv_fbnet and furdrv_filter
 from its own extraction, without the wiring between them, which the whole macro's extraction adds.
@@ -137,13 +137,13 @@ make signoff    # sign-off of the design: signoff run on each configuration in s
 make test       # the tests: sign-off, then pytest, then the pending list
 ```
 
-`.ci/run` installs what it needs and calls `make test`. It misses its aim of 30 minutes (1800 s) by far. With the trim rows at every corner and crossing and all 64 codes in every nominal trim run, it took 8341 s on this machine's 8 cores on 2026-12-24. The trim bench now measures each kind of step once, and the crossings run outside CI. In the last run of `.ci/run` that we timed (2026-12-25, with the crossings still in CI and a trim bench that tried ngspice's transient op first, since taken back), the crossings took 1205 s and the 30 tt mismatch samples of the trim search alone 26 minutes of the furdrv configuration on all 8 cores. Every operating point of the extracted cells needs gmin stepping, 15 to 30 s each, so the trim search on 30 mismatch samples and the trim runs at each corner take the largest share, then the model bench, which reruns the settle and thd_nyquist decks at each corner (17 to 18 minutes at tt and slow_cold in that run, with the thd_nyquist deck beside the block decks), the planted filter fault, which reruns the model at every corner, and the start-up on 30 mismatch samples (three starts each, one with IBIAS late). The present commit's CI time has not been measured. That run's furdrv configuration alone took over two hours, so we expect it near 8,000 s, over the 7200 s in which CI must finish. The other targets:
+`.ci/run` installs what it needs and calls `make test`. It misses its aim of 30 minutes (1800 s): on a clean clone with an empty HOME it took 3445 s on this machine's 8 cores on 2026-12-25, of which the furdrv configuration's rows took 2133 s and its planted faults 714 s, and the layout, the cells, the macro and pytest the rest. The model bench takes the largest share, about 17 minutes at each corner: its block decks run one after another for about 15 minutes (the tone and settle transients take 5 to 6 minutes each), and the thd_nyquist deck, 31 periods on the extracted cells, runs beside them for about 16. Then come the THD bench (7 to 9 minutes a corner) and the trim search on 30 mismatch samples. The note on CI time gives the causes and the fixes that brought the run down from over 7200 s.
 
 | target | does |
 |---|---|
 | `make layout` | draws every cell into `build/gds/`, and with `furdrv` the LEF into `build/lef/furdrv.lef`; `CELL=furdrv_fbnet` (or any other cell) draws one cell alone, with its own port labels |
 | `make picture` | writes `doc/furdrv.png` and `doc/furdrv_core.png` from the GDS |
-| `make crossings` | runs `sweeps/crossings.toml` and writes `doc/crossings.md` (about 22 minutes) |
+| `make crossings` | runs `sweeps/crossings.toml` and writes `doc/crossings.md` (about 19 minutes, 2026-12-25) |
 | `make margins` | runs the margins bench on the schematic at every corner and crossing and writes `doc/margins.md` |
 | `make trim-sweep` | sweeps all 64 trim codes on the extracted cells at every corner and crossing (17 minutes, nine runs side by side on 8 cores, 2026-12-25) and writes `doc/trim-sweep.md`; the sign-off's trim bench measures each kind of step between adjacent codes once |
 | `make datasheet` | fills `doc/datasheet.in.md` into `doc/datasheet.md` and rewrites the results table above, both from the runs of `make signoff` |

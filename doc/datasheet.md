@@ -40,44 +40,44 @@ Each corner column gives the worst value at that corner. Rows judged on mismatch
 
 | parameter | limit | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|---|
-| settling: differential error at 250 ns after a full-scale kick-back, against the value at 2 us | at most 390 uV | 0.9579 uV | 7.288 uV | 14.06 uV | 0.07829 uV | extracted cells |
-| settling_stretch (stretch): half an LSB | at most 195 uV | 0.9579 uV | 7.288 uV | 14.06 uV | 0.07829 uV | extracted cells |
-| offset_trimmed: input-referred offset after the trim search, every mismatch sample | at most 200 uV | 116.6 uV (sample 30) |  |  |  | extracted cells |
-| offset_trimmed_cold: input-referred offset with the trimmed code held at -40 C | at most 1500 uV | 187.6 uV (sample 30) |  |  |  | extracted cells |
-| offset_trimmed_hot: input-referred offset with the trimmed code held at 85 C | at most 1500 uV | 128.8 uV (sample 13) |  |  |  | extracted cells |
-| trim_range: smaller of the two input-referred reaches of the trim DAC from its zero | at least 7 mV | 7.610 mV |  |  |  | extracted cells |
-| trim_step: largest input-referred step between adjacent trim codes | at most 250 uV | 241.7 uV |  |  |  | extracted cells |
-| thd: 7 periods in 64 samples at 1 MS/s, 1.6 Vpp differential, at the sampled output | at most -76 dBc | -97.84 dBc | -88.09 dBc | -94.98 dBc | -95.39 dBc | extracted cells |
-| thd_stretch (stretch): THD at typical on transistors | at most -84 dBc | -97.84 dBc |  |  |  | extracted cells |
-| noise: differential noise on the sampling capacitor in track, 1 kHz to 100 MHz, from .noise | at most 150 uV rms | 75.02 uV rms | 60.98 uV rms | 76.74 uV rms | 69.65 uV rms | extracted cells |
-| pm_differential: phase margin of the differential loop | at least 60 deg | 81.38 deg | 94.85 deg | 83.54 deg | 80.20 deg | extracted cells |
-| pm_common_mode: phase margin of the common-mode loop | at least 45 deg | 59.97 deg | 65.20 deg | 61.89 deg | 57.66 deg | extracted cells |
-| startup: output common-mode error 20 us after the supply ramp ends | at most 10 mV | 0.3361 mV | 0.4854 mV | 0.5314 mV | 0.1651 mV | extracted cells |
+| settling: differential error at 250 ns after a full-scale kick-back, against the value at 2 us | at most 390 uV | 0.9641 uV | 7.261 uV | 14.12 uV | 0.08039 uV | extracted cells |
+| settling_stretch (stretch): half an LSB | at most 195 uV | 0.9641 uV | 7.261 uV | 14.12 uV | 0.08039 uV | extracted cells |
+| offset_trimmed: input-referred offset after the trim search, every mismatch sample | at most 200 uV | 115.3 uV (sample 25) |  |  |  | extracted cells |
+| offset_trimmed_cold: input-referred offset with the trimmed code held at -40 C | at most 1500 uV | 128.6 uV (sample 19) |  |  |  | extracted cells |
+| offset_trimmed_hot: input-referred offset with the trimmed code held at 85 C | at most 1500 uV | 141.3 uV (sample 28) |  |  |  | extracted cells |
+| trim_range: smaller of the two input-referred reaches of the trim DAC from its zero, every corner | at least 7 mV | 7.486 mV | 7.372 mV | 7.496 mV | 7.381 mV | extracted cells |
+| trim_step: largest input-referred step between adjacent trim codes, every corner | at most 250 uV | 237.8 uV | 234.2 uV | 238.1 uV | 234.5 uV | extracted cells |
+| thd: 7 periods in 64 samples at 1 MS/s, 1.6 Vpp differential, at the sampled output | at most -76 dBc | -97.81 dBc | -88.21 dBc | -94.95 dBc | -95.41 dBc | extracted cells |
+| thd_stretch (stretch): THD at typical on transistors | at most -84 dBc | -97.81 dBc |  |  |  | extracted cells |
+| noise: differential noise on the sampling capacitor in track, 1 kHz to 100 MHz, from .noise | at most 150 uV rms | 75.01 uV rms | 60.95 uV rms | 76.75 uV rms | 69.67 uV rms | extracted cells |
+| pm_differential: phase margin of the differential loop | at least 60 deg | 81.39 deg | 94.86 deg | 83.54 deg | 80.20 deg | extracted cells |
+| pm_common_mode: phase margin of the common-mode loop | at least 45 deg | 60.05 deg | 65.29 deg | 61.95 deg | 57.77 deg | extracted cells |
+| startup: output common-mode error 20 us after the supply ramp ends | at most 10 mV | 0.3355 mV | 0.4778 mV | 0.5374 mV | 0.1707 mV | extracted cells |
 | function_typical: sampled-record inverting gain against -R_F/(R_IN+R_S), whole circuit | at most 0.5 % | 0.2174 % |  |  |  | extracted cells |
 | function: sampled-record inverting gain against -R_F/(R_IN+R_S), whole circuit, every corner | at most 1 % | 0.2174 % | 0.3220 % | 0.3624 % | 0.1229 % | extracted cells |
-| supply_current: VDD current in track with the input shorted, from a transient | at most 1.5 mA | 1.171 mA |  |  |  | extracted cells |
-| sndr_model: 4096-point record with an ideal 12-bit quantizer and kT/C, parameters from block benches at the same corner | at least 68 dB | 70.76 dB | 70.03 dB | 70.33 dB | 70.81 dB | model |
-| model_agreement: model against transistors: difference of the settling error at 250 ns | at most 100 uV | 0.5395 uV | 5.861 uV | 9.683 uV | 0.07704 uV | model |
-| startup_mismatch_slow_cold: largest output common-mode error over the last 5 us of a 30 us start from both outputs held at VDD, 30 fixed-seed samples | at most 10 mV |  | 3.197 mV (sample 21) |  |  | extracted cells |
-| thd_nyquist: 31 periods in 64 samples at 1 MS/s (484 kHz), 1.6 Vpp differential, at the sampled output | at most -80 dBc | -80.40 dBc | -74.55 dBc (missed) | -78.08 dBc (missed) | -80.30 dBc | extracted cells |
-| thd_nyquist_limit: the specification's THD limit, held near Nyquist | at most -76 dBc | -80.40 dBc | -74.55 dBc (missed) | -78.08 dBc | -80.30 dBc | extracted cells |
-| model_early_25ns: settling error 25 ns after the switches close, against the transistors' settle deck | at most 10 % | 0.7051 % | 0.3447 % | 0.6185 % | 0.8297 % | model |
-| model_early_50ns: settling error 50 ns after the switches close, against the transistors' settle deck | at most 10 % | 0.4636 % | 0.6965 % | 0.4565 % | 0.9982 % | model |
-| model_early_100ns: settling error 100 ns after the switches close, against the transistors' settle deck | at most 10 % | 2.436 % | 1.256 % | 1.993 % | 167.6 % (missed) | model |
-| model_thd_nyquist: THD near Nyquist against the transistors' thd_nyquist deck, magnitude of the difference | at most 3 dB | 0.2950 dB | 0.1774 dB | 0.9964 dB | 0.3257 dB | model |
-| off_current: VDD pin with ENA low, the inputs at their common mode, the IBIAS source off and the TRIM pins at half the supply | at most 1000 nA | 0.4364 nA | 0.2598 nA | 1.286 nA | 0.3095 nA | extracted cells |
-| off_current_ibias_on: as off_current, with the IBIAS source still on | at most 1000 nA | 0.4373 nA | 0.2598 nA | 1.292 nA | 0.3096 nA | extracted cells |
-| off_current_aim (stretch): the aim for off_current | at most 100 nA | 0.4364 nA |  |  |  | extracted cells |
-| off_current_ibias_on_aim (stretch): the aim for off_current_ibias_on | at most 100 nA | 0.4373 nA |  |  |  | extracted cells |
-| wake_up: from ENA rising until the output common mode stays within 10 mV of VOCM and the differential within one LSB of its final value, +0.4 V differential input | at most 10 us | 1.756 us | 1.812 us | 1.926 us | 1.552 us | extracted cells |
-| wake_up_aim (stretch): the aim for wake_up | at most 5 us | 1.756 us | 1.812 us | 1.926 us | 1.552 us | extracted cells |
-| psrr_100k: VDD ripple at 100 kHz to the differential output on the CDAC | at least 60 dB | 94.93 dB | 94.26 dB | 94.99 dB | 95.71 dB | extracted cells |
-| psrr_1m: VDD ripple at 1 MHz to the differential output on the CDAC | at least 40 dB | 75.73 dB | 77.05 dB | 75.80 dB | 76.55 dB | extracted cells |
-| psrr_100k_mismatch: as psrr_100k, every one of 30 fixed-seed mismatch samples | at least 60 dB | 77.48 dB (sample 1) |  |  |  | extracted cells |
-| psrr_1m_mismatch: as psrr_1m, every one of 30 fixed-seed mismatch samples | at least 40 dB | 70.33 dB (sample 10) |  |  |  | extracted cells |
-| overload_recovery: from the release until the differential on the CDAC stays within one LSB of its final value | at most 1000 ns | 206.0 ns | 261.7 ns | 233.4 ns | 165.1 ns | extracted cells |
-| overload_recovery_aim (stretch): the aim for overload_recovery | at most 250 ns | 206.0 ns | 261.7 ns (missed) | 233.4 ns | 165.1 ns | extracted cells |
-| offset_untrimmed_sigma: sigma of the input-referred offset at mid-scale code over the mismatch samples, a quarter of the trim range | at most 1890 uV | 1542 uV (sigma of 30 samples) |  |  |  | extracted cells |
+| supply_current: VDD current in track with the input shorted, from a transient | at most 1.5 mA | 1.216 mA |  |  |  | extracted cells |
+| sndr_model: 4096-point record with an ideal 12-bit quantizer and kT/C, parameters from block benches at the same corner | at least 68 dB | 70.78 dB | 69.97 dB | 70.32 dB | 70.80 dB | model |
+| model_agreement: model against transistors: difference of the settling error at 250 ns | at most 100 uV | 0.5455 uV | 5.893 uV | 9.729 uV | 0.07914 uV | model |
+| startup_mismatch_slow_cold: largest output common-mode error over the last 5 us of a 30 us start from both outputs held at VDD, 30 fixed-seed samples | at most 10 mV |  | 5.149 mV (sample 21) |  |  | extracted cells |
+| thd_nyquist: 31 periods in 64 samples at 1 MS/s (484 kHz), 1.6 Vpp differential, at the sampled output | at most -80 dBc | -80.41 dBc | -74.68 dBc (missed) | -78.10 dBc (missed) | -80.41 dBc | extracted cells |
+| thd_nyquist_limit: the specification's THD limit, held near Nyquist | at most -76 dBc | -80.41 dBc | -74.68 dBc (missed) | -78.10 dBc | -80.41 dBc | extracted cells |
+| model_early_25ns: settling error 25 ns after the switches close, against the transistors' settle deck | at most 10 % | 0.6939 % | 0.3349 % | 0.6086 % | 0.8152 % | model |
+| model_early_50ns: settling error 50 ns after the switches close, against the transistors' settle deck | at most 10 % | 0.4594 % | 0.6903 % | 0.4504 % | 0.9974 % | model |
+| model_early_100ns: settling error 100 ns after the switches close, against the transistors' settle deck | at most 10 % | 2.395 % | 1.253 % | 1.994 % | 161.8 % (missed) | model |
+| model_thd_nyquist: THD near Nyquist against the transistors' thd_nyquist deck, magnitude of the difference | at most 3 dB | 0.3082 dB | 0.05757 dB | 1.003 dB | 0.2323 dB | model |
+| off_current: VDD pin with ENA low, the inputs at their common mode, the IBIAS source off and the TRIM pins at half the supply | at most 1000 nA | 0.4505 nA | 0.2674 nA | 1.297 nA | 0.3197 nA | extracted cells |
+| off_current_ibias_on: as off_current, with the IBIAS source still on | at most 1000 nA | 0.4515 nA | 0.2674 nA | 1.303 nA | 0.3197 nA | extracted cells |
+| off_current_aim (stretch): the aim for off_current | at most 100 nA | 0.4505 nA |  |  |  | extracted cells |
+| off_current_ibias_on_aim (stretch): the aim for off_current_ibias_on | at most 100 nA | 0.4515 nA |  |  |  | extracted cells |
+| wake_up: from ENA rising until the output common mode stays within 10 mV of VOCM and the differential within one LSB of its final value, +0.4 V differential input | at most 10 us | 2.550 us | 3.096 us | 2.802 us | 2.249 us | extracted cells |
+| wake_up_aim (stretch): the aim for wake_up | at most 5 us | 2.550 us | 3.096 us | 2.802 us | 2.249 us | extracted cells |
+| psrr_100k: VDD ripple at 100 kHz to the differential output on the CDAC | at least 60 dB | 95.20 dB | 95.51 dB | 95.14 dB | 96.02 dB | extracted cells |
+| psrr_1m: VDD ripple at 1 MHz to the differential output on the CDAC | at least 40 dB | 75.62 dB | 76.82 dB | 75.67 dB | 76.39 dB | extracted cells |
+| psrr_100k_mismatch: as psrr_100k, every one of 30 fixed-seed mismatch samples | at least 60 dB | 79.18 dB (sample 22) |  |  |  | extracted cells |
+| psrr_1m_mismatch: as psrr_1m, every one of 30 fixed-seed mismatch samples | at least 40 dB | 69.41 dB (sample 14) |  |  |  | extracted cells |
+| overload_recovery: from the release until the differential on the CDAC stays within one LSB of its final value | at most 1000 ns | 207.3 ns | 261.3 ns | 232.5 ns | 164.8 ns | extracted cells |
+| overload_recovery_aim (stretch): the aim for overload_recovery | at most 250 ns | 207.3 ns | 261.3 ns (missed) | 232.5 ns | 164.8 ns | extracted cells |
+| offset_untrimmed_sigma: sigma of the input-referred offset at mid-scale code over the mismatch samples, a quarter of the trim range | at most 1870 uV | 1421 uV (sigma of 30 samples) |  |  |  | extracted cells |
 
 Note that "extracted cells" means each of furdrv_core, furdrv_bias, furdrv_fbnet and furdrv_filter
 from its own extraction, without the wiring between them, which the whole macro's extraction adds.
@@ -111,8 +111,8 @@ The outputs are not driven while the macro is off. Each follows its input throug
 
 | mode | ENA | VDD pin current | OUTP, OUTN | wake-up |
 |---|---|---|---|---|
-| on | high | 1.171 mA (tt) | driven: common mode at VOCM, the input inverted | n/a |
-| off | low | 1.286 nA (slow_hot) with IBIAS off, 1.292 nA (slow_hot) with it on | undriven: each follows its input through R_IN + R_F (10 kOhm), so the CDAC sits at the source's common mode | 1.926 us (slow_hot) |
+| on | high | 1.216 mA (tt) | driven: common mode at VOCM, the input inverted | n/a |
+| off | low | 1.297 nA (slow_hot) with IBIAS off, 1.303 nA (slow_hot) with it on | undriven: each follows its input through R_IN + R_F (10 kOhm), so the CDAC sits at the source's common mode | 3.096 us (slow_cold) |
 
 The off current is measured with the inputs at their common mode, VOCM driven, and the TRIM pins at half the supply, as a logic domain that is off may leave them. The wake-up is timed from ENA rising until the common mode stays within 10 mV of VOCM and the differential within one LSB of its final value, with +0.4 V differential at the input. The crossings configuration also holds the off current at ff, 1.7 V and 85 C, where the devices leak most.
 
@@ -126,11 +126,11 @@ The overload row drives the input to 1.5 times full scale (1.2 V differential) f
 
 | figure | unit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| supply rejection to the output common mode, 100 kHz | dB | 42.48 | 41.44 | 41.81 | 43.29 |
-| supply rejection to the output common mode, 1 MHz | dB | 23.47 | 23.08 | 22.39 | 24.43 |
-| overload: largest common-mode excursion after the release | mV | 75.22 | 60.34 | 65.24 | 76.91 |
-| overload: largest common-mode swing the other way after that peak | mV | 23.67 | 7.544 | 21.22 | 10.55 |
-| start-up with IBIAS 5 us after VDD: common-mode error | mV | 0.3361 | 0.4854 | 0.5314 | 0.1651 |
+| supply rejection to the output common mode, 100 kHz | dB | 42.51 | 41.41 | 41.83 | 43.34 |
+| supply rejection to the output common mode, 1 MHz | dB | 24.34 | 23.94 | 23.37 | 25.21 |
+| overload: largest common-mode excursion after the release | mV | 85.53 | 73.86 | 74.92 | 88.87 |
+| overload: largest common-mode swing the other way after that peak | mV | 23.74 | 11.58 | 23.29 | 10.11 |
+| start-up with IBIAS 5 us after VDD: common-mode error | mV | 0.3355 | 0.4778 | 0.5374 | 0.1707 |
 
 ## Offset and trim
 
@@ -138,8 +138,8 @@ The trim DAC steers unit currents between the folding nodes. Its unit current is
 
 | offset at INP, INN (uV) | samples | mean | sigma | largest magnitude |
 |---|---|---|---|---|
-| before trim, mid-scale code | 30 | 164.9 | 1542 | 3842 (sample 22) |
-| after trim | 30 | 47.66 | 37.29 | 116.6 (sample 30) |
+| before trim, mid-scale code | 30 | -14.00 | 1421 | 4079 (sample 20) |
+| after trim | 30 | 53.80 | 33.57 | 115.3 (sample 25) |
 
 ![offset histogram](offset_histogram.png)
 
@@ -151,16 +151,16 @@ Each cell is signed off on its own (DRC, LVS and one row on that cell alone), an
 
 | row | netlist | limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| settling | each cell extracted apart | at most 390 uV | 0.9579 uV | 7.288 uV | 14.06 uV | 0.07829 uV |
-| settling | whole macro extracted | at most 390 uV | 0.9437 uV | 7.358 uV | 13.93 uV | 0.06672 uV |
-| noise | each cell extracted apart | at most 150 uV rms | 75.02 uV rms | 60.98 uV rms | 76.74 uV rms | 69.65 uV rms |
-| noise | whole macro extracted | at most 150 uV rms | 75.04 uV rms | 61.00 uV rms | 76.76 uV rms | 69.68 uV rms |
+| settling | each cell extracted apart | at most 390 uV | 0.9641 uV | 7.261 uV | 14.12 uV | 0.08039 uV |
+| settling | whole macro extracted | at most 390 uV | 0.9492 uV | 7.334 uV | 13.94 uV | 0.07992 uV |
+| noise | each cell extracted apart | at most 150 uV rms | 75.01 uV rms | 60.95 uV rms | 76.75 uV rms | 69.67 uV rms |
+| noise | whole macro extracted | at most 150 uV rms | 75.03 uV rms | 60.96 uV rms | 76.77 uV rms | 69.69 uV rms |
 
 The core's own configuration judges its common-mode margin on its extraction:
 
 | parameter | limit | tt | slow_cold | slow_hot | fast_cold | source |
 |---|---|---|---|---|---|---|
-| pm_common_mode_core: common-mode loop phase margin of the extracted core, loaded by the feedback network, filter and CDAC | at least 45 deg | 60.25 deg | 65.47 deg | 62.16 deg | 57.94 deg | extracted core |
+| pm_common_mode_core: common-mode loop phase margin of the extracted core, loaded by the feedback network, filter and CDAC | at least 45 deg | 60.32 deg | 65.56 deg | 62.21 deg | 58.05 deg | extracted core |
 
 | figure | value |
 |---|---|
@@ -172,11 +172,11 @@ Areas are those of each cell's bounding box, and the utilization is the share of
 | cell | area |
 |---|---|
 | furdrv_core | 49,153 um2 |
-| furdrv_bias | 732 um2 |
+| furdrv_bias | 10,619 um2 |
 | furdrv_fbnet | 8,782 um2 |
 | furdrv_filter | 15,372 um2 |
-| furdrv (whole macro) | 124,217 um2 |
-| utilization: the four cells' boxes over the macro's | 59.6 % |
+| furdrv (whole macro) | 126,478 um2 |
+| utilization: the four cells' boxes over the macro's | 66.4 % |
 
 ![furdrv](furdrv.png)
 
@@ -186,10 +186,10 @@ Written from the LEF that Magic writes (`lef write -hide`), so that it agrees wi
 
 | pin | direction | use | layer | side | centre along the side (um) |
 |---|---|---|---|---|---|
-| VDD | inout | power | met4 | bottom | 137.58 |
+| VDD | inout | power | met4 | bottom | 133.58 |
 | INN | input | analog | met3 | bottom | 142.58 |
 | OUTN | output | analog | met3 | bottom | 163.34 |
-| VSS | inout | ground | met4 | bottom | 258.97 |
+| VSS | inout | ground | met4 | bottom | 260.97 |
 | OUTP | output | analog | met3 | bottom | 273.34 |
 | INP | input | analog | met3 | bottom | 294.10 |
 | ENA | input | signal | met3 | left | 202.43 |
@@ -202,7 +202,7 @@ Written from the LEF that Magic writes (`lef write -hide`), so that it agrees wi
 | VOCM | input | analog | met3 | left | 218.43 |
 | TRIM5 | input | signal | met3 | left | 220.43 |
 
-The macro is 301.10 um wide and 412.55 um tall, with its origin at the lower-left corner.
+The macro is 305.10 um wide and 414.55 um tall, with its origin at the lower-left corner.
 
 ## Model
 
@@ -216,30 +216,30 @@ The same model runs the settle deck's full-scale kick-back, and the bench compar
 |---|---|---|---|---|---|
 | closed-loop DC gain | V/V | 0.9900 | 0.9910 | 0.9915 | 0.9880 |
 | closed-loop bandwidth, unloaded | MHz | 10.24 | 8.056 | 7.812 | 13.93 |
-| closed-loop output impedance: series R | Ohm | 0.2568 | 0.1913 | 0.3051 | 0.2084 |
-| closed-loop output impedance: series L | uH | 3.880 | 3.213 | 5.505 | 2.403 |
-| slew current, sourcing side | uA | 154.9 | 160.5 | 152.5 | 158.3 |
-| output offset, trim at mid-scale | uV | -119.6 | -124.7 | -110.5 | -110.4 |
-| noise on the CDAC, .noise to 100 MHz | uV rms | 75.02 | 60.98 | 76.74 | 69.65 |
-| of which R_FLT and the switches | uV rms | 16.39 | 17.40 | 19.57 | 14.19 |
-| amplifier noise | uV rms | 73.21 | 58.45 | 74.20 | 68.19 |
+| closed-loop output impedance: series R | Ohm | 0.2567 | 0.1911 | 0.3053 | 0.2085 |
+| closed-loop output impedance: series L | uH | 3.880 | 3.212 | 5.506 | 2.403 |
+| slew current, sourcing side | uA | 155.5 | 161.6 | 152.8 | 159.2 |
+| output offset, trim at mid-scale | uV | -117.6 | -115.8 | -117.8 | -115.9 |
+| noise on the CDAC, .noise to 100 MHz | uV rms | 75.01 | 60.95 | 76.75 | 69.67 |
+| of which R_FLT and the switches | uV rms | 16.38 | 17.38 | 19.56 | 14.19 |
+| amplifier noise | uV rms | 73.20 | 58.42 | 74.22 | 68.21 |
 | kT/C of C_DAC | uV rms | 62.78 | 52.26 | 64.71 | 58.88 |
-| noise on each held sample | uV rms | 96.44 | 78.40 | 98.45 | 90.10 |
+| noise on each held sample | uV rms | 96.43 | 78.38 | 98.47 | 90.11 |
 | R_FLT | Ohm | 750.3 | 828.9 | 873.6 | 629.1 |
 | C_FLT with the switch's near side | pF | 33.81 | 37.80 | 37.81 | 30.04 |
 | C_DAC with the switch's far side | pF | 2.103 | 2.358 | 2.362 | 1.857 |
 | switch on-resistance at the common mode | Ohm | 26.99 | 95.19 | 58.22 | 13.30 |
-| driver's own HD3 near Nyquist, tone deck | dBc | -81.77 | -86.40 | -76.58 | -86.19 |
-| SNDR, 4096 points | dB | 70.76 | 70.03 | 70.33 | 70.81 |
-| settling error at 250 ns, model | uV | 0.4184 | 13.15 | 4.380 | 0.001256 |
-| settling error at 250 ns, transistors | uV | 0.9579 | 7.288 | 14.06 | 0.07829 |
-| difference of the two | uV | 0.5395 | 5.861 | 9.683 | 0.07704 |
-| settling error 25 ns after closing, model against transistors | % | 0.7051 | 0.3447 | 0.6185 | 0.8297 |
-| the same, 50 ns | % | 0.4636 | 0.6965 | 0.4565 | 0.9982 |
-| the same, 100 ns | % | 2.436 | 1.256 | 1.993 | 167.6 |
-| THD near Nyquist, model | dBc | -80.69 | -74.73 | -79.08 | -80.62 |
-| THD near Nyquist, transistors | dBc | -80.40 | -74.55 | -78.08 | -80.30 |
-| THD difference, model against transistors | dB | 0.2950 | 0.1774 | 0.9964 | 0.3257 |
+| driver's own HD3 near Nyquist, tone deck | dBc | -81.73 | -86.38 | -76.54 | -86.16 |
+| SNDR, 4096 points | dB | 70.78 | 69.97 | 70.32 | 70.80 |
+| settling error at 250 ns, model | uV | 0.4185 | 13.15 | 4.389 | 0.001248 |
+| settling error at 250 ns, transistors | uV | 0.9641 | 7.261 | 14.12 | 0.08039 |
+| difference of the two | uV | 0.5455 | 5.893 | 9.729 | 0.07914 |
+| settling error 25 ns after closing, model against transistors | % | 0.6939 | 0.3349 | 0.6086 | 0.8152 |
+| the same, 50 ns | % | 0.4594 | 0.6903 | 0.4504 | 0.9974 |
+| the same, 100 ns | % | 2.395 | 1.253 | 1.994 | 161.8 |
+| THD near Nyquist, model | dBc | -80.72 | -74.74 | -79.11 | -80.64 |
+| THD near Nyquist, transistors | dBc | -80.41 | -74.68 | -78.10 | -80.41 |
+| THD difference, model against transistors | dB | 0.3082 | 0.05757 | 1.003 | 0.2323 |
 
 ![model spectrum](model_spectrum.png)
 
@@ -249,9 +249,9 @@ Every table above is written by `make datasheet` from these runs, and every plot
 
 | run | command | date | verdict | signoff version |
 |---|---|---|---|---|
-| furdrv | signoff run signoff/furdrv.toml | 2026-12-24 | SIGNOFF OPEN | 1.6c |
-| furdrv_core | signoff run signoff/furdrv_core.toml | 2026-12-24 | SIGNOFF PASS | 1.6c |
-| furdrv_bias | signoff run signoff/furdrv_bias.toml | 2026-12-24 | SIGNOFF PASS | 1.6c |
-| furdrv_fbnet | signoff run signoff/furdrv_fbnet.toml | 2026-12-24 | SIGNOFF PASS | 1.6c |
-| furdrv_filter | signoff run signoff/furdrv_filter.toml | 2026-12-24 | SIGNOFF PASS | 1.6c |
-| furdrv_macro | signoff run signoff/furdrv_macro.toml | 2026-12-24 | SIGNOFF PASS | 1.6c |
+| furdrv | signoff run signoff/furdrv.toml | 2026-12-25 | SIGNOFF OPEN | 1.6c |
+| furdrv_core | signoff run signoff/furdrv_core.toml | 2026-12-25 | SIGNOFF PASS | 1.6c |
+| furdrv_bias | signoff run signoff/furdrv_bias.toml | 2026-12-25 | SIGNOFF PASS | 1.6c |
+| furdrv_fbnet | signoff run signoff/furdrv_fbnet.toml | 2026-12-25 | SIGNOFF PASS | 1.6c |
+| furdrv_filter | signoff run signoff/furdrv_filter.toml | 2026-12-25 | SIGNOFF PASS | 1.6c |
+| furdrv_macro | signoff run signoff/furdrv_macro.toml | 2026-12-25 | SIGNOFF PASS | 1.6c |

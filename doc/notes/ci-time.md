@@ -17,3 +17,7 @@ CI must finish within 7200 s. The run at the commit that swept all 64 trim codes
 - The rows thd_nyquist and thd_nyquist_limit read the model bench's run of the deck. Both runs gave the same figure to the last printed digit at all four corners in that CI run (-80.4623, -74.6767, -78.1518 and -80.4254 dBc).
 - The start-up deck allows 50 ns steps. Over the 31 runs at slow_cold its figures moved by at most 1.2 uV (worst sample 3.11713 mV against 3.11655 mV), and a run took 176 s instead of 270 s on a loaded machine (`signoff sim signoff/furdrv.toml startup --corner slow_cold`).
 - The gain deck allows 10 ns steps, as the THD record does (design note on the time step of the THD decks). At tt the gain error read 0.21743 % against 0.21741 %, in 469 s instead of 696 s (`signoff sim signoff/furdrv.toml function --corner tt --samples 0`).
+
+## Result
+
+`.ci/run` on a clean clone with an empty HOME took 3445 s on 2026-12-25: the furdrv configuration's rows 2133 s and its planted faults 714 s, the layout, the other five configurations and pytest the rest. Its 34 trim runs took 15 to 64 s each (875 s in all) and its 34 start-up runs 54 to 172 s (4028 s in all), timed from their folders. The model bench is now the longest, about 17 minutes at each corner: its block decks run one after another for about 15 minutes and the thd_nyquist deck beside them for about 16. The THD bench takes 7 to 9 minutes a corner. The run is under the 7200 s in which CI must finish and still about twice the aim of 30 minutes.

@@ -23,18 +23,18 @@ The worst currents are those of the core (note on the supply wiring of the drawn
 
 ## Symmetry
 
-Total capacitance of each net in the whole macro's extraction (`signoff run signoff/furdrv_macro.toml` on 2026-12-24, on the layout as it stands, sum of every capacitor on the net), with the difference against the mean of the pair:
+Total capacitance of each net in the whole macro's extraction (`signoff run signoff/furdrv_macro.toml` on 2026-12-25, on the layout as it stands, sum of every capacitor on the net), with the difference against the mean of the pair:
 
 | pair | fF | difference |
 |---|---|---|
 | VIP, VIN | 303.81, 304.54 | -0.24 % |
-| VOP, VON | 378.56, 383.06 | -1.18 % |
+| VOP, VON | 374.71, 378.99 | -1.14 % |
 | FOLDP, FOLDN | 277.98, 276.54 | +0.52 % |
 | outp1, outn1 | 274.63, 275.45 | -0.30 % |
 | OUTP, OUTN | 905.61, 904.60 | +0.11 % |
 | INP, INN | 31.21, 31.23 | -0.07 % |
 
-Every pair holds within the design review's 1 % except VOP and VON, at -1.18 % (-0.95 % before the trim reference went into the bias cell and the channel gained the VBT track). Their tracks lie one pitch apart, and VON's runs beside the VSS track over part of its length while VOP's has no supply beside it, which is the likely cause; we did not separate it in the extraction, and the miss stands in `signoff/pending`.
+Every pair holds within the design review's 1 % except VOP and VON, at -1.14 % (-0.95 % before the trim reference went into the bias cell and the channel gained the VBT track). Their tracks lie one pitch apart, and VON's runs beside the VSS track over part of its length while VOP's has no supply beside it, which is the likely cause; we did not separate it in the extraction, and the miss stands in `signoff/pending`.
 
 ## Area
 
@@ -50,13 +50,13 @@ The cells cover 66.4 % of the macro's box, and the macro misses its aim of 80,00
 
 ## Sign-off
 
-`signoff run signoff/furdrv_macro.toml` on 2026-12-24, on the layout as it stands, ended SIGNOFF PASS: zero DRC errors in KLayout's and Magic's decks, an LVS match of the flattened macro (414 devices, 15 ports) against `ip/furdrv.spice` and its blocks, and a LEF check that found the size (305.1 by 414.545 um), 15 pins each on its own net, and no metal outside a PIN or OBS. The settling and noise rows on the whole macro's extraction, beside those of `signoff run signoff/furdrv.toml` in the CI run of 2026-12-25 (at a commit with the same circuit and layout), which simulates each cell from its own extraction without the wiring between them:
+`signoff run signoff/furdrv_macro.toml` in the CI run of 2026-12-25, on the layout as it stands, ended SIGNOFF PASS: zero DRC errors in KLayout's and Magic's decks, an LVS match of the flattened macro (285 devices after netgen's merging, 15 ports) against `ip/furdrv.spice` and its blocks, and a LEF check that found the size (305.1 by 414.545 um), 15 pins each on its own net, and no metal outside a PIN or OBS. The settling and noise rows on the whole macro's extraction, beside those of `signoff run signoff/furdrv.toml` in the same CI run, which simulates each cell from its own extraction without the wiring between them:
 
 | corner | settling, macro (uV) | settling, cells apart (uV) | noise, macro (uV rms) | noise, cells apart (uV rms) |
 |---|---|---|---|---|
-| tt | 0.9497 | 0.9646 | 75.03 | 75.01 |
-| slow_cold | 7.334 | 7.260 | 60.96 | 60.95 |
-| slow_hot | 13.93 | 14.12 | 76.77 | 76.75 |
-| fast_cold | 0.07912 | 0.07955 | 69.69 | 69.67 |
+| tt | 0.9492 | 0.9641 | 75.03 | 75.01 |
+| slow_cold | 7.334 | 7.261 | 60.96 | 60.95 |
+| slow_hot | 13.94 | 14.12 | 76.77 | 76.75 |
+| fast_cold | 0.07992 | 0.08039 | 69.69 | 69.67 |
 
 With only the core extracted and the other three cells as schematic (a scratch copy of `signoff/furdrv.toml` with those three under `[library]`, `signoff sim ... settle` and `noise` at the four corners, 2026-12-23), the settling reads 0.3277, 2.824, 13.18 and 0.07265 uV and the noise 76.52, 61.96, 78.09 and 71.23 uV rms at tt, slow_cold, slow_hot and fast_cold. The slower settling at slow_cold on the extractions most likely comes from the filter, which extracts 33.7 pF a side against the schematic's 32 pF (note on the filter's layout); the lower noise is probably the same larger C_FLT, which we did not check apart.
