@@ -56,7 +56,7 @@ margins: setup
 	python3 -m furdrv.docs margins
 
 # all 64 trim codes on the extracted cells at every corner and crossing, where the sign-off measures
-# each kind of step once; 66 operating points a corner, 17 minutes for nine runs side by side on 8 cores (2026-12-25)
+# each kind of step once; 66 operating points a corner, 11 minutes for nine runs side by side on 8 cores (2026-12-25)
 trim-sweep: setup layout
 	rm -rf build/trim-sweep
 	pids=""; \

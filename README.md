@@ -145,7 +145,7 @@ make test       # the tests: sign-off, then pytest, then the pending list
 | `make picture` | writes `doc/furdrv.png` and `doc/furdrv_core.png` from the GDS |
 | `make crossings` | runs `sweeps/crossings.toml` and writes `doc/crossings.md` (about 19 minutes, 2026-12-25) |
 | `make margins` | runs the margins bench on the schematic at every corner and crossing and writes `doc/margins.md` |
-| `make trim-sweep` | sweeps all 64 trim codes on the extracted cells at every corner and crossing (17 minutes, nine runs side by side on 8 cores, 2026-12-25) and writes `doc/trim-sweep.md`; the sign-off's trim bench measures each kind of step between adjacent codes once |
+| `make trim-sweep` | sweeps all 64 trim codes on the extracted cells at every corner and crossing (11 minutes, nine runs side by side on 8 cores, 2026-12-25) and writes `doc/trim-sweep.md`; the sign-off's trim bench measures each kind of step between adjacent codes once |
 | `make datasheet` | fills `doc/datasheet.in.md` into `doc/datasheet.md` and rewrites the results table above, both from the runs of `make signoff` |
 | `make plots` | writes the datasheet plots (`doc/settling.png`, `doc/thd_spectrum.png`, `doc/bode.png`, `doc/offset_histogram.png`, `doc/model_spectrum.png`) from the recorded run in `build/signoff/furdrv` |
 | `make sim BENCH=thd CORNER=tt` | one bench at one corner, while working |
