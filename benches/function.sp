@@ -57,7 +57,8 @@ set wr_vecnames
 wrdata resistors.txt r_in r_f r_source
 
 save OUTP OUTN VOCM CP CN srcp srcn
-* 8 warm-up samples are simulated and not kept
+* 8 warm-up samples are simulated and not kept. Steps may grow to 10 ns, as in the THD record,
+* where 10 ns read within 0.04 dB of 2 ns.
 tran 2n 24.3u 8u 10n
 
 * sample 1 ns before the clock falls, as the ADC does

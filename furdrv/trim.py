@@ -181,7 +181,7 @@ class Bench:
     still needs gmin stepping (at fast_cold, say), every later code is loaded afresh from the last
     point, with the logic nets at that code's levels."""
 
-    def __init__(self, simulator, vdd, seeded_deck=None):
+    def __init__(self, simulator, vdd, seeded_deck):
         self.simulator = simulator
         self.vdd = vdd
         self.bits = None
@@ -248,13 +248,12 @@ class Bench:
         self.set_code(code)
         stepped = any(STEPPED.search(line) for line in self.simulator.ask("op"))
         read = self.simulator.values("v(outp)", "v(outn)", "v(vocm)")
-        if self.seeded_deck:
-            if self.voltages is None:
-                self.voltages = self.node_voltages()
-                self.load()
-            elif stepped or self.reload:
-                self.reload = True
-                self.voltages = self.node_voltages()
+        if self.voltages is None:
+            self.voltages = self.node_voltages()
+            self.load()
+        elif stepped or self.reload:
+            self.reload = True
+            self.voltages = self.node_voltages()
         common_mode = (read["v(outp)"] + read["v(outn)"]) / 2
         if abs(common_mode - read["v(vocm)"]) > CM_TOLERANCE:
             raise TrimError(f"at code {code} the output common mode is {common_mode:.4f} V against VOCM at "
