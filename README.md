@@ -137,7 +137,7 @@ make signoff    # sign-off of the design: signoff run on each configuration in s
 make test       # the tests: sign-off, then pytest, then the pending list
 ```
 
-`.ci/run` installs what it needs and calls `make test`. It misses its aim of 30 minutes (1800 s): on a clean clone with an empty HOME it took 3445 s on this machine's 8 cores on 2026-12-25, of which the furdrv configuration's rows took 2133 s and its planted faults 714 s, and the layout, the cells, the macro and pytest the rest. The model bench's runs are the longest, about 17 minutes at each corner: its block decks run one after another for about 15 minutes (the tone and settle transients take 5 to 6 minutes each), and the thd_nyquist deck, 31 periods on the extracted cells, runs beside them for about 16. The 34 start-up runs (30 mismatch samples at slow_cold and the four corners) take 54 to 172 s each, 4028 s in all, as much as the model bench's four, and the THD bench 7 to 9 minutes a corner. The note on CI time gives the causes and the fixes that brought the run down from over 7200 s.
+`.ci/run` installs what it needs and calls `make test`. It misses its aim of 30 minutes (1800 s): on a clean clone with an empty HOME it took 3445 s on this machine's 8 cores on 2026-12-25, of which the furdrv configuration's rows took 2133 s and its planted faults 714 s, and the layout, the cells, the macro and pytest the rest. A second run, at a commit that changed only comments and documents, took 4199 s (rows 2689 s, faults 808 s) with every figure the same, so the time varies by about a fifth from run to run. The model bench's runs are the longest, about 17 minutes at each corner: its block decks run one after another for about 15 minutes (the tone and settle transients take 5 to 6 minutes each), and the thd_nyquist deck, 31 periods on the extracted cells, runs beside them for about 16. The 34 start-up runs (30 mismatch samples at slow_cold and the four corners) take 54 to 172 s each, 4028 s in all, as much as the model bench's four, and the THD bench 7 to 9 minutes a corner. The note on CI time gives the causes and the fixes that brought the run down from over 7200 s.
 
 | target | does |
 |---|---|

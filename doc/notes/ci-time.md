@@ -20,4 +20,4 @@ CI must finish within 7200 s. The run at the commit that swept all 64 trim codes
 
 ## Result
 
-`.ci/run` on a clean clone with an empty HOME took 3445 s on 2026-12-25: the furdrv configuration's rows 2133 s and its planted faults 714 s, the layout, the other five configurations and pytest the rest. Its 34 trim runs took 15 to 64 s each (875 s in all) and its 34 start-up runs 54 to 172 s (4028 s in all), timed from their folders. The model bench is now the longest, about 17 minutes at each corner: its block decks run one after another for about 15 minutes and the thd_nyquist deck beside them for about 16. The THD bench takes 7 to 9 minutes a corner. The run is under the 7200 s in which CI must finish and still about twice the aim of 30 minutes.
+`.ci/run` on a clean clone with an empty HOME took 3445 s on 2026-12-25: the furdrv configuration's rows 2133 s and its planted faults 714 s, the layout, the other five configurations and pytest the rest. Its 34 trim runs took 15 to 64 s each (875 s in all) and its 34 start-up runs 54 to 172 s (4028 s in all), timed from their folders. The model bench is now the longest, about 17 minutes at each corner: its block decks run one after another for about 15 minutes and the thd_nyquist deck beside them for about 16. The THD bench takes 7 to 9 minutes a corner. A second run later that day, at a commit that changed only comments and documents, took 4199 s (rows 2689 s, faults 808 s) and printed the same `values.csv`. The run is under the 7200 s in which CI must finish and still about twice the aim of 30 minutes.
